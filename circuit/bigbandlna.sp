@@ -1,0 +1,31 @@
+*===============================================================================
+* bigbandlna.sp  Amplifier top level with blocks and coils
+*===============================================================================
+
+.include coil.sp
+.include core.sp
+.include bias.sp
+.include booster.sp
+.include power_switch.sp
+.include level_shifter.sp
+
+.subckt bigbandlna rfin rfout vdd vddl vss iref en boost
+
+*---- control -------------------------------------------------------------------
+Xls_en     vdd vddl vss en        en_hv    en_hv_b    level_shifter
+Xbuf       boost_buf boost vddl vss sg13g2_buf_2
+Xls_boost  vdd vddl vss boost_buf boost_hv boost_hv_b level_shifter
+Xsw        vdd vdda vss en_hv en_hv_b power_switch
+
+*---- bias and booster ----------------------------------------------------------
+Xbias      vdda vss iref en_hv en_hv_b bline filt1 filt2 twin casc bias
+Xboost     vdda vss boost_hv boost_hv_b bline filt1 filt2 twin casc booster
+
+*---- signal path ---------------------------------------------------------------
+Xcore      lb e1 c1 s1 e2 c2 s2 rfout filt1 filt2 casc vdda vss core
+XLB        rfin lb  coil l=250p
+XLE1       e1   vss coil l=66p
+XLC1       c1   s1  coil l=395p
+XLE2       e2   vss coil l=144p
+XLC2       c2   s2  coil l=520p
+.ends bigbandlna

@@ -1,0 +1,55 @@
+*===============================================================================
+* core.sp  Stagger-tuned cascode stages of the amplifier
+*===============================================================================
+
+.subckt core lb e1 c1 s1 e2 c2 s2 rfout bias1 bias2 casc vdda vss
+
+*---- input stage ----------------------------------------------------------------
+XCin   lb    b1    cap_cmim  w=28u l=28u          ; 1.2 pF, input DC block
+XRB1   bias1 b1    vss  rppd  w=1u l=7.5u         ; 2 kohm base feed
+XQ1a   m1    b1    e1   vss  npn13G2  Nx=10       ; 1.5 mA each, 3 mA stage
+XQ1b   m1    b1    e1   vss  npn13G2  Nx=10
+XQ2a   c1    cb1   m1   vss  npn13G2  Nx=10       ; cascode
+XQ2b   c1    cb1   m1   vss  npn13G2  Nx=10
+XRf1   c1    f1    vss  rppd  w=2u l=3.6u         ; 500 ohm shunt feedback
+XCf1   f1    b1    cap_cmim  w=26u l=26u          ; 1 pF feedback DC block
+XRL1   c1    s1    vss  rppd  w=2u l=2.1u         ; 300 ohm, sets the peak's Q
+
+*---- interstage -----------------------------------------------------------------
+XCc    c1    b2    cap_cmim  w=26u l=26u          ; 1 pF coupling
+
+*---- output stage ---------------------------------------------------------------
+XRB2   bias2 b2    vss  rppd  w=1u l=4.9u         ; 1.333 kohm base feed
+XQ3a   m2    b2    e2   vss  npn13G2  Nx=10       ; 1.5 mA each, 4.5 mA stage
+XQ3b   m2    b2    e2   vss  npn13G2  Nx=10
+XQ3c   m2    b2    e2   vss  npn13G2  Nx=10
+XQ4a   c2    cb2   m2   vss  npn13G2  Nx=10       ; cascode
+XQ4b   c2    cb2   m2   vss  npn13G2  Nx=10
+XQ4c   c2    cb2   m2   vss  npn13G2  Nx=10
+XRf2   c2    f2    vss  rppd  w=2u l=2.8u         ; 400 ohm shunt feedback
+XCf2   f2    b2    cap_cmim  w=26u l=26u          ; 1 pF feedback DC block
+XRL2   c2    s2    vss  rppd  w=2u l=1.3u         ; 200 ohm, sets the peak's Q
+XCout  c2    rfout cap_cmim  w=36u l=36u          ; 2 pF output DC block
+
+*---- cascode bases ----------------------------------------------------------------
+XRcb1  casc  cb1   vss  rppd  w=1u l=0.5u         ; 200 ohm, isolates the stages
+XCcb1  cb1   vss   cap_cmim  w=36u l=36u          ; 2 pF
+XRcb2  casc  cb2   vss  rppd  w=1u l=0.5u
+XCcb2  cb2   vss   cap_cmim  w=36u l=36u
+
+*---- stage supplies ---------------------------------------------------------------
+* Each collector coil returns to its own capacitor, behind a series resistor
+* that also damps the 1.6 GHz resonance of 10 pF with the supply's 1 nH.
+XRs1   vdda  s1    vss  rsil  w=4u l=4.4u         ; 10 ohm, 30 mV
+XCs1a  s1    vss   cap_cmim  w=58u l=58u          ; 5 pF
+XCs1b  s1    vss   cap_cmim  w=58u l=58u
+XRs2   vdda  s2    vss  rsil  w=4u l=4.4u         ; 10 ohm, 45 mV
+XCs2a  s2    vss   cap_cmim  w=58u l=58u
+XCs2b  s2    vss   cap_cmim  w=58u l=58u
+
+*---- estimated wire loads ---------------------------------------------------------
+Cw1    c1    vss   8f
+Cw2    c2    vss   10f
+Cwb1   b1    vss   5f
+Cwb2   b2    vss   5f
+.ends core
