@@ -32,10 +32,15 @@ XRL2   c2    s2    vss  rppd  w=2u l=1.3u         ; 200 ohm, sets the peak's Q
 XCout  c2    rfout cap_cmim  w=36u l=36u          ; 2 pF output DC block
 
 *---- cascode bases ----------------------------------------------------------------
+* The decoupling is split between the stage supply and vss in about the ratio
+* of casc to vdda, so casc follows vdda through enable and power-down and no
+* cascode sees the whole supply while the generator catches up.
 XRcb1  casc  cb1   vss  rppd  w=1u l=0.5u         ; 200 ohm, isolates the stages
-XCcb1  cb1   vss   cap_cmim  w=36u l=36u          ; 2 pF
+XCcb1s cb1   s1    cap_cmim  w=32.6u l=32.6u      ; 1.6 pF
+XCcb1g cb1   vss   cap_cmim  w=16.3u l=16.3u      ; 0.4 pF
 XRcb2  casc  cb2   vss  rppd  w=1u l=0.5u
-XCcb2  cb2   vss   cap_cmim  w=36u l=36u
+XCcb2s cb2   s2    cap_cmim  w=32.6u l=32.6u
+XCcb2g cb2   vss   cap_cmim  w=16.3u l=16.3u
 
 *---- stage supplies ---------------------------------------------------------------
 * Each collector coil returns to its own capacitor, behind a series resistor

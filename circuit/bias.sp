@@ -1,0 +1,62 @@
+*===============================================================================
+* bias.sp  Beta-helper mirror, noise filters and cascode-base generator
+*===============================================================================
+
+* Junction areas and perimeters of every sg13_hv device come from the kit's
+* subcircuit, which computes them from w and ng when as is left at zero.
+
+.subckt bias vdda vss iref en_hv en_hv_b bline filt1 filt2 twin casc
+
+*---- reference leg ------------------------------------------------------------
+* The helper's base sits on the iref pin, one V_BE above the reference's
+* collector, so the reference works at one V_BE instead of two.
+XQd1    iref   iref   refc   vss   npn13G2  Nx=1              ; level shift
+XQref   refc   refb   refe   vss   npn13G2  Nx=1              ; 150 uA, RF density
+XRre    refe   vss    vss    rsil  w=2u   l=1.573u            ; 9.95 ohm, 20 x L_E1 coil
+XRtb    twin   refb   vss    rppd  w=1u   l=14.377u  b=9      ; 39.9 kohm, 20 x R_B1
+XRtf    bline  twin   vss    rppd  w=1u   l=14.377u  b=9      ; 39.9 kohm, 20 x R_F1
+XCc     iref   vss    cap_cmim     w=14u  l=14u               ; 0.3 pF, dominant pole
+* The twin resistors and their own capacitance put a pole near 100 MHz
+* inside the loop, which leaves about 20 degrees of margin. The bypass
+* capacitor removes it.
+XCbyp   bline  refb   cap_cmim     w=7u   l=7u                ; 75 fF
+
+*---- helper -------------------------------------------------------------------
+XQd2    vdda   vdda   hcol   vss   npn13G2  Nx=2              ; holds the helper at one V_BE
+XQh     hcol   iref   bline  vss   npn13G2  Nx=2              ; mA peaks while the filters charge
+XRbl    bline  vss    vss    rppd  w=1u   l=30.866u           ; 8 kohm, 100 uA bleed
+
+*---- noise filters ------------------------------------------------------------
+XRF1    bline  filt1  vss    rppd  w=1u   l=7.5u              ; 2 kohm, same cut as R_B1
+XCF1    filt1  vss    cap_cmim     w=81.5u l=81.5u            ; 10 pF, 8 MHz corner
+XRF2    bline  filt2  vss    rppd  w=1u   l=4.9u              ; 1.333 kohm, same cut as R_B2
+XCF2    filt2  vss    cap_cmim     w=100u l=100u              ; 15 pF, 8 MHz corner
+
+*---- cascode-base generator ---------------------------------------------------
+* A copy of the reference, fed from the bias line, sets the current of a
+* replica diode that sits on a divider near vdda/2, so casc is that level
+* plus the V_BE of the cascode devices and rises with the stage current.
+XRcm1   bline  cmb1   vss    rppd  w=1u   l=14.377u  b=9      ; base path equal to the twin
+XRcm2   cmb1   cmb    vss    rppd  w=1u   l=14.377u  b=9
+XQcm    cmc    cmb    cme    vss   npn13G2  Nx=1              ; 150 uA copy of the reference
+XRcme   cme    vss    vss    rsil  w=2u   l=1.573u
+XQd3    pgate  pgate  cmc    vss   npn13G2  Nx=1              ; holds the copy near one V_BE
+XRcmb   cmc    vss    vss    rppd  w=1u   l=37.755u  b=9      ; 100 kohm, keeps the drops while the copy is off
+XMp1    pgate  pgate  vdda   vdda  sg13_hv_pmos  w=120u l=1u  ng=12   ; low V_SG, copy keeps 0.5 V at slow_cold
+XMp2    casc   pgate  vdda   vdda  sg13_hv_pmos  w=120u l=1u  ng=12
+XQr     casc   casc   half   vss   npn13G2  Nx=1              ; replica of the cascode V_BE
+XRk     casc   half   vss    rppd  w=1u   l=37.755u  b=9      ; 100 kohm, defines casc at zero current
+* The divider is stiff enough that casc stays near vdda/2 plus a V_BE while
+* the replica current is still missing, as during a slow supply ramp.
+XRh1    vdda   half   vss    rppd  w=2u   l=14.12u            ; 1.85 kohm
+XRh2    half   vss    vss    rppd  w=2u   l=11.48u            ; 1.51 kohm, replica current lifts half to vdda/2
+
+*---- power-down clamps --------------------------------------------------------
+* bline is left to its bleed, because a clamp would pull it down before vdda
+* collapses and put nearly all of vdda across the helper.
+XMci    iref   en_hv_b  vss  vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1
+
+*---- wire loads ---------------------------------------------------------------
+Cw1     bline  vss    20f                                     ; bias line to both stages
+Cw2     casc   vss    20f
+.ends bias
