@@ -59,4 +59,5 @@ XMci    iref   en_hv_b  vss  vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1
 *---- wire loads ---------------------------------------------------------------
 Cw1     bline  vss    20f                                     ; bias line to both stages
 Cw2     casc   vss    20f
+Cw3     hcol   vss    20f                                     ; helper collector, floats while the helper is off
 .ends bias

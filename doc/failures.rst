@@ -1,0 +1,89 @@
+==========================
+bigbandlna design failures
+==========================
+
+Each design failure met while the circuit was built is kept here with its
+cause and its fix. Runs are ``signoff sim signoff/bigbandlna.toml BENCH`` at
+the corner named.
+
+1 Bias and booster
+==================
+
+1.1 Loop margin of 21 and 44 degrees
+   The first bias loop had 0.6 pF at iref and left 21 degrees of phase margin
+   with boost low and 44 degrees with boost high (loop, tt). The twin
+   resistors' own capacitance and the reference's input capacitance made a
+   pole near 100 MHz inside the loop. A 75 fF bypass from bline to the
+   reference base removed it, and the iref capacitor shrank to 0.3 pF. The
+   margins became 87 and 85 degrees.
+
+1.2 Copy transistor of the cascode-base generator saturated
+   casc sat at 1.86 V instead of about 2.04 V, because an 8 um by 1 um
+   sg13_hv PMOS needed 1.63 V of source-gate voltage at 150 uA. The mirror
+   devices are now 120 um by 1 um (0.92 V).
+
+1.3 Copy transistor at 2.13 V collector-emitter during wake
+   With no current, the mirror gate floated toward vdda. A diode level shift
+   (XQd3) and a 100 kohm bleed hold the copy at 1.26 V or less.
+
+1.4 Stage cascodes at 2.15 V during wake with a 1 kohm precharge divider
+   casc lagged the supply ramp. The precharge divider is now about 300 ohm
+   with Nx = 10 diodes.
+
+1.5 casc dropped 155 mV when boost ended
+   The upper precharge switch, with its source at vdda, turned off before the
+   lower one. Both legs are now PMOS with their sources near casc.
+
+1.6 Stage current dipped 4.7 % after boost
+   Switching twin_f back in let the reference's base path settle slowly
+   through 80 kohm and its bypass. The bypass was cut to 75 fF, and the dip is
+   now 3.5 %.
+
+1.7 Loop bench opened the wrong loop
+   Once the bypass existed, holding the twin node at AC ground no longer
+   opened every path around the loop, and the bench reported a 22 MHz
+   crossover. The bench now holds bline.
+
+2 Overstress
+============
+
+2.1 Cascode at 2.11 V on power-down
+   The stress bench showed Q2 at 2.11 V just after en fell (stress, tt,
+   27 C). The power-down clamp on casc pulled the cascode bases to vss within
+   a few ns while vdda, and so the collectors, took about 20 ns to discharge.
+   The casc clamp was removed, because casc falls with vdda through its
+   divider. The cascode-base decoupling in the core is split, 1.6 pF to the
+   stage supply and 0.4 pF to vss, so casc follows vdda through fast edges.
+
+2.2 Helper at 1.68 V on power-down
+   The helper reached 1.68 V (stress, fast, 85 C), because the bline clamp
+   pulled its emitter down while its collector still sat near vdda. The bline
+   clamp was removed. bline now decays through its 8 kohm bleed, after vdda
+   has collapsed.
+
+2.3 Cascodes at 1.51 V during a slow supply ramp with en high
+   At fast and -40 C, Q4 reached 1.51 V with vdda near 1.75 V. Below about
+   2 V the PMOS mirror of the cascode-base generator has no headroom, the
+   replica current is missing, and the 20 kohm to 6 kohm divider left casc at
+   a quarter of vdda. The divider is now 1.85 kohm over 1.51 kohm, so casc
+   stays near vdda/2 without the replica current. The highest static value
+   over a vdd sweep from 1 to 2.7 V fell from 1.59 V to 1.37 V.
+
+3 Benches
+=========
+
+3.1 Reference current held iref above a collapsed vdd
+   In the first stress bench the receiver's reference was an ideal current
+   source, which went on pushing 150 uA into iref with vdd at 0 V, and en
+   stayed at 1.2 V while vddl was 0 V. The run stopped with "Timestep too
+   small" in the helper. The reference now has a compliance that follows
+   vdd, and clk and en swing to the bench's vddl.
+
+3.2 Timestep too small in a 0.6 us supply ramp at -40 C
+   With gear integration the helper stalled at slow and -40 C halfway up a
+   0.6 us ramp of vdd from 0 V. The ramps are now 1 us, as in the startup
+   bench, and the run completes at every corner.
+
+3.3 ngspice's interp option corrupts transient vectors
+   With ``option interp`` and the d_cosim timer in the deck, the saved
+   vectors held values of several kV (stress, tt). No bench uses the option.
