@@ -6,14 +6,14 @@ CONFIG  := signoff/bigbandlna.toml
 CORNERS := tt slow slow_cold fast
 CORNER  ?= tt
 TEMP    ?=
-JOBS    ?= 4
+JOBS    ?= $(shell nproc)
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 BENCHES := stagger sp nf wake stress pd power startup loop
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv cosim test check signoff corner $(BENCHES) layout drc lvs pex model datasheet clean
+.PHONY: all build venv cosim timer-test test check signoff corner $(BENCHES) layout drc lvs pex model datasheet clean
 
 all: build
 
@@ -29,6 +29,9 @@ build: venv cosim
 
 cosim:
 	$(MAKE) -C rtl cosim
+
+timer-test:
+	$(MAKE) -s -C rtl timer
 
 # ---- benches ------------------------------------------------------------------
 corner:
@@ -46,8 +49,13 @@ layout drc lvs pex model datasheet:
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: build
-	signoff run $(CONFIG) -j $(JOBS)
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || exit 1; \
+	done
 
 check: test signoff
 

@@ -46,7 +46,8 @@ Cload   rfout     0         50f
 * amplitude over half the EMF amplitude, the available amplitude. Measuring the
 * EMF on the same grid cancels the loss of the grid's linear interpolation.
 * wake_ns runs from en to the last window outside 1 dB of the mean gain from
-* 350 to 400 ns. Both en phases are run, and the larger wake time and the
+* 350 to 400 ns, and drift_db is how far the mean from 300 to 350 ns lies
+* from it, to show a slow tail. Both en phases are run, and the larger wake time and the
 * lower gain are printed. A boost that never ends voids the run, because its
 * measure fails and is used again.
 .control
@@ -88,6 +89,8 @@ foreach ten_value 5.2n 4.8n
   let mid     = time[window,last] - window*tstep/2
   let late    = mid gt 350n
   let final   = mean(gain*late)/mean(late)
+  let before  = (mid gt 300n) * (mid le 350n)
+  let drift   = abs(mean(gain*before)/mean(before) - final)
   let outside = abs(gain - final) gt 1
   meas tran t_en when v(en)={vddl/2} rise=1
   meas tran t_boost_end when v(boost)={vddl/2} fall=1
@@ -98,12 +101,14 @@ foreach ten_value 5.2n 4.8n
   if $phase = 0
     set wake_first = "$&wake"
     set gain_first = "$&final"
+    set drift_first = "$&drift"
     echo "en after a clk edge: boost $&boosted ns, wake $&wake ns, gain $&final dB"
   else
     echo "en before a clk edge: boost $&boosted ns, wake $&wake ns, gain $&final dB"
     let wake_ns = max(wake, $wake_first)
     let gain_db = min(final, $gain_first)
-    print wake_ns gain_db
+    let drift_db = max(drift, $drift_first)
+    print wake_ns gain_db drift_db
   end
   set phase = 1
 end

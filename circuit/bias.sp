@@ -23,6 +23,10 @@ XCbyp   bline  refb   cap_cmim     w=7u   l=7u                ; 75 fF
 
 *---- helper -------------------------------------------------------------------
 XQd2    vdda   vdda   hcol   vss   npn13G2  Nx=2              ; holds the helper at one V_BE
+* While vdda ramps with iref already on, the helper saturates and its
+* collector would float. A weak pull-down holds it, so the transient never
+* stalls there, and it keeps the helper's collector low in power-down.
+XRhc    hcol   vss    vss    rppd  w=1u   l=37.755u  b=27     ; 280 kohm
 XQh     hcol   iref   bline  vss   npn13G2  Nx=2              ; mA peaks while the filters charge
 XRbl    bline  vss    vss    rppd  w=1u   l=30.866u           ; 8 kohm, 100 uA bleed
 
@@ -59,5 +63,5 @@ XMci    iref   en_hv_b  vss  vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1
 *---- wire loads ---------------------------------------------------------------
 Cw1     bline  vss    20f                                     ; bias line to both stages
 Cw2     casc   vss    20f
-Cw3     hcol   vss    20f                                     ; helper collector, floats while the helper is off
+Cw3     hcol   vss    20f                                     ; helper collector
 .ends bias

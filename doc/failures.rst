@@ -44,6 +44,17 @@ the corner named.
    opened every path around the loop, and the bench reported a 22 MHz
    crossover. The bench now holds bline.
 
+1.8 Helper stalled the wake transient while vdda ramped
+   The wake bench stopped with "Timestep too small" in the helper at 12.5 ns
+   (tt, then slow_cold). With iref already on and vdda still below two V_BE,
+   the helper saturates and its collector node floats between two junctions
+   that carry no current. A 20 fF wire load alone fixed tt but not slow_cold.
+   A 100 kohm resistor across the helper's collector diode fixed the
+   transient but failed the operating point at slow_cold and let the helper
+   reach 1.66 V in power-down at fast and 85 C, because it held the collector
+   at vdda while the helper was off. A 280 kohm pull-down from the helper's
+   collector to vss holds the node in both cases.
+
 2 Overstress
 ============
 
@@ -69,21 +80,47 @@ the corner named.
    stays near vdda/2 without the replica current. The highest static value
    over a vdd sweep from 1 to 2.7 V fell from 1.59 V to 1.37 V.
 
-3 Benches
+3 Control path and timer
+========================
+
+3.1 Clock gate made an extra edge
+   The first gate, clk and en, made an extra rising edge when en rose while
+   clk was high, and boost was 45 to 50 ns. The gate now holds the clock high
+   while boost is low (clk or not boost), and the timer testbench catches the
+   AND form.
+
+3.2 Timer outputs unknown at the first enable
+   With en starting at 0 the flops never saw a clear edge. The testbench now
+   starts en unknown and drives it low, as at power-up.
+
+3.3 Slow complementary output of the level shifter
+   Latch loads of 1 um by 1.5 um gave 2.4 ns on out_b. They are now 0.8 um
+   long, for 1.4 to 1.6 ns.
+
+4 Benches
 =========
 
-3.1 Reference current held iref above a collapsed vdd
+4.1 Reference current held iref above a collapsed vdd
    In the first stress bench the receiver's reference was an ideal current
    source, which went on pushing 150 uA into iref with vdd at 0 V, and en
    stayed at 1.2 V while vddl was 0 V. The run stopped with "Timestep too
    small" in the helper. The reference now has a compliance that follows
    vdd, and clk and en swing to the bench's vddl.
 
-3.2 Timestep too small in a 0.6 us supply ramp at -40 C
+4.2 Timestep too small in a 0.6 us supply ramp at -40 C
    With gear integration the helper stalled at slow and -40 C halfway up a
    0.6 us ramp of vdd from 0 V. The ramps are now 1 us, as in the startup
    bench, and the run completes at every corner.
 
-3.3 ngspice's interp option corrupts transient vectors
+4.3 ngspice's interp option corrupts transient vectors
    With ``option interp`` and the d_cosim timer in the deck, the saved
    vectors held values of several kV (stress, tt). No bench uses the option.
+
+4.4 Wake gain read 0.11 dB low
+   Linear interpolation of the output onto the uniform grid of the envelope
+   lowered the gain. The source EMF is now taken on the same grid and the
+   gain is their ratio.
+
+4.5 Icarus 13 reports a known concatenation as unknown
+   ``$isunknown`` on a concatenation returned 1 for known values, so every
+   sample counted as unknown. The testbench checks each bit.

@@ -1,0 +1,26 @@
+# ==============================================================================
+# test_make.py  Corner selection of the bench targets
+# ==============================================================================
+
+import pathlib
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def run_make(*arguments):
+    return subprocess.run(["make", "-s", "-C", str(ROOT), *arguments],
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_unknown_corner_stops_with_the_list():
+    done = run_make("nf", "CORNER=nokit")
+    assert done.returncode != 0
+    assert "unknown corner 'nokit'" in done.stderr
+    for corner in ("tt", "slow", "slow_cold", "fast"):
+        assert corner in done.stderr.split("corners are:")[1].split()
+
+
+def test_known_corner_passes_the_check():
+    done = run_make("corner", "CORNER=slow_cold")
+    assert done.returncode == 0, done.stderr
