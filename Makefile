@@ -13,7 +13,7 @@ BENCHES := stagger sp nf wake stress pd power startup loop
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv cosim timer-test test check signoff corner $(BENCHES) layout drc lvs pex model datasheet clean
+.PHONY: all build venv cosim cells timer-test test check signoff corner $(BENCHES) layout drc lvs pex model datasheet clean
 
 all: build
 
@@ -25,10 +25,13 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-build: venv cosim
+build: venv cosim cells
 
 cosim:
 	$(MAKE) -C rtl cosim
+
+cells:
+	$(MAKE) -C rtl cells
 
 timer-test:
 	$(MAKE) -s -C rtl timer

@@ -5,8 +5,10 @@
 
 .include ../circuit/bigbandlna.sp
 
-*---- one amplifier with its bench ---------------------------------------------
-.subckt loop_rig boost_level=0 hold=1e-18
+.param boost_level = 0
+.param hold        = 1e-18
+
+*---- amplifier with its bench -------------------------------------------------
 Vdd     vdd_src   0         {vdd}
 Rdd     vdd_src   vdd_r     0.1
 Ldd     vdd_r     vdd       1n
@@ -36,46 +38,56 @@ Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
 * T = Z_held / Z_closed - 1. This agrees within a degree with an L/C break
 * at the helper's base, whose input impedance is far above the pin's.
 Chold   xdut.bline   0      {hold}
-.ends loop_rig
 
-*---- boost low and high, each closed and held ---------------------------------
-Xclosed       loop_rig  boost_level=0       hold=1e-18
-Xheld         loop_rig  boost_level=0       hold=1
-Xclosed_boost loop_rig  boost_level={vddl}  hold=1e-18
-Xheld_boost   loop_rig  boost_level={vddl}  hold=1
+.csparam boost_high = {vddl}
 
 *---- return ratio and phase margin --------------------------------------------
+* Each of the four cases is its own run, so each operating point is solved
+* for one amplifier at a time.
 .control
+alterparam hold = 1e-18
+reset
 ac dec 40 1e3 1e11
-let t_low      = v(xheld.iref)/v(xclosed.iref) - 1
-let t_high     = v(xheld_boost.iref)/v(xclosed_boost.iref) - 1
-let mag_low    = mag(t_low)
-let mag_high   = mag(t_high)
-let phase_low  = 180/pi*cph(t_low)
-let phase_high = 180/pi*cph(t_high)
+alterparam hold = 1
+reset
+ac dec 40 1e3 1e11
+alterparam boost_level = $&boost_high
+alterparam hold = 1e-18
+reset
+ac dec 40 1e3 1e11
+alterparam hold = 1
+reset
+ac dec 40 1e3 1e11
 
-meas ac fc_low  when mag_low=1  fall=last
-meas ac fc_high when mag_high=1 fall=last
-meas ac ph_low  find phase_low  when mag_low=1  fall=last
-meas ac ph_high find phase_high when mag_high=1 fall=last
+* Plots ac1 and ac2 hold boost low, closed and held; ac3 and ac4 boost high.
+foreach level 0 1
+  if $level = 0
+    setplot ac2
+    let t_loop = v(iref)/ac1.v(iref) - 1
+  else
+    setplot ac4
+    let t_loop = v(iref)/ac3.v(iref) - 1
+  end
+  let mag_loop = mag(t_loop)
+  let phase_loop = 180/pi*cph(t_loop)
+  meas ac fc when mag_loop=1 fall=last
+  meas ac ph find phase_loop when mag_loop=1 fall=last
 
 * Self-heating of the reference makes the return ratio negative at low
 * frequency, so its phase starts at either -180 or +180 degrees. Fold it
 * onto the -180 branch.
-if ph_low > 0
-  let ph_low = ph_low - 360
+  if ph > 0
+    let ph = ph - 360
+  end
+  let margin = 180 + ph
+  let crossover = fc/1e6
+  if $level = 0
+    echo "pm_deg = $&margin"
+    echo "fc_mhz = $&crossover"
+  else
+    echo "pm_boost_deg = $&margin"
+    echo "fc_boost_mhz = $&crossover"
+  end
 end
-if ph_high > 0
-  let ph_high = ph_high - 360
-end
-
-let pm_deg       = 180 + ph_low
-let pm_boost_deg = 180 + ph_high
-let fc_mhz       = fc_low/1e6
-let fc_boost_mhz = fc_high/1e6
-echo "pm_deg = $&pm_deg"
-echo "pm_boost_deg = $&pm_boost_deg"
-echo "fc_mhz = $&fc_mhz"
-echo "fc_boost_mhz = $&fc_boost_mhz"
 .endc
 .end

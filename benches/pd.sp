@@ -5,15 +5,21 @@
 
 .include ../circuit/bigbandlna.sp
 .include fixture.sp
+.include $ROOT/build/timer/booster_timer_cells.sp
+
+.param tclk = 5n
 
 Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+Xtimer  clk   en     boost  vddl  0  booster_timer
 
-*---- en low, reference off, boost low --------------------------------------------------
+*---- en low, reference off, clock running -------------------------------------------
+* The timer is included as its synthesised standard cells on vddl, because a
+* cell that still sees the clock draws supply current in power-down.
 Ven     en_src    0         0
 Ren     en_src    en        50
 Vref    ref_on    0         0
-Vbst    boost_src 0         0
-Rbst    boost_src boost     50
+Vclk    clk_src   0         pulse(0 {vddl} 0 100p 100p {tclk/2-100p} {tclk})
+Rclk    clk_src   clk       50
 
 Rsrc    rfin      0         50
 Cload   rfout     0         50f

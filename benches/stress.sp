@@ -65,6 +65,7 @@ let vce_qd1   = v(iref)              - v(xdut.xbias.refc)
 let vce_qref  = v(xdut.xbias.refc)   - v(xdut.xbias.refe)
 let vce_qd2   = v(xdut.vdda)         - v(xdut.xbias.hcol)
 let vce_qh    = v(xdut.xbias.hcol)   - v(xdut.bline)
+let vce_qd2r  = v(xdut.xbias.hcol)   - v(xdut.vdda)
 let vce_qcm   = v(xdut.xbias.cmc)    - v(xdut.xbias.cme)
 let vce_qd3   = v(xdut.xbias.pgate)  - v(xdut.xbias.cmc)
 let vce_qr    = v(xdut.casc)         - v(xdut.xbias.half)
@@ -73,7 +74,7 @@ let vce_qp2   = v(xdut.xboost.pd1)
 
 let vce_max_v = 0
 set vce_device = none
-foreach device q1 q2 q3 q4 qd1 qref qd2 qh qcm qd3 qr qp1 qp2
+foreach device q1 q2 q3 q4 qd1 qref qd2 qd2r qh qcm qd3 qr qp1 qp2
   meas tran peak_$device max vce_$device
   if peak_$device > vce_max_v
     let vce_max_v = peak_$device

@@ -24,10 +24,13 @@ XCbyp   bline  refb   cap_cmim     w=7u   l=7u                ; 75 fF
 *---- helper -------------------------------------------------------------------
 XQd2    vdda   vdda   hcol   vss   npn13G2  Nx=2              ; holds the helper at one V_BE
 * While vdda ramps with iref already on, the helper saturates and its
-* collector would float. A weak pull-down holds it, so the transient never
-* stalls there, and it keeps the helper's collector low in power-down.
+* collector would float above vdda. XQd2r returns that current to vdda and
+* the pull-down holds the node in power-down. Self-heating is off in the
+* helper alone: the loop sets bline, so its temperature does not enter the
+* mirror, and with it on the saturated helper stalled the transient at -40 C.
+XQd2r   hcol   hcol   vdda   vss   npn13G2  Nx=1              ; reverse diode, off in operation
 XRhc    hcol   vss    vss    rppd  w=1u   l=37.755u  b=27     ; 280 kohm
-XQh     hcol   iref   bline  vss   npn13G2  Nx=2              ; mA peaks while the filters charge
+XQh     hcol   iref   bline  vss   npn13G2  Nx=2  selft=0     ; mA peaks while the filters charge
 XRbl    bline  vss    vss    rppd  w=1u   l=30.866u           ; 8 kohm, 100 uA bleed
 
 *---- noise filters ------------------------------------------------------------

@@ -94,9 +94,10 @@ given, or as part of the whole ``signoff run`` in CI.
    * - M3
      - A transient's final value can hide a slow tail.
      - minor
-     - The wake bench also gives the settled transient gain, which the gain
-       rows hold.
-     - wake (rows function, function_typical).
+     - The wake bench prints how far the mean gain from 300 to 350 ns lies
+       from the settled gain, and its settled gain was compared with S21 at
+       18 GHz (section 2).
+     - wake (project row wake_settled, at most 0.1 dB).
    * - M4
      - One en phase against clk hides 5 ns of synchronizer spread.
      - minor
@@ -145,8 +146,10 @@ given, or as part of the whole ``signoff run`` in CI.
      - serious
      - The timer gates its clock with en ahead of every flop, and stops it
        after the boost interval.
-     - timer bench; the pd bench does not yet hold the timer's cells as
-       transistors, which signoff/pending lists.
+     - timer bench, which checks that the gated clock stays still in
+       power-down and after the boost interval, and pd (row
+       power_down_current), which holds the timer as its synthesised
+       standard cells on vddl with the 200 MHz clock running.
    * - C2
      - During boost the filter capacitors sit inside the bias loop, whose
        stability was checked only with boost low.
@@ -161,3 +164,91 @@ given, or as part of the whole ``signoff run`` in CI.
      - The wake bench runs en just before and just after a clk edge and
        prints the larger wake_ns.
      - wake (row wake_up).
+
+2 Recorded runs
+===============
+
+Two findings ask for runs outside the rows. They were run on the schematic
+with the commands below, and their figures are kept here.
+
+The first table gives S21 with and without the bench's 1 nH supply
+inductance (finding R1), from
+``signoff sim signoff/bigbandlna.toml sp --corner tt,slow,fast --samples 0 --at lsup=0,1n``.
+The lowest S21 and the flatness across the band move by 0.012 dB at most,
+well inside 0.2 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - s21_min_db, 0 nH
+     - s21_min_db, 1 nH
+     - flatness_db, 0 nH
+     - flatness_db, 1 nH
+   * - tt
+     - 16.109
+     - 16.103
+     - 1.354
+     - 1.360
+   * - slow
+     - 14.854
+     - 14.850
+     - 1.514
+     - 1.518
+   * - fast
+     - 17.528
+     - 17.516
+     - 0.867
+     - 0.876
+
+The second table gives the stage currents after a supply ramp with vdd at both
+ends of its range (findings R5 and R6), from
+``signoff sim signoff/bigbandlna.toml startup --corner tt,slow_cold,fast --at vdd=2.375,2.625``.
+Each row of startup also runs at -40 and 85 C. Every value lies inside the
+rows' 20 % window, and the output stage runs up to 8 % below 4.5 mA, because
+one reference emitter resistor cannot copy both emitter coils.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - istage1_ma at 2.375 V
+     - istage1_ma at 2.625 V
+     - istage2_ma at 2.375 V
+     - istage2_ma at 2.625 V
+   * - tt, -40 C
+     - 3.069
+     - 3.124
+     - 4.187
+     - 4.254
+   * - tt, 85 C
+     - 3.094
+     - 3.157
+     - 4.392
+     - 4.475
+   * - slow_cold, -40 C
+     - 3.056
+     - 3.098
+     - 4.252
+     - 4.306
+   * - slow_cold, 85 C
+     - 3.070
+     - 3.111
+     - 4.430
+     - 4.486
+   * - fast, -40 C
+     - 3.077
+     - 3.142
+     - 4.127
+     - 4.202
+   * - fast, 85 C
+     - 3.114
+     - 3.197
+     - 4.354
+     - 4.458
+
+The wake bench's settled transient gain at 18 GHz was compared by hand with
+S21 at 18 GHz from the Touchstone file of the sp bench of the same
+``signoff run``: 17.405 against 17.451 dB at tt, 16.321 against 16.368 dB at
+slow and 18.349 against 18.393 dB at fast. The wake bench's own drift_db row
+holds the slow-tail check of finding M3.

@@ -44,16 +44,30 @@ the corner named.
    opened every path around the loop, and the bench reported a 22 MHz
    crossover. The bench now holds bline.
 
-1.8 Helper stalled the wake transient while vdda ramped
-   The wake bench stopped with "Timestep too small" in the helper at 12.5 ns
-   (tt, then slow_cold). With iref already on and vdda still below two V_BE,
-   the helper saturates and its collector node floats between two junctions
-   that carry no current. A 20 fF wire load alone fixed tt but not slow_cold.
-   A 100 kohm resistor across the helper's collector diode fixed the
-   transient but failed the operating point at slow_cold and let the helper
-   reach 1.66 V in power-down at fast and 85 C, because it held the collector
-   at vdda while the helper was off. A 280 kohm pull-down from the helper's
-   collector to vss holds the node in both cases.
+1.8 Helper stalled the transient while vdda ramped
+   The wake and stress benches stopped with "Timestep too small" in the
+   helper, about 10 ns after en rose, at one corner or another (wake at tt
+   and slow_cold, stress at slow and -40 C). With iref already on and vdda
+   still below two V_BE, the helper saturates deeply and its collector
+   floats between junctions that carry no current. These were tried, each on
+   the failing runs, and each moved the stall to another corner: a 20 fF wire
+   load on the collector, a 100 kohm resistor across the collector diode
+   (which also failed the operating point at slow_cold and let the helper
+   reach 1.66 V in power-down), a 280 kohm pull-down, self-heating off in the
+   helper alone, a 150 ohm emitter resistor, reltol of 1e-3, and a hold that
+   clamped iref until vdda passed about 1.3 V (which left vdda up without
+   stage current for a few ns and put 1.54 V on Q1 and 1.60 V on the casc
+   copy at fast). What passes at every corner is the pull-down together with
+   a reverse diode from the helper's collector to vdda, which gives the
+   saturated helper's collector current a path, and self-heating off in the
+   helper. The loop sets bline, so the helper's temperature does not enter
+   the mirror.
+
+1.9 Loop bench lost its operating point at slow_cold
+   The first loop bench held four copies of the amplifier in one circuit
+   (boost low and high, each closed and held), and its operating point failed
+   at slow_cold after small changes elsewhere. The bench now runs the four
+   cases one after another, each with one amplifier.
 
 2 Overstress
 ============
@@ -124,3 +138,21 @@ the corner named.
 4.5 Icarus 13 reports a known concatenation as unknown
    ``$isunknown`` on a concatenation returned 1 for known values, so every
    sample counted as unknown. The testbench checks each bit.
+
+4.6 A node name shadowed a parameter in the control section
+   ``$&vddl`` in the loop bench's control section gave the AC vector of the
+   node vddl, not the corner's parameter, so the boosted case ran with boost
+   low and printed the same margin twice. The parameter is passed under
+   another name (``.csparam boost_high``).
+
+5 Power-down
+============
+
+5.1 The timer's clock gate drew 1 uA in power-down
+   With the timer's synthesised cells on vddl and the clock running, the pd
+   bench read 1.01 uA at tt and 1.43 uA at fast, against 0.035 and 0.073 uA
+   with boost held by a source. Yosys mapped the gate, clk or not boost, to
+   sg13g2_nand2b_1 with clk on its inverted input, and that cell's input
+   inverter toggled with the clock. The gate is now placed by hand in the RTL
+   under SYNTHESIS, as an or2 with clk on its B input and an inverter on
+   boost.

@@ -7,11 +7,13 @@ TIMER_DIR ?= $(ROOT)/build/timer
 COSIM_DIR ?= $(ROOT)/build/cosim
 
 COSIM_LIB := $(COSIM_DIR)/booster_timer_cosim.so
+CELLS_DIR := $(ROOT)/build/timer
+CELLS_NET := $(CELLS_DIR)/booster_timer_cells.sp
 SOURCES   := $(CURDIR)/booster_timer_cosim.v $(CURDIR)/booster_timer.sv
 
-.PHONY: all timer cosim clean
+.PHONY: all timer cosim cells clean
 
-all: cosim timer
+all: cosim timer cells
 
 # ---- Icarus testbench ---------------------------------------------------------
 # The testbench prints "failures = N". A compile or run error stops make
@@ -34,5 +36,17 @@ $(COSIM_LIB): $(SOURCES)
 	cd $(COSIM_DIR) && ngspice vlnggen -- -sv -Wall --top-module booster_timer_cosim $(SOURCES)
 	test -f $@
 
+# ---- standard-cell netlist ----------------------------------------------------
+# The power-down bench includes this netlist from build/timer by a fixed path.
+# write_spice guesses the node order of a cell it has no blackbox for, so that
+# warning is made an error.
+cells: $(CELLS_NET)
+
+$(CELLS_NET): booster_timer.sv synth_timer.tcl
+	@mkdir -p $(CELLS_DIR)
+	rm -f $@
+	cd $(CELLS_DIR) && yosys -q -e 'Guessing order of ports' -l synth_timer.log -c $(CURDIR)/synth_timer.tcl
+	test -f $@
+
 clean:
-	rm -rf $(TIMER_DIR) $(COSIM_LIB) $(COSIM_DIR)/booster_timer_cosim_obj_dir
+	rm -rf $(TIMER_DIR) $(CELLS_DIR) $(COSIM_LIB) $(COSIM_DIR)/booster_timer_cosim_obj_dir

@@ -24,7 +24,17 @@ module booster_timer #(
     // en rises, and done only rises just after a rising edge, while clk is
     // still high. A low pulse cut short by en can only disturb sync_first,
     // because every other flop then has its own output at its input.
+    // In synthesis the gate is placed by hand as an or2 with clk on its B
+    // input, because the mapper otherwise picks a cell whose input inverter
+    // toggles with clk in power-down.
+`ifdef SYNTHESIS
+    logic boost_n;
+
+    sg13g2_inv_1 boost_inverter (.A(boost), .Y(boost_n));
+    sg13g2_or2_1 clock_gate     (.A(boost_n), .B(clk), .X(clk_gated));
+`else
     assign clk_gated = clk | ~boost;
+`endif
 
     // ---- release synchronizer -----------------------------------------------
     always_ff @(posedge clk_gated or negedge en) begin

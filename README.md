@@ -57,7 +57,43 @@ limits: tt (2.5 V, 27 C), slow (ss, worst-case passives and HBT, 2.375 V,
 2.625 V, -40 C). Rows that name temperatures run at each of them at every
 corner. The table gives the value at tt and the worst value over all corners.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst, at | Source |
+|---|---|---|---|---|
+| Gain, lowest S21 from 12 to 24 GHz | at least 12 dB | 16.10 dB | 14.85 dB, slow | schematic, sp |
+| Gain over ten mismatch samples | at least 12 dB | | 15.66 dB, tt sample 10 | schematic, sp |
+| Noise figure, highest from 12 to 24 GHz | at most 5 dB | 2.57 dB | 3.41 dB, slow | schematic, nf |
+| Input match, highest S11 from 12 to 24 GHz | at most -6 dB | -9.07 dB | -8.29 dB, slow | schematic, sp |
+| Wake-up to within 1 dB of settled gain | at most 100 ns | 36.95 ns | 36.95 ns, tt | schematic, wake |
+| Power-down current at 85 C | at most 2 uA | 0.066 uA | 0.279 uA, fast | schematic, pd |
+| Supply power | at most 40 mW | 21.69 mW | tt only | schematic, power |
+| IIP3 at 18 GHz | at least -12 dBm | not built | | model |
+| Stability, lowest K from 0.1 to 100 GHz | above 1 | 5.87 | 3.38, fast | schematic, sp |
+| Stability, lowest B1 from 0.1 to 100 GHz | above 0 | 0.0055 | 0.0037, fast | schematic, sp |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.37 V | 1.38 V, fast at 85 C | schematic, stress |
+| Input-stage current after start-up | 2.4 to 3.6 mA | 3.09 to 3.12 mA | 3.06 to 3.20 mA | schematic, startup |
+| Output-stage current after start-up | 3.6 to 5.4 mA | 4.22 to 4.42 mA | 4.20 to 4.46 mA | schematic, startup |
+| Settled gain of an 18 GHz tone after enable | at least 12 dB | 17.40 dB | 16.32 dB, slow | schematic, wake |
+| Model gain against S21 at 18 GHz | at most 0.7 dB | not built | | model |
+| Timer testbench failures | 0 | 0 | | RTL, timer |
+| Timer slack and routing | no negative slack, no violation | not built | | flow |
+| Noise figure at tt (stretch) | at most 4 dB | 2.57 dB | | schematic, nf |
+| Gain flatness (stretch) | at most 1.5 dB | 1.36 dB | 1.52 dB, slow (missed) | schematic, sp |
+
+The project adds rows of its own, given in the next table.
+
+| Row | Limit | tt | Worst, at | Source |
+|---|---|---|---|---|
+| Input-stage peak | 20 to 28 GHz | 25.1 GHz | 23.4 to 26.6 GHz | schematic, stagger |
+| Output-stage peak | 10 to 15 GHz | 12.7 GHz | 11.7 to 13.5 GHz | schematic, stagger |
+| Bias loop phase margin, boost low | at least 60 degrees | 87.4 | 85.7, fast | schematic, loop |
+| Bias loop phase margin, boost high | at least 60 degrees | 85.2 | 81.2, fast | schematic, loop |
+| Settled gain drift, 300 to 350 ns against 350 to 400 ns | at most 0.1 dB | below 0.001 dB | below 0.001 dB | schematic, wake |
+
+All figures come from one run of `signoff run signoff/bigbandlna.toml` on the
+schematic, at the commit that added this table. Its verdict was SIGNOFF OPEN,
+because the model, the timer's flow and the layout are not built yet and
+stand in signoff/pending. The noise figure is an estimate from .noise with a
+noiseless 50 ohm source and load, referred to 290 K.
 
 ## 3 Use
 
