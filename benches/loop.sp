@@ -4,27 +4,10 @@
 *===============================================================================
 
 .include ../circuit/bigbandlna.sp
+.include static.sp
 
-.param boost_level = 0
-.param hold        = 1e-18
-
-*---- amplifier with its bench -------------------------------------------------
-Vdd     vdd_src   0         {vdd}
-Rdd     vdd_src   vdd_r     0.1
-Ldd     vdd_r     vdd       1n
-Vddl    vddl_src  0         {vddl}
-Rddl    vddl_src  vddl_r    0.1
-Lddl    vddl_r    vddl      1n
-
-Ven     en_src    0         {vddl}
-Ren     en_src    en        50
-Vbst    boost_src 0         {boost_level}
-Rbst    boost_src boost     50
-
-Gref    vdd       iref      ref_on    0         150u
-Rref    vdd       iref      100meg
-Cref    vdd       iref      0.2p
-Vref    ref_on    0         dc 1 ac 1                      ; test current
+.param hold   = 1e-18
+.param ref_ac = 1                                   ; test current into iref
 
 Rsrc    rfin      0         50
 Cload   rfout     0         50f

@@ -2,6 +2,8 @@
 # common.py  Band limits and input checks
 # ==============================================================================
 
+import sys
+
 import numpy as np
 
 
@@ -36,3 +38,16 @@ def in_band(frequency, values, fmin, fmax):
     inside = (frequency > fmin) & (frequency < fmax)
     edges = np.interp([fmin, fmax], frequency, values)
     return np.concatenate([edges[:1], values[inside], edges[1:]])
+
+
+def print_figures(program, compute):
+    """Print compute()'s figures as 'name = value' lines; the exit code."""
+    try:
+        values = compute()
+    except MeasurementError as error:
+        print(f"{program}: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+    return 0

@@ -24,7 +24,7 @@ import sys
 
 import numpy as np
 
-from measure.common import MeasurementError, check_sweep, in_band
+from measure.common import MeasurementError, check_sweep, in_band, print_figures
 
 BOLTZMANN = 1.380649e-23    # J/K, exact in the SI
 T0        = 290.0           # K, reference temperature of the noise figure
@@ -98,15 +98,8 @@ def main(argv=None):
         print("measure.noise: error: need 0 < fmin < fmax and rs > 0", file=sys.stderr)
         return 2
 
-    try:
-        values = figures(arguments.file, arguments.fmin, arguments.fmax, arguments.rs)
-    except MeasurementError as error:
-        print(f"measure.noise: error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return print_figures("measure.noise", lambda: figures(
+        arguments.file, arguments.fmin, arguments.fmax, arguments.rs))
 
 
 if __name__ == "__main__":

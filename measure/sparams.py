@@ -14,7 +14,7 @@ import warnings
 import numpy as np
 import skrf
 
-from measure.common import MeasurementError, check_sweep, in_band
+from measure.common import MeasurementError, check_sweep, in_band, print_figures
 
 #---- bands --------------------------------------------------------------------
 BAND_MIN       = 12e9      # Hz, gain and match
@@ -118,15 +118,7 @@ def main(argv=None):
     parser.add_argument("file", help="two-port Touchstone file, 50 ohm")
     arguments = parser.parse_args(argv)
 
-    try:
-        values = figures(arguments.file)
-    except MeasurementError as error:
-        print(f"measure.sparams: error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return print_figures("measure.sparams", lambda: figures(arguments.file))
 
 
 if __name__ == "__main__":
