@@ -125,6 +125,6 @@ The test command is `make check`, which CI runs through .ci/run.
 
 ## 5 Tools
 
-ngspice 45, Verilator and Icarus Verilog must be on PATH, and the kit must be
+ngspice 45, Verilator, Icarus Verilog and Yosys must be on PATH, and the kit must be
 under PDK_ROOT (ihp-sg13g2). Python 3 with numpy, scipy, scikit-rf, pytest and
 matplotlib is installed into .venv by make.
