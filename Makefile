@@ -9,7 +9,7 @@ TEMP    ?=
 JOBS    ?= $(shell nproc)
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
-BENCHES := stagger sp nf wake stress pd power startup loop
+BENCHES := stagger sp nf wake stress pd power startup loop tone
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
