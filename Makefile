@@ -13,7 +13,7 @@ BENCHES := stagger sp nf wake stress pd power startup loop tone
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv cosim cells timer-test test check signoff corner $(BENCHES) layout drc lvs pex model datasheet clean
+.PHONY: all build venv cosim cells timer-test test check signoff corner $(BENCHES) two-tone layout drc lvs pex model datasheet clean
 
 all: build
 
@@ -43,6 +43,20 @@ corner:
 
 $(BENCHES): corner build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) -j $(JOBS) --out build/sim/$@
+
+# ---- records outside CI -------------------------------------------------------
+# The records configuration sits below signoff/, so the sign-off loop skips it.
+RECORDS          := signoff/extra/records.toml
+TWO_TONE_CORNERS ?= tt,fast
+TWO_TONE_RUN     := signoff sim $(RECORDS) tone two_tone --corner $(TWO_TONE_CORNERS)
+
+two-tone: build
+	$(TWO_TONE_RUN) -j $(JOBS) --out build/sim/two-tone
+	mkdir -p build/records
+	$(PYTHON) -m measure.iip3 table build/sim/two-tone/spec/values.csv \
+	  --run "$(TWO_TONE_RUN)" > build/records/iip3.rst.part
+	mv build/records/iip3.rst.part build/records/iip3.rst
+	cat build/records/iip3.rst
 
 # ---- not built yet --------------------------------------------------------------
 layout drc lvs pex model datasheet:
