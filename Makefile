@@ -10,10 +10,12 @@ JOBS    ?= $(shell nproc)
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 BENCHES := stagger sp nf wake stress pd power startup loop
+PYTHON_EXE ?= /opt/eda/bin/python3
+GDS     := build/layout/core.gds
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv cosim cells timer-test test check signoff corner $(BENCHES) layout drc lvs pex model datasheet clean
+.PHONY: all build venv cosim cells timer-test test check signoff corner $(BENCHES) layout drc lvs pex plot model datasheet clean
 
 all: build
 
@@ -25,7 +27,7 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-build: venv cosim cells
+build: venv cosim cells layout
 
 cosim:
 	$(MAKE) -C rtl cosim
@@ -44,8 +46,26 @@ corner:
 $(BENCHES): corner build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) -j $(JOBS) --out build/sim/$@
 
+# ---- layout of the core ----------------------------------------------------------
+# The GDS is always drawn afresh from the script, so a patched script is seen.
+layout:
+	@command -v $(PYTHON_EXE) >/dev/null 2>&1 || \
+	  { echo "make layout: PYTHON_EXE=$(PYTHON_EXE) is not there; point it to a Python with KLayout's klayout module" >&2; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
+	  { echo "make layout: $(PYTHON_EXE) has no klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/core.py $(GDS)
+
+drc lvs: layout
+	signoff run signoff/core.toml --only $@
+
+pex: layout
+	signoff extract signoff/core.toml core
+
+plot: layout
+	$(PYTHON_EXE) layout/plot_core.py $(GDS) doc/core_layout.png
+
 # ---- not built yet --------------------------------------------------------------
-layout drc lvs pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 1
 
 # ---- tests and sign-off ---------------------------------------------------------

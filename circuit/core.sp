@@ -52,9 +52,4 @@ XRs2   vdda  s2    vss  rsil  w=4u l=4.4u         ; 10 ohm, 45 mV
 XCs2a  s2    vss   cap_cmim  w=58u l=58u
 XCs2b  s2    vss   cap_cmim  w=58u l=58u
 
-*---- estimated wire loads ---------------------------------------------------------
-Cw1    c1    vss   8f
-Cw2    c2    vss   10f
-Cwb1   b1    vss   5f
-Cwb2   b2    vss   5f
 .ends core
