@@ -140,10 +140,11 @@ def stage(x0, count, y1, bus_y):
             cuts(1, x + finger - 0.2, y1 + 1.06, x + finger + 0.2, y1 + 1.42)
             wire(2, x + finger - 0.3, y1 + 1.06, x + finger + 0.3, y2)
 
-        # upper collector: widened Metal1, short stacks up to the Metal3 strip
-        wire(1, x + COLLECTOR[0], y2 + COLLECTOR[1], x + COLLECTOR[2], y2 + 2.2)
-        for tap in (1.85, MIDDLE, 14.8):
-            stack(1, 3, x + tap - 0.45, y2 + 1.5, x + tap + 0.45, y2 + 2.2)
+        # upper collector: taps from the PCell's strip up to the Metal3 strip
+        for tap in (1.85, 6.475, 10.175, 14.8):
+            wire(2, x + tap - 0.45, y2 + 1.06, x + tap + 0.45, y2 + 2.2)
+            cuts(1, x + tap - 0.45, y2 + 1.06, x + tap + 0.45, y2 + 1.42)
+            cuts(2, x + tap - 0.45, y2 + 1.5, x + tap + 0.45, y2 + 2.2)
 
     # middle node joined across the gaps on the lower collectors
     for x in xs[:-1]:
@@ -173,7 +174,7 @@ def stage(x0, count, y1, bus_y):
 #---- floor plan ---------------------------------------------------------------
 # The signal path runs left to right along the bottom, the supply capacitors
 # stand above the interstage, and every y below is in um from the bottom edge.
-Y1, BUS, TIER = 9.0, 2.6, 31.5
+Y1, BUS = 9.0, 2.6
 WIDTH = 298.8
 
 # vss rail along the bottom edge
@@ -192,11 +193,11 @@ for centre, name in ((centre1, "e1"), (centre2, "e2")):
     wire(7, centre - 1.5, 0.0, centre + 1.5, E_BAR[1])
     pin(7, name, centre - 1.5, 0.0, centre + 1.5, 3.0)
 
-# collector coil pins above the middle of each stage
+# collector coil pins just above the middle of each stage
 for centre, name in ((centre1, "c1"), (centre2, "c2")):
-    stack(3, 7, centre - 1.5, C_STRIP[0], centre + 1.5, C_STRIP[0] + 2.0)
-    wire(7, centre - 1.5, C_STRIP[0], centre + 1.5, TIER)
-    pin(7, name, centre - 1.5, TIER - 3.0, centre + 1.5, TIER)
+    stack(3, 7, centre - 1.5, C_STRIP[0], centre + 1.5, C_STRIP[0] + 3.0)
+    wire(7, centre - 1.0, C_STRIP[0], centre + 1.0, C_STRIP[0] + 6.5)
+    pin(7, name, centre - 1.0, C_STRIP[0] + 3.5, centre + 1.0, C_STRIP[0] + 6.5)
 
 #---- input: Cin and Cf1 on one bottom plate, b1 ----------------------------------
 cin = mim(1.0, 2.0, 28)
@@ -227,8 +228,8 @@ wire(7, cf1[2] - 1.0, high[1], 60.9, high[1] + 2.0)
 
 #---- stage 1 collector: RL1 and Cc -----------------------------------------------
 low, high = resistor("rppd", 88.8, 21.0, 2, 2.1)
-stack(1, 3, 88.8, C_STRIP[1] - 0.8, 90.8, C_STRIP[1])
-wire(1, low[0], C_STRIP[1] - 0.8, low[2], low[3])
+stack(1, 3, 88.8, C_STRIP[0] + 0.2, 90.8, C_STRIP[1] + 0.4)
+wire(1, low[0], C_STRIP[1] - 0.4, low[2], low[3])
 stack(1, 5, 88.8, high[1], 90.8, high[3] + 0.6)
 wire(5, 88.8, high[1], 90.8, 36.0)
 
@@ -260,11 +261,11 @@ stack(1, 7, 177.4, high[1], 180.4, high[1] + 2.0)
 wire(7, cf2[2] - 1.0, high[1], 180.4, high[1] + 2.0)
 
 #---- stage 2 collector: RL2, Cout, rfout --------------------------------------------
-low, high = resistor("rppd", 214.4, 21.0, 2, 1.3)
-stack(1, 3, 214.4, C_STRIP[1] - 0.8, 216.4, C_STRIP[1])
-wire(1, low[0], C_STRIP[1] - 0.8, low[2], low[3])
-stack(1, 5, 214.4, high[1], 216.4, high[3] + 0.6)
-wire(5, 214.4, high[1], 216.4, 36.0)
+low, high = resistor("rppd", 212.8, 21.0, 2, 1.3)
+stack(1, 3, 212.8, C_STRIP[0] + 0.2, 214.8, C_STRIP[1] + 0.4)
+wire(1, low[0], C_STRIP[1] - 0.4, low[2], low[3])
+stack(1, 5, 212.8, high[1], 214.8, high[3] + 0.6)
+wire(5, 212.8, high[1], 214.8, 36.0)
 
 cout = mim(258.5, 2.0, 36)
 onto(cout, x2=cout[0] + 5.0)
@@ -301,8 +302,8 @@ wire(1, high[0], high[1], high[2], 32.5)
 # casc along the channel under the capacitors, up the middle to the top edge
 wire(1, 117.5, 31.7, gap + 3.8, 32.5)
 stack(1, 3, 152.9, 31.7, 154.1, 32.5)
-wire(3, 152.9, 31.7, 154.1, 200.0)
-pin(3, "casc", 152.9, 198.6, 154.1, 200.0)
+wire(3, 152.9, 31.7, 154.1, 202.0)
+pin(3, "casc", 152.9, 200.6, 154.1, 202.0)
 
 #---- capacitors above the interstage -------------------------------------------------
 # Row of cascode-base capacitors, then the four supply capacitors. Their
@@ -349,13 +350,15 @@ wire(7, 211.0, cs2b[1], 217.8, cs2b[1] + 3.0)
 pin(7, "s2", 213.8, 36.0, 217.8, 40.0)
 
 #---- vdda through Rs1 and Rs2 at the top edge -------------------------------------
+# The bus carries both stage currents, 7.5 mA, so it runs on TopMetal2.
 top_edge = BLOCK + 118.4
 for x in (cs1a[0] + 12.4, cs2a[2] - 16.4):
     low, high = resistor("rsil", x, top_edge + 3.8, 4, 4.4)
     stack(1, 7, x - 0.5, top_edge + 1.1, x + 4.5, low[3])
     wire(7, x - 0.5, cs1a[3] - 1.0, x + 4.5, low[3])
-wire(1, cs1a[0] + 12.0, high[1], cs2a[2] - 12.0, high[3])
-pin(1, "vdda", 150.0, high[1], 156.0, high[3])
+    stack(1, 7, x - 0.5, high[1], x + 4.5, high[1] + 2.2)
+wire(7, cs1a[0] + 11.9, high[1], cs2a[2] - 11.9, high[1] + 2.2)
+pin(7, "vdda", 138.0, high[1], 146.0, high[1] + 2.2)
 
 #---- vss from the stage ties up to the capacitor sheet -------------------------------
 for tie, far in ((110.6, 131.0), (186.5 - 4.75, 176.5)):
