@@ -31,6 +31,8 @@ FINGERS   = [1.85 * k for k in range(10)]
 MIDDLE    = 8.325
 PITCH_X   = 24.0                               # devices side by side
 PITCH_Y   = 7.1                                # cascode above its RF device
+# The two rows' pSD must overlap or stand 0.31 um apart (pSD.b), so the
+# cascode row sits 0.01 um into the row below.
 COLLECTOR_STRIP = (1.5, 2.7)                   # Metal3 over the cascode collectors
 
 layout = db.Layout()
@@ -82,12 +84,11 @@ def pin(metal, name, x1, y1, x2, y2):
     core.shapes(layout.layer(METAL[metal], LABEL)).insert(text)
 
 
-def device(pcell, x, y, turned=False, **params):
+def device(pcell, x, y, **params):
     cell = layout.create_cell(pcell, "SG13_dev", params)
     if cell is None:
         sys.exit(f"core.py: the kit has no PCell {pcell}")
-    rotation = db.DTrans.R90 if turned else db.DTrans.R0
-    core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, grid(x), grid(y))))
+    core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(grid(x), grid(y))))
     return cell
 
 
@@ -172,8 +173,9 @@ def stage(x0, count, y1, bus_y):
 
 
 #---- floor plan ---------------------------------------------------------------
-# The signal path runs left to right along the bottom, the supply capacitors
-# stand above the interstage, and every y below is in um from the bottom edge.
+# The signal path runs left to right along the bottom. The supply capacitors
+# stand above the interstage between the s1 and s2 pins, which leaves the two
+# upper corners to the collector coils. Coordinates are um from the lower left.
 Y1, BUS = 9.0, 2.6
 WIDTH = 298.8
 
@@ -234,6 +236,7 @@ stack(1, 5, 88.8, high[1], 90.8, high[3] + 0.6)
 wire(5, 88.8, high[1], 90.8, 36.0)
 
 #---- interstage: Cc and Cf2 on one bottom plate, b2 ------------------------------
+# 1 um between the MIMs keeps their top plates 1.8 um apart
 cc = mim(123.1, 2.0, 26)
 cf2 = mim(150.1, 2.0, 26)
 onto(cc, x2=cc[0] + 5.0)
@@ -277,8 +280,9 @@ stack(5, 7, 295.8, 14.0, WIDTH, 24.0)
 pin(7, "rfout", 295.8, 16.0, WIDTH, 22.0)
 
 #---- cascode bases: exits, risers, Rcb1 and Rcb2 ------------------------------------
-# Each row of cascodes leaves on Metal2 over the substrate tie and climbs to
-# the tops of its decoupling capacitors on TopMetal2, above the collector bar.
+# Each row of cascodes leaves on Metal2, from the end of stage 1 and from the
+# first gap of stage 2, and climbs to the tops of its decoupling capacitors on
+# TopMetal2 over the collector strip.
 base_low = Y2 - 1.76
 wire(1, right1, base_low, 109.3, Y2 - 1.02)
 cuts(1, 108.5, base_low, 109.3, Y2 - 1.02)
@@ -306,8 +310,10 @@ wire(3, 152.9, 31.7, 154.1, 202.0)
 pin(3, "casc", 152.9, 200.6, 154.1, 202.0)
 
 #---- capacitors above the interstage -------------------------------------------------
-# Row of cascode-base capacitors, then the four supply capacitors. Their
-# vss plates are one sheet of Metal5; s1 and s2 cover the top plates.
+# Row of cascode-base capacitors, then the four supply capacitors. Their vss
+# plates are one sheet of Metal5, and s1 and s2 cover the top plates. The 58 um
+# capacitors stand 1.8 um apart, because their top plates reach within 0.02 um
+# of the MIM edge and TopMetal1 needs 1.64 um (TM1.b).
 ROW, BLOCK = 36.6, 71.0
 ccb1s = mim(94.6, ROW, 32.6)
 ccb1g = mim(129.0, ROW, 16.3)
