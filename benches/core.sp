@@ -12,7 +12,7 @@ Xdut    lb  e1  c1  s1  e2  c2  s2  rfout  bias1  bias2  casc  vdda  0  core
 XLB     rfin      lb        coil      l=250p
 XLE1    e1        e1_sense  coil      l=66p
 XLC1    c1        s1        coil      l=395p
-XLE2    e2        e2_sense  coil      l=144p
+XLE2    e2        e2_sense  coil      l=175p
 XLC2    c2        s2        coil      l=520p
 Vsense1 e1_sense  0         0
 Vsense2 e2_sense  0         0

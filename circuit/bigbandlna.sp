@@ -26,6 +26,9 @@ Xcore      lb e1 c1 s1 e2 c2 s2 rfout filt1 filt2 casc vdda vss core
 XLB        rfin lb  coil l=250p
 XLE1       e1   vss coil l=66p
 XLC1       c1   s1  coil l=395p
-XLE2       e2   vss coil l=144p
+* L_E2 is larger than the output stage's match alone needs. The extra
+* degeneration trades 1 dB of gain for 1 dB of IIP3 at slow_cold, where the
+* gain at 18 GHz is highest.
+XLE2       e2   vss coil l=175p
 XLC2       c2   s2  coil l=520p
 .ends bigbandlna
