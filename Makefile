@@ -15,7 +15,7 @@ GDS     := build/layout/core.gds
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv cosim cells timer-test test check signoff corner $(BENCHES) two-tone layout drc lvs pex plot model datasheet clean
+.PHONY: all build venv cosim cells timer-test test check signoff corner $(BENCHES) two-tone crossings selfheat layout drc lvs pex plot model datasheet clean
 
 all: build
 
@@ -59,6 +59,37 @@ two-tone: build
 	  --run "$(TWO_TONE_RUN)" > build/records/iip3.rst.part
 	mv build/records/iip3.rst.part build/records/iip3.rst
 	cat build/records/iip3.rst
+
+# The crossings of the specification's ranges: the shortest bench of each block
+# at each case of signoff/extra/crossings.toml, without mismatch samples.
+CROSSINGS        := signoff/extra/crossings.toml
+CROSSING_CASES   ?= fast_hot_low,slow_bcs_rc_cold,slow_bcs_rc_hot,fast_wcs_rc_cold,fast_wcs_rc_hot
+CROSSING_BENCHES ?= sp nf tone startup loop pd stress wake
+CROSSINGS_RUN    := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CASES) --samples 0
+
+crossings: build
+	$(CROSSINGS_RUN) -j $(JOBS) --out build/sim/crossings
+	mkdir -p build/records
+	$(PYTHON) -m measure.crossings build/sim/crossings/spec/values.csv --config $(CROSSINGS) \
+	  --cases $(CROSSING_CASES) --run "$(CROSSINGS_RUN)" > build/records/crossings.rst.part
+	mv build/records/crossings.rst.part build/records/crossings.rst
+	cat build/records/crossings.rst
+
+# The bias helper's self-heating: the operating point of the whole circuit as
+# drawn (selft=0 on XQh) and with selft=1 on XQh, in a copy of the project
+# under build/selfheat/on, at tt, slow, slow_cold and fast.
+SELFHEAT_RUN := signoff sim $(RECORDS) selfheat --corner tt,slow,slow_cold,fast --samples 0
+
+selfheat: build
+	rm -rf build/selfheat && mkdir -p build/selfheat/on
+	$(SELFHEAT_RUN) -j $(JOBS) --out build/selfheat/off > build/selfheat/off.txt
+	git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t build/selfheat/on
+	mkdir -p build/selfheat/on/build && cp -r build/layout build/cosim build/timer build/selfheat/on/build/
+	sed -i 's/^\(XQh .*npn13G2  Nx=2  selft=\)0 /\11 /' build/selfheat/on/circuit/bias.sp
+	grep -q '^XQh .*selft=1 ' build/selfheat/on/circuit/bias.sp
+	cd build/selfheat/on && $(SELFHEAT_RUN) -j $(JOBS) --out build/sim > ../on.txt
+	grep -h '^selfheat' build/selfheat/off.txt | sed 's/^/off: /'
+	grep -h '^selfheat' build/selfheat/on.txt | sed 's/^/on:  /'
 
 # ---- layout of the core ----------------------------------------------------------
 # The GDS is always drawn afresh from the script, so a patched script is seen.
