@@ -24,12 +24,14 @@ XCbyp   bline  refb   cap_cmim     w=7u   l=7u                ; 75 fF
 *---- helper -------------------------------------------------------------------
 XQd2    vdda   vdda   hcol   vss   npn13G2  Nx=2              ; holds the helper at one V_BE
 * While vdda ramps with iref already on, the helper saturates and its
-* collector would float above vdda. XQd2r returns that current to vdda and
-* the pull-down holds the node in power-down. Self-heating is off in the
-* helper alone: the loop sets bline, so its temperature does not enter the
-* mirror, and with it on the saturated helper stalled the transient at -40 C.
+* collector would float above vdda. XQd2r returns that current to vdda, and
+* the pull-down holds the node in power-down and gives the saturated
+* helper's collector a path of about 40 uA while vdda is below two V_BE;
+* with 280 kohm the wake transient stalled there at slow_cold. Self-heating
+* is off in the helper alone: the loop sets bline, so its temperature does
+* not enter the mirror (stage currents move under 0.01 % with it on).
 XQd2r   hcol   hcol   vdda   vss   npn13G2  Nx=1              ; reverse diode, off in operation
-XRhc    hcol   vss    vss    rppd  w=1u   l=37.755u  b=27     ; 280 kohm
+XRhc    hcol   vss    vss    rppd  w=1u   l=37.755u  b=3      ; 40 kohm, 42 uA in operation
 XQh     hcol   iref   bline  vss   npn13G2  Nx=2  selft=0     ; mA peaks while the filters charge
 XRbl    bline  vss    vss    rppd  w=1u   l=30.866u           ; 8 kohm, 100 uA bleed
 
