@@ -14,7 +14,8 @@ Xtimer  clk   en     boost  vddl  0  booster_timer
 
 *---- en low, reference off, clock running -------------------------------------------
 * The timer is included as its synthesised standard cells on vddl, because a
-* cell that still sees the clock draws supply current in power-down.
+* cell that still sees the clock draws supply current in power-down. The
+* current is averaged over the 100 clock cycles from 0.5 to 1 us.
 Ven     en_src    0         0
 Ren     en_src    en        50
 Vref    ref_on    0         0
@@ -26,8 +27,8 @@ Cload   rfout     0         50f
 Rload   rfout     0         50
 
 .control
-tran 1n 2u
+tran 1n 1u
 let isup = -(i(Vdd) + i(Vddl))*1e6
-meas tran ipd_ua avg isup from=1u to=2u
+meas tran ipd_ua avg isup from=0.5u to=1u
 .endc
 .end

@@ -46,7 +46,7 @@ Cload   rfout     0         50f
 * amplitude over half the EMF amplitude, the available amplitude. Measuring the
 * EMF on the same grid cancels the loss of the grid's linear interpolation.
 * wake_ns runs from en to the last window outside 1 dB of the mean gain from
-* 350 to 400 ns, and drift_db is how far the mean from 300 to 350 ns lies
+* 250 to 300 ns, and drift_db is how far the mean from 200 to 250 ns lies
 * from it, to show a slow tail. Both en phases are run, and the larger wake time and the
 * lower gain are printed. A boost that never ends voids the run, because its
 * measure fails and is used again.
@@ -62,7 +62,7 @@ set phase   = 0
 foreach ten_value 5.2n 4.8n
   alterparam ten = $ten_value
   reset
-  tran 2.777778p 400n 0 2.777778p
+  tran 2.777778p 300n 0 2.777778p
 
 * envelope of output and source
   let points  = length(time)
@@ -87,9 +87,9 @@ foreach ten_value 5.2n 4.8n
 
 * settled gain and wake time
   let mid     = time[window,last] - window*tstep/2
-  let late    = mid gt 350n
+  let late    = mid gt 250n
   let final   = mean(gain*late)/mean(late)
-  let before  = (mid gt 300n) * (mid le 350n)
+  let before  = (mid gt 200n) * (mid le 250n)
   let drift   = abs(mean(gain*before)/mean(before) - final)
   let outside = abs(gain - final) gt 1
   meas tran t_en when v(en)={vddl/2} rise=1
