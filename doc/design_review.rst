@@ -83,9 +83,11 @@ given, or as part of the whole ``signoff run`` in CI.
    * - M1
      - IIP3 is lowest at fast, where the gain is highest.
      - minor
-     - Fast is taken as the IIP3 corner, and the model's fit levels stay
-       10 dB below input P1dB.
-     - model (row iip3), not built yet.
+     - Fast was taken as the IIP3 corner, and the model's fit levels stay
+       10 dB below input P1dB. The single-tone bench later found slow_cold
+       lowest (finding L1), so every corner is fitted.
+     - tone (row tone_iip3) at every corner; model (row iip3), not built
+       yet.
    * - M2
      - Eight cycles at 200 MHz are 40 ns, not 50 ns.
      - minor
@@ -94,8 +96,8 @@ given, or as part of the whole ``signoff run`` in CI.
    * - M3
      - A transient's final value can hide a slow tail.
      - minor
-     - The wake bench prints how far the mean gain from 300 to 350 ns lies
-       from the settled gain, and its settled gain was compared with S21 at
+     - The wake bench prints how far the mean gain from 200 to 250 ns lies
+       from the settled gain (250 to 300 ns), and its settled gain was compared with S21 at
        18 GHz (section 2).
      - wake (project row wake_settled, at most 0.1 dB).
    * - M4
@@ -247,8 +249,453 @@ one reference emitter resistor cannot copy both emitter coils.
      - 4.354
      - 4.458
 
-The wake bench's settled transient gain at 18 GHz was compared by hand with
-S21 at 18 GHz from the Touchstone file of the sp bench of the same
+The wake bench's settled transient gain at 18 GHz was compared with S21 at
+18 GHz, read from the Touchstone file of the sp bench of the same
 ``signoff run``: 17.405 against 17.451 dB at tt, 16.321 against 16.368 dB at
 slow and 18.349 against 18.393 dB at fast. The wake bench's own drift_db row
 holds the slow-tail check of finding M3.
+
+3 Findings on the landed circuit and the drawn core
+===================================================
+
+The landed circuit was reviewed again before the core was drawn, and the
+drawn core was judged by the rows on its extracted netlist. Each finding is
+listed below in the form of section 1. ``make signoff`` at the commit that
+made the helper's pull-down 40 kohm is called the full run here: its
+``signoff run signoff/bigbandlna.toml`` gave SIGNOFF OPEN, with only unbuilt
+parts open, and ``signoff run signoff/core.toml`` gave SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - S1
+     - The helper runs with the model's self-heating switched off (selft=0
+       on XQh), a model switch rather than a design choice, so its cost was
+       not known.
+     - minor
+     - None needed. With self-heating on in the helper the stage currents
+       move by less than 0.01 % and bline by less than 0.1 mV at tt, slow,
+       slow_cold and fast (table below).
+     - ``make selfheat``
+   * - S2
+     - .ci/run stopped when Verilator, Icarus Verilog or Yosys was missing,
+       where it should install what the build uses.
+     - serious
+     - .ci/run installs each missing tool from Debian's packages (make,
+       python3, g++, verilator, iverilog, yosys, ngspice), checks the
+       versions the build needs (Verilator 5.0, Icarus 12.0, Yosys 0.40,
+       ngspice 43), installs KLayout's Python module from PyPI where
+       PYTHON_EXE has none, and stops with a message naming the part that
+       no package serves (signoff, the kit).
+     - .ci/run on a fresh clone with an empty HOME. The install path was
+       run once with verilator left off PATH: apt-get ran and the run
+       stopped with "verilator: no version could be read", because Debian's
+       verilator lands in /usr/bin, which that PATH left out.
+   * - X1
+     - The specification's ranges allow corners that CI's four do not
+       cover: fast and hot on the low supply, and passives against
+       transistors at both temperatures.
+     - serious
+     - Run at five crossings (section 3.4). Every binding row is met at each
+       of them, and no block stopped working. The stretch row gain_flatness
+       is missed at all five (1.66 to 2.25 dB), as at the four corners
+       (finding D4). The thinnest margin is the least S21 at
+       slow_bcs_rc_hot, 12.70 dB against 12 dB.
+     - ``make crossings``
+   * - X2
+     - At slow_bcs_rc_cold and slow_bcs_rc_hot the output cascode Q4 reaches
+       1.44 V collector-emitter at -40 C during the stress bench's supply
+       ramp, the least margin to the 1.5 V row of any case.
+     - minor
+     - None: the row is met with 60 mV to spare, and CI's corners reach
+       1.39 V.
+     - stress at the crossings (``make crossings``) and at every corner.
+   * - X3
+     - With ff MOS and wcs passives (fast_wcs_rc_cold and fast_wcs_rc_hot)
+       the wake time grows to 51.7 and 55.9 ns, against 36.5 ns at most at
+       CI's corners.
+     - minor
+     - None: the row allows 100 ns.
+     - wake at the crossings (``make crossings``).
+   * - L1
+     - Finding M1 named fast as the IIP3 corner. The single-tone bench on
+       the schematic put slow_cold lowest (-10.92 dBm against -9.58 dBm at
+       fast).
+     - minor
+     - tone_iip3 runs at every corner and the model is to be fitted at
+       each corner, so no corner is singled out.
+     - tone (row tone_iip3) at every corner.
+   * - L2
+     - The single-tone fit reads higher than two tones on the transistors:
+       by 0.93 dB at tt, 1.25 dB at fast and 1.27 dB at slow_cold, where the
+       two-tone IIP3 is -12.17 dBm, under the specification's -12 dBm. The
+       lower and upper IM3 products differ by 0.41 dB at tt and 0.79 dB at
+       slow_cold, so part of the
+       difference is memory in the bias at the 500 MHz beat, which a
+       memoryless cubic cannot hold.
+     - serious
+     - One attempt: a 200 pH output emitter coil lifted the two-tone figure
+       at slow_cold to -11.52 dBm but took the least S21 at the
+       slow_bcs_rc_hot crossing to 11.98 dB, under the gain row, so the
+       coil stays at 175 pH. The two-tone figure stands as a missed record
+       row in signoff/pending, and the datasheet is to give both figures.
+     - ``make two-tone TWO_TONE_CORNERS=tt,fast,slow_cold`` (table below)
+   * - D1
+     - On its first extraction the drawn core put the input stage's peak at
+       21.9 GHz, near the 20 GHz limit, because full-width collector plates
+       loaded c1.
+     - serious
+     - Collector strips of 1.2 um Metal3 with taps, and 5 um TopMetal2
+       strips to the coil ports (design failures, section 6).
+     - stagger (stagger_peak1 at least 21.63 GHz, at slow) on the extracted
+       core at every corner.
+   * - D2
+     - On the extracted core with the 144 pH output emitter coil,
+       tone_iip3 at slow_cold fell to -11.87 dBm, 0.13 dB inside its row.
+     - serious
+     - The output emitter coil is 175 pH: tone_iip3 is -10.91 dBm at
+       slow_cold, and the least S21 is 14.06 dB, at slow.
+     - tone (row tone_iip3) and sp (row gain) at every corner.
+   * - D3
+     - After the core was drawn, the wake transient stalled in the helper at
+       a clk edge, first at tt and then, with a 1 Tohm rshunt, at slow_cold
+       in CI.
+     - serious
+     - rshunt of 1 Tohm in the simulator options and a 40 kohm pull-down on
+       the helper's collector (design failures, 1.10).
+     - wake at every corner in CI and at the five crossings.
+   * - D4
+     - On the extracted core the stretch row gain_flatness reads 1.61 to
+       1.95 dB, against 1.36 to 1.52 dB on the schematic.
+     - minor
+     - None: the row is a stretch row, and flattening the band would cost
+       gain at slow or IIP3 at slow_cold. It stands in signoff/pending with
+       its figure.
+     - sp at every corner.
+   * - D5
+     - signoff prints rows of the amplifier's configuration as met "on the
+       schematic", and its values.csv writes "schematic", although each run
+       simulates the extracted core (each run's cells.spice holds "core,
+       extracted by Magic").
+     - minor
+     - A pending row whose reason starts with "tool:". The README's results
+       table names the netlist of each figure.
+     - any bench's cells.spice in build/signoff/bigbandlna/spec.
+   * - D6
+     - The extracted core and the tighter simulator options made CI's wake
+       bench the longest run, and CI took 35 minutes against its 30 minute
+       aim.
+     - minor
+     - The wake bench runs to 300 ns and takes its settled gain from 250 to
+       300 ns (drift against 200 to 250 ns), and the power-down bench
+       averages 0.5 to 1 us. Boost ends by 55 ns and the drift stays under
+       0.001 dB.
+     - wake and pd at every corner (section 3.3).
+
+3.1 Self-heating in the helper
+------------------------------
+
+The table gives the operating point with self-heating off in the helper, as
+drawn, and on, from ``make selfheat``, which runs
+``signoff sim signoff/extra/records.toml selfheat --corner tt,slow,slow_cold,fast --samples 0``
+on the circuit and on a copy with selft=1 on XQh. Stage currents are in mA and
+bline in V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stage 1, off
+     - Stage 1, on
+     - Stage 2, off
+     - Stage 2, on
+     - bline, off
+     - bline, on
+   * - tt
+     - 3.1041
+     - 3.1040
+     - 4.2557
+     - 4.2556
+     - 0.81898
+     - 0.81898
+   * - slow
+     - 3.0704
+     - 3.0704
+     - 4.3764
+     - 4.3764
+     - 0.80081
+     - 0.80081
+   * - slow_cold
+     - 3.0558
+     - 3.0558
+     - 4.1595
+     - 4.1595
+     - 0.88742
+     - 0.88742
+   * - fast
+     - 3.1422
+     - 3.1420
+     - 4.0715
+     - 4.0713
+     - 0.86225
+     - 0.86225
+
+3.2 Linearity on the transistors
+--------------------------------
+
+The single-tone figures are tone_iip3 of the full run, on the extracted core.
+The two-tone figures come from
+``signoff sim signoff/extra/records.toml tone two_tone --corner tt,fast,slow_cold``
+(``make two-tone``), two -35 dBm tones at 17.75 and 18.25 GHz, on the
+extracted core at the same commit. The difference is the two-tone figure less
+the single-tone one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Single tone, dBm
+     - Two tones, dBm
+     - Difference, dB
+   * - tt
+     - -9.58
+     - -10.51
+     - -0.93
+   * - fast
+     - -9.18
+     - -10.43
+     - -1.25
+   * - slow_cold
+     - -10.91
+     - -12.17
+     - -1.27
+
+tone_iip3 at slow is -9.85 dBm. The input 1 dB compression point on the
+schematic, from the single-tone bench at rising levels, is -18.7 dBm at tt,
+-17.6 dBm at fast, -19.1 dBm at slow and -20.4 dBm at slow_cold, so the fit's
+top level of -32 dBm stays more than 11 dB below it.
+
+3.3 Shorter wake and power-down benches
+---------------------------------------
+
+The wake bench is the longest run of CI, and the power-down bench the
+second. The table compares the full run (wake to 400 ns, pd averaged over 1
+to 2 us, five runs at a time beside three others) with the wake run (wake to
+300 ns, pd over 0.5 to 1 us, five at a time beside three others) at the same
+circuit. The wall times are of one run on this machine and only show the
+ratio. Both benches give the same figures to the digits that the rows read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wake_ns, 400 ns
+     - wake_ns, 300 ns
+     - gain_db, 400 ns
+     - gain_db, 300 ns
+     - ipd_ua, 2 us
+     - ipd_ua, 1 us
+     - wake minutes, 400 / 300 ns
+     - pd minutes, 2 / 1 us
+   * - tt
+     - 36.494
+     - 36.494
+     - 16.927
+     - 16.927
+     - 0.0665
+     - 0.0663
+     - 31.2 / 19.4
+     - 9.5 / 4.9
+   * - slow
+     - 24.158
+     - 24.158
+     - 15.902
+     - 15.902
+     - 0.0303
+     - 0.0301
+     - 26.6 / 21.3
+     - 10.7 / 5.5
+   * - slow_cold
+     - 30.200
+     - 30.200
+     - 18.478
+     - 18.478
+     - 0.0303
+     - 0.0301
+     - 23.6 / 18.1
+     - 9.9 / 5.1
+   * - fast
+     - 34.585
+     - 34.583
+     - 17.753
+     - 17.753
+     - 0.2792
+     - 0.2792
+     - 25.8 / 18.8
+     - 11.6 / 5.2
+
+drift_db, from 200 to 250 ns against 250 to 300 ns, is 0.00045 dB at most
+(slow), against 0.00004 dB from 300 to 350 ns against 350 to 400 ns.
+
+3.4 Crossings
+-------------
+
+The five crossings are corners of signoff/extra/crossings.toml: fast_hot_low
+(ff, best-case passives and HBT, 85 C, 2.375 V and vddl 1.08 V),
+slow_bcs_rc_cold and slow_bcs_rc_hot (ss MOS, wcs HBT, bcs rsil, rppd and
+cap_cmim, 2.375 V, at -40 and 85 C) and fast_wcs_rc_cold and fast_wcs_rc_hot
+(ff MOS, bcs HBT, wcs passives, 2.625 V, at -40 and 85 C). Rows that name
+temperatures run at both, as at CI's corners. The benches are sp, nf, tone,
+startup, loop, pd, stress and wake, without mismatch samples, on the
+extracted core at the commit that made the helper's pull-down 40 kohm, with
+the wake bench still at 400 ns and pd at 2 us. The table below is the output
+of ``make crossings`` (measure/crossings.py), unedited.
+
+Rows at the crossings, from ``signoff sim signoff/extra/crossings.toml sp nf tone startup loop pd stress wake --corner fast_hot_low,slow_bcs_rc_cold,slow_bcs_rc_hot,fast_wcs_rc_cold,fast_wcs_rc_hot --samples 0``.
+Each cell is the row's worst figure at that case; a temperature is
+named where the row runs at several.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - fast_hot_low
+     - slow_bcs_rc_cold
+     - slow_bcs_rc_hot
+     - fast_wcs_rc_cold
+     - fast_wcs_rc_hot
+   * - gain
+     - >= 12 dB
+     - 13.69
+     - 15.44
+     - 12.7
+     - 17.8
+     - 15.28
+   * - noise_figure
+     - <= 5 dB
+     - 3.093
+     - 2.346
+     - 3.846
+     - 1.685
+     - 2.796
+   * - input_match
+     - <= -6 dB
+     - -7.894
+     - -9.321
+     - -7.944
+     - -9.256
+     - -7.593
+   * - wake_up
+     - <= 100 ns
+     - 32.42
+     - 25.21
+     - 20.97
+     - 51.68
+     - 55.94
+   * - power_down_current
+     - <= 2 uA
+     - 0.2342
+     - 0.03036
+     - 0.03036
+     - 0.279
+     - 0.279
+   * - stability_k
+     - >= 1
+     - 5.637
+     - 4.884
+     - 8.27
+     - 2.937
+     - 5.18
+   * - stability_b
+     - >= 0
+     - 0.005
+     - 0.0041
+     - 0.0054
+     - 0.0057
+     - 0.0075
+   * - vce_max
+     - <= 1.5 V
+     - 1.397 (-40 C)
+     - 1.44 (-40 C)
+     - 1.44 (-40 C)
+     - 1.361 (85 C)
+     - 1.361 (85 C)
+   * - startup_stage1
+     - >= 2.4 and <= 3.6 mA
+     - 3.114 (85 C)
+     - 3.051 (85 C)
+     - 3.051 (85 C)
+     - 3.257 (85 C)
+     - 3.257 (85 C)
+   * - startup_stage2
+     - >= 3.6 and <= 5.4 mA
+     - 4.003 (-40 C)
+     - 4.1 (-40 C)
+     - 4.1 (-40 C)
+     - 4.144 (-40 C)
+     - 4.144 (-40 C)
+   * - function_typical
+     - >= 12 dB
+     - 15.51
+     - 16.92
+     - 14.4
+     - 19.35
+     - 17.27
+   * - function
+     - >= 12 dB
+     - 15.51
+     - 16.92
+     - 14.4
+     - 19.35
+     - 17.27
+   * - noise_figure_typical (stretch)
+     - <= 4 dB
+     - 3.093
+     - 2.346
+     - 3.846
+     - 1.685
+     - 2.796
+   * - gain_flatness (stretch)
+     - <= 1.5 dB
+     - 2.005 missed (stretch)
+     - 1.658 missed (stretch)
+     - 1.751 missed (stretch)
+     - 2.057 missed (stretch)
+     - 2.253 missed (stretch)
+   * - wake_settled
+     - <= 0.1 dB
+     - 7.323e-05
+     - 5.952e-06
+     - 4.64e-05
+     - 0.0002077
+     - 6.872e-05
+   * - loop_phase_margin
+     - >= 60 deg
+     - 88.66
+     - 87.35
+     - 91.05
+     - 84.42
+     - 87.1
+   * - loop_phase_margin_boost
+     - >= 60 deg
+     - 82.95
+     - 87.83
+     - 89.83
+     - 81.42
+     - 80.65
+   * - tone_iip3
+     - >= -12 dBm
+     - -8.397
+     - -9.71
+     - -8.726
+     - -10.34
+     - -9.335
+
+Missed: gain_flatness at fast_hot_low, gain_flatness at slow_bcs_rc_cold, gain_flatness at slow_bcs_rc_hot, gain_flatness at fast_wcs_rc_cold, gain_flatness at fast_wcs_rc_hot.

@@ -69,6 +69,25 @@ the corner named.
    at slow_cold after small changes elsewhere. The bench now runs the four
    cases one after another, each with one amplifier.
 
+1.10 Helper stalled the wake transient again on the drawn core
+   With the extracted core and the 175 pH output emitter coil, the whole
+   ``signoff run`` stopped the wake bench at tt with "Timestep too small" in
+   the helper at 12.5 ns, the first clk falling edge after en. A shunt of
+   1 Tohm from every node to ground (``rshunt=1e12`` in the configuration's
+   [spice] options) let tt through, but the next CI run stopped at
+   slow_cold, at 12.5 ns and at 10 ns in the two en phases. These were run on
+   a 30 ns cut of the wake bench at tt, slow, slow_cold and fast: self-heating
+   on in the helper, ``gmin=1e-11`` in place of rshunt and ``rshunt=1e11``
+   each failed at slow_cold, and trapezoidal integration passed slow_cold but
+   failed slow at 20 ns. At 12.45 ns at slow_cold vdda was 0.34 V, iref
+   0.98 V, the helper's collector 0.04 V and bline 0.03 V: the helper
+   conducted from base to bline with both junctions forward, and only the
+   280 kohm pull-down held its collector. A 0.5 pF capacitor on the collector
+   and a 40 kohm pull-down each passed all four corners. The 40 kohm
+   pull-down, which costs 42 uA from vdda in operation, also passed the five
+   crossings with rshunt and failed slow_cold without it. The pull-down is
+   now 40 kohm and rshunt stays.
+
 2 Overstress
 ============
 
@@ -128,7 +147,11 @@ the corner named.
 
 4.3 ngspice's interp option corrupts transient vectors
    With ``option interp`` and the d_cosim timer in the deck, the saved
-   vectors held values of several kV (stress, tt). No bench uses the option.
+   vectors held values of several kV (stress, tt). The stress bench does not
+   use the option. The wake and tone benches use it for their uniform grid;
+   the wake bench's settled gain at 18 GHz lies within 0.05 dB of S21 (design
+   review, section 2), and the tone bench's fit reads a known cubic run
+   through ngspice to within its test's tolerance.
 
 4.4 Wake gain read 0.11 dB low
    Linear interpolation of the output onto the uniform grid of the envelope
@@ -145,6 +168,23 @@ the corner named.
    low and printed the same margin twice. The parameter is passed under
    another name (``.csparam boost_high``).
 
+4.7 A cube of a negative voltage came out positive
+   The first case for the fit's own test wrote the cubic term with ``^`` (and
+   then ``pow()``), which in ngspice take the magnitude of a negative base, so
+   the term was even and the fitted a3 was near zero. The case writes the cube
+   as a product.
+
+4.8 A rounded time step clipped the last point of the grid
+   With the tone bench's step written as 1.389p, the uniform grid of 40 points
+   a cycle ran short of 2 ns by one point and the DFT window lost a sample.
+   The step carries twelve digits.
+
+4.9 The known cubic was fitted with the default reltol
+   At ngspice's default reltol of 1e-3 the fundamental of the test case was
+   off by about 1e-4, against a cubic term of 1e-3 to 1e-2 of it, and the
+   fitted IIP3 missed by several tenths of a dB. The case runs with the
+   project's own options, reltol of 1e-4 and gear integration.
+
 5 Power-down
 ============
 
@@ -156,3 +196,64 @@ the corner named.
    inverter toggled with the clock. The gate is now placed by hand in the RTL
    under SYNTHESIS, as an or2 with clk on its B input and an inverter on
    boost.
+
+6 Layout of the core
+====================
+
+Runs are ``make layout drc lvs pex`` and ``signoff run signoff/core.toml``,
+and the rows of ``signoff run signoff/bigbandlna.toml`` on the extracted
+core.
+
+6.1 The first peak fell to 21.9 GHz on the first extraction
+   The first drawing joined the collectors of each stage with full-width
+   plates, whose capacitance added to c1 and c2 and lowered the input stage's
+   peak to 21.9 GHz (stagger_peak1), near the 20 GHz lower limit. Two
+   drawings were recorded: the collectors now run on 1.2 um Metal3 strips
+   with taps at each device, and the coil ports on 5 um TopMetal2 strips.
+   stagger_peak1 on the extracted core is 22.65 GHz at tt and 21.38 GHz at
+   slow, inside 20 to 28 GHz.
+
+6.2 LVS counted ten HBTs against four device groups
+   The first LVS run reported ten HBTs in the layout against four device
+   groups in the schematic, traced to Metal1 bridges between neighbouring
+   npn13G2 PCells. The bridges were removed.
+
+6.3 Rs1 and Rs2 were open
+   The first LVS runs found the stage supply resistors open. Each end now has
+   a via stack, to the TopMetal2 vdda bus and to the s1 or s2 plate.
+
+6.4 RL2 was drawn 2.1 um long instead of 1.3 um
+   LVS's size comparison reported it against circuit/core.sp, and the script
+   now draws 1.3 um.
+
+6.5 Rule errors in the first drawings
+   The kit's KLayout deck reported pSD.b (between the cascode row and the row
+   below it, which now overlap by 0.01 um), TM1.b (TopMetal1 near the MIM
+   edges, so the 58 um capacitors stand 1.8 um apart), Slt.c.TM2 (wide
+   TopMetal2 needs slits, so every TopMetal2 sheet is kept under 30 um wide),
+   TM2.b and V1.c1. The layout has no DRC error in the kit's deck.
+
+6.6 Current density of the supply paths
+   The stage currents, 7.5 mA in all, did not fit the first thin supply runs.
+   vdda is a TopMetal2 bus, and the collector strips are 1.2 um of Metal3.
+
+7 Linearity
+===========
+
+7.1 The IIP3 margin shrank on the extracted core
+   On the schematic the single-tone IIP3 was -9.75 dBm at tt and -10.92 dBm
+   at slow_cold. On the extracted core with the 144 pH output emitter coil it
+   fell to -10.52 dBm at tt and -11.87 dBm at slow_cold, 0.13 dB inside the
+   -12 dBm row (tone at every corner). Output emitter coils of 160, 175 and
+   200 pH and input collector coils of 320 and 340 pH were run; the smaller
+   collector coils lowered the least S21 and raised S11. 175 pH gives
+   -9.58 dBm at tt and -10.91 dBm at slow_cold, with the least S21 at
+   14.06 dB (slow).
+
+
+7.2 Two tones on the transistors read -12.17 dBm at slow_cold
+   ``make two-tone`` at tt, fast and slow_cold put the two-tone IIP3 0.9 to
+   1.3 dB below the single-tone fit, and at slow_cold under -12 dBm. A 200 pH
+   output emitter coil gave -11.52 dBm there, but the least S21 at the
+   slow_bcs_rc_hot crossing fell to 11.98 dB (sp), under the 12 dB gain row,
+   so the coil stays at 175 pH and the figure stands in signoff/pending.
