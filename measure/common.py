@@ -2,6 +2,8 @@
 # common.py  Band limits and input checks
 # ==============================================================================
 
+import csv
+import math
 import sys
 
 import numpy as np
@@ -51,3 +53,32 @@ def print_figures(program, compute):
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
     return 0
+
+
+def read_values(path):
+    """(row, where, value, netlist) of every line of a signoff values.csv.
+
+    A short line, a value that is not a finite number or a missing file
+    stops the reading, because a figure that cannot be read is no figure.
+    """
+    try:
+        with open(path, newline="") as stream:
+            records = list(csv.DictReader(stream))
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+    values = []
+    for number, record in enumerate(records, start=2):
+        if None in record or None in record.values() or not {"row", "where", "value"} <= record.keys():
+            raise MeasurementError(f"{path}: line {number} is not a row of values.csv")
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number} value is not numeric") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}: line {number} value is not finite")
+        values.append((record["row"], record["where"], value, record.get("netlist", "")))
+    return values
+

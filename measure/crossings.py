@@ -14,13 +14,12 @@ that did not run is not a pass.
 """
 
 import argparse
-import csv
 import math
 import pathlib
 import sys
 import tomllib
 
-from measure.common import MeasurementError
+from measure.common import MeasurementError, read_values
 
 
 def read_rows(config, seen=None):
@@ -47,27 +46,12 @@ def read_rows(config, seen=None):
     return rows
 
 
-def read_values(path):
+def read_cases(path):
     """(row, case, where, value) from a values.csv of signoff."""
-    try:
-        with open(path, newline="") as stream:
-            records = list(csv.DictReader(stream))
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError, csv.Error) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
     values = []
-    for number, record in enumerate(records, start=2):
-        if None in record or None in record.values() or not {"row", "where", "value"} <= record.keys():
-            raise MeasurementError(f"{path}: line {number} is not a row of values.csv")
-        try:
-            value = float(record["value"])
-        except ValueError:
-            raise MeasurementError(f"{path}: line {number} value is not numeric") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}: line {number} value is not finite")
-        case, _, where = record["where"].partition(" ")
-        values.append((record["row"], case, where.strip(), value))
+    for row, where, value, _ in read_values(path):
+        case, _, rest = where.partition(" ")
+        values.append((row, case, rest.strip(), value))
     return values
 
 
@@ -80,7 +64,7 @@ def badness(limit, value):
 
 def crossings_table(path, config, cases, run):
     limits = read_rows(config)
-    values = read_values(path)
+    values = read_cases(path)
     if not values:
         raise MeasurementError(f"{path}: no rows")
     names = [row for row in limits if any(v[0] == row for v in values)]

@@ -19,13 +19,12 @@ side for the records.
 """
 
 import argparse
-import csv
 import math
 import sys
 
 import numpy as np
 
-from measure.common import MeasurementError, print_figures
+from measure.common import MeasurementError, print_figures, read_values
 
 PORT_OHMS = 50.0
 
@@ -239,30 +238,14 @@ def read_iip3_rows(path, single="tone_iip3", pair="two_tone_iip3"):
 
     Both rows must be there at every corner, from one kind of netlist.
     """
-    try:
-        with open(path, newline="") as stream:
-            records = list(csv.DictReader(stream))
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError, csv.Error) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
-
     figures, netlists = {single: {}, pair: {}}, set()
-    for number, record in enumerate(records, start=1):
-        if None in record or None in record.values() or not {"row", "where", "value"} <= record.keys():
-            raise MeasurementError(f"{path}: line {number + 1} is not a row of values.csv")
-        if record["row"] not in figures:
+    for row, where, value, netlist in read_values(path):
+        if row not in figures:
             continue
-        try:
-            value = float(record["value"])
-        except ValueError:
-            raise MeasurementError(f"{path}: line {number + 1} value is not numeric") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}: line {number + 1} value is not finite")
-        if record["where"] in figures[record["row"]]:
-            raise MeasurementError(f"{path}: {record['row']} at {record['where']} twice")
-        figures[record["row"]][record["where"]] = value
-        netlists.add(record.get("netlist", ""))
+        if where in figures[row]:
+            raise MeasurementError(f"{path}: {row} at {where} twice")
+        figures[row][where] = value
+        netlists.add(netlist)
 
     corners = list(figures[single])
     if not corners:
