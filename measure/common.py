@@ -1,5 +1,5 @@
 # ==============================================================================
-# common.py  Band limits and input checks
+# common.py  Band limits, input checks and signoff's values.csv
 # ==============================================================================
 
 import csv

@@ -107,14 +107,16 @@ run simulates the extracted core, which each run's cells.spice names; this
 stands as a tool row in signoff/pending. The noise figure is an estimate from
 .noise with a noiseless 50 ohm source and load, referred to 290 K.
 
-Against the schematic before layout, drawing the core lowered the input
-stage's peak by about 2.5 GHz. The output emitter coil was then raised from
-144 to 175 pH to keep IIP3 margin at slow_cold (design review, section 3).
-Together they lowered the least S21 at slow from 14.85 to 14.06 dB and widened
-the gain flatness from 1.52 to 1.95 dB.
+Against the schematic before layout (`signoff run signoff/bigbandlna.toml` at
+27b948b, the run of this table's earlier edition), drawing the core lowered
+the input stage's peak by about 2.5 GHz. The output emitter coil was then
+raised from 144 to 175 pH to keep IIP3 margin at slow_cold (design review,
+section 3). Together they lowered the least S21 at slow from 14.85 to 14.06 dB
+and widened the gain flatness from 1.52 to 1.95 dB.
 
-Two tones at 17.75 and 18.25 GHz on the transistors (`make two-tone`) give
--10.51 dBm at tt, -10.43 dBm at fast and -12.17 dBm at slow_cold, 0.9 to
+Two tones at 17.75 and 18.25 GHz on the transistors, with the extracted core
+(`make two-tone TWO_TONE_CORNERS=tt,fast,slow_cold` at the full run's commit),
+give -10.51 dBm at tt, -10.43 dBm at fast and -12.17 dBm at slow_cold, 0.9 to
 1.3 dB below the single-tone figure. The slow_cold figure misses -12 dBm and
 stands in signoff/pending.
 
@@ -122,10 +124,11 @@ stands in signoff/pending.
 
 The core (Q1 to Q4, feedback, coupling, DC-block, base feed and decoupling
 parts) is drawn by one klayout.db script, layout/core.py, from the kit's
-PCells. It is 299 by 202 um (60292 um2). The parallel HBTs of each stage sit
-side by side with their cascodes directly above, the collectors run on Metal3
-strips to the coil ports, and the stage supply capacitors fill the middle
-over a continuous vss sheet. The plot below is made by layout/plot_core.py.
+PCells. It is 298 by 202 um (60292 um2, from `signoff run signoff/core.toml`
+in the full run). The parallel HBTs of each stage sit side by side with their
+cascodes directly above, the collectors run on Metal3 strips to the coil
+ports, and the stage supply capacitors fill the middle over a continuous vss
+sheet. The plot below is made by layout/plot_core.py.
 
 ![Core layout](doc/core_layout.png)
 
