@@ -9,13 +9,14 @@ TEMP    ?=
 JOBS    ?= $(shell nproc)
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
-BENCHES := stagger sp nf wake stress pd power startup loop tone
+BENCHES := stagger sp nf wake stress pd power startup loop tone model
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS     := build/layout/core.gds
+OSDI    := build/model/bigbandlna.osdi
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv cosim cells timer-test test check signoff corner $(BENCHES) two-tone crossings selfheat layout drc lvs pex plot model datasheet clean
+.PHONY: all build venv cosim cells osdi timer-test test check signoff corner $(BENCHES) two-tone crossings selfheat layout drc lvs pex plot datasheet clean
 
 all: build
 
@@ -27,13 +28,23 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-build: venv cosim cells layout
+build: venv cosim cells osdi layout
 
 cosim:
 	$(MAKE) -C rtl cosim
 
 cells:
 	$(MAKE) -C rtl cells
+
+# The model is compiled afresh when its source changes; `make model` also
+# runs its bench at CORNER.
+osdi: $(OSDI)
+
+$(OSDI): model/bigbandlna.va
+	@mkdir -p $(dir $@)
+	rm -f $@
+	openvaf $< -o $@
+	test -f $@
 
 timer-test:
 	$(MAKE) -s -C rtl timer
@@ -110,7 +121,7 @@ plot: layout
 	$(PYTHON_EXE) layout/plot_core.py $(GDS) doc/core_layout.png
 
 # ---- not built yet --------------------------------------------------------------
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 1
 
 # ---- tests and sign-off ---------------------------------------------------------

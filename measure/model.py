@@ -1,0 +1,155 @@
+# ==============================================================================
+# model.py  Parameters of the behavioural model from transistor runs
+# ==============================================================================
+"""Parameters of model/bigbandlna.va from the transistor benches.
+
+The model is a noiseless 50 ohm input, an input-referred noise voltage,
+and a Thevenin source state * (a1 v + a3 v^3) behind 50 ohm. The state
+settles towards 1 with tau_boost while boost is high and tau_settle after.
+"""
+
+import csv
+import math
+
+import numpy as np
+
+from measure.common import MeasurementError
+from measure.iip3 import read_waveforms
+from measure.noise import noise_figure_db, read_spectrum
+from measure.sparams import read_touchstone
+
+#---- fixture of the benches ---------------------------------------------------
+SOURCE_OHMS = 50.0
+LOAD_OHMS   = 50.0
+LOAD_FARADS = 50e-15
+
+
+def load_division(frequency, r_out=50.0, r_load=LOAD_OHMS, c_load=LOAD_FARADS):
+    """|v_load / emf| of a Thevenin source of r_out into r_load || c_load."""
+    if not frequency > 0:
+        raise MeasurementError(f"frequency {frequency!r} Hz is not positive")
+    z_load = r_load / (1 + 2j * math.pi * frequency * r_load * c_load)
+    return abs(z_load / (r_out + z_load))
+
+
+def thevenin_coefficients(b1, b3, frequency, r_out=50.0):
+    """a1 and a3 behind r_out from the fitted gain b1 and b3 into the load.
+
+    b1 and b3 are the single-tone fit's polynomial from the available
+    input amplitude to the output across the fixture's load, and the
+    model's input is exactly r_in = 50 ohm, so its port voltage equals
+    the available amplitude and only the output division is taken out.
+    """
+    if not (math.isfinite(b1) and math.isfinite(b3)) or not b1 > 0:
+        raise MeasurementError(f"fitted gain b1={b1!r} and b3={b3!r} are not usable")
+    division = load_division(frequency, r_out)
+    return b1 / division, b3 / division
+
+
+#---- single points of a sweep -------------------------------------------------
+def value_at(frequency, values, at, source):
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(
+            f"{source}: {at:.6g} Hz is outside the sweep {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
+    if frequency.size < 2 or not np.all(np.diff(frequency) > 0):
+        raise MeasurementError(f"{source}: frequencies are not strictly rising")
+    return float(np.interp(at, frequency, values))
+
+
+def s21_db_at(path, frequency):
+    """|S21| in dB at frequency, interpolated in dB, from a Touchstone file."""
+    sweep, s = read_touchstone(path)
+    return value_at(sweep, 20 * np.log10(np.abs(s[:, 1, 0])), frequency, path)
+
+
+def nf_db_at(path, frequency, rs=SOURCE_OHMS):
+    """Noise figure in dB at frequency from the nf bench's spectrum."""
+    sweep, inoise = read_spectrum(path)
+    return value_at(sweep, noise_figure_db(inoise, rs), frequency, path)
+
+
+#---- wake-up time constants ---------------------------------------------------
+def settle_constants(time, first, second, t_en, t_boost_end, settled_from, floor=1e-3):
+    """tau_boost and tau_settle from two stage currents after enable.
+
+    Each current is divided by its mean from settled_from to the end, and
+    their product p stands for the gain. The stages start late and
+    overshoot while boosted, so no single exponential fits p. tau_boost
+    is the time from en until p first reaches 1 - 1/e, the rise of an
+    equivalent first-order state. tau_settle is the decay of |p - 1| from
+    the end of boost, fitted to its logarithm down to floor; where p is
+    already within floor at the end of boost, the rise stands for it.
+    """
+    time = np.asarray(time, dtype=float)
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if not time.shape == first.shape == second.shape or time.size < 10:
+        raise MeasurementError("time and both currents must be equal-length lists of ten or more")
+    if not np.all(np.diff(time) > 0):
+        raise MeasurementError("time is not strictly rising")
+    if not t_en < t_boost_end < settled_from < time[-1]:
+        raise MeasurementError(
+            f"times out of order: en {t_en:.4g}, boost end {t_boost_end:.4g}, "
+            f"settled from {settled_from:.4g}, end {time[-1]:.4g} s")
+    late = time >= settled_from
+    if late.sum() < 2:
+        raise MeasurementError("fewer than two samples in the settled window")
+    finals = first[late].mean(), second[late].mean()
+    if not (finals[0] > 0 and finals[1] > 0):
+        raise MeasurementError("a stage current is not positive when settled")
+    product = (first / finals[0]) * (second / finals[1])
+
+    # rise
+    target = 1 - math.exp(-1)
+    rising = np.flatnonzero((time > t_en) & (product >= target))
+    if rising.size == 0 or time[rising[0]] >= t_boost_end:
+        raise MeasurementError(f"the current product stays below {target:.3f} while boosted")
+    k = rising[0]
+    fraction = (target - product[k - 1]) / (product[k] - product[k - 1])
+    tau_boost = time[k - 1] + fraction * (time[k] - time[k - 1]) - t_en
+
+    # decay after boost
+    error = np.abs(product - 1)
+    after = np.flatnonzero(time >= t_boost_end)
+    below = np.flatnonzero(error[after] < floor)
+    stop = after[below[0]] if below.size else after[-1] + 1
+    decay = np.arange(after[0], stop)
+    if decay.size < 5:
+        return float(tau_boost), float(tau_boost)
+    slope = np.polyfit(time[decay], np.log(error[decay]), 1)[0]
+    if not slope < 0:
+        raise MeasurementError("the current product does not settle after boost")
+    return float(tau_boost), float(-1 / slope)
+
+
+def read_settle(path, en="v(en)", boost="v(boost)",
+                first="i(l.xdut.xle1.l1)", second="i(l.xdut.xle2.l1)", threshold=0.6):
+    """Times of en rising and boost falling, and both stage currents."""
+    time, columns = read_waveforms(path, [en, boost, first, second])
+
+    def crossing(values, rising):
+        above = values > threshold
+        edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else \
+            np.flatnonzero(~above[1:] & above[:-1])
+        if edges.size != 1:
+            raise MeasurementError(
+                f"{path}: {edges.size} {'rising' if rising else 'falling'} crossings, expected one")
+        k = edges[0]
+        fraction = (threshold - values[k]) / (values[k + 1] - values[k])
+        return float(time[k] + fraction * (time[k + 1] - time[k]))
+
+    return time, crossing(columns[en], True), crossing(columns[boost], False), \
+        columns[first], columns[second]
+
+
+#---- parameter file -----------------------------------------------------------
+def write_parameters(path, parameters):
+    """name,value,unit rows, in the order given."""
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["name", "value", "unit"])
+        for name, (value, unit) in parameters.items():
+            if not math.isfinite(value):
+                raise MeasurementError(f"parameter {name} is not finite")
+            writer.writerow([name, f"{value:.6g}", unit])

@@ -1,0 +1,54 @@
+// =============================================================================
+// bigbandlna.va  Behavioural model of the amplifier
+// =============================================================================
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module bigbandlna_model(rfin, rfout, en, boost, vss);
+    inout rfin, rfout, en, boost, vss;
+    electrical rfin, rfout, en, boost, vss;
+    electrical noisy, wake;
+
+    // ---- parameters -----------------------------------------------------------
+    // a1 and a3 are the Thevenin polynomial behind r_out: into a matched load
+    // the fundamental gain is a1 / 2. The defaults are the typical corner's
+    // fit on the extracted core; the model bench sets every corner's own.
+    parameter real a1            = 14.19     from (0:inf);
+    parameter real a3            = -1718.0;
+    parameter real nf_db         = 2.47      from [0:inf);
+    parameter real r_in          = 50.0      from (0:inf);
+    parameter real r_out         = 50.0      from (0:inf);
+    parameter real tau_boost     = 14.6e-9   from (0:inf);
+    parameter real tau_settle    = 4.49e-9   from (0:inf);
+    parameter real v_threshold   = 0.6;
+    parameter real v_width       = 0.03      from (0:inf);
+
+    real vin, state, on, boosted, tau, emf, noise_psd;
+
+    analog begin
+        // ---- input port and its noise -------------------------------------
+        // The input resistor is noiseless. The amplifier's own noise is a
+        // voltage in series with the port voltage, sized so that a 50 ohm
+        // source at 290 K sees the noise figure nf_db.
+        noise_psd = (pow(10, nf_db / 10) - 1) * `P_K * 290.0 * r_in;
+        I(rfin, vss) <+ V(rfin, vss) / r_in;
+        I(noisy, vss) <+ V(noisy, vss) - V(rfin, vss);
+        I(noisy, vss) <+ white_noise(noise_psd, "input");
+
+        // ---- wake-up state ------------------------------------------------
+        // A first-order state runs from 0 in power-down to 1 when settled.
+        // Its time constant is tau_boost while boost is high and tau_settle
+        // after, so no event is needed.
+        on      = 0.5 * (1 + tanh((V(en, vss) - v_threshold) / v_width));
+        boosted = 0.5 * (1 + tanh((V(boost, vss) - v_threshold) / v_width));
+        tau     = tau_settle + (tau_boost - tau_settle) * boosted;
+        I(wake, vss) <+ tau * ddt(V(wake, vss)) + V(wake, vss) - on;
+        state = V(wake, vss);
+
+        // ---- output stage -------------------------------------------------
+        vin = V(noisy, vss);
+        emf = state * (a1 * vin + a3 * vin * vin * vin);
+        I(rfout, vss) <+ (V(rfout, vss) - emf) / r_out;
+    end
+endmodule

@@ -1,0 +1,213 @@
+# ==============================================================================
+# test_model.py  Model parameters and the model bench's deck handling
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasurementError
+from measure.model import (load_division, nf_db_at, read_settle, s21_db_at, settle_constants,
+                           thevenin_coefficients, write_parameters)
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import bench  # noqa: E402
+
+KT0 = 1.380649e-23 * 290.0
+
+
+#---- helpers ------------------------------------------------------------------
+def currents(t_en=5e-9, t_boost_end=60e-9, tau_rise=12e-9, tau_decay=6e-9, overshoot=0.2,
+             delay=0.0, scale=(3e-3, 4e-3), step=20e-12, stop=200e-9):
+    """Two stage currents whose product rises with tau_rise after en plus a
+    delay, and then decays from 1 + overshoot with tau_decay after boost."""
+    time = np.arange(0, stop + step / 2, step)
+    rise = 1 - np.exp(-np.clip(time - t_en - delay, 0, None) / tau_rise)
+    rise[time < t_en + delay] = 0
+    excess = overshoot * np.exp(-np.clip(time - t_boost_end, 0, None) / tau_decay)
+    product = np.where(time < t_boost_end, rise, 1 + excess)
+    return time, scale[0] * product, scale[1] * np.ones_like(time)
+
+
+def touchstone(path, rows):
+    lines = ["! test", "# Hz S RI R 50"]
+    for frequency, s21 in rows:
+        lines.append(f"{frequency:.6e} 0.1 0 {s21.real:.9e} {s21.imag:.9e} 0.01 0 0.2 0")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+#---- fixture division ---------------------------------------------------------
+def test_division_into_matched_load_is_half_at_low_frequency():
+    assert load_division(1e3) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_division_at_18_ghz_includes_the_load_capacitance():
+    wrc = 2 * math.pi * 18e9 * 50 * 50e-15
+    assert load_division(18e9) == pytest.approx(1 / math.hypot(2, wrc), rel=1e-9)
+
+
+def test_thevenin_coefficients_divide_both_terms():
+    a1, a3 = thevenin_coefficients(5.0, -100.0, 1e3)
+    assert (a1, a3) == (pytest.approx(10.0), pytest.approx(-200.0))
+
+
+@pytest.mark.parametrize("b1", [0.0, -5.0, math.nan])
+def test_thevenin_coefficients_refuse_unusable_gain(b1):
+    with pytest.raises(MeasurementError):
+        thevenin_coefficients(b1, -100.0, 18e9)
+
+
+#---- single points ------------------------------------------------------------
+def test_s21_at_a_frequency_between_points(tmp_path):
+    path = touchstone(tmp_path / "a.s2p", [(17e9, 4 + 0j), (19e9, 8 + 0j)])
+    expected = (20 * math.log10(4) + 20 * math.log10(8)) / 2
+    assert s21_db_at(path, 18e9) == pytest.approx(expected, abs=1e-6)
+
+
+def test_s21_takes_the_forward_term_not_the_reverse(tmp_path):
+    path = touchstone(tmp_path / "a.s2p", [(17e9, 5 + 0j), (19e9, 5 + 0j)])
+    assert s21_db_at(path, 18e9) == pytest.approx(20 * math.log10(5), abs=1e-6)
+
+
+def test_s21_outside_the_sweep_fails(tmp_path):
+    path = touchstone(tmp_path / "a.s2p", [(17e9, 4 + 0j), (19e9, 8 + 0j)])
+    with pytest.raises(MeasurementError, match="outside"):
+        s21_db_at(path, 20e9)
+
+
+def test_s21_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        s21_db_at(tmp_path / "none.s2p", 18e9)
+
+
+def test_noise_figure_at_a_point(tmp_path):
+    path = tmp_path / "nf.txt"
+    density = math.sqrt(4 * KT0 * 50)
+    path.write_text("".join(f"{f:.6e} {density:.9e}\n" for f in (12e9, 18e9, 24e9)))
+    assert nf_db_at(path, 18e9) == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+def test_noise_figure_garbled_file_fails(tmp_path):
+    path = tmp_path / "nf.txt"
+    path.write_text("12e9 1e-9\n18e9 abc\n")
+    with pytest.raises(MeasurementError):
+        nf_db_at(path, 18e9)
+
+
+#---- wake-up time constants ---------------------------------------------------
+def test_rise_and_decay_constants_are_recovered():
+    time, first, second = currents(tau_rise=12e-9, tau_decay=6e-9)
+    tau_boost, tau_settle = settle_constants(time, first, second, 5e-9, 60e-9, 150e-9)
+    assert tau_boost == pytest.approx(12e-9, rel=0.01)
+    assert tau_settle == pytest.approx(6e-9, rel=0.02)
+
+
+def test_constants_follow_their_own_inputs_not_each_other():
+    time, first, second = currents(tau_rise=4e-9, tau_decay=15e-9)
+    tau_boost, tau_settle = settle_constants(time, first, second, 5e-9, 60e-9, 150e-9)
+    assert tau_boost == pytest.approx(4e-9, rel=0.01)
+    assert tau_settle == pytest.approx(15e-9, rel=0.02)
+
+
+def test_a_delay_adds_to_the_rise():
+    time, first, second = currents(tau_rise=10e-9, delay=5e-9)
+    tau_boost, _ = settle_constants(time, first, second, 5e-9, 60e-9, 150e-9)
+    assert tau_boost == pytest.approx(15e-9, rel=0.01)
+
+
+def test_stage_order_and_scale_do_not_matter():
+    time, first, second = currents()
+    forward = settle_constants(time, first, second, 5e-9, 60e-9, 150e-9)
+    swapped = settle_constants(time, 2 * second, 0.5 * first, 5e-9, 60e-9, 150e-9)
+    assert swapped == pytest.approx(forward, rel=1e-9)
+
+
+def test_settled_at_boost_end_gives_the_rise_for_both():
+    time, first, second = currents(tau_rise=3e-9, overshoot=0.0)
+    tau_boost, tau_settle = settle_constants(time, first, second, 5e-9, 60e-9, 150e-9)
+    assert tau_settle == tau_boost
+
+
+def test_a_product_that_never_rises_fails():
+    time, first, second = currents(tau_rise=500e-9)
+    with pytest.raises(MeasurementError, match="stays below"):
+        settle_constants(time, first, second, 5e-9, 60e-9, 150e-9)
+
+
+def test_times_out_of_order_fail():
+    time, first, second = currents()
+    with pytest.raises(MeasurementError, match="out of order"):
+        settle_constants(time, first, second, 60e-9, 5e-9, 150e-9)
+
+
+def test_negative_currents_fail():
+    time, first, second = currents()
+    with pytest.raises(MeasurementError, match="not positive"):
+        settle_constants(time, -first, second, 5e-9, 60e-9, 150e-9)
+
+
+def settle_file(path, time, en, boost, first, second):
+    lines = ["time v(en) v(boost) i(l.xdut.xle1.l1) i(l.xdut.xle2.l1)"]
+    lines += [f"{t:.9e} {a:.6e} {b:.6e} {c:.6e} {d:.6e}"
+              for t, a, b, c, d in zip(time, en, boost, first, second)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_read_settle_finds_both_edges(tmp_path):
+    time, first, second = currents(step=100e-12)
+    en = np.where(time > 5.05e-9, 1.2, 0.0)
+    boost = np.where((time > 5.05e-9) & (time < 60.05e-9), 1.2, 0.0)
+    path = settle_file(tmp_path / "settle.txt", time, en, boost, first, second)
+    _, t_en, t_boost_end, _, _ = read_settle(path)
+    assert t_en == pytest.approx(5.05e-9, abs=1e-12)
+    assert t_boost_end == pytest.approx(60.05e-9, abs=1e-12)
+
+
+def test_read_settle_refuses_a_second_enable(tmp_path):
+    time, first, second = currents(step=100e-12)
+    en = np.where((time > 5e-9) & (time < 20e-9) | (time > 30e-9), 1.2, 0.0)
+    boost = np.where((time > 5e-9) & (time < 60e-9), 1.2, 0.0)
+    path = settle_file(tmp_path / "settle.txt", time, en, boost, first, second)
+    with pytest.raises(MeasurementError, match="rising"):
+        read_settle(path)
+
+
+#---- parameter file -----------------------------------------------------------
+def test_parameters_are_written_in_order(tmp_path):
+    write_parameters(tmp_path / "p.csv", {"a1": (14.2, "V/V"), "a3": (-1718.0, "1/V^2")})
+    assert (tmp_path / "p.csv").read_text().splitlines() == \
+        ["name,value,unit", "a1,14.2,V/V", "a3,-1718,1/V^2"]
+
+
+def test_a_non_finite_parameter_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        write_parameters(tmp_path / "p.csv", {"a1": (math.inf, "V/V")})
+
+
+#---- model bench decks --------------------------------------------------------
+def test_flatten_inlines_benches_and_drops_circuit_includes():
+    lines = bench.flatten(ROOT / "benches" / "tone.sp", [])
+    assert not any("circuit/bigbandlna.sp" in line for line in lines)
+    assert any(line.startswith("Vdd ") for line in lines)
+    assert any(line.startswith("Ven ") for line in lines)
+
+
+def test_flatten_keeps_a_run_folder_include_and_substitutes():
+    lines = bench.flatten(ROOT / "benches" / "model_check.sp",
+                          [(r"^\.param flow\s*=.*$", ".param flow  = 11.75e9")])
+    assert ".include model_card.spice" in lines
+    assert ".param flow  = 11.75e9" in lines
+
+
+def test_printed_needs_exactly_one_line():
+    assert bench.printed("x = 1\nmodel_nf_db = 2.5e+00\n", "model_nf_db", "deck") == 2.5
+    with pytest.raises(bench.BenchError):
+        bench.printed("model_nf_db = 1\nmodel_nf_db = 2\n", "model_nf_db", "deck")
+    with pytest.raises(bench.BenchError):
+        bench.printed("nothing\n", "model_nf_db", "deck")
