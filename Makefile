@@ -16,7 +16,7 @@ OSDI    := build/model/bigbandlna.osdi
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv cosim cells osdi timer-test test check signoff corner $(BENCHES) two-tone crossings selfheat layout drc lvs pex plot datasheet clean
+.PHONY: all build venv cosim cells osdi timer-test test check signoff corner $(BENCHES) two-tone crossings selfheat model-records flow layout drc lvs pex plot datasheet clean
 
 all: build
 
@@ -46,7 +46,7 @@ $(OSDI): model/bigbandlna.va
 	openvaf $< -o $@
 	test -f $@
 
-timer-test:
+timer-test: venv
 	$(MAKE) -s -C rtl timer
 
 # ---- benches ------------------------------------------------------------------
@@ -102,6 +102,24 @@ selfheat: build
 	grep -h '^selfheat' build/selfheat/off.txt | sed 's/^/off: /'
 	grep -h '^selfheat' build/selfheat/on.txt | sed 's/^/on:  /'
 
+# The model refitted at 12, 15, 21 and 24 GHz beside the bench named model at
+# 18 GHz, at every corner; the records go to doc/records/ and are committed.
+MODEL_BAND    := 12 15 21 24
+MODEL_RUN     := signoff sim $(RECORDS) model $(MODEL_BAND:%=model_%) --corner tt,slow,slow_cold,fast --samples 0
+
+model-records: build
+	$(MODEL_RUN) -j $(JOBS) --out build/sim/model-records
+	mkdir -p doc/records
+	$(PYTHON) model/records.py band build/sim/model-records --frequencies 12 15 18 21 24 \
+	  --out doc/records/model_iip3_band.csv
+	$(PYTHON) model/records.py compression build/sim/model-records \
+	  --out doc/records/model_compression.csv
+	cat doc/records/model_iip3_band.csv
+
+# ---- timer place and route -----------------------------------------------------
+flow: venv
+	flow/timer.sh build/flow
+
 # ---- layout of the core ----------------------------------------------------------
 # The GDS is always drawn afresh from the script, so a patched script is seen.
 layout:
@@ -120,9 +138,17 @@ pex: layout
 plot: layout
 	$(PYTHON_EXE) layout/plot_core.py $(GDS) doc/core_layout.png
 
-# ---- not built yet --------------------------------------------------------------
-datasheet:
-	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 1
+# ---- datasheet ------------------------------------------------------------------
+# The figures come from the last sign-off run, which is made first when
+# missing. DATASHEET_RUN names that run; set it by hand when the run is older
+# than the checkout.
+SIGNOFF_RUN   := build/signoff/bigbandlna
+DATASHEET_RUN ?= make signoff at $(shell git describe --always --dirty)
+
+datasheet: venv
+	@test -f $(SIGNOFF_RUN)/spec/values.csv || $(MAKE) signoff
+	$(PYTHON) -m measure.plots $(SIGNOFF_RUN) --out doc
+	$(PYTHON) -m measure.datasheet $(SIGNOFF_RUN) --run "$(DATASHEET_RUN)" --out doc/datasheet.md
 
 # ---- tests and sign-off ---------------------------------------------------------
 test: venv

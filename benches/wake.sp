@@ -49,17 +49,22 @@ Cload   rfout     0         50f
 * 250 to 300 ns, and drift_db is how far the mean from 200 to 250 ns lies
 * from it, to show a slow tail. Both en phases are run, and the larger wake time and the
 * lower gain are printed. A boost that never ends voids the run, because its
-* measure fails and is used again.
+* measure fails and is used again. Each phase's envelope (window middle and
+* gain) goes to wake_envelope_1.txt and wake_envelope_2.txt for the plots.
 .control
 option interp
+set wr_singlescale
+set wr_vecnames
 save v(rfout) v(rf_src) v(en) v(boost)
 let per     = 20
 let window  = 4*per
 let tstep   = 1/(per*fin)
 set phase   = 0
+let run     = 0
 
 * en 0.2 ns after and 0.2 ns before a clk edge
 foreach ten_value 5.2n 4.8n
+  let run = run + 1
   alterparam ten = $ten_value
   reset
   tran 2.777778p 300n 0 2.777778p
@@ -96,6 +101,13 @@ foreach ten_value 5.2n 4.8n
   meas tran t_boost_end when v(boost)={vddl/2} fall=1
   let wake    = (vecmax(outside*mid) - t_en)*1e9
   let boosted = (t_boost_end - t_en)*1e9
+
+* envelope for the plots
+* wrdata writes the plot's scale beside each vector, so mid is made the scale
+* for the write and time is put back at once.
+  setscale mid
+  wrdata wake_envelope_{$&run}.txt gain
+  setscale time
 
 * worst of both phases
   if $phase = 0

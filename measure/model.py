@@ -153,3 +153,19 @@ def write_parameters(path, parameters):
             if not math.isfinite(value):
                 raise MeasurementError(f"parameter {name} is not finite")
             writer.writerow([name, f"{value:.6g}", unit])
+
+
+#---- compression --------------------------------------------------------------
+def input_p1db(pin_dbm, gain_db):
+    """Input power at which the gain is 1 dB below its value at the lowest level."""
+    pin = np.asarray(pin_dbm, dtype=float)
+    gain = np.asarray(gain_db, dtype=float)
+    if pin.size < 2 or pin.shape != gain.shape or not np.all(np.diff(pin) > 0):
+        raise MeasurementError("input powers must rise, with one gain each")
+    drop = gain[0] - gain
+    beyond = np.flatnonzero(drop >= 1)
+    if beyond.size == 0:
+        raise MeasurementError(f"the gain falls {drop.max():.3f} dB at most, not 1 dB")
+    k = beyond[0]
+    fraction = (1 - drop[k - 1]) / (drop[k] - drop[k - 1])
+    return float(pin[k - 1] + fraction * (pin[k] - pin[k - 1]))

@@ -1,5 +1,5 @@
 # =============================================================================
-# Makefile  Timer testbench and co-simulation library
+# Makefile  Timer benches and co-simulation library
 # =============================================================================
 
 ROOT      := $(abspath ..)
@@ -10,19 +10,38 @@ COSIM_LIB := $(COSIM_DIR)/booster_timer_cosim.so
 CELLS_DIR := $(ROOT)/build/timer
 CELLS_NET := $(CELLS_DIR)/booster_timer_cells.sp
 SOURCES   := $(CURDIR)/booster_timer_cosim.v $(CURDIR)/booster_timer.sv
+MODEL_VA  := $(ROOT)/model/bigbandlna.va
+DECK      := $(ROOT)/benches/timer_model.sp
+TONE_HZ   := 18e9
 
 .PHONY: all timer cosim cells clean
 
 all: cosim timer cells
 
-# ---- Icarus testbench ---------------------------------------------------------
-# The testbench prints "failures = N". A compile or run error stops make
-# with a non-zero exit, and a run that ends early prints no figure.
+# ---- timer bench --------------------------------------------------------------
+# The Icarus testbench runs first, then benches/timer_model.sp co-simulates
+# the timer with the behavioural model. Both the d_cosim library and the model
+# are built in TIMER_DIR from this tree's sources, so a patched copy of the
+# project simulates its own RTL. measure.timer prints one "failures = N" for
+# both. A step that fails stops make with a non-zero exit, and no count is
+# printed.
+TIMER_RUN  := $(abspath $(TIMER_DIR))
+TIMER_LOGS := icarus.log cosim.log openvaf.log ngspice.log timer_model_waves.txt
+
 timer:
-	@mkdir -p $(TIMER_DIR)
-	@iverilog -g2012 -Wall -Wno-timescale -o $(TIMER_DIR)/booster_timer_tb.vvp \
+	@mkdir -p $(TIMER_RUN)
+	@cd $(TIMER_RUN) && rm -f $(TIMER_LOGS)
+	@iverilog -g2012 -Wall -Wno-timescale -o $(TIMER_RUN)/booster_timer_tb.vvp \
 	    booster_timer.sv booster_timer_tb.sv
-	@vvp -n $(TIMER_DIR)/booster_timer_tb.vvp
+	@vvp -n $(TIMER_RUN)/booster_timer_tb.vvp > $(TIMER_RUN)/icarus.log
+	@$(MAKE) --no-print-directory cosim COSIM_DIR=$(TIMER_RUN)/cosim > $(TIMER_RUN)/cosim.log 2>&1 \
+	    || { tail -20 $(TIMER_RUN)/cosim.log >&2; exit 1; }
+	@openvaf $(MODEL_VA) -o $(TIMER_RUN)/bigbandlna.osdi > $(TIMER_RUN)/openvaf.log 2>&1 \
+	    || { cat $(TIMER_RUN)/openvaf.log >&2; exit 1; }
+	@cd $(TIMER_RUN) && OMP_NUM_THREADS=1 ngspice -b $(DECK) > ngspice.log 2>&1 \
+	    || { tail -20 ngspice.log >&2; exit 1; }
+	@cd $(ROOT) && python3 -m measure.timer --frequency $(TONE_HZ) --icarus $(TIMER_RUN)/icarus.log \
+	    --ngspice $(TIMER_RUN)/ngspice.log $(TIMER_RUN)/timer_model_waves.txt
 
 # ---- d_cosim library ----------------------------------------------------------
 # vlnggen names the library after the first source ending in .v, and exits

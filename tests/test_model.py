@@ -10,8 +10,9 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.model import (load_division, nf_db_at, read_settle, s21_db_at, settle_constants,
-                           thevenin_coefficients, write_parameters)
+from measure.iip3 import amplitude_to_dbm
+from measure.model import (input_p1db, load_division, nf_db_at, read_settle, s21_db_at,
+                           settle_constants, thevenin_coefficients, write_parameters)
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
@@ -176,6 +177,38 @@ def test_read_settle_refuses_a_second_enable(tmp_path):
     path = settle_file(tmp_path / "settle.txt", time, en, boost, first, second)
     with pytest.raises(MeasurementError, match="rising"):
         read_settle(path)
+
+
+#---- compression --------------------------------------------------------------
+def cubic_curve(a1=10.0, a3=-200.0):
+    amplitude = np.sqrt(2 * 50 * 1e-3 * 10 ** (np.arange(-40, 0.1, 0.5) / 10))
+    output = a1 * amplitude + 0.75 * a3 * amplitude ** 3
+    pin = amplitude_to_dbm(amplitude)
+    return pin, amplitude_to_dbm(np.abs(output)) - pin
+
+
+def test_p1db_of_a_cubic_is_its_closed_form():
+    pin, gain = cubic_curve()
+    amplitude = math.sqrt((1 - 10 ** (-1 / 20)) * 4 / 3 * 10 / 200)
+    expected = float(amplitude_to_dbm(amplitude))
+    assert input_p1db(pin, gain) == pytest.approx(expected, abs=0.05)
+
+
+def test_p1db_moves_with_the_third_order_term():
+    pin, gain = cubic_curve(a3=-800.0)
+    assert input_p1db(pin, gain) == pytest.approx(input_p1db(*cubic_curve()) - 6.02, abs=0.05)
+
+
+def test_p1db_of_a_linear_gain_fails():
+    pin = np.arange(-40, 0.1, 1.0)
+    with pytest.raises(MeasurementError, match="not 1 dB"):
+        input_p1db(pin, np.full_like(pin, 15.0))
+
+
+def test_p1db_needs_rising_input():
+    pin, gain = cubic_curve()
+    with pytest.raises(MeasurementError):
+        input_p1db(pin[::-1], gain[::-1])
 
 
 #---- parameter file -----------------------------------------------------------

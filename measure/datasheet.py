@@ -1,0 +1,602 @@
+# ==============================================================================
+# datasheet.py  Datasheet of the amplifier from a sign-off run
+# ==============================================================================
+"""Writes the datasheet of bigbandlna from a sign-off run folder.
+
+    python3 -m measure.datasheet RUN_FOLDER --run "TEXT" --out doc/datasheet.md
+"""
+
+import argparse
+import csv
+import json
+import math
+import pathlib
+import re
+import sys
+import tomllib
+
+from measure.common import MeasurementError, read_values
+
+#---- inputs -------------------------------------------------------------------
+CONFIG  = "signoff/bigbandlna.toml"
+NETLIST = "circuit/bigbandlna.sp"
+TOP     = "bigbandlna"
+
+EXTRACTED      = "* core, extracted by Magic"
+TABLE_COLUMNS  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+MODEL_COLUMNS  = ["name", "value", "unit"]
+STATUS_WORDS   = ("not measured", "missed", "met")
+
+#---- pins ---------------------------------------------------------------------
+PINS = [
+    ("rfin",  "input",  "RF",   "Amplifier input from the 50 ohm antenna path, DC-blocked on chip"),
+    ("rfout", "output", "RF",   "Amplifier output into the mixer input (50 ohm in parallel with 50 fF), "
+                                "DC-blocked on chip"),
+    ("vdd",   "supply", "vdd",  "Supply of the stages, bias, power switch and level shifters"),
+    ("vddl",  "supply", "vddl", "Supply of the boost buffer, the low side of the level shifters "
+                                "and the booster timer"),
+    ("vss",   "ground", "vss",  "Common ground"),
+    ("iref",  "input",  "vdd",  "Reference current from the receiver's bias generator, which follows en"),
+    ("en",    "input",  "vddl", "Enable, high for receive. Low powers the amplifier down and clamps vdda to vss"),
+    ("boost", "input",  "vddl", "Booster pulse from the booster timer, high for 50 to 55 ns after en rises"),
+]
+
+#---- block diagram ------------------------------------------------------------
+# The coil values are filled in from the netlist, and every block of the
+# netlist must be named here.
+DIAGRAM_BLOCKS = {"level_shifter", "sg13g2_buf_2", "power_switch", "bias", "booster", "core", "coil"}
+DIAGRAM_COILS  = ["XLB", "XLE1", "XLC1", "XLE2", "XLC2"]
+DIAGRAM = """\
+ en --------------> level_shifter -------> power_switch ----> vdda
+ boost -> sg13g2_buf_2 -> level_shifter -> booster
+ iref ------------------------------------> bias -----------> filt1, filt2, casc
+                                                                    |
+ rfin -> L_B {XLB:<6} -> core stage 1 (Q1, Q2) ------> core stage 2 (Q3, Q4) -> rfout
+                     {first:<30}{second}"""
+
+#---- plots --------------------------------------------------------------------
+PLOTS = [
+    ("sparams.png", "S-parameters",
+     "S21, S11 and S22 at every corner, with the band shaded and the limits of gain and input match."),
+    ("stability.png", "Stability",
+     "Rollett K and B1 from 0.1 to 100 GHz at every corner, against their limits."),
+    ("noise_figure.png", "Noise figure",
+     "Noise figure across the band at every corner, from .noise with the source at 290 K."),
+    ("wake.png", "Wake-up",
+     "Gain envelope of the 18 GHz tone at tt after en rises, for both en phases against the clock, "
+     "with the 1 dB band around the settled gain and the wake-up limit."),
+    ("model_compression.png", "Model compression",
+     "Output power and gain of the behavioural model against input power, from the model's records."),
+    ("model_iip3_band.png", "Model IIP3",
+     "IIP3 of the behavioural model across the band, from the model's records."),
+    ("core_layout.png", "Core layout",
+     "The drawn core, whose extraction every transistor bench simulates."),
+]
+
+
+#---- configuration ------------------------------------------------------------
+def read_configuration(config, seen=None):
+    """Corners and [[spec]] rows of a configuration, those of its includes first."""
+    seen = set() if seen is None else seen
+    path = pathlib.Path(config)
+    if path in seen:
+        return {"corners": [], "rows": []}
+    seen.add(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+    result = {"corners": [], "rows": []}
+    include = data.get("include") or []
+    for name in [include] if isinstance(include, str) else include:
+        included = read_configuration(name, seen)
+        result["corners"] += included["corners"]
+        result["rows"] += included["rows"]
+
+    result["corners"] += data.get("corner", [])
+    for spec in data.get("spec", []):
+        name = spec.get("name")
+        if not isinstance(name, str) or not isinstance(spec.get("figure"), str) or "." not in spec["figure"]:
+            raise MeasurementError(f"{path}: a [[spec]] row without a name or a bench.figure")
+        if spec.get("min") is None and spec.get("max") is None:
+            raise MeasurementError(f"{path}: row {name} has neither min nor max")
+        result["rows"].append(spec)
+    return result
+
+
+def find_row(configuration, name):
+    for row in configuration["rows"]:
+        if row["name"] == name:
+            return row
+    raise MeasurementError(f"the configuration has no row {name}")
+
+
+def limit_text(row):
+    """A row's limits as signoff's table.md gives them."""
+    parts = []
+    if row.get("min") is not None:
+        parts.append(f"at least {row['min']:g}")
+    if row.get("max") is not None:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts)
+
+
+def limit_cell(row):
+    low, high = row.get("min"), row.get("max")
+    text = f"{low:g} to {high:g}" if low is not None and high is not None else limit_text(row)
+    return f"{text} {row.get('unit', '')}".rstrip()
+
+
+#---- run folder ---------------------------------------------------------------
+def run_folder(where):
+    """Folder name of one run of a bench ('fast temp=85' is fast_temp_85)."""
+    return where.replace(" ", "_").replace("=", "_")
+
+
+def split_table_line(line):
+    line = line.strip()
+    if not (line.startswith("|") and line.endswith("|") and not line.endswith("\\|")):
+        return None
+    cells = re.split(r"(?<!\\)\|", line[1:-1])
+    return [cell.strip().replace("\\|", "|") for cell in cells]
+
+
+def read_table(path):
+    """Rows of signoff's table.md, each a dict of its columns and line number."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+    numbered = [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
+    if len(numbered) < 2 or split_table_line(numbered[0][1]) != TABLE_COLUMNS:
+        raise MeasurementError(f"{path}: no header line | {' | '.join(TABLE_COLUMNS)} |")
+    rule = split_table_line(numbered[1][1])
+    if rule is None or len(rule) != len(TABLE_COLUMNS) or not all(re.fullmatch(r":?-+:?", cell) for cell in rule):
+        raise MeasurementError(f"{path}: line {numbered[1][0]} is not the rule under the header")
+
+    rows = []
+    for number, line in numbered[2:]:
+        cells = split_table_line(line)
+        if cells is None or len(cells) != len(TABLE_COLUMNS):
+            raise MeasurementError(f"{path}: line {number} is not a row of {len(TABLE_COLUMNS)} columns")
+        rows.append(dict(zip(TABLE_COLUMNS, cells), line=number))
+    return rows
+
+
+def status_word(path, entry):
+    for word in STATUS_WORDS:
+        if entry["Status"] == word or entry["Status"].startswith(word + " "):
+            return word
+    raise MeasurementError(f"{path}: line {entry['line']} status '{entry['Status']}' is not understood")
+
+
+def read_verdict(path):
+    try:
+        report = json.loads(pathlib.Path(path).read_text())
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    verdict = report.get("verdict") if isinstance(report, dict) else None
+    if not isinstance(verdict, str) or not verdict:
+        raise MeasurementError(f"{path}: no verdict")
+    return verdict
+
+
+def read_model_parameters(path):
+    """(name, value, unit) rows of a model_parameters.csv, in file order."""
+    try:
+        with open(path, newline="") as stream:
+            lines = list(csv.reader(stream))
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+    lines = [(number, fields) for number, fields in enumerate(lines, start=1) if fields]
+    if not lines or [field.strip() for field in lines[0][1]] != MODEL_COLUMNS:
+        raise MeasurementError(f"{path}: no header line {','.join(MODEL_COLUMNS)}")
+    if len(lines) < 2:
+        raise MeasurementError(f"{path}: no parameters")
+
+    parameters, names = [], set()
+    for number, fields in lines[1:]:
+        if len(fields) != len(MODEL_COLUMNS):
+            raise MeasurementError(f"{path}: line {number} has {len(fields)} columns, expected 3")
+        name, text, unit = (field.strip() for field in fields)
+        if not name or name in names:
+            raise MeasurementError(f"{path}: line {number} has an empty or repeated name")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number} value is not numeric") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}: line {number} value is not finite")
+        names.add(name)
+        parameters.append((name, value, unit))
+    return parameters
+
+
+#---- netlist ------------------------------------------------------------------
+def read_top(path, top=TOP):
+    """Ports and instances (name, subcircuit, parameters) of the top subcircuit."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+
+    ports, instances, inside = None, [], False
+    for line in lines:
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1] == top:
+            ports, inside = [token for token in tokens[2:] if "=" not in token], True
+        elif tokens[0].lower() == ".ends":
+            inside = False
+        elif inside and tokens[0][0] in "xX":
+            names = [token for token in tokens[1:] if "=" not in token]
+            parameters = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
+            instances.append((tokens[0], names[-1], parameters))
+    if ports is None:
+        raise MeasurementError(f"{path}: no .subckt {top}")
+    return ports, instances
+
+
+def spice_henry(text):
+    scale = {"p": "pH", "n": "nH", "u": "uH"}
+    match = re.fullmatch(r"([0-9.]+)([pnu])", text.strip().lower())
+    return f"{match.group(1)} {scale[match.group(2)]}" if match else text
+
+
+def block_diagram(path):
+    ports, instances = read_top(path)
+    if ports != [pin for pin, *_ in PINS]:
+        raise MeasurementError(
+            f"{path}: ports {' '.join(ports)} differ from the datasheet's pins "
+            f"{' '.join(pin for pin, *_ in PINS)}")
+
+    blocks = {block for _, block, _ in instances}
+    if blocks != DIAGRAM_BLOCKS:
+        raise MeasurementError(
+            f"{path}: blocks {', '.join(sorted(blocks ^ DIAGRAM_BLOCKS))} differ from the block diagram")
+    coils = {name: parameters.get("l") for name, block, parameters in instances if block == "coil"}
+    if set(coils) != set(DIAGRAM_COILS) or None in coils.values():
+        raise MeasurementError(f"{path}: coils {', '.join(sorted(coils))} differ from the block diagram")
+    henry = {name: spice_henry(value) for name, value in coils.items()}
+    return DIAGRAM.format(XLB=henry["XLB"],
+                          first=f"L_E1 {henry['XLE1']}, L_C1 {henry['XLC1']}",
+                          second=f"L_E2 {henry['XLE2']}, L_C2 {henry['XLC2']}")
+
+
+#---- figures ------------------------------------------------------------------
+def number(value):
+    return f"{value:.4g}"
+
+
+def with_unit(value, unit):
+    return f"{number(value)} {unit}".rstrip()
+
+
+def worst_entry(row, entries):
+    """(where, value, side) of the worst entry; side names the nearer limit.
+
+    A row with one limit takes its least or greatest value. A row with both
+    takes the value with the smallest margin to either, and the first of
+    equal ones.
+    """
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        def margin(entry):
+            return min(entry[1] - low, high - entry[1])
+        where, value = min(entries, key=margin)
+        return where, value, "lower limit" if value - low <= high - value else "upper limit"
+    if low is not None:
+        where, value = min(entries, key=lambda entry: entry[1])
+    else:
+        where, value = max(entries, key=lambda entry: entry[1])
+    return where, value, None
+
+
+def corner_of(where):
+    corner, _, rest = where.partition(" ")
+    return corner, rest.strip()
+
+
+def run_at(row, entries):
+    """The corners a row was run at, with its temperatures or samples."""
+    corners, extras = [], {}
+    for where, _ in entries:
+        corner, rest = corner_of(where)
+        if corner not in extras:
+            corners.append(corner)
+            extras[corner] = []
+        if rest:
+            extras[corner].append(rest)
+
+    first = extras[corners[0]]
+    if not first:
+        if any(extras[corner] for corner in corners):
+            return ", ".join(where for where, _ in entries)
+        return ", ".join(corners)
+    if any(extras[corner] != first for corner in corners):
+        return ", ".join(where for where, _ in entries)
+    if row.get("samples") and all(extra.startswith("sample ") for extra in first):
+        return f"{', '.join(corners)}, {len(first)} mismatch samples"
+    return f"{', '.join(corners)}, each at {' and '.join(first)}"
+
+
+def bench_source(run, bench, figure, where):
+    """Netlist or view that gave one figure, read from the run's own cells."""
+    if bench == "timer":
+        return "logic simulation"
+    if bench == "flow":
+        return "routed layout"
+    if bench == "model" and figure != "model.gain_error_db":
+        return "model"
+
+    path = pathlib.Path(run) / "spec" / bench / run_folder(where) / "cells.spice"
+    try:
+        extracted = EXTRACTED in (line.rstrip() for line in path.read_text().splitlines())
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+    netlist = "extracted core" if extracted else "schematic"
+    return f"model against {netlist}" if bench == "model" else netlist
+
+
+def unmeasured_source(bench):
+    return {"timer": "logic simulation", "flow": "routed layout", "model": "model"}.get(bench, "transistors")
+
+
+def read_entries(path, configuration):
+    """(where, value) of every row of the configuration, in values.csv order."""
+    entries = {row["name"]: [] for row in configuration["rows"]}
+    for name, where, value, _ in read_values(path):
+        if name not in entries:
+            raise MeasurementError(f"{path}: row {name} is not in the configuration")
+        if any(where == seen for seen, _ in entries[name]):
+            raise MeasurementError(f"{path}: row {name} at {where} twice")
+        entries[name].append((where, value))
+    return entries
+
+
+def characteristics(run, configuration, entries):
+    """One dict of datasheet cells per row of the configuration, in its order."""
+    run = pathlib.Path(run)
+    values_path = run / "spec" / "values.csv"
+    table_path = run / "spec" / "table.md"
+    table = read_table(table_path)
+    rows = configuration["rows"]
+
+    if len(table) != len(rows):
+        raise MeasurementError(
+            f"{table_path}: {len(table)} rows, but the configuration has {len(rows)}; "
+            "the run and the configuration differ")
+
+    result = []
+    for row, line in zip(rows, table):
+        name, unit = row["name"], row.get("unit", "")
+        if line["Limit"] != limit_text(row) or line["Unit"] != unit:
+            raise MeasurementError(
+                f"{table_path}: line {line['line']} gives '{line['Limit']}' {line['Unit']}, "
+                f"but row {name} is {limit_text(row)} {unit}; the run and the configuration differ")
+        status = status_word(table_path, line)
+        found = entries[name]
+        if status == "not measured" and found:
+            raise MeasurementError(f"{table_path}: line {line['line']} says row {name} is not measured, "
+                                   f"but {values_path} holds it")
+        if status != "not measured" and not found:
+            raise MeasurementError(f"{values_path}: row {name} of the limits is absent")
+
+        bench = row["figure"].split(".")[0]
+        cells = {
+            "name":   name,
+            "about":  line["Row"] + (" (stretch)" if row.get("stretch") else ""),
+            "limit":  limit_cell(row),
+            "status": status,
+        }
+
+        if not found:
+            cells.update(typical="not measured", worst="not measured",
+                         source=unmeasured_source(bench), corners="none")
+            result.append(cells)
+            continue
+
+        typical = [(where, value) for where, value in found if corner_of(where)[0] == "tt"]
+        if typical:
+            where, value, _ = worst_entry(row, typical)
+            extra = corner_of(where)[1]
+            cells["typical"] = with_unit(value, unit) + (f" ({extra})" if len(typical) > 1 and extra else "")
+        else:
+            cells["typical"] = "not run"
+
+        if row.get("corners") == ["tt"]:
+            cells["worst"] = "tt only"
+        else:
+            where, value, side = worst_entry(row, found)
+            cells["worst"] = f"{with_unit(value, unit)}, {where}" + (f" ({side})" if side else "")
+
+        sources = {}
+        for where, _ in found:
+            sources.setdefault(bench_source(run, bench, row["figure"], where), []).append(where)
+        if len(sources) == 1:
+            cells["source"] = next(iter(sources))
+        else:
+            cells["source"] = ", ".join(f"{source} ({', '.join(wheres)})" for source, wheres in sources.items())
+        cells["corners"] = run_at(row, found)
+        result.append(cells)
+    return result
+
+
+def model_parameters(run, configuration, entries):
+    """Corners of the model's rows and (name, unit, {corner: value}) of its parameters."""
+    wheres = []
+    for row in configuration["rows"]:
+        if row["figure"].startswith("model."):
+            wheres += [where for where, _ in entries[row["name"]] if where not in wheres]
+    table = {}
+    for where in wheres:
+        path = pathlib.Path(run) / "spec" / "model" / run_folder(where) / "model_parameters.csv"
+        for name, value, unit in read_model_parameters(path):
+            if name in table and table[name][0] != unit:
+                raise MeasurementError(f"{path}: {name} in {unit}, but in {table[name][0]} at another corner")
+            table.setdefault(name, (unit, {}))[1][where] = value
+    return wheres, [(name, unit, values) for name, (unit, values) in table.items()]
+
+
+#---- markdown -----------------------------------------------------------------
+def cell(text):
+    return str(text).replace("|", "\\|")
+
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(cell(item) for item in row) + " |" for row in rows]
+    return lines
+
+
+def datasheet(run, run_text, configuration, netlist, out_folder):
+    run = pathlib.Path(run)
+    if not run.is_dir():
+        raise MeasurementError(f"{run}: no such run folder")
+
+    verdict = read_verdict(run / "report.json")
+    entries = read_entries(run / "spec" / "values.csv", configuration)
+    rows = characteristics(run, configuration, entries)
+    wheres, parameters = model_parameters(run, configuration, entries)
+    diagram = block_diagram(netlist)
+    wake_limit = find_row(configuration, "wake_up")["max"]
+
+    missing = [name for name, _, _ in PLOTS if not (pathlib.Path(out_folder) / name).is_file()]
+    if missing:
+        raise MeasurementError(
+            f"{out_folder}: plots {', '.join(missing)} are missing; run measure.plots first")
+
+    lines = ["*Generated by measure/datasheet.py from a sign-off run. Not edited by hand.*",
+             "",
+             "# bigbandlna",
+             "",
+             "12 to 24 GHz low-noise amplifier on IHP SG13G2",
+             "",
+             "## 1 Description",
+             "",
+             "bigbandlna is a low-noise amplifier for the receive path of a time-division "
+             "radio. Two cascode stages of npn13G2 HBTs, each with shunt resistive feedback "
+             "and an inductive emitter coil, amplify the 50 ohm antenna signal into a mixer "
+             "input. The stages are stagger-tuned. The input stage peaks near the top of the "
+             "band and the output stage near the bottom, so their gains add to a flat "
+             "response. Between receive slots en is low and the amplifier is powered down. "
+             f"After en rises the gain settles within {wake_limit:g} ns, helped by a booster "
+             "that shorts the bias noise filters and precharges the cascode bases. The "
+             "boost interval is timed by a small SystemVerilog counter on the vddl domain.",
+             "",
+             "## 2 Block diagram",
+             "",
+             "The diagram shows the blocks of the top-level netlist, with the control path "
+             "above the signal path. Every coil is a lumped model outside the core.",
+             "",
+             "```",
+             diagram,
+             "```",
+             "",
+             "## 3 Pins",
+             "",
+             "The pins of the amplifier are listed in the next table.",
+             ""]
+    lines += markdown_table(["Pin", "Direction", "Domain", "Function"], PINS)
+
+    corners = configuration["corners"]
+    params = []
+    for corner in corners:
+        params += [key for key in corner.get("params", {}) if key not in params]
+    lines += ["",
+              "## 4 Operating conditions",
+              "",
+              "The amplifier is specified at the corners of the next table. Supplies are in "
+              "volts and temperatures in degrees Celsius.",
+              ""]
+    lines += markdown_table(
+        ["Corner", "Process", "vdd", *params, "Temperature", "Resistors", "Capacitors", "HBT"],
+        [[corner["name"], corner.get("process", ""), f"{corner['vdd']:g}",
+          *[f"{corner.get('params', {}).get(key, '')}" for key in params],
+          f"{corner['temp']:g}",
+          *[corner.get(kind, "typical") for kind in ("res", "cap", "hbt")]] for corner in corners])
+    if any(kind not in corner for corner in corners for kind in ("res", "cap", "hbt")):
+        lines += ["",
+                  "A corner that names no resistor, capacitor or HBT corner uses the kit's "
+                  "typical models of them."]
+
+    lines += ["",
+              "## 5 Electrical characteristics",
+              "",
+              "Every row of the specification is given in the next table, with its value at tt "
+              "and its worst value over the corners it was run at. A row with both limits is "
+              "worst nearest either of them, which is named. The source is the netlist or view "
+              "that gave the figure, read from the run's own cells. Stretch rows are printed "
+              "and gate nothing.",
+              ""]
+    lines += markdown_table(
+        ["Row", "Parameter", "Limit", "tt", "Worst, at", "Source", "Run at", "Status"],
+        [[f"`{row['name']}`", row["about"], row["limit"], row["typical"], row["worst"],
+          row["source"], row["corners"], row["status"]] for row in rows])
+
+    lines += ["", "## 6 Model parameters by corner", ""]
+    if wheres:
+        lines += ["The behavioural model's parameters at each corner of its run are given in the next table.",
+                  ""]
+        lines += markdown_table(
+            ["Parameter", "Unit", *wheres],
+            [[name, unit, *[number(values[where]) if where in values else "not given" for where in wheres]]
+             for name, unit, values in parameters])
+    else:
+        lines += ["The behavioural model was not measured in this run, so it has no parameters here."]
+
+    lines += ["", "## 7 Plots", ""]
+    for name, title, sentence in PLOTS:
+        lines += [sentence, "", f"![{title}]({name})", ""]
+
+    lines += [f"Figures are from the run `{run_text}`, whose sign-off verdict was {verdict}."]
+    return "\n".join(lines) + "\n"
+
+
+#---- command line -------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.datasheet",
+                                     description=__doc__.splitlines()[0])
+    parser.add_argument("run_folder", help="folder of a signoff run, holding spec/values.csv")
+    parser.add_argument("--run", required=True, help="the run that made the figures")
+    parser.add_argument("--out", default="doc/datasheet.md", help="datasheet to write")
+    parser.add_argument("--config", default=CONFIG, help="configuration of the run")
+    parser.add_argument("--netlist", default=NETLIST, help="top-level netlist")
+    arguments = parser.parse_args(argv)
+
+    out = pathlib.Path(arguments.out)
+    try:
+        configuration = read_configuration(arguments.config)
+        text = datasheet(arguments.run_folder, arguments.run, configuration, arguments.netlist, out.parent)
+    except MeasurementError as error:
+        print(f"measure.datasheet: error: {error}", file=sys.stderr)
+        return 1
+    out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

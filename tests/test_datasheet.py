@@ -1,0 +1,354 @@
+# ==============================================================================
+# test_datasheet.py  Datasheet from a small sign-off run
+# ==============================================================================
+# The run folder is put together here from the datasheet_* cases, at the made-up
+# corners tt and hot, so that each cell of the datasheet is known in advance.
+
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from measure import MeasurementError
+from measure.datasheet import PLOTS, block_diagram, read_model_parameters, worst_entry
+
+ROOT   = Path(__file__).resolve().parent.parent
+CASES  = ROOT / "tests" / "cases"
+CONFIG = CASES / "datasheet_config.toml"
+
+# Run folders of each bench, and whether their cells hold the extracted core.
+# nf at hot has the schematic, so the source comes from cells.spice and not
+# from values.csv, which says "schematic" everywhere.
+FOLDERS = {
+    "sp":      {"tt": True, "hot": True, "tt_sample_1": True, "tt_sample_2": True, "tt_sample_3": True},
+    "nf":      {"tt": True, "hot": False},
+    "wake":    {"tt": True, "hot": True},
+    "startup": {"tt_temp_-40": True, "tt_temp_85": True, "hot_temp_-40": True, "hot_temp_85": True},
+    "power":   {"tt": True},
+    "model":   {"tt": True, "hot": True},
+    "timer":   {"tt": False},
+}
+
+
+#---- helpers ------------------------------------------------------------------
+def make_run(folder):
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_values.csv", spec / "values.csv")
+    shutil.copy(CASES / "datasheet_table.md", spec / "table.md")
+    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+    for bench, runs in FOLDERS.items():
+        for name, extracted in runs.items():
+            (spec / bench / name).mkdir(parents=True)
+            lines = [f"* The cells of bench {bench}"]
+            if bench != "timer":
+                lines += ["* core, extracted by Magic" if extracted else "* core", ".subckt core a b", ".ends"]
+            (spec / bench / name / "cells.spice").write_text("\n".join(lines) + "\n")
+    shutil.copy(CASES / "datasheet_model_parameters.csv", spec / "model" / "tt" / "model_parameters.csv")
+    shutil.copy(CASES / "datasheet_model_parameters_hot.csv", spec / "model" / "hot" / "model_parameters.csv")
+    return folder
+
+
+@pytest.fixture
+def run(tmp_path):
+    return make_run(tmp_path / "run")
+
+
+@pytest.fixture
+def out(tmp_path):
+    folder = tmp_path / "doc"
+    folder.mkdir()
+    for name, _, _ in PLOTS:
+        (folder / name).write_bytes(b"")
+    return folder / "datasheet.md"
+
+
+def generate(run, out, *options, config=CONFIG):
+    return subprocess.run([sys.executable, "-m", "measure.datasheet", str(run), "--run", "make signoff at abc1234",
+                           "--out", str(out), "--config", str(config), *options],
+                          capture_output=True, text=True, cwd=ROOT, timeout=60)
+
+
+def section(text, number):
+    body = text.split(f"\n## {number} ")[1]
+    return body.split("\n## ")[0]
+
+
+def table(text):
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("| ") and not line.startswith("|---"):
+            cells = re.split(r"(?<!\\)\|", line.strip()[1:-1])
+            rows.append([cell.strip().replace("\\|", "|") for cell in cells])
+    header, *body = rows
+    return [dict(zip(header, row)) for row in body]
+
+
+def characteristics(text):
+    return {row["Row"].strip("`"): row for row in table(section(text, 5))}
+
+
+@pytest.fixture
+def sheet(run, out):
+    done = generate(run, out)
+    assert done.returncode == 0, done.stderr
+    return out.read_text()
+
+
+#---- worst value --------------------------------------------------------------
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_of_a_lower_limit_is_the_least(reverse):
+    entries = [("tt", 15.0), ("hot", 13.5)]
+    entries = entries[::-1] if reverse else entries
+    assert worst_entry({"min": 12}, entries) == ("hot", 13.5, None)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_of_an_upper_limit_is_the_greatest(reverse):
+    entries = [("tt", -7.5), ("hot", -8.25)]
+    entries = entries[::-1] if reverse else entries
+    assert worst_entry({"max": -6}, entries) == ("tt", -7.5, None)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("values, worst, side", [
+    ([3.1, 3.5, 2.6], ("b", 3.5), "upper limit"),     # 0.1 from 3.6
+    ([3.1, 2.5, 3.4], ("b", 2.5), "lower limit"),     # 0.1 from 2.4
+    ([3.0, 3.7, 2.5], ("b", 3.7), "upper limit"),     # 0.1 beyond 3.6
+    ([3.0, 2.2, 3.5], ("b", 2.2), "lower limit"),     # 0.2 beyond 2.4
+])
+def test_worst_of_a_range_is_nearest_either_limit(values, worst, side, reverse):
+    entries = list(zip("abc", values))
+    entries = entries[::-1] if reverse else entries
+    assert worst_entry({"min": 2.4, "max": 3.6}, entries) == (*worst, side)
+
+
+#---- electrical characteristics -----------------------------------------------
+def test_every_row_of_the_configuration_in_its_order(sheet):
+    rows = list(characteristics(sheet))
+    assert rows == ["gain", "input_match", "noise_figure", "wake_up", "startup_stage1", "supply_power",
+                    "iip3", "model_agreement", "gain_mismatch", "stability_k", "stability_b",
+                    "noise_figure_typical", "timer_bench", "timer_route", "gain_flatness"]
+
+
+@pytest.mark.parametrize("name, typical, worst", [
+    ("gain",            "15 dB",             "13.5 dB, hot"),
+    ("input_match",     "-7.5 dB",           "-7.5 dB, tt"),
+    ("noise_figure",    "2.5 dB",            "3.25 dB, hot"),
+    ("wake_up",         "36.5 ns",           "36.5 ns, tt"),
+    ("startup_stage1",  "3.5 mA (temp=85)",  "3.5 mA, tt temp=85 (upper limit)"),
+    ("iip3",            "-10 dBm",           "-11 dBm, hot"),
+    ("model_agreement", "0.5 dB",            "0.5 dB, tt"),
+    ("gain_mismatch",   "13.75 dB (sample 2)", "13.75 dB, tt sample 2"),
+    ("stability_k",     "5.5",               "5.5, tt"),
+    ("stability_b",     "0.0057",            "0.0057, tt"),
+    ("gain_flatness",   "1.9 dB",            "1.9 dB, tt"),
+])
+def test_typical_and_worst_values(sheet, name, typical, worst):
+    row = characteristics(sheet)[name]
+    assert (row["tt"], row["Worst, at"]) == (typical, worst)
+
+
+@pytest.mark.parametrize("name", ["supply_power", "noise_figure_typical", "timer_bench"])
+def test_typical_only_rows(sheet, name):
+    assert characteristics(sheet)[name]["Worst, at"] == "tt only"
+    assert characteristics(sheet)[name]["Run at"] == "tt"
+
+
+@pytest.mark.parametrize("name, source", [
+    ("gain",            "extracted core"),
+    ("noise_figure",    "extracted core (tt), schematic (hot)"),
+    ("iip3",            "model"),
+    ("model_agreement", "model against extracted core"),
+    ("timer_bench",     "logic simulation"),
+    ("timer_route",     "routed layout"),
+])
+def test_source_read_from_the_cells(sheet, name, source):
+    assert characteristics(sheet)[name]["Source"] == source
+
+
+def test_model_agreement_against_schematic(run, out):
+    for corner in ("tt", "hot"):
+        (run / "spec" / "model" / corner / "cells.spice").write_text("* The cells of bench model\n* core\n")
+    done = generate(run, out)
+    assert done.returncode == 0, done.stderr
+    assert characteristics(out.read_text())["model_agreement"]["Source"] == "model against schematic"
+
+
+@pytest.mark.parametrize("name, corners", [
+    ("gain",           "tt, hot"),
+    ("startup_stage1", "tt, hot, each at temp=-40 and temp=85"),
+    ("gain_mismatch",  "tt, 3 mismatch samples"),
+])
+def test_corners_run_at(sheet, name, corners):
+    assert characteristics(sheet)[name]["Run at"] == corners
+
+
+def test_limits_and_descriptions(sheet):
+    rows = characteristics(sheet)
+    assert rows["gain"]["Limit"] == "at least 12 dB"
+    assert rows["input_match"]["Limit"] == "at most -6 dB"
+    assert rows["startup_stage1"]["Limit"] == "2.4 to 3.6 mA"
+    assert rows["stability_k"]["Limit"] == "at least 1"
+    assert rows["gain"]["Parameter"] == "lowest S21 across 12 to 24 GHz, 50 ohm || 50 fF load"
+    assert rows["gain_flatness"]["Parameter"] == "highest minus lowest S21 (stretch)"
+    assert rows["noise_figure_typical"]["Parameter"].endswith("(stretch)")
+
+
+def test_status_and_unmeasured_row(sheet):
+    rows = characteristics(sheet)
+    assert rows["gain"]["Status"] == "met"
+    assert rows["gain_flatness"]["Status"] == "missed"
+    route = rows["timer_route"]
+    assert (route["tt"], route["Worst, at"], route["Run at"], route["Status"]) == \
+        ("not measured", "not measured", "none", "not measured")
+
+
+#---- other sections -----------------------------------------------------------
+def test_model_parameters_by_corner(sheet):
+    rows = table(section(sheet, 6))
+    assert [row["Parameter"] for row in rows] == [
+        "a1", "a3", "gain_db", "nf_db", "tau_boost_ns", "tau_settle_ns", "iip3_dbm", "wake_ns", "compression_dbm"]
+    by_name = {row["Parameter"]: row for row in rows}
+    assert (by_name["a1"]["tt"], by_name["a1"]["hot"], by_name["a1"]["Unit"]) == ("11.46", "9.875", "V/V")
+    assert (by_name["a3"]["tt"], by_name["a3"]["hot"]) == ("-1523", "-1750")
+    assert by_name["nf_db"]["hot"] == "not given"
+    assert by_name["compression_dbm"]["tt"] == "not given"
+
+
+def test_operating_conditions(sheet):
+    rows = {row["Corner"]: row for row in table(section(sheet, 4))}
+    assert rows["hot"] == {"Corner": "hot", "Process": "ss", "vdd": "2.375", "vddl": "1.08",
+                           "Temperature": "85", "Resistors": "wcs", "Capacitors": "wcs", "HBT": "wcs"}
+    assert rows["tt"]["Resistors"] == "typical" and rows["tt"]["Temperature"] == "27"
+
+
+def test_pins_block_diagram_plots_and_run(sheet):
+    assert sheet.splitlines()[0].startswith("*Generated by measure/datasheet.py")
+    pins = [row["Pin"] for row in table(section(sheet, 3))]
+    assert pins == ["rfin", "rfout", "vdd", "vddl", "vss", "iref", "en", "boost"]
+    assert "L_E2 175 pH" in section(sheet, 2)
+    for name, _, _ in PLOTS:
+        assert f"]({name})" in section(sheet, 7)
+    assert sheet.rstrip().endswith("`make signoff at abc1234`, whose sign-off verdict was OPEN.")
+
+
+def test_no_model_run_says_so(run, out):
+    values = run / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith(("iip3,", "model_agreement,"))))
+    table_md = run / "spec" / "table.md"
+    text = table_md.read_text()
+    for about in ("IIP3 at 18 GHz on the model", "model gain against the transistors' S21"):
+        line = next(line for line in text.splitlines() if line.startswith(f"| {about} |"))
+        cells = line.split(" | ")
+        text = text.replace(line, " | ".join(cells[:2] + ["", cells[3], "", "", "", "not measured |"]))
+    table_md.write_text(text)
+    shutil.rmtree(run / "spec" / "model")
+
+    done = generate(run, out)
+    assert done.returncode == 0, done.stderr
+    sheet = out.read_text()
+    assert "not measured in this run" in section(sheet, 6)
+    assert characteristics(sheet)["iip3"]["tt"] == "not measured"
+
+
+#---- netlist ------------------------------------------------------------------
+def test_block_diagram_of_the_netlist():
+    diagram = block_diagram(ROOT / "circuit" / "bigbandlna.sp")
+    assert "L_B 250 pH" in diagram and "L_C2 520 pH" in diagram
+
+
+def test_netlist_with_another_block_refused(tmp_path):
+    text = (ROOT / "circuit" / "bigbandlna.sp").read_text()
+    path = tmp_path / "top.sp"
+    path.write_text(text.replace(".ends bigbandlna", "Xextra rfin vss balun\n.ends bigbandlna"))
+    with pytest.raises(MeasurementError, match="balun"):
+        block_diagram(path)
+
+
+def test_netlist_with_other_pins_refused(tmp_path):
+    text = (ROOT / "circuit" / "bigbandlna.sp").read_text()
+    path = tmp_path / "top.sp"
+    path.write_text(text.replace("en boost\n", "boost en\n", 1))
+    with pytest.raises(MeasurementError, match="ports"):
+        block_diagram(path)
+
+
+#---- refused input ------------------------------------------------------------
+def append(path, text):
+    path.write_text(path.read_text() + text)
+
+
+def remove_line(path, start):
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith(start)))
+
+
+BROKEN = {
+    "no_values":        (lambda run: (run / "spec" / "values.csv").unlink(), "values.csv"),
+    "values_garbled":   (lambda run: (run / "spec" / "values.csv").write_text(
+                             "row,where,value,unit,netlist\ngain,tt,fifteen,dB,schematic\n"), "values.csv"),
+    "values_short":     (lambda run: (run / "spec" / "values.csv").write_text(
+                             "row,where,value,unit,netlist\ngain,tt\n"), "values.csv"),
+    "row_absent":       (lambda run: remove_line(run / "spec" / "values.csv", "gain,"), "values.csv"),
+    "unknown_row":      (lambda run: append(run / "spec" / "values.csv", "ghost,tt,1.0,dB,schematic\n"),
+                         "values.csv"),
+    "no_table":         (lambda run: (run / "spec" / "table.md").unlink(), "table.md"),
+    "table_header":     (lambda run: (run / "spec" / "table.md").write_text("# nothing\n"), "table.md"),
+    "table_short_row":  (lambda run: append(run / "spec" / "table.md", "| a | b |\n"), "table.md"),
+    "table_row_less":   (lambda run: remove_line(run / "spec" / "table.md", "| supply power"), "table.md"),
+    "table_status":     (lambda run: (run / "spec" / "table.md").write_text(
+                             (run / "spec" / "table.md").read_text().replace("| missed on", "| maybe on")),
+                         "table.md"),
+    "table_unmeasured": (lambda run: (run / "spec" / "table.md").write_text(
+                             (run / "spec" / "table.md").read_text().replace(
+                                 "| met on the schematic |", "| not measured |", 1)), "table.md"),
+    "no_parameters":    (lambda run: (run / "spec" / "model" / "hot" / "model_parameters.csv").unlink(),
+                         "model/hot/model_parameters.csv"),
+    "parameters_text":  (lambda run: (run / "spec" / "model" / "tt" / "model_parameters.csv").write_text(
+                             "name,value,unit\na1,large,V/V\n"), "model/tt/model_parameters.csv"),
+    "parameters_head":  (lambda run: (run / "spec" / "model" / "tt" / "model_parameters.csv").write_text(
+                             "a1,11.46,V/V\n"), "model/tt/model_parameters.csv"),
+    "no_cells":         (lambda run: (run / "spec" / "nf" / "hot" / "cells.spice").unlink(),
+                         "nf/hot/cells.spice"),
+    "no_report":        (lambda run: (run / "report.json").unlink(), "report.json"),
+}
+
+
+@pytest.mark.parametrize("case", BROKEN)
+def test_broken_run_refused(run, out, case):
+    damage, named = BROKEN[case]
+    damage(run)
+    done = generate(run, out)
+    assert done.returncode == 1, done.stdout
+    assert "measure.datasheet: error:" in done.stderr and named in done.stderr
+    assert not out.exists()
+
+
+def test_missing_run_folder_refused(tmp_path, out):
+    done = generate(tmp_path / "absent", out)
+    assert done.returncode == 1
+    assert "absent: no such run folder" in done.stderr
+
+
+def test_missing_plot_refused(run, out):
+    (out.parent / "wake.png").unlink()
+    done = generate(run, out)
+    assert done.returncode == 1
+    assert "wake.png" in done.stderr and not out.exists()
+
+
+def test_run_text_required(run, out):
+    done = subprocess.run([sys.executable, "-m", "measure.datasheet", str(run), "--out", str(out),
+                           "--config", str(CONFIG)], capture_output=True, text=True, cwd=ROOT, timeout=60)
+    assert done.returncode == 2 and "--run" in done.stderr
+
+
+def test_model_parameters_in_file_order():
+    names = [name for name, _, _ in read_model_parameters(CASES / "datasheet_model_parameters_hot.csv")]
+    assert names == ["a1", "gain_db", "a3", "iip3_dbm", "compression_dbm"]

@@ -1,0 +1,296 @@
+# ==============================================================================
+# test_plots.py  Datasheet plots from a small sign-off run
+# ==============================================================================
+# The run folder is written here at the made-up corners tt and hot of
+# datasheet_config.toml, with flat responses whose curves are known.
+
+import math
+import shutil
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from PIL import Image
+
+from measure import MeasurementError
+from measure.datasheet import read_configuration
+from measure.plots import (COMPRESSION_COLUMNS, IIP3_BAND_COLUMNS, PLOTS, noise_data, read_envelope,
+                           read_records, sparams_curves, sparams_data, stability_curves, wake_data)
+
+ROOT   = Path(__file__).resolve().parent.parent
+CASES  = ROOT / "tests" / "cases"
+CONFIG = CASES / "datasheet_config.toml"
+
+KT0 = 1.380649e-23 * 290.0
+
+# Unequal S11 and S22, S21 and S12, so a swapped index shows.
+MATRICES = {
+    "tt":  {"s11": 0.1, "s21": 10.0, "s12": 0.01, "s22": 0.5},
+    "hot": {"s11": 0.2j, "s21": -5.0, "s12": 0.02, "s22": 0.25},
+}
+SWEEP = np.geomspace(0.1e9, 100e9, 61)
+
+# Input noise of the source resistance alone (3.01 dB) and of three times it (6.02 dB)
+NOISE = {"tt": 1.0, "hot": 3.0}
+NOISE_SWEEP = np.arange(10e9, 26.5e9, 1e9)
+
+LOG = """\
+No. of Data Rows : 108000
+t_en                =  5.000000e-09
+t_boost_end         =  5.500000e-08
+en after a clk edge: boost 50.000 ns, wake 36.5 ns, gain 16.9 dB
+t_en                =  4.600000e-09
+t_boost_end         =  5.460000e-08
+en before a clk edge: boost 50.000 ns, wake 34.25 ns, gain 16.95 dB
+wake_ns = 3.6500000000e+01
+"""
+
+
+#---- helpers ------------------------------------------------------------------
+def write_s2p(path, s11, s21, s12, s22):
+    lines = ["!2-port S-parameter file", "# Hz S RI R 50"]
+    for frequency in SWEEP:
+        values = [complex(s11), complex(s21), complex(s12), complex(s22)]
+        lines.append(f"{frequency:.6e} " + " ".join(f"{v.real:.9e} {v.imag:.9e}" for v in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_envelope(path, start_ns, settled_db):
+    middle = np.arange(0.5, 300, 0.5) * 1e-9
+    gain = settled_db - 30 * np.exp(-np.maximum(middle * 1e9 - start_ns, 0) / 8)
+    rows = [" mid             gain           "] + [f" {m:.8e}  {g:.8e} " for m, g in zip(middle, gain)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def make_run(folder):
+    for corner, matrix in MATRICES.items():
+        (folder / "spec" / "sp" / corner).mkdir(parents=True)
+        write_s2p(folder / "spec" / "sp" / corner / "bigbandlna.s2p", **matrix)
+        (folder / "spec" / "nf" / corner).mkdir(parents=True)
+        inoise = math.sqrt(NOISE[corner] * 4 * KT0 * 50)
+        (folder / "spec" / "nf" / corner / "nf_noise.txt").write_text(
+            "".join(f" {f:.10e}  {inoise:.10e} \n" for f in NOISE_SWEEP))
+    wake = folder / "spec" / "wake" / "tt"
+    wake.mkdir(parents=True)
+    (wake / "run.log").write_text(LOG)
+    write_envelope(wake / "wake_envelope_1.txt", 5.0, 16.9)
+    write_envelope(wake / "wake_envelope_2.txt", 4.6, 16.95)
+    return folder
+
+
+@pytest.fixture
+def run(tmp_path):
+    return make_run(tmp_path / "run")
+
+
+@pytest.fixture
+def records(tmp_path):
+    folder = tmp_path / "records"
+    folder.mkdir()
+    shutil.copy(CASES / "datasheet_model_compression.csv", folder / "model_compression.csv")
+    shutil.copy(CASES / "datasheet_model_iip3_band.csv", folder / "model_iip3_band.csv")
+    return folder
+
+
+def draw(run, records, out, *options):
+    return subprocess.run([sys.executable, "-m", "measure.plots", str(run), "--out", str(out),
+                           "--config", str(CONFIG), "--records", str(records), *options],
+                          capture_output=True, text=True, cwd=ROOT, timeout=120)
+
+
+def chunks(path):
+    data = path.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    position, found = 8, []
+    while position < len(data):
+        length, kind = struct.unpack(">I4s", data[position:position + 8])
+        found.append((kind.decode(), data[position + 8:position + 8 + length]))
+        position += 12 + length
+    return found
+
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+#---- curves -------------------------------------------------------------------
+def test_sparams_curves_in_the_view(run):
+    curves = sparams_curves(sparams_data(run, ["tt", "hot"]))
+    assert list(curves) == ["tt", "hot"]
+    for corner, matrix in MATRICES.items():
+        curve = curves[corner]
+        assert curve["ghz"].min() >= 5 and curve["ghz"].max() <= 35 and curve["ghz"].size > 10
+        assert np.allclose(curve["s21_db"], db(matrix["s21"]), atol=1e-6)
+        assert np.allclose(curve["s11_db"], db(matrix["s11"]), atol=1e-6)
+        assert np.allclose(curve["s22_db"], db(matrix["s22"]), atol=1e-6)
+    assert curves["tt"]["s21_db"][0] == pytest.approx(20.0)
+    assert curves["hot"]["s22_db"][0] == pytest.approx(-12.0412, abs=1e-4)
+
+
+def test_stability_curves_over_the_whole_range(run):
+    curves = stability_curves(sparams_data(run, ["tt", "hot"]))
+    # tt: det S = 0.05 - 0.1, K = (1 - 0.01 - 0.25 + 0.0025) / 0.2, B1 = 1 + 0.01 - 0.25 - 0.0025
+    assert curves["tt"]["ghz"][0] == pytest.approx(0.1) and curves["tt"]["ghz"][-1] == pytest.approx(100)
+    assert np.allclose(curves["tt"]["k"], 3.7125, atol=1e-6)
+    assert np.allclose(curves["tt"]["b1"], 0.7575, atol=1e-6)
+    # hot: det S = 0.05j + 0.1, K = (1 - 0.04 - 0.0625 + 0.0125) / 0.2, B1 = 1 + 0.04 - 0.0625 - 0.0125
+    assert np.allclose(curves["hot"]["k"], 4.55, atol=1e-6)
+    assert np.allclose(curves["hot"]["b1"], 0.965, atol=1e-6)
+
+
+def test_noise_curves_in_the_band(run):
+    curves = noise_data(run, ["tt", "hot"])
+    assert curves["tt"]["ghz"][0] == pytest.approx(12) and curves["tt"]["ghz"][-1] == pytest.approx(24)
+    assert curves["tt"]["ghz"].size == 13
+    assert np.allclose(curves["tt"]["nf_db"], 10 * math.log10(2), atol=1e-6)
+    assert np.allclose(curves["hot"]["nf_db"], 10 * math.log10(4), atol=1e-6)
+
+
+def test_wake_time_from_en_of_each_phase(run):
+    phases = wake_data(run)
+    assert [phase["label"] for phase in phases] == ["en after a clk edge", "en before a clk edge"]
+    assert [phase["settled_db"] for phase in phases] == [16.9, 16.95]
+    assert [phase["wake_ns"] for phase in phases] == [36.5, 34.25]
+    assert phases[0]["time_ns"][0] == pytest.approx(0.5 - 5.0)
+    assert phases[1]["time_ns"][0] == pytest.approx(0.5 - 4.6)
+    assert phases[1]["time_ns"][-1] == pytest.approx(299.5 - 4.6)
+    assert phases[0]["gain_db"][-1] == pytest.approx(16.9, abs=1e-6)
+
+
+def test_records_by_corner():
+    compression = read_records(CASES / "datasheet_model_compression.csv", COMPRESSION_COLUMNS)
+    assert list(compression) == ["tt", "hot"]
+    for columns in compression.values():
+        assert np.allclose(columns["gain_db"], columns["pout_dbm"] - columns["pin_dbm"])
+    assert list(compression["hot"]["pin_dbm"]) == [-40, -30, -20, -10]
+    band = read_records(CASES / "datasheet_model_iip3_band.csv", IIP3_BAND_COLUMNS)
+    assert list(band["hot"]["iip3_dbm"]) == [-9.5, -11, -10.25]
+    assert list(band["tt"]["freq_ghz"]) == [12, 18, 24]
+
+
+#---- files --------------------------------------------------------------------
+def test_every_plot_small_plain_and_repeatable(run, records, tmp_path):
+    first = draw(run, records, tmp_path / "first")
+    assert first.returncode == 0, first.stderr
+    second = draw(run, records, tmp_path / "second")
+    assert second.returncode == 0, second.stderr
+
+    for name in PLOTS:
+        path = tmp_path / "first" / f"{name}.png"
+        with Image.open(path) as image:
+            assert image.size == (800, 500)
+        assert path.stat().st_size < 80_000
+        kinds = [kind for kind, _ in chunks(path)]
+        assert "tIME" not in kinds
+        texts = [data for kind, data in chunks(path) if kind in ("tEXt", "iTXt", "zTXt")]
+        assert len(texts) == 1 and texts[0].startswith(b"Comment\0Generated by measure/plots.py from ")
+        assert path.read_bytes() == (tmp_path / "second" / f"{name}.png").read_bytes()
+
+
+def test_other_data_give_another_file(run, records, tmp_path):
+    assert draw(run, records, tmp_path / "first", "--only", "noise_figure").returncode == 0
+    inoise = math.sqrt(2 * 4 * KT0 * 50)
+    (run / "spec" / "nf" / "hot" / "nf_noise.txt").write_text(
+        "".join(f" {f:.10e}  {inoise:.10e} \n" for f in NOISE_SWEEP))
+    assert draw(run, records, tmp_path / "second", "--only", "noise_figure").returncode == 0
+    assert (tmp_path / "first" / "noise_figure.png").read_bytes() != \
+        (tmp_path / "second" / "noise_figure.png").read_bytes()
+
+
+#---- refused input ------------------------------------------------------------
+MISSING = {
+    "sparams":           "spec/sp/hot/bigbandlna.s2p",
+    "stability":         "spec/sp/tt/bigbandlna.s2p",
+    "noise_figure":      "spec/nf/hot/nf_noise.txt",
+    "wake":              "spec/wake/tt/wake_envelope_2.txt",
+}
+
+
+@pytest.mark.parametrize("name", MISSING)
+def test_missing_run_file_named(run, records, tmp_path, name):
+    (run / MISSING[name]).unlink()
+    done = draw(run, records, tmp_path / "out", "--only", name)
+    assert done.returncode == 1
+    assert "measure.plots: error:" in done.stderr and MISSING[name] in done.stderr
+    assert not (tmp_path / "out" / f"{name}.png").exists()
+
+
+@pytest.mark.parametrize("name", ["model_compression", "model_iip3_band"])
+def test_missing_record_named(run, records, tmp_path, name):
+    (records / f"{name}.csv").unlink()
+    done = draw(run, records, tmp_path / "out", "--only", name)
+    assert done.returncode == 1
+    assert f"{name}.csv: no such file" in done.stderr
+
+
+def test_missing_run_folder(records, tmp_path):
+    done = draw(tmp_path / "absent", records, tmp_path / "out")
+    assert done.returncode == 1 and "no such run folder" in done.stderr
+
+
+def test_unknown_plot_name(run, records, tmp_path):
+    done = draw(run, records, tmp_path / "out", "--only", "sparams,smith")
+    assert done.returncode == 2 and "smith" in done.stderr
+
+
+GARBLED_RECORDS = {
+    "header":     "corner,pin,pout,gain\ntt,-40,-25,15\ntt,-30,-15,15\n",
+    "text":       "corner,pin_dbm,pout_dbm,gain_db\ntt,-40,-25,15\ntt,-30,high,15\n",
+    "short_row":  "corner,pin_dbm,pout_dbm,gain_db\ntt,-40,-25,15\ntt,-30,-15\n",
+    "no_corner":  "corner,pin_dbm,pout_dbm,gain_db\ntt,-40,-25,15\n,-30,-15,15\n",
+    "falling":    "corner,pin_dbm,pout_dbm,gain_db\ntt,-30,-15,15\ntt,-40,-25,15\n",
+    "one_point":  "corner,pin_dbm,pout_dbm,gain_db\ntt,-40,-25,15\nhot,-40,-27,13\nhot,-30,-17,13\n",
+    "not_finite": "corner,pin_dbm,pout_dbm,gain_db\ntt,-40,-25,15\ntt,-30,nan,15\n",
+    "empty":      "corner,pin_dbm,pout_dbm,gain_db\n",
+}
+
+
+@pytest.mark.parametrize("case", GARBLED_RECORDS)
+def test_garbled_record_refused(tmp_path, case):
+    path = tmp_path / "model_compression.csv"
+    path.write_text(GARBLED_RECORDS[case])
+    with pytest.raises(MeasurementError, match="model_compression.csv"):
+        read_records(path, COMPRESSION_COLUMNS)
+
+
+GARBLED_ENVELOPES = {
+    "no_header":  " 1e-9 10\n 2e-9 11\n",
+    "time_scale": " time gain\n 1e-9 10\n 2e-9 11\n",
+    "falling":    " mid gain\n 2e-9 10\n 1e-9 11\n",
+    "text":       " mid gain\n 1e-9 10\n 2e-9 eleven\n",
+    "three":      " mid gain\n 1e-9 10 1\n 2e-9 11 1\n",
+    "one_row":    " mid gain\n 1e-9 10\n",
+}
+
+
+@pytest.mark.parametrize("case", GARBLED_ENVELOPES)
+def test_garbled_envelope_refused(tmp_path, case):
+    path = tmp_path / "wake_envelope_1.txt"
+    path.write_text(GARBLED_ENVELOPES[case])
+    with pytest.raises(MeasurementError, match="wake_envelope_1.txt"):
+        read_envelope(path)
+
+
+@pytest.mark.parametrize("drop", ["en before a clk edge", "t_en"])
+def test_log_without_both_phases_refused(run, drop):
+    log = run / "spec" / "wake" / "tt" / "run.log"
+    lines = log.read_text().splitlines()
+    last = max(index for index, line in enumerate(lines) if line.startswith(drop))
+    log.write_text("\n".join(lines[:last] + lines[last + 1:]) + "\n")
+    with pytest.raises(MeasurementError, match="run.log"):
+        wake_data(run)
+
+
+def test_corners_come_from_the_configuration():
+    assert [corner["name"] for corner in read_configuration(CONFIG)["corners"]] == ["tt", "hot"]
+
+
+def test_record_files_may_name_their_generator(tmp_path):
+    path = tmp_path / "band.csv"
+    path.write_text("# Generated by model/records.py band\ncorner,freq_ghz,iip3_dbm\n"
+                    "tt,12,-8.5\ntt,18,-10\n")
+    records = read_records(path, IIP3_BAND_COLUMNS)
+    assert list(records["tt"]["iip3_dbm"]) == [-8.5, -10.0]
