@@ -257,3 +257,44 @@ core.
    output emitter coil gave -11.52 dBm there, but the least S21 at the
    slow_bcs_rc_hot crossing fell to 11.98 dB (sp), under the 12 dB gain row,
    so the coil stays at 175 pH and the figure stands in signoff/pending.
+
+
+8 Model, timer bench and flow
+=============================
+
+8.1 One exponential did not fit the stage currents
+   The first model bench fitted both time constants by least squares of a
+   first-order state to the product of the two stage currents, each over its
+   settled value. At tt the residual was 0.69 rms and tau_settle came out as
+   179 ns, because the stages start about 10 ns after en and the output
+   stage overshoots to 4.3 times its settled current while boosted. The fit
+   now takes tau_boost as the time from en until the product first reaches
+   1 - 1/e, and tau_settle from the logarithm of the product's error after
+   boost, down to 0.1 % (measure/model.py, tests/test_model.py).
+
+8.2 The settle bench stopped at slow_cold with a 100 ps step
+   The stage-current transient stopped with "timestep too small" at 12.5 ns
+   in the helper XQh at slow_cold, as the wake bench once did (1.10). A
+   20 ps step runs at every corner, in about 20 s.
+
+8.3 Tone sources held the model's wake-up run for minutes
+   The model's check deck first ran its wake-up transient with the two
+   18 GHz tones still on, and did not end in ten minutes. With the tones set
+   to zero (alterparam and reset) it ran in a second for a boost interval of
+   52.5 ns, but for the 55.0 ns that the transistors gave at tt it took
+   2.5 minutes, three quarters of the model bench, in the full run of this
+   section. The wake-up run is now its own deck, benches/model_wake.sp,
+   with the model alone: under 1.2 s for intervals from 50.2 to 55.2 ns.
+
+8.4 The stock power grid did not fit the timer
+   The platform's grid stopped with PDN-0185, because its TopMetal straps
+   need a core at least 54 um wide and the timer's is 35 um. flow/pdn.tcl
+   is the platform's grid without the straps (ring and Metal1 rails).
+
+8.5 A dummy load on the gated clock hung the flow's final report
+   The clock tree builder hung an inverter with an open output (clkload0) on
+   the gated clock. It broke the minimum-capacitance limit, put the en path
+   through the gate at -0.193 ns setup slack after the tree (repaired later),
+   and stopped the final report's path image with GUI-0111, where the flow
+   waited for 19 minutes. CTS_ARGS now carries -dont_use_dummy_load: slack is
+   0.277 ns at slow and 0.138 ns at fast with no routing violation.

@@ -1,12 +1,16 @@
 # ==============================================================================
 # flow.py  Slack and routing figures of the timer's OpenROAD flow
 # ==============================================================================
-"""Worst slack at each corner and the detailed router's violation count.
+"""Worst slack at each corner, the clock gate's margins and the router's count.
 
 flow/sta.tcl writes one file a corner with the lines "corner = NAME",
-"setup_slack_ns = X" and "hold_slack_ns = Y". The detailed route stage
-writes its metrics as JSON, where detailedroute__route__drc_errors holds
-the count after the last iteration. Run as
+"setup_slack_ns = X", "hold_slack_ns = Y", "gate_setup_ns = S" and
+"gate_hold_ns = H". The last two are the margins of the clock gate's
+enable, which the script sums itself because OpenSTA breaks the loop
+through the gate. Each margin is reported as the worst of the corners.
+The detailed route stage writes its metrics as JSON, where
+detailedroute__route__drc_errors holds the count after the last
+iteration. Run as
 
     python3 -m measure.flow --timing SLOW FAST --route 5_2_route.json
 """
@@ -18,9 +22,11 @@ import sys
 
 from measure.common import MeasurementError
 
-CORNERS     = ("slow", "fast")
-SLACK_NAMES = ("setup_slack_ns", "hold_slack_ns")
-ROUTE_KEY   = "detailedroute__route__drc_errors"
+CORNERS      = ("slow", "fast")
+SLACK_NAMES  = ("setup_slack_ns", "hold_slack_ns")
+GATE_NAMES   = ("gate_setup_ns", "gate_hold_ns")
+TIMING_NAMES = SLACK_NAMES + GATE_NAMES
+ROUTE_KEY    = "detailedroute__route__drc_errors"
 
 # OpenSTA gives a slack of 1e30 where no constrained path ends.
 NO_PATH_NS = 1e20
@@ -28,7 +34,7 @@ NO_PATH_NS = 1e20
 
 #---- timing -------------------------------------------------------------------
 def read_timing(path):
-    """(corner, worst of setup and hold slack) from one corner's file."""
+    """(corner, {name: ns}) with every timing line of one corner's file."""
     try:
         with open(path) as source:
             lines = source.read().splitlines()
@@ -40,28 +46,28 @@ def read_timing(path):
         if not line.strip():
             continue
         name, equals, value = (part.strip() for part in line.partition("="))
-        if not equals or name not in ("corner",) + SLACK_NAMES:
+        if not equals or name not in ("corner",) + TIMING_NAMES:
             raise MeasurementError(f"{path}:{number}: unexpected line '{line}'")
         if name in values:
             raise MeasurementError(f"{path}:{number}: {name} given twice")
         values[name] = value
 
-    for name in ("corner",) + SLACK_NAMES:
+    for name in ("corner",) + TIMING_NAMES:
         if name not in values:
             raise MeasurementError(f"{path}: no {name}")
 
-    slacks = []
-    for name in SLACK_NAMES:
+    numbers = {}
+    for name in TIMING_NAMES:
         try:
-            slack = float(values[name])
+            number = float(values[name])
         except ValueError:
             raise MeasurementError(f"{path}: {name} '{values[name]}' is not a number")
-        if not math.isfinite(slack):
+        if not math.isfinite(number):
             raise MeasurementError(f"{path}: {name} is {values[name]}")
-        if abs(slack) >= NO_PATH_NS:
+        if abs(number) >= NO_PATH_NS:
             raise MeasurementError(f"{path}: {name} has no constrained path")
-        slacks.append(slack)
-    return values["corner"], min(slacks)
+        numbers[name] = number
+    return values["corner"], numbers
 
 
 #---- routing ------------------------------------------------------------------
@@ -85,22 +91,26 @@ def read_route(path):
 
 #---- figures ------------------------------------------------------------------
 def flow_figures(timing_paths, route_path):
-    """slack_slow_ns, slack_fast_ns and route_violations, in that order."""
-    slack = {}
+    """slack_slow_ns, slack_fast_ns, route_violations, gate_setup_ns and
+    gate_hold_ns, in that order."""
+    timing = {}
     for path in timing_paths:
-        corner, worst = read_timing(path)
+        corner, numbers = read_timing(path)
         if corner not in CORNERS:
             raise MeasurementError(f"{path}: unknown corner '{corner}'")
-        if corner in slack:
+        if corner in timing:
             raise MeasurementError(f"{path}: corner {corner} given twice")
-        slack[corner] = worst
+        timing[corner] = numbers
 
-    missing = [corner for corner in CORNERS if corner not in slack]
+    missing = [corner for corner in CORNERS if corner not in timing]
     if missing:
         raise MeasurementError(f"no timing for {' and '.join(missing)}")
 
-    figures = {f"slack_{corner}_ns": slack[corner] for corner in CORNERS}
+    figures = {f"slack_{corner}_ns": min(timing[corner][name] for name in SLACK_NAMES)
+               for corner in CORNERS}
     figures["route_violations"] = read_route(route_path)
+    for name in GATE_NAMES:
+        figures[name] = min(timing[corner][name] for corner in CORNERS)
     return figures
 
 

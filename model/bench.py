@@ -8,7 +8,7 @@ signoff runs it in the project root with SIGNOFF_DIR, SIGNOFF_HEADER and
 SIGNOFF_NETLIST set. The transistor decks are the project's own benches
 (tone, sp, nf and settle), each written out with the corner's header and
 the cells signoff netlisted, so the extracted core is used where it is
-drawn. The fitted card then goes into benches/model_check.sp.
+drawn. The fitted card then goes into benches/model_check.sp and model_wake.sp.
 """
 
 import argparse
@@ -165,7 +165,10 @@ def run(folder, header, netlist, osdi, frequency):
     text = simulate(folder, deck, ["model_two_tone.txt"])
     model_s21_db = printed(text, "model_s21_db", deck.name)
     model_nf_db = printed(text, "model_nf_db", deck.name)
-    model_wake_ns = printed(text, "model_wake_ns", deck.name)
+
+    deck = folder / "model_wake.sp"
+    deck.write_text((BENCHES / "model_wake.sp").read_text())
+    model_wake_ns = printed(simulate(folder, deck, []), "model_wake_ns", deck.name)
     two_tone = two_tone_figures(folder / "model_two_tone.txt", low, high, *TWO_TONE_WINDOW)
 
     parameters = {

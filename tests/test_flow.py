@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_flow.py  Slack and routing figures of the timer's flow
+# test_flow.py  Slack, clock gate and routing figures of the timer's flow
 # ==============================================================================
 
 import json
@@ -18,15 +18,26 @@ SLOW  = CASES / "flow_slow.txt"
 FAST  = CASES / "flow_fast.txt"
 ROUTE = CASES / "flow_route.json"
 
-# The slow case has its worst slack in setup, the fast case in hold, and the
+# The slow case has its worst slack in setup and the worse gate setup margin,
+# the fast case its worst slack in hold and the worse gate hold margin. The
 # route ends at 3 violations after 5 in its first iteration.
-EXPECTED = {"slack_slow_ns": 0.2150, "slack_fast_ns": 0.1429, "route_violations": 3}
+SLOW_TIMING = {"setup_slack_ns": 0.2150, "hold_slack_ns": 0.3071,
+               "gate_setup_ns": 1.5831, "gate_hold_ns": 0.7418}
+FAST_TIMING = {"setup_slack_ns": 0.6543, "hold_slack_ns": 0.1429,
+               "gate_setup_ns": 2.0764, "gate_hold_ns": 0.3392}
+EXPECTED = {"slack_slow_ns": 0.2150, "slack_fast_ns": 0.1429, "route_violations": 3,
+            "gate_setup_ns": 1.5831, "gate_hold_ns": 0.3392}
 
 
 #---- helpers ------------------------------------------------------------------
-def timing_file(tmp_path, corner, setup, hold, name=None):
-    path = tmp_path / (name or f"{corner}.txt")
-    path.write_text(f"corner = {corner}\nsetup_slack_ns = {setup}\nhold_slack_ns = {hold}\n")
+def timing_text(corner, setup=0.2, hold=0.1, gate_setup=1.6, gate_hold=0.7):
+    return (f"corner = {corner}\nsetup_slack_ns = {setup}\nhold_slack_ns = {hold}\n"
+            f"gate_setup_ns = {gate_setup}\ngate_hold_ns = {gate_hold}\n")
+
+
+def timing_file(tmp_path, corner, **numbers):
+    path = tmp_path / f"{corner}.txt"
+    path.write_text(timing_text(corner, **numbers))
     return path
 
 
@@ -36,47 +47,96 @@ def run_module(*arguments):
 
 
 #---- known answers ------------------------------------------------------------
-def test_cases_give_the_worst_of_setup_and_hold():
-    assert read_timing(SLOW) == ("slow", pytest.approx(0.2150, abs=1e-12))
-    assert read_timing(FAST) == ("fast", pytest.approx(0.1429, abs=1e-12))
+def test_cases_give_every_timing_line():
+    corner, numbers = read_timing(SLOW)
+    assert corner == "slow"
+    assert numbers == pytest.approx(SLOW_TIMING, abs=1e-12)
+    corner, numbers = read_timing(FAST)
+    assert corner == "fast"
+    assert numbers == pytest.approx(FAST_TIMING, abs=1e-12)
     assert read_route(ROUTE) == 3
 
 
 @pytest.mark.parametrize("order", [(SLOW, FAST), (FAST, SLOW)])
 def test_corners_follow_the_files_not_their_order(order):
     figures = flow_figures(order, ROUTE)
-    assert list(figures) == ["slack_slow_ns", "slack_fast_ns", "route_violations"]
+    assert list(figures) == ["slack_slow_ns", "slack_fast_ns", "route_violations",
+                             "gate_setup_ns", "gate_hold_ns"]
     assert figures == pytest.approx(EXPECTED, abs=1e-12)
 
 
 @pytest.mark.parametrize("setup, hold, worst", [(-0.05, 0.2, -0.05), (0.3, -0.12, -0.12)])
 def test_negative_slack_keeps_its_sign(tmp_path, setup, hold, worst):
-    path = timing_file(tmp_path, "slow", setup, hold)
-    assert read_timing(path)[1] == pytest.approx(worst, abs=1e-12)
+    slow = timing_file(tmp_path, "slow", setup=setup, hold=hold)
+    fast = timing_file(tmp_path, "fast", setup=0.5, hold=0.5)
+    assert flow_figures([slow, fast], ROUTE)["slack_slow_ns"] == pytest.approx(worst, abs=1e-12)
 
 
-def test_command_prints_three_figures():
+@pytest.mark.parametrize("slow_gate, fast_gate, worst", [
+    ((1.5831, 0.3392), (2.0764, 0.7418), (1.5831, 0.3392)),
+    ((2.0764, 0.7418), (1.5831, 0.3392), (1.5831, 0.3392)),
+    ((2.0764, 0.3392), (1.5831, 0.7418), (1.5831, 0.3392)),
+    ((-0.25, 0.7418), (1.5831, -0.04), (-0.25, -0.04)),
+])
+def test_gate_margins_take_the_worse_corner(tmp_path, slow_gate, fast_gate, worst):
+    slow = timing_file(tmp_path, "slow", gate_setup=slow_gate[0], gate_hold=slow_gate[1])
+    fast = timing_file(tmp_path, "fast", gate_setup=fast_gate[0], gate_hold=fast_gate[1])
+    figures = flow_figures([slow, fast], ROUTE)
+    assert figures["gate_setup_ns"] == pytest.approx(worst[0], abs=1e-12)
+    assert figures["gate_hold_ns"] == pytest.approx(worst[1], abs=1e-12)
+
+
+def test_gate_margins_stay_out_of_the_slack(tmp_path):
+    slow = timing_file(tmp_path, "slow", setup=0.2, hold=0.3, gate_setup=0.05, gate_hold=0.04)
+    fast = timing_file(tmp_path, "fast", setup=0.4, hold=0.1, gate_setup=0.03, gate_hold=0.02)
+    figures = flow_figures([slow, fast], ROUTE)
+    assert figures["slack_slow_ns"] == pytest.approx(0.2, abs=1e-12)
+    assert figures["slack_fast_ns"] == pytest.approx(0.1, abs=1e-12)
+
+
+def test_command_prints_five_figures():
     done = run_module("--timing", SLOW, FAST, "--route", ROUTE)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines() == [
-        "slack_slow_ns = 0.2150", "slack_fast_ns = 0.1429", "route_violations = 3"]
+        "slack_slow_ns = 0.2150", "slack_fast_ns = 0.1429", "route_violations = 3",
+        "gate_setup_ns = 1.5831", "gate_hold_ns = 0.3392"]
 
 
 #---- inputs that must fail ----------------------------------------------------
-@pytest.mark.parametrize("text", [
-    "",
-    "corner = slow\nsetup_slack_ns = 0.2\n",
-    "corner = slow\nsetup_slack_ns = 0.2\nhold_slack_ns = fast\n",
-    "corner = slow\nsetup_slack_ns = 0.2\nhold_slack_ns = nan\n",
-    "corner = slow\nsetup_slack_ns = 1000000000000000019884624838656.0000\nhold_slack_ns = 0.1\n",
-    "corner = slow\nsetup_slack_ns = 0.2\nhold_slack_ns = 0.1\nhold_slack_ns = 0.3\n",
-    "corner = slow\nsetup_slack_ns 0.2\nhold_slack_ns = 0.1\n",
+VALID = timing_text("slow")
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "no corner"),
+    (VALID.replace("hold_slack_ns = 0.1\n", ""), "no hold_slack_ns"),
+    (VALID.replace("gate_setup_ns = 1.6\n", ""), "no gate_setup_ns"),
+    (VALID.replace("gate_hold_ns = 0.7\n", ""), "no gate_hold_ns"),
+    (VALID.replace("hold_slack_ns = 0.1", "hold_slack_ns = fast"), "not a number"),
+    (VALID.replace("gate_hold_ns = 0.7", "gate_hold_ns = 0.7 ns"), "not a number"),
+    (VALID.replace("gate_setup_ns = 1.6", "gate_setup_ns ="), "not a number"),
+    (VALID.replace("hold_slack_ns = 0.1", "hold_slack_ns = nan"), "is nan"),
+    (VALID.replace("gate_setup_ns = 1.6", "gate_setup_ns = -inf"), "is -inf"),
+    (VALID.replace("setup_slack_ns = 0.2",
+                   "setup_slack_ns = 1000000000000000019884624838656.0000"), "no constrained"),
+    (VALID.replace("gate_hold_ns = 0.7", "gate_hold_ns = -1e30"), "no constrained"),
+    (VALID + "hold_slack_ns = 0.3\n", "given twice"),
+    (VALID + "gate_setup_ns = 1.6\n", "given twice"),
+    (VALID.replace("setup_slack_ns = 0.2", "setup_slack_ns 0.2"), "unexpected line"),
+    (VALID.replace("gate_hold_ns", "gate_hold"), "unexpected line"),
 ])
-def test_garbled_timing_fails(tmp_path, text):
+def test_garbled_timing_fails(tmp_path, text, reason):
     path = tmp_path / "slow.txt"
     path.write_text(text)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match=reason):
         read_timing(path)
+
+
+def test_unchanged_text_reads(tmp_path):
+    path = tmp_path / "slow.txt"
+    path.write_text(VALID)
+    assert read_timing(path) == ("slow", pytest.approx(
+        {"setup_slack_ns": 0.2, "hold_slack_ns": 0.1, "gate_setup_ns": 1.6, "gate_hold_ns": 0.7},
+        abs=1e-12))
 
 
 def test_missing_files_fail(tmp_path):
@@ -108,7 +168,7 @@ def test_corner_missing_twice_or_unknown_fails(tmp_path):
     with pytest.raises(MeasurementError):
         flow_figures([SLOW, SLOW, FAST], ROUTE)
     with pytest.raises(MeasurementError):
-        flow_figures([SLOW, FAST, timing_file(tmp_path, "nokit", 0.1, 0.1)], ROUTE)
+        flow_figures([SLOW, FAST, timing_file(tmp_path, "nokit")], ROUTE)
 
 
 def test_command_fails_without_figures(tmp_path):
@@ -116,3 +176,12 @@ def test_command_fails_without_figures(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "none.json" in done.stderr
+
+
+def test_command_fails_without_a_gate_margin(tmp_path):
+    slow = tmp_path / "slow.txt"
+    slow.write_text(VALID.replace("gate_hold_ns = 0.7\n", ""))
+    done = run_module("--timing", slow, FAST, "--route", ROUTE)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "gate_hold_ns" in done.stderr
