@@ -106,14 +106,15 @@ selfheat: build
 # 18 GHz, at every corner; the records go to doc/records/ and are committed.
 MODEL_BAND    := 12 15 21 24
 MODEL_RUN     := signoff sim $(RECORDS) model $(MODEL_BAND:%=model_%) --corner tt,slow,slow_cold,fast --samples 0
+MODEL_RECORD  := make model-records at $(shell git describe --always --dirty)
 
 model-records: build
 	$(MODEL_RUN) -j $(JOBS) --out build/sim/model-records
 	mkdir -p doc/records
 	$(PYTHON) model/records.py band build/sim/model-records --frequencies 12 15 18 21 24 \
-	  --out doc/records/model_iip3_band.csv
+	  --run "$(MODEL_RECORD)" --out doc/records/model_iip3_band.csv
 	$(PYTHON) model/records.py compression build/sim/model-records \
-	  --out doc/records/model_compression.csv
+	  --run "$(MODEL_RECORD)" --out doc/records/model_compression.csv
 	cat doc/records/model_iip3_band.csv
 
 # ---- timer place and route -----------------------------------------------------

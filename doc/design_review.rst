@@ -699,3 +699,111 @@ named where the row runs at several.
      - -9.335
 
 Missed: gain_flatness at fast_hot_low, gain_flatness at slow_bcs_rc_cold, gain_flatness at slow_bcs_rc_hot, gain_flatness at fast_wcs_rc_cold, gain_flatness at fast_wcs_rc_hot.
+
+
+4 Findings on the model, the timer's bench and its flow
+=======================================================
+
+The behavioural model, the timer's bench around it and the timer's flow were
+reviewed against the rows they serve, with the runs named below. The CI run
+is the sign-off run of .ci/run on a fresh clone of 597ba32. The records
+run is ``make model-records`` at ce59a22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - Q1
+     - The model is a memoryless cubic, so its two-tone IIP3 equals the
+       single-tone fit: -10.89 dBm at slow_cold, where two tones on the
+       transistors give -12.17 dBm (finding L2). The iip3 row is met on the
+       model while the transistors' own two-tone figure misses -12 dBm.
+     - serious
+     - None inside the model's form, which the specification sets. The
+       README and this table give both figures, and the two-tone record
+       stays in signoff/pending as a missed stretch row.
+     - model (row iip3) at every corner in CI; ``make two-tone``.
+   * - Q2
+     - The model is fitted at 18 GHz. Refitted across the band it reads
+       -12.06 dBm at 21 GHz at slow_cold, under -12 dBm, though the row is
+       at 18 GHz only.
+     - minor
+     - None: the row is at 18 GHz, where the least figure is -10.89 dBm.
+       The band is recorded in doc/records/model_iip3_band.csv.
+     - records run.
+   * - Q3
+     - The model's wake-up time follows a first-order fit to the stage
+       currents, which start about 10 ns late and overshoot while boosted.
+       It reads 32.5, 43.2, 55.2 and 25.4 ns at tt, slow, slow_cold and
+       fast, against 36.5, 24.2, 30.2 and 34.6 ns on the transistors, so it
+       even orders the corners differently.
+     - minor
+     - None: the wake-up row is judged on the transistors with the timer
+       co-simulated, and the model's figure is printed as an estimate. The
+       fit is described in design failures 8.1.
+     - model and wake at every corner in CI.
+   * - Q4
+     - The model's gain must agree with S21 from a run its fit does not
+       use (finding M9).
+     - serious
+     - a1 comes from the transient single-tone fit and is compared with the
+       .sp S21 at 18 GHz: 0.016 to 0.032 dB at the four corners, and within
+       0.28 dB from 12 to 24 GHz in the records run.
+     - model (row model_agreement) at every corner in CI; records run.
+   * - T1
+     - With en 0.2 ns after a clock edge, boost lasts 54.80 ns at the
+       model's input, 0.2 ns inside the 55 ns bound.
+     - minor
+     - None: the interval is BOOST_CYCLES plus the synchroniser's two to
+       three periods, so one en phase sits near each end by design (50.20 ns
+       with en 0.2 ns before an edge).
+     - timer bench (row timer_bench) in CI.
+   * - T2
+     - OpenSTA breaks the loop from done through the boost gate, the
+       inverter and the clock gate to done's clock pin at the boost gate,
+       so it times neither the clock-gating check of the OR gate's enable
+       nor the path from done. report_check_types finds no gating path.
+     - serious
+     - flow/sta.tcl sums the routed arcs from done's clock pin to the gate's
+       enable, derated, against clk at the gate's other input, at each
+       corner alone. Rows timer_gate_setup and timer_gate_hold hold both
+       margins above 0: 1.61 ns and 0.31 ns, the worse of slow
+       and fast.
+     - flow (rows timer_gate_setup, timer_gate_hold) in CI.
+   * - T3
+     - When en falls, its asynchronous clear reaches the flops 0.2 to 0.3 ns
+       after en at slow, while the clock gate's rising edge from boost
+       falling reaches them about 0.8 ns after en. The order is not
+       constrained.
+     - minor
+     - None needed: the clear is held as long as en is low, so a flop that
+       took the edge first is cleared at once after it. The timer bench drops
+       en during boost and pulses it low for 3 ns.
+     - timer bench in CI (functional, with the RTL's zero delays); the arc
+       times are from the flow's report of the routed block.
+   * - F1
+     - The flow's final timing uses its one nominal extraction at both
+       corners, not the largest wire RC at slow and the least at fast.
+     - minor
+     - None: the timer's wires are a few um long, and the least slack is
+       0.138 ns (hold, fast).
+     - flow in CI.
+   * - F2
+     - The KLayout check of the timer's GDS, run once by hand, flags 14
+       density and fill items of the unfilled block.
+     - minor
+     - None: fill is placed with the chip. No width or spacing error was
+       found. The check is not run in CI.
+     - one hand run of the flow's KLayout check.
+   * - F3
+     - en is asynchronous to clk. The flow bounds it with set_max_delay of
+       1 ns and no hold check.
+     - minor
+     - None: the two-flop synchroniser takes en, and the bound only keeps
+       the flow from leaving the path untimed.
+     - flow in CI (en to boost at slow is the worst setup path).

@@ -66,9 +66,12 @@ PLOTS = [
      "Gain envelope of the 18 GHz tone at tt after en rises, for both en phases against the clock, "
      "with the 1 dB band around the settled gain and the wake-up limit."),
     ("model_compression.png", "Model compression",
-     "Output power and gain of the behavioural model against input power, from the model's records."),
+     "Output power and gain of the behavioural model against input power at 18 GHz, from "
+     "doc/records/model_compression.csv, whose first line names the run that made it."),
     ("model_iip3_band.png", "Model IIP3",
-     "IIP3 of the behavioural model across the band, from the model's records."),
+     "IIP3 of the behavioural model refitted at each frequency, from "
+     "doc/records/model_iip3_band.csv, whose first line names the run that made it. "
+     "The iip3 row applies at 18 GHz."),
     ("core_layout.png", "Core layout",
      "The drawn core, whose extraction every transistor bench simulates."),
 ]

@@ -244,3 +244,32 @@ def test_printed_needs_exactly_one_line():
         bench.printed("model_nf_db = 1\nmodel_nf_db = 2\n", "model_nf_db", "deck")
     with pytest.raises(bench.BenchError):
         bench.printed("nothing\n", "model_nf_db", "deck")
+
+
+#---- model records ------------------------------------------------------------
+import records  # noqa: E402
+
+
+def parameter_files(run, frequencies, iip3):
+    for frequency in frequencies:
+        for corner in records.CORNERS:
+            folder = records.bench_folder(run, frequency) / corner
+            folder.mkdir(parents=True)
+            (folder / "model_parameters.csv").write_text(
+                f"name,value,unit\na1,14,V/V\niip3_dbm,{iip3[corner] + frequency / 100},dBm\n")
+
+
+def test_band_table_takes_each_corner_and_frequency(tmp_path):
+    iip3 = {"tt": -9.5, "slow": -9.8, "slow_cold": -10.9, "fast": -9.1}
+    parameter_files(tmp_path, [12, 18], iip3)
+    header, rows = records.band(tmp_path, [12, 18])
+    assert header == ["corner", "freq_ghz", "iip3_dbm"]
+    assert ["slow_cold", "18", "-10.72"] in rows
+    assert ["fast", "12", "-8.98"] in rows
+    assert len(rows) == 8
+
+
+def test_band_table_fails_on_a_missing_frequency(tmp_path):
+    parameter_files(tmp_path, [18], {"tt": 0, "slow": 0, "slow_cold": 0, "fast": 0})
+    with pytest.raises(MeasurementError, match="no such file"):
+        records.band(tmp_path, [12, 18])

@@ -50,82 +50,126 @@ subcircuit, and the logic is SystemVerilog.
 
 ## 2 Results
 
-Every figure below is simulated with the core as drawn by layout/core.py and
-extracted by Magic (capacitance only, 442.9 fF of wiring), and every other
-block from its SPICE netlist. The runs are named in the last column:
+The datasheet, doc/datasheet.md, gives every row of the specification with
+its limit, its value at tt, its worst corner, its source and the corners it
+was run at, the model's parameters by corner and the main curves. It is
+written by `make datasheet` from the last sign-off run and names that run.
+The table below summarises it. Each figure comes from the CI run, the
+sign-off run of .ci/run on a fresh clone of 597ba32, in which
+`signoff run signoff/bigbandlna.toml` and `signoff run signoff/core.toml`
+both ended with SIGNOFF PASS.
 
-- full run: `make signoff` at the commit that made the helper's collector
-  pull-down 40 kohm, whose `signoff run signoff/bigbandlna.toml` gave SIGNOFF
-  OPEN (only unbuilt parts open) and whose `signoff run signoff/core.toml`
-  gave SIGNOFF PASS;
-- wake run: `signoff sim signoff/bigbandlna.toml wake pd --corner tt,slow,slow_cold,fast`
-  at the commit that shortened the wake and power-down benches to 300 ns and
-  1 us.
+Every transistor figure is simulated with the core as drawn by
+layout/core.py and extracted by Magic (capacitance only, 442.9 fF of wiring),
+and every other block from its SPICE netlist. The corners are those of the
+locked limits: tt (2.5 V, 27 C), slow (ss, worst-case passives and HBT,
+2.375 V, 85 C), slow_cold (the same at -40 C) and fast (ff, best-case
+passives and HBT, 2.625 V, -40 C).
 
-The corners are those of the locked limits: tt (2.5 V, 27 C), slow (ss,
-worst-case passives and HBT, 2.375 V, 85 C), slow_cold (the same at -40 C)
-and fast (ff, best-case passives and HBT, 2.625 V, -40 C). Rows that name
-temperatures run at each of them at every corner. The table gives the value
-at tt and the worst value over all corners.
+| Row | Limit | tt | Worst, at | Source |
+|---|---|---|---|---|
+| Gain, lowest S21 from 12 to 24 GHz | at least 12 dB | 15.19 dB | 14.06 dB, slow | extracted core |
+| Gain over ten mismatch samples | at least 12 dB | | 14.69 dB, tt sample 10 | extracted core |
+| Noise figure, highest from 12 to 24 GHz | at most 5 dB | 2.66 dB | 3.59 dB, slow | extracted core |
+| Input match, highest S11 from 12 to 24 GHz | at most -6 dB | -8.36 dB | -7.63 dB, slow | extracted core |
+| Wake-up to within 1 dB of settled gain | at most 100 ns | 36.49 ns | 36.49 ns, tt | extracted core |
+| Power-down current at 85 C | at most 2 uA | 0.066 uA | 0.279 uA, fast | extracted core |
+| Supply power | at most 40 mW | 21.56 mW | tt only | extracted core |
+| IIP3 at 18 GHz, two tones on the model | at least -12 dBm | -9.54 dBm | -10.89 dBm, slow_cold | model |
+| Model gain against S21 at 18 GHz | at most 0.7 dB | 0.019 dB | 0.032 dB, slow | model against extracted core |
+| Stability, lowest K and B1 from 0.1 to 100 GHz | above 1 and 0 | 5.31, 0.0057 | 3.18, 0.0038, fast | extracted core |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.38 V | 1.39 V, fast at -40 C | extracted core |
+| Stage currents after start-up | 2.4 to 3.6 mA, 3.6 to 5.4 mA | 3.09 to 3.12, 4.10 to 4.35 mA | 3.06 to 3.20, 4.07 to 4.38 mA | extracted core |
+| Settled gain of an 18 GHz tone after enable | at least 12 dB | 16.93 dB | 15.90 dB, slow | extracted core |
+| Timer bench failures | 0 | 0 | | RTL and model |
+| Timer slack at slow and fast, 5 % derate | at least 0 ns | | 0.277 ns, 0.138 ns | routed timer |
+| Timer routing violations | 0 | 0 | | routed timer |
+| Noise figure at tt (stretch) | at most 4 dB | 2.66 dB | | extracted core |
+| Gain flatness (stretch) | at most 1.5 dB | 1.93 dB (missed) | 1.95 dB, slow_cold (missed) | extracted core |
 
-| Row | Limit | tt | Worst, at | Netlist, bench | Run |
-|---|---|---|---|---|---|
-| Gain, lowest S21 from 12 to 24 GHz | at least 12 dB | 15.19 dB | 14.06 dB, slow | extracted core, sp | full |
-| Gain over ten mismatch samples | at least 12 dB | | 14.69 dB, tt sample 10 | extracted core, sp | full |
-| Noise figure, highest from 12 to 24 GHz | at most 5 dB | 2.66 dB | 3.59 dB, slow | extracted core, nf | full |
-| Input match, highest S11 from 12 to 24 GHz | at most -6 dB | -8.36 dB | -7.63 dB, slow | extracted core, sp | full |
-| Wake-up to within 1 dB of settled gain | at most 100 ns | 36.49 ns | 36.49 ns, tt | extracted core, wake | wake |
-| Power-down current at 85 C | at most 2 uA | 0.066 uA | 0.279 uA, fast | extracted core, pd | wake |
-| Supply power | at most 40 mW | 21.56 mW | tt only | extracted core, power | full |
-| IIP3 at 18 GHz | at least -12 dBm | not built | | model | |
-| Stability, lowest K from 0.1 to 100 GHz | above 1 | 5.31 | 3.18, fast | extracted core, sp | full |
-| Stability, lowest B1 from 0.1 to 100 GHz | above 0 | 0.0057 | 0.0038, fast | extracted core, sp | full |
-| Highest HBT collector-emitter voltage | at most 1.5 V | 1.38 V | 1.39 V, fast at -40 C | extracted core, stress | full |
-| Input-stage current after start-up | 2.4 to 3.6 mA | 3.09 to 3.12 mA | 3.06 to 3.20 mA | extracted core, startup | full |
-| Output-stage current after start-up | 3.6 to 5.4 mA | 4.10 to 4.35 mA | 4.07 to 4.38 mA | extracted core, startup | full |
-| Settled gain of an 18 GHz tone after enable | at least 12 dB | 16.93 dB | 15.90 dB, slow | extracted core, wake | wake |
-| Model gain against S21 at 18 GHz | at most 0.7 dB | not built | | model | |
-| Timer testbench failures | 0 | 0 | | RTL, timer | full |
-| Timer slack and routing | no negative slack, no violation | not built | | flow | |
-| Noise figure at tt (stretch) | at most 4 dB | 2.66 dB | | extracted core, nf | full |
-| Gain flatness (stretch) | at most 1.5 dB | 1.93 dB (missed) | 1.95 dB, slow_cold (missed) | extracted core, sp | full |
-
-The project adds rows of its own, given in the next table.
-
-| Row | Limit | tt | Worst, at | Netlist, bench | Run |
-|---|---|---|---|---|---|
-| Input-stage peak | 20 to 28 GHz | 22.65 GHz | 21.63 to 23.44 GHz | extracted core, stagger | full |
-| Output-stage peak | 10 to 15 GHz | 12.02 GHz | 11.35 to 12.59 GHz | extracted core, stagger | full |
-| Bias loop phase margin, boost low | at least 60 degrees | 87.4 | 85.7, fast | extracted core, loop | full |
-| Bias loop phase margin, boost high | at least 60 degrees | 85.2 | 81.3, fast | extracted core, loop | full |
-| Settled gain drift, 200 to 250 ns against 250 to 300 ns | at most 0.1 dB | 0.00005 dB | 0.00045 dB, slow | extracted core, wake | wake |
-| Single-tone IIP3 at 18 GHz | at least -12 dBm | -9.58 dBm | -10.91 dBm, slow_cold | extracted core, tone | full |
-| S21 at 18 GHz of the core alone with its coils | at least 12 dB | 17.01 dB | 15.98 dB, slow | extracted core, core | full (core.toml) |
+The project adds rows of its own: the stagger peaks (22.65 GHz and
+12.02 GHz at tt, within 20 to 28 and 10 to 15 GHz at every corner), the bias
+loop's phase margin (81.3 degrees at least), the settled gain drift, the
+single-tone IIP3 on the transistors (-10.91 dBm at slow_cold), the clock
+gate's enable margins on the routed timer (1.61 ns before clk falls and
+0.31 ns after it rises, the worse of slow and fast) and, in
+signoff/core.toml, S21 of the core alone (15.98 dB at slow). The datasheet
+lists them with the others.
 
 signoff prints the amplifier's rows as met "on the schematic" although each
 run simulates the extracted core, which each run's cells.spice names; this
-stands as a tool row in signoff/pending. The noise figure is an estimate from
-.noise with a noiseless 50 ohm source and load, referred to 290 K.
+stands as a tool row in signoff/pending, and the datasheet takes the source
+from cells.spice. The noise figure is an estimate from .noise with a
+noiseless 50 ohm source and load, referred to 290 K.
 
-Against the schematic before layout (`signoff run signoff/bigbandlna.toml` at
-27b948b, the run of this table's earlier edition), drawing the core lowered
-the input stage's peak by about 2.5 GHz. The output emitter coil was then
-raised from 144 to 175 pH to keep IIP3 margin at slow_cold (design review,
-section 3). Together they lowered the least S21 at slow from 14.85 to 14.06 dB
-and widened the gain flatness from 1.52 to 1.95 dB.
+The model's IIP3 is that of a memoryless cubic, so it equals the
+single-tone fit. Two tones at 17.75 and 18.25 GHz on the transistors
+(`make two-tone TWO_TONE_CORNERS=tt,fast,slow_cold` at 5c1c161, the same
+circuit) read 0.9 to 1.3 dB lower: -10.51 dBm at tt, -10.43 dBm at fast and
+-12.17 dBm at slow_cold, which misses -12 dBm and stands in signoff/pending as
+a stretch record.
 
-Two tones at 17.75 and 18.25 GHz on the transistors, with the extracted core
-(`make two-tone TWO_TONE_CORNERS=tt,fast,slow_cold` at the full run's commit),
-give -10.51 dBm at tt, -10.43 dBm at fast and -12.17 dBm at slow_cold, 0.9 to
-1.3 dB below the single-tone figure. The slow_cold figure misses -12 dBm and
-stands in signoff/pending.
+## 3 Behavioural model
 
-## 3 Layout
+model/bigbandlna.va is compiled by OpenVAF. Its input is a noiseless 50 ohm
+resistor with a noise voltage in series, sized for the noise figure with a
+290 K source. Its output is a Thevenin source of state * (a1 v + a3 v^3)
+behind 50 ohm, where v is the input voltage with its noise. The state is a
+first-order variable, settled through ddt towards 1 when en is high and 0
+when it is low, with tau_boost while boost is high and tau_settle after it.
+Smooth tanh steps of en and boost at 0.6 V set the target and the time
+constant, so the model has no events.
+
+The model bench, model/bench.py, fits the parameters at each corner on the
+transistors and then simulates the compiled model.
+
+| Parameter | Fitted from |
+|---|---|
+| a1, a3 | the single-tone bench at -42, -37 and -32 dBm, divided by the output's division into 50 ohm in parallel with 50 fF |
+| nf_db | .noise at 18 GHz (the nf bench) |
+| tau_boost | the time from en until the product of both stage currents, each over its settled value, first reaches 1 - 1/e |
+| tau_settle | the decay of that product's error after boost (benches/settle.sp, timer co-simulated) |
+
+The compiled model then gives model.iip3_dbm from two tones, its S21 at 18 GHz
+against the transistors' S21 at 18 GHz from the separate .sp run (which the
+fit does not use), its noise figure and its wake-up time. The parameters by
+corner are in the datasheet. The model's wake-up (32.5 ns at tt, 25.4 to
+55.2 ns over the corners) is an estimate, because the stage currents start
+late and overshoot while boosted, which one state does not follow. The wake-up
+row is judged on the transistors.
+
+`make model-records` refits the model at 12, 15, 21 and 24 GHz at every
+corner and writes doc/records/model_iip3_band.csv and, from the 18 GHz cards,
+the model's compression (doc/records/model_compression.csv). At ce59a22 the
+model's IIP3 across the band lay between -12.06 dBm (slow_cold, 21 GHz) and
+-5.62 dBm, its input P1dB at 18 GHz between -20.60 dBm (slow_cold) and
+-18.91 dBm (fast), and its gain agreed with S21 within 0.28 dB across the band.
+
+## 4 Timer
+
+rtl/booster_timer.sv counts eight cycles of the 200 MHz clock after a
+two-flop release synchroniser, so boost lasts 50 to 55 ns, and clears
+asynchronously when en falls. Its clock is gated by an OR cell held high
+while boost is low. The timer bench (`make timer-test`) runs the Icarus
+testbench with its reset test, then co-simulates the timer, through d_cosim
+and Verilator, with the compiled model at its typical parameters and a
+-40 dBm 18 GHz tone. It checks the boost length at both en phases, the
+model's gain within 1 dB by 100 ns, en dropped during boost, short en-low
+pulses and a stopped clock, and counts each miss.
+
+flow/timer.sh runs the stock OpenROAD flow (platform ihp-sg13g2) on the
+timer at the slow and fast corners with a 5 % derate, then times the routed
+block at each corner alone. OpenSTA breaks the loop from done through the
+clock gate to done's clock pin at the boost gate, so it does not time the
+gate's enable. flow/sta.tcl therefore sums the routed arcs from done to the
+gate itself and prints both margins. The flow's GDS stays under build/.
+
+## 5 Layout
 
 The core (Q1 to Q4, feedback, coupling, DC-block, base feed and decoupling
 parts) is drawn by one klayout.db script, layout/core.py, from the kit's
 PCells. It is 298 by 202 um (60292 um2, from `signoff run signoff/core.toml`
-in the full run). The parallel HBTs of each stage sit side by side with their
+in the CI run). The parallel HBTs of each stage sit side by side with their
 cascodes directly above, the collectors run on Metal3 strips to the coil
 ports, and the stage supply capacitors fill the middle over a continuous vss
 sheet. The plot below is made by layout/plot_core.py.
@@ -136,7 +180,7 @@ signoff/core.toml judges the drawn core alone: no DRC error in the kit's
 KLayout deck, an LVS match, a capacitance-only extraction and S21 at 18 GHz
 with its five coils. Every bench of the amplifier simulates that extraction.
 
-## 4 Use
+## 6 Use
 
 The benches are plain ngspice decks under benches/, run through signoff at one
 corner by make. Set-up (the Python environment, the timer's co-simulation
@@ -149,35 +193,55 @@ targets.
 | `make nf CORNER=fast` | noise figure from .noise, 12 to 24 GHz |
 | `make wake TEMP=-40` | enable to settled gain, timer co-simulated |
 | `make tone` | single-tone IIP3 fit at 18 GHz |
+| `make model CORNER=slow` | the model's fit on the transistors and the compiled model |
 | `make stagger`, `stress`, `pd`, `power`, `startup`, `loop` | the other benches |
-| `make timer-test` | the timer's Icarus testbench |
+| `make timer-test` | the timer's Icarus testbench and its co-simulation with the model |
+| `make flow` | the timer's place and route and its timing, in build/flow |
 | `make layout`, `drc`, `lvs`, `pex`, `plot` | the core's GDS, its checks, its extraction and its plot |
 | `make two-tone` | two-tone IIP3 at tt and fast (TWO_TONE_CORNERS), outside CI |
 | `make crossings` | the shortest benches at the crossings of the specification's ranges, outside CI |
 | `make selfheat` | the operating point with and without the helper's self-heating, outside CI |
+| `make model-records` | the model across the band and in compression, outside CI |
+| `make datasheet` | doc/datasheet.md and its plots from the last sign-off run |
 | `make check` | the tests of measure/, then `signoff run` on every configuration |
 
 CORNER is one of tt, slow, slow_cold and fast, and an unknown name stops with
-the list. `make model` and `make datasheet` are not built yet and stop with a
-message.
+the list. `make datasheet` runs `make signoff` first when no sign-off run is
+there. CI runs `make check`, then `make datasheet`.
 
-## 5 Sign-off
+## 7 Sign-off
 
 The project needs the `signoff` command of this machine, which judges every
 row of the locked limits (signoff/bigbandlna.limits.toml) at every corner,
 and the drawn core's checks (signoff/core.toml). Only a run whose last line is
-SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict
-is SIGNOFF OPEN, and CI prints that list.
+SIGNOFF PASS is signed off. A row of the specification that is not met
+stands in signoff/pending and turns the verdict to SIGNOFF OPEN. The list
+also holds the project's own open items (the stretch rows that are missed,
+the two-tone record and the tool's wording), which gate nothing, and CI
+prints it.
+
+Four planted faults, patches under tests/faults/ that signoff applies to a
+copy of the project, must each be caught by the row they name.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| twin_left_out | the reference's base resistor fed from bline instead of the twin | startup_stage2 (3.33 mA at slow, 85 C) |
+| output_coil_digit | L_E2 typed as 75 pH instead of 175 pH | iip3 on the model (-13.1 dBm at tt, -14.7 dBm at slow_cold) |
+| done_one_cycle_early | done compared with the count after its increment | timer_bench (16 failures) |
+| missing_base_via | the Via2 from the output stage's base bus to the Q3 bases left out in layout/core.py | LVS in signoff/core.toml |
 
 The test command is `make check`, which CI runs through .ci/run.
 
-## 6 Tools
+## 8 Tools
 
-ngspice 45, Verilator, Icarus Verilog, Yosys and the `signoff` command must be
-on PATH, and the kit must be under PDK_ROOT (ihp-sg13g2). .ci/run installs
-make, Python 3, g++, Verilator, Icarus Verilog, Yosys and ngspice from
-Debian's packages where they are missing, and checks their versions.
+ngspice 45, Verilator, Icarus Verilog, Yosys, OpenVAF and the `signoff`
+command must be on PATH, the kit must be under PDK_ROOT (ihp-sg13g2), and
+OpenROAD-flow-scripts with its own OpenROAD and Yosys under FLOW_HOME.
+.ci/run installs make, Python 3, g++, Verilator, Icarus Verilog, Yosys, ngspice, time and
+python3-yaml (for the flow's settings) from Debian's packages where they are
+missing, and checks their versions. OpenVAF, the flow and signoff come from
+no package, so .ci/run stops with a message naming any that is missing.
 layout/core.py runs on a Python with KLayout's klayout module, PYTHON_EXE
 (/opt/eda/bin/python3 by default); where that has none, .ci/run installs the
 klayout package from PyPI into .venv. Python 3 with numpy, scipy, scikit-rf,
-pytest and matplotlib is installed into .venv by make.
+pytest, matplotlib and pillow is installed into .venv by make.
