@@ -83,21 +83,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="model/records.py", description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
     across = commands.add_parser("band", help="model IIP3 across the band")
-    across.add_argument("run", help="signoff sim output folder")
+    across.add_argument("folder", help="signoff sim output folder")
     across.add_argument("--frequencies", type=float, nargs="+", required=True, help="GHz")
     across.add_argument("--out", required=True)
     across.add_argument("--run", required=True, help="the command and commit that made RUN")
     level = commands.add_parser("compression", help="model gain against input power")
-    level.add_argument("run", help="signoff sim output folder")
+    level.add_argument("folder", help="signoff sim output folder")
     level.add_argument("--out", required=True)
     level.add_argument("--run", required=True, help="the command and commit that made RUN")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "band":
-            header, rows = band(arguments.run, arguments.frequencies)
+            header, rows = band(arguments.folder, arguments.frequencies)
         else:
-            header, rows = compression(arguments.run)
+            header, rows = compression(arguments.folder)
     except (MeasurementError, OSError) as error:
         print(f"model/records.py: error: {error}", file=sys.stderr)
         return 1
