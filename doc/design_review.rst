@@ -707,7 +707,7 @@ Missed: gain_flatness at fast_hot_low, gain_flatness at slow_bcs_rc_cold, gain_f
 The behavioural model, the timer's bench around it and the timer's flow were
 reviewed against the rows they serve, with the runs named below. The CI run
 is the sign-off run of .ci/run on a fresh clone of 597ba32. The records
-run is ``make model-records`` at ce59a22.
+run is ``make model-records`` at c077a3d.
 
 .. list-table::
    :header-rows: 1
