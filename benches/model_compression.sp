@@ -22,8 +22,9 @@ Vbst    boost     0         0
 Nlna    rfin      rfout     en        boost     0         bigbandlna_fit
 
 *---- levels -----------------------------------------------------------------------
-* The same grid and window as the transistors' single-tone bench, 2 dB apart
-* from -40 to 0 dBm.
+* The same grid and window as the transistors' single-tone bench, 1 dB apart
+* from -40 to -12 dBm. The cubic's fundamental peaks 4.8 dB under its IIP3,
+* and the records keep the levels up to that peak.
 .control
 pre_osdi model.osdi
 option interp
@@ -32,13 +33,13 @@ set wr_vecnames
 save v(rfout) v(rf_src)
 let run = 0
 let level = -40
-while level le 0
+while level le -12
   let run = run + 1
   alterparam pin = $&level
   reset
   tran 1.38888888889p 2n 0 1.38888888889p
   wrdata level_{$&run}.txt v(rfout) v(rf_src)
-  let level = level + 2
+  let level = level + 1
 end
 .endc
 .end

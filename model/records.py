@@ -11,7 +11,7 @@ band reads model_parameters.csv of each model bench run under RUN/spec
 (bench model at 18 GHz, model_F at F GHz) and writes corner, frequency
 and the model's two-tone IIP3. compression runs benches/model_compression.sp
 on each corner's 18 GHz card and writes the input and output power of the
-fundamental and the gain.
+fundamental and the gain, up to the level where the fundamental peaks.
 """
 
 import argparse
@@ -20,6 +20,8 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -72,6 +74,11 @@ def compression(run):
         files = sorted(folder.glob("level_*.txt"), key=lambda path: int(path.stem.split("_")[1]))
         vin, vout = tone_levels(files, FREQUENCY, *WINDOW)
         pin, pout = amplitude_to_dbm(vin), amplitude_to_dbm(vout)
+
+        # Past the peak of its fundamental the cubic no longer describes an
+        # amplifier, so the record ends there.
+        peak = int(np.argmax(pout)) + 1
+        pin, pout = pin[:peak], pout[:peak]
         gain = pout - pin
         print(f"{corner}: input P1dB {input_p1db(pin, gain):.2f} dBm, "
               f"gain {gain[0]:.2f} dB at {pin[0]:.1f} dBm")
