@@ -143,7 +143,7 @@ corner and writes doc/records/model_iip3_band.csv and, from the 18 GHz cards,
 the model's compression (doc/records/model_compression.csv). In the records
 run (`make model-records` at c077a3d) the model's IIP3 across the band lay
 between -12.06 dBm (slow_cold, 21 GHz) and -5.62 dBm, its input P1dB at
-18 GHz between -20.60 dBm (slow_cold) and -18.91 dBm (fast), and its gain
+18 GHz between -20.53 dBm (slow_cold) and -18.81 dBm (fast), and its gain
 agreed with S21 within 0.28 dB across the band. The input P1dB is that of the
 fitted cubic; no transistor run of compression is recorded.
 
