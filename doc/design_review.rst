@@ -794,12 +794,12 @@ run is ``make model-records`` at c077a3d.
        0.138 ns (hold, fast).
      - flow in CI.
    * - F2
-     - The KLayout check of the timer's GDS, run once by hand, flags 14
+     - The KLayout check of the timer's GDS, run once outside CI, flags 14
        density and fill items of the unfilled block.
      - minor
      - None: fill is placed with the chip. No width or spacing error was
        found. The check is not run in CI.
-     - one hand run of the flow's KLayout check.
+     - one run of the flow's KLayout check outside CI.
    * - F3
      - en is asynchronous to clk. The flow bounds it with set_max_delay of
        1 ns and no hold check.

@@ -133,9 +133,10 @@ transistors and then simulates the compiled model.
 The compiled model then gives model.iip3_dbm from two tones, its S21 at 18 GHz
 against the transistors' S21 at 18 GHz from the separate .sp run (which the
 fit does not use), its noise figure and its wake-up time. The parameters by
-corner are in the datasheet. The model's wake-up (32.5 ns at tt, 25.4 to
-55.2 ns over the corners) is an estimate, because the stage currents start
-late and overshoot while boosted, which one state does not follow. The wake-up
+corner are in the datasheet. The model's wake-up in the CI run (32.5 ns at
+tt, 25.4 to 55.2 ns over the corners) is an estimate, because the stage
+currents start late and overshoot while boosted, which one state does not
+follow. The wake-up
 row is judged on the transistors.
 
 `make model-records` refits the model at 12, 15, 21 and 24 GHz at every
@@ -223,14 +224,16 @@ the two-tone record and the tool's wording), which gate nothing, and CI
 prints it.
 
 Four planted faults, patches under tests/faults/ that signoff applies to a
-copy of the project, must each be caught by the row they name.
+copy of the project, must each be caught by the row they name. The figures
+below are those of the patched copies in the sign-off run of .ci/run on a
+fresh clone of 0104139.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| twin_left_out | the reference's base resistor fed from bline instead of the twin | startup_stage2 (3.33 mA at slow, 85 C) |
-| output_coil_digit | L_E2 typed as 75 pH instead of 175 pH | iip3 on the model (-13.1 dBm at tt, -14.7 dBm at slow_cold) |
-| done_one_cycle_early | done compared with the count after its increment | timer_bench (16 failures) |
-| missing_base_via | the Via2 from the output stage's base bus to the Q3 bases left out in layout/core.py | LVS in signoff/core.toml |
+| twin_left_out | the reference's base resistor fed from bline instead of the twin | startup_stage2 (3.33 mA at slow, 85 C, extracted core) |
+| output_coil_digit | L_E2 typed as 75 pH instead of 175 pH | iip3 on the model (-14.69 dBm at slow_cold, -12.77 dBm at best) |
+| done_one_cycle_early | done compared with the count after its increment | timer_bench (16 failures, RTL and model) |
+| missing_base_via | the Via2 from the output stage's base bus to the Q3 bases left out in layout/core.py | LVS in signoff/core.toml (no match) |
 
 The test command is `make check`, which CI runs through .ci/run.
 
