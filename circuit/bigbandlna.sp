@@ -23,12 +23,16 @@ Xboost     vdda vss boost_hv boost_hv_b bline filt1 filt2 twin casc booster
 
 *---- signal path ---------------------------------------------------------------
 Xcore      lb e1 c1 s1 e2 c2 s2 rfout filt1 filt2 casc vdda vss core
-XLB        rfin lb  coil l=250p
-XLE1       e1   vss coil l=66p
-XLC1       c1   s1  coil l=395p
+* L_B resonates the input's series capacitance near the band's low end,
+* where the match was poorest. L_C1 holds the input stage's peak above
+* 22 GHz, clear of the interstage wiring's load, so the mid-band gain, and
+* with it the two-tone IM3 at the output stage, stays down.
+XLB        rfin lb  coil l=420p
+XLE1       e1   vss coil l=70p
+XLC1       c1   s1  coil l=360p
 * L_E2 is larger than the output stage's match alone needs. The extra
-* degeneration trades 1 dB of gain for 1 dB of IIP3 at slow_cold, where the
-* gain at 18 GHz is highest.
-XLE2       e2   vss coil l=175p
-XLC2       c2   s2  coil l=520p
+* degeneration trades gain for IIP3 at slow_cold, where the gain at 18 GHz
+* is highest.
+XLE2       e2   vss coil l=185p
+XLC2       c2   s2  coil l=580p
 .ends bigbandlna
