@@ -197,7 +197,7 @@ targets.
 | `make wake TEMP=-40` | enable to settled gain, timer co-simulated |
 | `make tone` | single-tone IIP3 fit at 18 GHz |
 | `make model CORNER=slow` | the model's fit on the transistors and the compiled model |
-| `make stagger`, `stress`, `pd`, `power`, `startup`, `loop` | the other benches |
+| `make stagger`, `stress`, `pd`, `power`, `startup`, `loop`, `supply_step` | the other benches |
 | `make timer-test` | the timer's Icarus testbench and its co-simulation with the model |
 | `make flow` | the timer's place and route and its timing, in build/flow |
 | `make layout`, `drc`, `lvs`, `pex`, `plot` | the core's GDS, its checks, its extraction and its plot |
