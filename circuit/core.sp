@@ -44,11 +44,14 @@ XCcb2g cb2   vss   cap_cmim  w=16.3u l=16.3u
 
 *---- stage supplies ---------------------------------------------------------------
 * Each collector coil returns to its own capacitor, behind a series resistor
-* that also damps the 1.6 GHz resonance of 10 pF with the supply's 1 nH.
-XRs1   vdda  s1    vss  rsil  w=4u l=4.4u         ; 10 ohm, 30 mV
+* that also damps the 1.6 GHz resonance of 10 pF with the supply's 1 nH. The
+* resistor is long on purpose: on a supply step, a stage's own current change
+* pulls its collector back through it, so less of the step reaches the RF
+* bases through Cf1, Cc and Cf2. It costs about 0.25 V of collector headroom.
+XRs1   vdda  s1    vss  rsil  w=4u l=35u          ; 63 ohm, 0.19 V
 XCs1a  s1    vss   cap_cmim  w=58u l=58u          ; 5 pF
 XCs1b  s1    vss   cap_cmim  w=58u l=58u
-XRs2   vdda  s2    vss  rsil  w=4u l=4.4u         ; 10 ohm, 45 mV
+XRs2   vdda  s2    vss  rsil  w=4u l=35u          ; 63 ohm, 0.28 V
 XCs2a  s2    vss   cap_cmim  w=58u l=58u
 XCs2b  s2    vss   cap_cmim  w=58u l=58u
 

@@ -359,7 +359,7 @@ pin(7, "s2", 213.8, 36.0, 217.8, 40.0)
 # The bus carries both stage currents, 7.5 mA, so it runs on TopMetal2.
 top_edge = BLOCK + 118.4
 for x in (cs1a[0] + 12.4, cs2a[2] - 16.4):
-    low, high = resistor("rsil", x, top_edge + 3.8, 4, 4.4)
+    low, high = resistor("rsil", x, top_edge + 3.8, 4, 35)
     stack(1, 7, x - 0.5, top_edge + 1.1, x + 4.5, low[3])
     wire(7, x - 0.5, cs1a[3] - 1.0, x + 4.5, low[3])
     stack(1, 7, x - 0.5, high[1], x + 4.5, high[1] + 2.2)
