@@ -12,7 +12,7 @@
 * collector, so the reference works at one V_BE instead of two.
 XQd1    iref   iref   refc   vss   npn13G2  Nx=1              ; level shift
 XQref   refc   refb   refe   vss   npn13G2  Nx=1              ; 150 uA, RF density
-XRre    refe   vss    vss    rsil  w=2u   l=1.75u             ; 10.56 ohm, 20 x L_E1 coil
+XRre    refe   vss    vss    rsil  w=2u   l=2.18u             ; 12.06 ohm, 20 x L_E1 coil
 XRtb    twin   refb   vss    rppd  w=1u   l=14.377u  b=9      ; 39.9 kohm, 20 x R_B1
 XRtf    bline  twin   vss    rppd  w=1u   l=14.377u  b=9      ; 39.9 kohm, 20 x R_F1
 XCc     iref   vss    cap_cmim     w=14u  l=14u               ; 0.3 pF, dominant pole
@@ -48,7 +48,7 @@ XCF2    filt2  vss    cap_cmim     w=100u l=100u              ; 15 pF, 8 MHz cor
 XRcm1   bline  cmb1   vss    rppd  w=1u   l=14.377u  b=9      ; base path equal to the twin
 XRcm2   cmb1   cmb    vss    rppd  w=1u   l=14.377u  b=9
 XQcm    cmc    cmb    cme    vss   npn13G2  Nx=1              ; 150 uA copy of the reference
-XRcme   cme    vss    vss    rsil  w=2u   l=1.75u
+XRcme   cme    vss    vss    rsil  w=2u   l=2.18u
 XQd3    pgate  pgate  cmc    vss   npn13G2  Nx=1              ; holds the copy near one V_BE
 XRcmb   cmc    vss    vss    rppd  w=1u   l=37.755u  b=9      ; 100 kohm, keeps the drops while the copy is off
 XMp1    pgate  pgate  vdda   vdda  sg13_hv_pmos  w=120u l=1u  ng=12   ; low V_SG, copy keeps 0.5 V at slow_cold

@@ -28,7 +28,7 @@ XQ4b   c2    cb2   m2   vss  npn13G2  Nx=10
 XQ4c   c2    cb2   m2   vss  npn13G2  Nx=10
 XRf2   c2    f2    vss  rppd  w=2u l=2.8u         ; 400 ohm shunt feedback
 XCf2   f2    b2    cap_cmim  w=26u l=26u          ; 1 pF feedback DC block
-XRL2   c2    s2    vss  rppd  w=2u l=1.7u         ; 255 ohm, sets the peak's Q
+XRL2   c2    s2    vss  rppd  w=2u l=2u           ; 295 ohm, sets the peak's Q
 XCout  c2    rfout cap_cmim  w=36u l=36u          ; 2 pF output DC block
 
 *---- cascode bases ----------------------------------------------------------------

@@ -258,6 +258,49 @@ core.
    slow_bcs_rc_hot crossing fell to 11.98 dB (sp), under the 12 dB gain row,
    so the coil stays at 175 pH and the figure stands in signoff/pending.
 
+7.3 The extraction cost 1.5 dB of two-tone IIP3
+   Two tones read -9.03 dBm at tt with the core's wiring capacitance left
+   out of the extracted netlist and -10.51 dBm with it. Leaving out the
+   wiring of one net at a time (sp and two tones at tt, slow, slow_cold and
+   fast, extracted core at 54cc04e) found the interstage node: without the
+   capacitance of b2 (23 fF to vss) the figure rose by 0.8 dB, without c1
+   (15 fF) by 0.7 dB, and every other net moved it by 0.3 dB or less. That
+   capacitance pulled the input stage's peak down towards 18 GHz and raised
+   the mid-band gain ahead of the output stage by about 0.5 dB, and so the
+   IM3 that the output stage makes. The input collector coil is now 360 pH
+   instead of 395 pH, which puts the peak back above 22 GHz.
+
+7.4 Smaller input collector coils alone made the low end worse
+   A 340 or 365 pH input collector coil raised two tones by 1.4 and 0.7 dB
+   at slow_cold, but the band's low end fell with the peak, flatness rose to
+   2.3 dB and S11 to -7.1 dB at slow. The low end was limited by the input's
+   series capacitance (the 1.2 pF DC block and the base), which the 250 pH
+   input coil left capacitive at 12 GHz. A 420 pH input coil resonates it
+   near the band's bottom, an 80 pH input emitter coil adds to the input's
+   real part, and a 580 pH output collector coil and a 295 ohm RL2 lift the
+   output stage's low end. The values were chosen by a
+   coordinate search over the coils and the feedback and load resistors on
+   the extracted netlist, scored on the smallest margin of S21 (13 dB),
+   flatness, S11 (-8 dB), two-tone IIP3 (-11 dBm), the stagger peaks and
+   the noise figure at the four corners and the five crossings. The cost is
+   noise: 4.09 dB at slow against 3.59 dB, from the larger input coil's
+   loss.
+
+7.5 An rsil feedback resistor over-compensated the gain's temperature drift
+   The gain falls by about 2.6 dB from slow_cold to slow, because the stage
+   currents are flat in temperature. Feedback resistors of rsil (+3100 ppm/K)
+   in place of rppd turned the drift over: S21 at 18 GHz became 17.0 dB at
+   slow and 16.8 dB at slow_cold, S11 rose to -7.1 dB at slow and two tones
+   fell to -11.2 dBm at slow. The feedback resistors stay rppd.
+
+7.6 Longer stage supply resistors cost 0.45 dB of two-tone IIP3
+   The 63 ohm stage supply resistors (section 9.1) lowered two tones at
+   slow_cold from -10.24 to -10.69 dBm, because the envelope current at the
+   tone spacing now sees about 28 ohm at s1 and s2 instead of about 8 ohm
+   and moves the collectors, which reach the bases through Cf1, Cc and Cf2.
+   A 41 ohm resistor cost 0.36 dB and left the supply step at 1.31 dB at
+   fast. The figure keeps 0.31 dB over the -11 dBm row.
+
 
 8 Model, timer bench and flow
 =============================
@@ -298,3 +341,21 @@ core.
    and stopped the final report's path image with GUI-0111, where the flow
    waited for 19 minutes. CTS_ARGS now carries -dont_use_dummy_load: slack is
    0.277 ns at slow and 0.138 ns at fast with no routing violation.
+
+9 Supply
+========
+
+9.1 Gain moved 2.84 dB on a 50 mV supply step
+   A 50 mV step of vdd with 100 ps edges moved the gain of a -40 dBm 18 GHz
+   tone by up to 2.84 dB (supply_step, fast, extracted core at 6eee20c) and
+   by 2.15 to 2.43 dB at tt, slow and slow_cold. The stage supplies s1 and
+   s2 follow vdda within about 0.5 ns, and the collector steps reach the RF
+   bases through Cf1 (b1, 11 mV) and through Cc and Cf2 (b2, 17 mV), so the
+   stage currents jumped by 43 and 72 %. casc, bline and the filter nodes
+   moved the bases by less than 0.2 mV. Stage supply resistors of 25, 41 and
+   63 ohm at tt (rsil 13.2, 22 and 35 um long, edited into the extracted
+   netlist) gave 1.73, 1.31 and 0.95 dB at fast, because the stage's own
+   current change then pulls its collector back. The core now has the 35 um
+   resistors, drawn: 0.68 to 0.84 dB at the four corners, at a cost of 0.19
+   and 0.28 V of collector headroom and 0.45 dB of two-tone IIP3 (7.6).
+

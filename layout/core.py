@@ -264,7 +264,7 @@ stack(1, 7, 177.4, high[1], 180.4, high[1] + 2.0)
 wire(7, cf2[2] - 1.0, high[1], 180.4, high[1] + 2.0)
 
 #---- stage 2 collector: RL2, Cout, rfout --------------------------------------------
-low, high = resistor("rppd", 212.8, 21.0, 2, 1.7)
+low, high = resistor("rppd", 212.8, 21.0, 2, 2.0)
 stack(1, 3, 212.8, C_STRIP[0] + 0.2, 214.8, C_STRIP[1] + 0.4)
 wire(1, low[0], C_STRIP[1] - 0.4, low[2], low[3])
 stack(1, 5, 212.8, high[1], 214.8, high[3] + 0.6)
