@@ -16,7 +16,7 @@ OSDI    := build/model/bigbandlna.osdi
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv cosim cells osdi timer-test test check signoff corner $(BENCHES) two-tone crossings selfheat model-records flow layout drc lvs pex plot datasheet clean
+.PHONY: all build venv cosim cells osdi timer-test test check signoff corner $(BENCHES) crossings selfheat model-records flow layout drc lvs pex plot datasheet clean
 
 all: build
 
@@ -60,16 +60,6 @@ $(BENCHES): corner build
 # ---- records outside CI -------------------------------------------------------
 # The records configuration sits below signoff/, so the sign-off loop skips it.
 RECORDS          := signoff/extra/records.toml
-TWO_TONE_CORNERS ?= tt,fast
-TWO_TONE_RUN     := signoff sim $(RECORDS) tone two_tone --corner $(TWO_TONE_CORNERS)
-
-two-tone: build
-	$(TWO_TONE_RUN) -j $(JOBS) --out build/sim/two-tone
-	mkdir -p build/records
-	$(PYTHON) -m measure.iip3 table build/sim/two-tone/spec/values.csv \
-	  --run "$(TWO_TONE_RUN)" > build/records/iip3.rst.part
-	mv build/records/iip3.rst.part build/records/iip3.rst
-	cat build/records/iip3.rst
 
 # The crossings of the specification's ranges: the shortest bench of each block
 # at each case of signoff/extra/crossings.toml, without mismatch samples.

@@ -162,13 +162,13 @@ def phasor(time, values, frequency):
 
 
 #---- single-tone bench --------------------------------------------------------
-def tone_levels(paths, frequency, start, stop, output="v(rfout)", source="v(rf_src)"):
-    """Available input and output amplitudes of each file, rising by input.
+def tone_gains(paths, frequency, start, stop, output="v(rfout)", source="v(rf_src)"):
+    """Available input amplitude and complex gain of each file, rising by input.
 
     The input is half the source EMF's fundamental on the same time grid
     as the output, so the grid's interpolation loss k drops out of the
     gain. It still raises |a3| by 1 / k^2, about 0.5 % (0.02 dB of IIP3)
-    at 40 points a cycle.
+    at 40 points a cycle. The gain's phase is taken against the source.
     """
     if len(paths) < 3:
         raise MeasurementError(f"{len(paths)} input levels, at least three are needed")
@@ -177,20 +177,47 @@ def tone_levels(paths, frequency, start, stop, output="v(rfout)", source="v(rf_s
     for path in paths:
         time, columns = read_waveforms(path, [output, source])
         inside = window_slice(time, start, stop, [frequency], path)
-        emf = abs(phasor(time[inside], columns[source][inside], frequency))
-        out = abs(phasor(time[inside], columns[output][inside], frequency))
-        if not emf > 0:
+        emf = phasor(time[inside], columns[source][inside], frequency)
+        out = phasor(time[inside], columns[output][inside], frequency)
+        if not abs(emf) > 0:
             raise MeasurementError(f"{path}: no source tone at {frequency:.6g} Hz")
-        levels.append((emf / 2, out))
+        levels.append((abs(emf) / 2, out / (emf / 2)))
 
-    levels.sort()
-    vin, vout = (np.array(column) for column in zip(*levels))
+    levels.sort(key=lambda level: level[0])
+    vin = np.array([level[0] for level in levels])
+    gain = np.array([level[1] for level in levels])
 
     # A deck whose level did not change writes equal files.
     spacing_db = np.diff(amplitude_to_dbm(vin))
     if np.any(spacing_db < 0.1):
         raise MeasurementError("two files hold the same input level")
-    return vin, vout
+    return vin, gain
+
+
+def tone_levels(paths, frequency, start, stop, output="v(rfout)", source="v(rf_src)"):
+    """Available input and output amplitudes of each file, rising by input."""
+    vin, gain = tone_gains(paths, frequency, start, stop, output, source)
+    return vin, vin * np.abs(gain)
+
+
+def quadrature_ratio(input_amplitude, gain):
+    """Imaginary part of b3 / b1 in the complex fit gain = b1 + (3/4) b3 vin^2.
+
+    The magnitude fit sees only the part of the cubic in phase with the
+    linear gain. The quadrature part (AM-PM) adds to the two-tone products.
+    """
+    vin = np.asarray(input_amplitude, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if vin.ndim != 1 or vin.shape != gain.shape or np.unique(vin).size < 3:
+        raise MeasurementError("need at least three distinct input levels, one gain each")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(gain))) or np.any(vin <= 0):
+        raise MeasurementError("input levels must be positive and gains finite")
+
+    basis = np.column_stack([np.ones_like(vin), 0.75 * vin ** 2]).astype(complex)
+    (b1, b3), *_ = np.linalg.lstsq(basis, gain, rcond=None)
+    if not abs(b1) > 0:
+        raise MeasurementError("the fitted linear gain is zero")
+    return float((b3 / b1).imag)
 
 
 def tone_figures(paths, frequency, start, stop, output="v(rfout)", source="v(rf_src)"):

@@ -4,8 +4,10 @@
 """Parameters of model/bigbandlna.va from the transistor benches.
 
 The model is a noiseless 50 ohm input, an input-referred noise voltage,
-and a Thevenin source state * (a1 v + a3 v^3) behind 50 ohm. The state
-settles towards 1 with tau_boost while boost is high and tau_settle after.
+and a Thevenin source behind 50 ohm of state times a cubic in v, with a
+quadrature cubic and an envelope term p v, where p is v^2 through a
+low-pass of tau_envelope. The state settles towards 1 with tau_boost
+while boost is high and tau_settle after.
 """
 
 import csv
@@ -14,7 +16,7 @@ import math
 import numpy as np
 
 from measure.common import MeasurementError
-from measure.iip3 import read_waveforms
+from measure.iip3 import phasor, read_waveforms
 from measure.noise import noise_figure_db, read_spectrum
 from measure.sparams import read_touchstone
 
@@ -141,6 +143,108 @@ def read_settle(path, en="v(en)", boost="v(boost)",
 
     return time, crossing(columns[en], True), crossing(columns[boost], False), \
         columns[first], columns[second]
+
+
+#---- envelope step ------------------------------------------------------------
+ENVELOPE_TAUS = np.geomspace(0.1e-9, 100e-9, 301)
+
+
+def step_gain(path, reference, frequency, t_step, output="v(rfout)", source="v(rf_src)"):
+    """Relative gain, cycle by cycle, after a step of the tone's level.
+
+    Each whole cycle from t_step on gives the complex gain of path divided
+    by that of the linear reference run, so the linear settling drops out.
+    Returns the delay of each cycle's centre after t_step, the relative
+    gain, and the available amplitudes before and after the step.
+    """
+    runs = []
+    for name in (path, reference):
+        time, columns = read_waveforms(name, [output, source])
+        step = (time[-1] - time[0]) / (time.size - 1)
+        points = 1 / (frequency * step)
+        if abs(points - round(points)) > 1e-3 or round(points) < 20:
+            raise MeasurementError(f"{name}: {points:.4g} points a cycle, not a whole number of 20 or more")
+        first = (t_step - time[0]) / step
+        if abs(first - round(first)) > 1e-3 or not 0 < round(first) < time.size:
+            raise MeasurementError(f"{name}: the step at {t_step:.6g} s is not on the time grid")
+        points, first = round(points), round(first)
+        cycles = (time.size - first) // points
+        if cycles < 10 or first < points:
+            raise MeasurementError(f"{name}: fewer than ten cycles after the step or one before it")
+
+        def gains(begin, count):
+            window = slice(begin, begin + count * points)
+            shape = (count, points)
+            times = time[window].reshape(shape)
+            turn = np.exp(-2j * np.pi * frequency * times)
+            out = 2 * np.mean(columns[output][window].reshape(shape) * turn, axis=1)
+            emf = 2 * np.mean(columns[source][window].reshape(shape) * turn, axis=1)
+            return times[:, 0], out / (emf / 2), np.abs(emf) / 2
+
+        start, gain, amplitude = gains(first, cycles)
+        _, _, before = gains(first - points, 1)
+        runs.append((start, gain, before[0], np.median(amplitude)))
+
+    (start, gain, before, after), (_, linear, _, _) = runs
+    if not after > before > 0:
+        raise MeasurementError(f"{path}: the tone does not step up ({before:.4g} to {after:.4g} V)")
+    count = min(gain.size, linear.size)
+    delay = start[:count] + 0.5 / frequency - t_step
+    return delay, gain[:count] / linear[:count], before, after
+
+
+def fit_envelope_step(delay, relative, start, stop, taus=ENVELOPE_TAUS):
+    """c0, c1 and tau of |relative| - 1 = c0 + c1 (1 - exp(-delay / tau)).
+
+    tau is the best of a fixed grid, c0 and c1 by least squares at each.
+    c0 is the compression right after the step, c1 what the envelope adds
+    as it settles.
+    """
+    delay = np.asarray(delay, dtype=float)
+    change = np.abs(np.asarray(relative, dtype=complex)) - 1
+    inside = (delay >= start) & (delay <= stop)
+    if inside.sum() < 10:
+        raise MeasurementError(f"fewer than ten cycles from {start:.4g} to {stop:.4g} s after the step")
+    delay, change = delay[inside], change[inside]
+    if not np.all(np.isfinite(change)):
+        raise MeasurementError("non-finite relative gain")
+
+    best = None
+    for tau in taus:
+        basis = np.column_stack([np.ones_like(delay), 1 - np.exp(-delay / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, change, rcond=None)
+        error = float(np.sum((basis @ coefficients - change) ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau, coefficients)
+    _, tau, (c0, c1) = best
+    return float(c0), float(c1), float(tau)
+
+
+def envelope_coefficient(c1, a1, before, after):
+    """a_envelope of the model from the settled change c1 of a level step.
+
+    The model's power p settles from before^2 / 2 to after^2 / 2, and its
+    gain moves by a_envelope p, so c1 = a_envelope (after^2 - before^2) / (2 a1).
+    """
+    if not after > before >= 0:
+        raise MeasurementError(f"amplitudes {before!r} to {after!r} V do not step up")
+    return 2 * a1 * c1 / (after ** 2 - before ** 2)
+
+
+def settled_fraction(tau, start, stop):
+    """Mean of 1 - exp(-t / tau) over start to stop."""
+    if not 0 <= start < stop or not tau > 0:
+        raise MeasurementError(f"window {start!r} to {stop!r} s or tau {tau!r} s is not usable")
+    return 1 - tau * (math.exp(-start / tau) - math.exp(-stop / tau)) / (stop - start)
+
+
+def instantaneous_a3(a3_fit, a_envelope, tau, window):
+    """The model's a3 from a single-tone fit read over window after switch-on.
+
+    Over that window the envelope term has added a_envelope / 2 times the
+    settled fraction to the fitted (3/4) a3, which is taken back out.
+    """
+    return a3_fit - 2 / 3 * a_envelope * settled_fraction(tau, *window)
 
 
 #---- parameter file -----------------------------------------------------------

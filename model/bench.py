@@ -6,9 +6,11 @@
 
 signoff runs it in the project root with SIGNOFF_DIR, SIGNOFF_HEADER and
 SIGNOFF_NETLIST set. The transistor decks are the project's own benches
-(tone, sp, nf and settle), each written out with the corner's header and
-the cells signoff netlisted, so the extracted core is used where it is
-drawn. The fitted card then goes into benches/model_check.sp and model_wake.sp.
+(tone, tone_step, sp, nf, settle and two_tone), each written out with the
+corner's header and the cells signoff netlisted, so the extracted core is
+used where it is drawn. The fitted card then goes into
+benches/model_check.sp and model_wake.sp. The transistors' two-tone run
+fits nothing; it is only compared with the model's.
 """
 
 import argparse
@@ -22,8 +24,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.common import MeasurementError
-from measure.iip3 import fit_single_tone, iip3_dbm, tone_levels, two_tone_figures
-from measure.model import (nf_db_at, read_settle, s21_db_at, settle_constants,
+from measure.iip3 import (fit_single_tone, iip3_dbm, quadrature_ratio, tone_gains,
+                          two_tone_figures)
+from measure.model import (envelope_coefficient, fit_envelope_step, instantaneous_a3,
+                           nf_db_at, read_settle, s21_db_at, settle_constants, step_gain,
                            thevenin_coefficients, write_parameters)
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -36,6 +40,8 @@ TONE_WINDOW     = (1e-9, 2e-9)
 TWO_TONE_WINDOW = (1e-9, 5e-9)
 TONE_SPACING    = 0.5e9
 SETTLED_FROM    = 150e-9
+STEP_AT         = 2e-9
+ENVELOPE_WINDOW = (0.25e-9, 6e-9)
 
 
 class BenchError(Exception):
@@ -133,9 +139,20 @@ def run(folder, header, netlist, osdi, frequency):
     deck = write_deck(folder, "fit_tone", "tone.sp", header, tone_frequency)
     tone_files = [f"tone_{level}.txt" for level in (1, 2, 3)]
     simulate(folder, deck, tone_files)
-    vin, vout = tone_levels([folder / name for name in tone_files], frequency, *TONE_WINDOW)
-    b1, b3 = fit_single_tone(vin, vout)
-    a1, a3 = thevenin_coefficients(b1, b3, frequency)
+    vin, gain = tone_gains([folder / name for name in tone_files], frequency, *TONE_WINDOW)
+    b1, b3 = fit_single_tone(vin, vin * abs(gain))
+    a1, a3_fit = thevenin_coefficients(b1, b3, frequency)
+    a3_quadrature = a1 * quadrature_ratio(vin, gain)
+
+    # The first cycles after the step hold the step's own edge, so the fit
+    # starts 0.25 ns later.
+    deck = write_deck(folder, "fit_step", "tone_step.sp", header, tone_frequency)
+    simulate(folder, deck, ["tone_step_1.txt", "tone_step_2.txt"])
+    delay, relative, before, after = step_gain(
+        folder / "tone_step_1.txt", folder / "tone_step_2.txt", frequency, STEP_AT)
+    _, c1, tau_envelope = fit_envelope_step(delay, relative, *ENVELOPE_WINDOW)
+    a_envelope = envelope_coefficient(c1, a1, before, after)
+    a3 = instantaneous_a3(a3_fit, a_envelope, tau_envelope, TONE_WINDOW)
 
     deck = write_deck(folder, "fit_sp", "sp.sp", header)
     simulate(folder, deck, ["bigbandlna.s2p"])
@@ -151,15 +168,21 @@ def run(folder, header, netlist, osdi, frequency):
     tau_boost, tau_settle = settle_constants(
         time, first, second, t_en, t_boost_end, SETTLED_FROM)
 
+    low, high = frequency - TONE_SPACING / 2, frequency + TONE_SPACING / 2
+    tones = [(r"^\.param flow\s*=.*$", f".param flow  = {low:.6g}"),
+             (r"^\.param fhigh\s*=.*$", f".param fhigh = {high:.6g}")]
+    deck = write_deck(folder, "fit_two_tone", "two_tone.sp", header, tones)
+    simulate(folder, deck, ["two_tone.txt"])
+    transistors = two_tone_figures(folder / "two_tone.txt", low, high, *TWO_TONE_WINDOW)
+
     # the fitted model
     card = (f".model bigbandlna_fit bigbandlna_model a1={a1:.6g} a3={a3:.6g} "
+            f"a3_quadrature={a3_quadrature:.6g} a_envelope={a_envelope:.6g} "
+            f"tau_envelope={tau_envelope:.6g} f_carrier={frequency:.6g} "
             f"nf_db={nf_db:.6g} tau_boost={tau_boost:.6g} tau_settle={tau_settle:.6g}\n"
             f".param t_boost={t_boost_end - t_en:.6g}\n")
     (folder / "model_card.spice").write_text(card)
     shutil.copyfile(osdi, folder / "model.osdi")
-    low, high = frequency - TONE_SPACING / 2, frequency + TONE_SPACING / 2
-    tones = [(r"^\.param flow\s*=.*$", f".param flow  = {low:.6g}"),
-             (r"^\.param fhigh\s*=.*$", f".param fhigh = {high:.6g}")]
     deck = folder / "model_check.sp"
     deck.write_text("\n".join(flatten(BENCHES / "model_check.sp", tones)) + "\n")
     text = simulate(folder, deck, ["model_two_tone.txt"])
@@ -172,20 +195,25 @@ def run(folder, header, netlist, osdi, frequency):
     two_tone = two_tone_figures(folder / "model_two_tone.txt", low, high, *TWO_TONE_WINDOW)
 
     parameters = {
-        "a1":             (a1, "V/V"),
-        "a3":             (a3, "1/V^2"),
-        "nf_db":          (nf_db, "dB"),
-        "tau_boost_ns":   (tau_boost * 1e9, "ns"),
-        "tau_settle_ns":  (tau_settle * 1e9, "ns"),
-        "t_boost_ns":     ((t_boost_end - t_en) * 1e9, "ns"),
-        "gain_db":        (model_s21_db, "dB"),
-        "iip3_dbm":       (two_tone["iip3_dbm"], "dBm"),
-        "wake_ns":        (model_wake_ns, "ns"),
+        "a1":              (a1, "V/V"),
+        "a3":              (a3, "1/V^2"),
+        "a3_quadrature":   (a3_quadrature, "1/V^2"),
+        "a_envelope":      (a_envelope, "1/V^2"),
+        "tau_envelope_ns": (tau_envelope * 1e9, "ns"),
+        "nf_db":           (nf_db, "dB"),
+        "tau_boost_ns":    (tau_boost * 1e9, "ns"),
+        "tau_settle_ns":   (tau_settle * 1e9, "ns"),
+        "t_boost_ns":      ((t_boost_end - t_en) * 1e9, "ns"),
+        "gain_db":         (model_s21_db, "dB"),
+        "iip3_dbm":        (two_tone["iip3_dbm"], "dBm"),
+        "wake_ns":         (model_wake_ns, "ns"),
     }
     write_parameters(folder / "model_parameters.csv", parameters)
 
     return {
         "iip3_dbm":          two_tone["iip3_dbm"],
+        "two_tone_iip3_dbm": transistors["iip3_dbm"],
+        "iip3_gap_db":       abs(two_tone["iip3_dbm"] - transistors["iip3_dbm"]),
         "gain_error_db":     abs(model_s21_db - s21_db),
         "gain_db":           model_s21_db,
         "s21_db":            s21_db,
@@ -195,6 +223,10 @@ def run(folder, header, netlist, osdi, frequency):
         "tone_iip3_dbm":     iip3_dbm(b1, b3),
         "a1":                a1,
         "a3":                a3,
+        "a3_fit":            a3_fit,
+        "a3_quadrature":     a3_quadrature,
+        "a_envelope":        a_envelope,
+        "tau_envelope_ns":   tau_envelope * 1e9,
         "tau_boost_ns":      tau_boost * 1e9,
         "tau_settle_ns":     tau_settle * 1e9,
     }

@@ -8,14 +8,19 @@
 module bigbandlna_model(rfin, rfout, en, boost, vss);
     inout rfin, rfout, en, boost, vss;
     electrical rfin, rfout, en, boost, vss;
-    electrical noisy, wake;
+    electrical noisy, wake, envelope;
 
     // ---- parameters -----------------------------------------------------------
-    // a1 and a3 are the Thevenin polynomial behind r_out: into a matched load
-    // the fundamental gain is a1 / 2. The defaults are the typical corner's
+    // a1, a3 and a3_quadrature are the Thevenin polynomial behind r_out:
+    // into a matched load the fundamental gain is a1 / 2. a_envelope scales
+    // the envelope term power * vin. The defaults are the typical corner's
     // fit on the extracted core; the model bench sets every corner's own.
     parameter real a1            = 14.19     from (0:inf);
-    parameter real a3            = -1718.0;
+    parameter real a3            = -1927.0;
+    parameter real a3_quadrature = -961.3;
+    parameter real a_envelope    = 792.6;
+    parameter real tau_envelope  = 2.95e-9   from (0:inf);
+    parameter real f_carrier     = 18e9      from (0:inf);
     parameter real nf_db         = 2.47      from [0:inf);
     parameter real r_in          = 50.0      from (0:inf);
     parameter real r_out         = 50.0      from (0:inf);
@@ -24,7 +29,7 @@ module bigbandlna_model(rfin, rfout, en, boost, vss);
     parameter real v_threshold   = 0.6;
     parameter real v_width       = 0.03      from (0:inf);
 
-    real vin, state, on, boosted, tau, emf, noise_psd;
+    real vin, state, on, boosted, tau, power, quadrature, emf, noise_psd;
 
     analog begin
         // ---- input port and its noise -------------------------------------
@@ -46,9 +51,23 @@ module bigbandlna_model(rfin, rfout, en, boost, vss);
         I(wake, vss) <+ tau * ddt(V(wake, vss)) + V(wake, vss) - on;
         state = V(wake, vss);
 
-        // ---- output stage -------------------------------------------------
+        // ---- envelope ------------------------------------------------------
+        // power follows vin^2 through a first-order low-pass, so it holds
+        // the tone's mean square and a two-tone beat, not the carrier's
+        // second harmonic.
         vin = V(noisy, vss);
-        emf = state * (a1 * vin + a3 * vin * vin * vin);
+        I(envelope, vss) <+ tau_envelope * ddt(V(envelope, vss)) + V(envelope, vss) - vin * vin;
+        power = V(envelope, vss);
+
+        // ---- output stage -------------------------------------------------
+        // The quadrature cubic is d(vin^3)/dt over the carrier's angular
+        // frequency, which turns the third-order product by 90 degrees near
+        // f_carrier (AM-PM). It is written as 3 vin^2 ddt(vin), because
+        // ddt(vin^3) cut the transient's steps and ran the two-tone check
+        // for 90 s instead of a tenth of a second.
+        quadrature = 3 * vin * vin * ddt(vin) / (`M_TWO_PI * f_carrier);
+        emf = state * (a1 * vin + a3 * vin * vin * vin + a3_quadrature * quadrature
+                       + a_envelope * power * vin);
         I(rfout, vss) <+ (V(rfout, vss) - emf) / r_out;
     end
 endmodule

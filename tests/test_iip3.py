@@ -11,7 +11,8 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.iip3 import amplitude_to_dbm, fit_single_tone, iip3_dbm, two_tone_iip3_dbm
+from measure.iip3 import (amplitude_to_dbm, fit_single_tone, iip3_dbm, quadrature_ratio, tone_gains,
+                          two_tone_iip3_dbm)
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -188,6 +189,41 @@ def test_tone_command_window_anywhere_on_the_grid(tmp_path):
     start = 7 * STEP
     values = printed(tone_cli(files, "--window", start, start + 30 / FREQUENCY))
     assert values["iip3_dbm"] == pytest.approx(IIP3_DBM, abs=0.01)
+
+
+#---- quadrature cubic ---------------------------------------------------------
+def quadrature_files(folder, a3_quadrature, levels_dbm=(-40, -35, -30)):
+    """Tones through a1 v + a3 v^3 + a3_quadrature d(v^3)/dt / (2 pi f)."""
+    paths = []
+    for number, level in enumerate(levels_dbm, start=1):
+        time = np.arange(round(2e-9 / STEP) + 1) * STEP
+        phase = 2 * np.pi * FREQUENCY * time
+        source = emf_for(level) * np.sin(phase)
+        vin = source / 2
+        turned = 3 * vin ** 2 * (emf_for(level) / 2) * np.cos(phase)
+        output = A1 * vin + A3 * vin ** 3 + a3_quadrature * turned
+        paths.append(write_waveforms(folder / f"tone_{number}.txt", time, output, source))
+    return paths
+
+
+@pytest.mark.parametrize("a3_quadrature", [-120.0, 0.0, 300.0])
+def test_quadrature_ratio_recovers_the_turned_cubic(tmp_path, a3_quadrature):
+    vin, gain = tone_gains(quadrature_files(tmp_path, a3_quadrature), FREQUENCY, 1e-9, 2e-9)
+    assert quadrature_ratio(vin, gain) == pytest.approx(a3_quadrature / A1, rel=0.01, abs=0.01)
+
+
+def test_quadrature_leaves_the_magnitude_fit_alone(tmp_path):
+    vin, gain = tone_gains(quadrature_files(tmp_path, -120.0), FREQUENCY, 1e-9, 2e-9)
+    a1, a3 = fit_single_tone(vin, vin * np.abs(gain))
+    assert a1 == pytest.approx(A1, rel=1e-3)
+    assert a3 == pytest.approx(A3, rel=0.02)
+
+
+def test_quadrature_needs_three_levels():
+    with pytest.raises(MeasurementError):
+        quadrature_ratio([0.01, 0.02], [10, 9.9])
+    with pytest.raises(MeasurementError):
+        quadrature_ratio([0.01, 0.02, 0.04], [10, 9.9, np.nan])
 
 
 #---- cubic through ngspice ----------------------------------------------------
@@ -373,7 +409,7 @@ def test_two_tone_missing_file_refused(tmp_path):
 
 #---- record table -------------------------------------------------------------
 VALUES_HEADER = "row,where,value,unit,netlist\n"
-RUN = "signoff sim signoff/extra/records.toml tone two_tone --corner tt,fast"
+RUN = "signoff sim signoff/bigbandlna.toml tone model --corner tt,fast"
 
 
 def table_cli(path):

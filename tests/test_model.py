@@ -11,8 +11,9 @@ import pytest
 
 from measure import MeasurementError
 from measure.iip3 import amplitude_to_dbm
-from measure.model import (input_p1db, load_division, nf_db_at, read_settle, s21_db_at,
-                           settle_constants, thevenin_coefficients, write_parameters)
+from measure.model import (envelope_coefficient, fit_envelope_step, input_p1db, instantaneous_a3,
+                           load_division, nf_db_at, read_settle, s21_db_at, settle_constants,
+                           settled_fraction, step_gain, thevenin_coefficients, write_parameters)
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
@@ -177,6 +178,90 @@ def test_read_settle_refuses_a_second_enable(tmp_path):
     path = settle_file(tmp_path / "settle.txt", time, en, boost, first, second)
     with pytest.raises(MeasurementError, match="rising"):
         read_settle(path)
+
+
+#---- envelope step ------------------------------------------------------------
+CARRIER = 18e9
+GRID    = 1 / (40 * CARRIER)
+T_STEP  = 2e-9
+
+
+def step_file(path, before, after, change=lambda delay: 0.0 * delay, a1=7.0, stop=8e-9):
+    """A tone of amplitude before, then after from T_STEP, whose gain moves
+    by the factor 1 + change(delay) after the step."""
+    time = np.arange(round(stop / GRID) + 1) * GRID
+    delay = time - T_STEP
+    amplitude = np.where(delay < 0, before, after)
+    source = 2 * amplitude * np.sin(2 * np.pi * CARRIER * time)
+    factor = np.where(delay < 0, 1.0, 1 + change(np.clip(delay, 0, None)))
+    lines = ["time v(rfout) v(rf_src)"]
+    lines += [f"{t:.12e} {a1 * factor[k] * source[k] / 2:.12e} {source[k]:.12e}"
+              for k, t in enumerate(time)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def envelope(c0=-0.006, c1=0.0016, tau=3e-9):
+    return lambda delay: c0 + c1 * (1 - np.exp(-delay / tau))
+
+
+def test_step_gain_divides_out_the_reference(tmp_path):
+    path = step_file(tmp_path / "big.txt", 0.0025, 0.0079, envelope(c1=0.0))
+    reference = step_file(tmp_path / "small.txt", 0.000079, 0.00025)
+    delay, relative, before, after = step_gain(path, reference, CARRIER, T_STEP)
+    assert (before, after) == (pytest.approx(0.0025, rel=1e-3), pytest.approx(0.0079, rel=1e-3))
+    assert delay[0] == pytest.approx(0.5 / CARRIER, rel=1e-6)
+    assert np.abs(relative) == pytest.approx(np.full(relative.size, 0.994), rel=1e-6)
+
+
+@pytest.mark.parametrize("tau", [1e-9, 3e-9, 8e-9])
+def test_envelope_step_fit_recovers_its_terms(tmp_path, tau):
+    path = step_file(tmp_path / "big.txt", 0.0025, 0.0079, envelope(tau=tau))
+    reference = step_file(tmp_path / "small.txt", 0.000079, 0.00025)
+    delay, relative, _, _ = step_gain(path, reference, CARRIER, T_STEP)
+    c0, c1, fitted = fit_envelope_step(delay, relative, 0.25e-9, 6e-9)
+    assert fitted == pytest.approx(tau, rel=0.03)
+    assert c0 == pytest.approx(-0.006, abs=2e-5)
+    assert c1 == pytest.approx(0.0016, rel=0.03)
+
+
+def test_a_falling_step_is_refused(tmp_path):
+    path = step_file(tmp_path / "big.txt", 0.0079, 0.0025)
+    reference = step_file(tmp_path / "small.txt", 0.00025, 0.000079)
+    with pytest.raises(MeasurementError, match="does not step up"):
+        step_gain(path, reference, CARRIER, T_STEP)
+
+
+def test_a_step_off_the_grid_is_refused(tmp_path):
+    path = step_file(tmp_path / "big.txt", 0.0025, 0.0079)
+    with pytest.raises(MeasurementError, match="time grid"):
+        step_gain(path, path, CARRIER, T_STEP + GRID / 3)
+
+
+def test_envelope_fit_needs_ten_cycles():
+    delay = np.arange(5) * 1e-10
+    with pytest.raises(MeasurementError, match="ten cycles"):
+        fit_envelope_step(delay, np.ones(5), 0, 1e-9)
+
+
+def test_envelope_coefficient_of_a_known_step():
+    a_envelope = envelope_coefficient(0.0016, 14.0, 0.0025, 0.0079)
+    assert a_envelope * (0.0079 ** 2 - 0.0025 ** 2) / (2 * 14.0) == pytest.approx(0.0016)
+    with pytest.raises(MeasurementError):
+        envelope_coefficient(0.0016, 14.0, 0.0079, 0.0025)
+
+
+def test_settled_fraction_limits():
+    assert settled_fraction(1e-12, 1e-9, 2e-9) == pytest.approx(1.0)
+    assert settled_fraction(1e-6, 1e-9, 2e-9) == pytest.approx(1.5e-3, rel=1e-2)
+    assert settled_fraction(1e-9, 0, 1e-9) == pytest.approx(math.exp(-1))
+
+
+def test_instantaneous_a3_takes_out_the_settled_envelope():
+    assert instantaneous_a3(-1700.0, 0.0, 3e-9, (1e-9, 2e-9)) == -1700.0
+    fraction = settled_fraction(3e-9, 1e-9, 2e-9)
+    assert instantaneous_a3(-1700.0, 800.0, 3e-9, (1e-9, 2e-9)) == \
+        pytest.approx(-1700.0 - 2 / 3 * 800.0 * fraction)
 
 
 #---- compression --------------------------------------------------------------

@@ -1,0 +1,48 @@
+* tone_step.sp  Gain of an 18 GHz tone after a step of its level
+*===============================================================================
+* tone_step.sp  Envelope step of one 18 GHz tone
+*===============================================================================
+
+.include ../circuit/bigbandlna.sp
+.include static.sp
+
+*---- bench parameters -----------------------------------------------------------
+.param fin    = 18G
+.param tstep  = 2n                                ; 36 cycles, so both sources stay in phase
+.param pfrom  = -42                               ; dBm available before the step
+.param pto    = -32                               ; dBm available after it
+.param vfrom  = {sqrt(8*50*1e-3*10**(pfrom/10))}
+.param vto    = {sqrt(8*50*1e-3*10**(pto/10))}
+
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+
+*---- tone, its step and load --------------------------------------------------------
+Vrf     rf_src    rf_mid    sin(0 {vfrom} {fin})
+Vstep   rf_mid    0         sin(0 {vto-vfrom} {fin} {tstep})
+Rrf     rf_src    rfin      50
+Rload   rfout     0         50
+Cload   rfout     0         50f
+
+*---- step and its linear reference -------------------------------------------------
+* The second run repeats the step 30 dB lower, where the amplifier is linear
+* to 1e-4. Dividing the first run's gain by it cycle by cycle removes the
+* linear settling of the step, so only the envelope's own dynamics are left.
+* The grid is that of tone.sp, 40 points a cycle, for 6 ns after the step.
+.control
+option interp
+set wr_singlescale
+set wr_vecnames
+save v(rfout) v(rf_src)
+let run = 0
+foreach shift 0 -30
+  let run = run + 1
+  let from = -42 + $shift
+  let to = -32 + $shift
+  alterparam pfrom = $&from
+  alterparam pto = $&to
+  reset
+  tran 1.38888888889p 8n 0 1.38888888889p
+  wrdata tone_step_{$&run}.txt v(rfout) v(rf_src)
+end
+.endc
+.end
