@@ -75,7 +75,7 @@ passives and HBT, 2.625 V, -40 C).
 | Wake-up to within 1 dB of settled gain | at most 100 ns | 36.49 ns | 36.49 ns, tt | extracted core |
 | Power-down current at 85 C | at most 2 uA | 0.066 uA | 0.279 uA, fast | extracted core |
 | Supply power | at most 40 mW | 21.56 mW | tt only | extracted core |
-| IIP3 at 18 GHz, two tones on the model | at least -12 dBm | -9.54 dBm | -10.89 dBm, slow_cold | model |
+| IIP3 at 18 GHz, two tones on the model (1) | at least -12 dBm | -10.65 dBm | -12.10 dBm, slow_cold (missed) | model |
 | Model gain against S21 at 18 GHz | at most 0.7 dB | 0.019 dB | 0.032 dB, slow | model against extracted core |
 | Stability, lowest K and B1 from 0.1 to 100 GHz | above 1 and 0 | 5.31, 0.0057 | 3.18, 0.0038, fast | extracted core |
 | Highest HBT collector-emitter voltage | at most 1.5 V | 1.38 V | 1.39 V, fast at -40 C | extracted core |
@@ -86,6 +86,28 @@ passives and HBT, 2.625 V, -40 C).
 | Timer routing violations | 0 | 0 | | routed timer |
 | Noise figure at tt (stretch) | at most 4 dB | 2.66 dB | | extracted core |
 | Gain flatness (stretch) | at most 1.5 dB | 1.93 dB (missed) | 1.95 dB, slow_cold (missed) | extracted core |
+
+(1) From the model run named below, because the model gained its
+quadrature and envelope terms after the CI run.
+
+Two rows of the project compare the model with two tones at 17.75 and
+18.25 GHz on the transistors, which the model bench runs at every corner
+and which the fit does not use. Their figures, in the next table, come from
+`signoff sim signoff/bigbandlna.toml model --corner tt,slow,slow_cold,fast`
+on the working tree at c8ccb69.
+
+| Row | Limit | tt | slow | slow_cold | fast | Source |
+|---|---|---|---|---|---|---|
+| two_tone_iip3, two tones on the transistors | at least -11 dBm | -10.51 dBm | -10.39 dBm | -12.17 dBm (missed) | -10.43 dBm | extracted core |
+| iip3, two tones on the model | at least -12 dBm | -10.65 dBm | -10.69 dBm | -12.10 dBm (missed) | -10.34 dBm | model |
+| model_iip3_agreement | at most 0.5 dB | 0.14 dB | 0.31 dB | 0.08 dB | 0.09 dB | model against extracted core |
+
+Both IIP3 rows miss at slow_cold and stand in signoff/pending. The model
+used to read 0.9 to 1.3 dB above the transistors' two tones, because the
+memoryless cubic saw neither the cubic's quadrature part nor the slow
+envelope of the rectified base current (section 3). It now follows them
+within 0.31 dB, so the locked iip3 row is missed by 0.10 dB at slow_cold
+for as long as the core's own two-tone figure is under -12 dBm.
 
 The project adds rows of its own: the stagger peaks (22.65 GHz and
 12.02 GHz at tt, within 20 to 28 and 10 to 15 GHz at every corner), the bias
@@ -102,42 +124,87 @@ stands as a tool row in signoff/pending, and the datasheet takes the source
 from cells.spice. The noise figure is an estimate from .noise with a
 noiseless 50 ohm source and load, referred to 290 K.
 
-The model's IIP3 is that of a memoryless cubic, so it equals the
-single-tone fit. Two tones at 17.75 and 18.25 GHz on the transistors
-(`make two-tone TWO_TONE_CORNERS=tt,fast,slow_cold` at 5c1c161, the same
-circuit) read 0.9 to 1.3 dB lower: -10.51 dBm at tt, -10.43 dBm at fast and
--12.17 dBm at slow_cold, which misses -12 dBm and stands in signoff/pending as
-a stretch record.
-
 ## 3 Behavioural model
 
 model/bigbandlna.va is compiled by OpenVAF. Its input is a noiseless 50 ohm
 resistor with a noise voltage in series, sized for the noise figure with a
-290 K source. Its output is a Thevenin source of state * (a1 v + a3 v^3)
-behind 50 ohm, where v is the input voltage with its noise. The state is a
-first-order variable, settled through ddt towards 1 when en is high and 0
-when it is low, with tau_boost while boost is high and tau_settle after it.
-Smooth tanh steps of en and boost at 0.6 V set the target and the time
-constant, so the model has no events.
+290 K source. Its output is a Thevenin source behind 50 ohm of
+
+    state * (a1 v + a3 v^3 + a3_quadrature * 3 v^2 (dv/dt) / (2 pi f_carrier) + a_envelope * p v)
+
+where v is the input voltage with its noise and p is v^2 through a
+first-order low-pass of tau_envelope, held on an internal node through
+ddt. The quadrature term is d(v^3)/dt over the carrier's angular
+frequency, which turns the third-order product by 90 degrees near
+f_carrier (AM-PM). The envelope term follows the tone's mean square, and a
+two-tone beat, with the delay of the base bias, and leaves the carrier's
+second harmonic out. Both new terms are zero for small signals, so the
+gain, S21 and noise figure are those of a1 and nf_db alone.
+
+The state is a first-order variable, settled through ddt towards 1 when en
+is high and 0 when it is low, with tau_boost while boost is high and
+tau_settle after it. Smooth tanh steps of en and boost at 0.6 V set the
+target and the time constant, so the model has no events.
 
 The model bench, model/bench.py, fits the parameters at each corner on the
-transistors and then simulates the compiled model.
+transistors and then simulates the compiled model. The parameters and their
+sources are listed below.
 
 | Parameter | Fitted from |
 |---|---|
-| a1, a3 | the single-tone bench at -42, -37 and -32 dBm, divided by the output's division into 50 ohm in parallel with 50 fF |
+| a1 | the single-tone bench at -42, -37 and -32 dBm, read from 1 to 2 ns and divided by the output's division into 50 ohm in parallel with 50 fF |
+| a3 | the same fit, less the part of the envelope term that has settled from 1 to 2 ns |
+| a3_quadrature | a1 times the imaginary part of b3 / b1 in the complex fit gain = b1 + (3/4) b3 v^2 of the same three tones |
+| a_envelope, tau_envelope | benches/tone_step.sp: an 18 GHz tone stepped from -42 to -32 dBm at 2 ns, its gain cycle by cycle over that of the same step 30 dB lower, fitted from 0.25 to 6 ns after the step with c0 + c1 (1 - exp(-t / tau_envelope)) |
+| f_carrier | the fit frequency |
 | nf_db | .noise at 18 GHz (the nf bench) |
 | tau_boost | the time from en until the product of both stage currents, each over its settled value, first reaches 1 - 1/e |
 | tau_settle | the decay of that product's error after boost (benches/settle.sp, timer co-simulated) |
 
-The compiled model then gives model.iip3_dbm from two tones, its S21 at 18 GHz
-against the transistors' S21 at 18 GHz from the separate .sp run (which the
-fit does not use), its noise figure and its wake-up time. The parameters by
-corner are in the datasheet. The model's wake-up in the CI run (32.5 ns at
-tt, 25.4 to 55.2 ns over the corners) is an estimate, because the stage
-currents start late and overshoot while boosted, which one state does not
-follow. The wake-up
-row is judged on the transistors.
+The model bench also runs benches/two_tone.sp on the transistors (two
+-35 dBm tones at 17.75 and 18.25 GHz, read from 1 to 5 ns), which fits
+nothing. The compiled model then gives model.iip3_dbm from the same two
+tones, model.iip3_gap_db against the transistors' model.two_tone_iip3_dbm,
+its S21 at 18 GHz against the transistors' S21 at 18 GHz from the separate
+.sp run (which the fit does not use), its noise figure and its wake-up time.
+
+The next table gives the model's figures at each corner from
+`signoff sim signoff/bigbandlna.toml model --corner tt,slow,slow_cold,fast`
+on the working tree at c8ccb69 with -j 1 (model fitted on the extracted
+core). The run time is that of the model bench at one corner, on a host
+whose load average was near 9 on 8 cores.
+
+| Figure | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| two tones on the transistors, dBm | -10.51 | -10.39 | -12.17 | -10.43 |
+| two tones on the model, dBm | -10.65 | -10.69 | -12.10 | -10.34 |
+| gap, dB | 0.14 | 0.31 | 0.08 | 0.09 |
+| single-tone IIP3 on the transistors, dBm | -9.58 | -9.85 | -10.91 | -9.18 |
+| a1, V/V | 14.19 | 12.61 | 16.97 | 15.61 |
+| a3, 1/V^2 | -1927 | -1686 | -2996 | -2087 |
+| a3 of the single-tone fit, 1/V^2 | -1718 | -1626 | -2788 | -1722 |
+| a3_quadrature, 1/V^2 | -961 | -956 | -1909 | -741 |
+| a_envelope, 1/V^2 | 793 | 405 | 962 | 1205 |
+| tau_envelope, ns | 2.95 | 5.89 | 3.80 | 2.45 |
+| model gain against S21, dB | 0.019 | 0.032 | 0.016 | 0.018 |
+| run time, s | 24 | 29 | 24 | 24 |
+
+In the same run the quadrature part is 0.56 of the in-phase cubic at tt and
+0.69 at slow_cold, and it alone puts the single-tone fit's IIP3 0.59 and
+0.83 dB lower. The rest of the gap was the envelope term. The rectified base
+current lowers the bias through the base feed resistors and relaxes the
+compression with a time constant of 2.5 to 6 ns, so a single tone read from
+1 to 2 ns already sees some of it, while two tones 500 MHz apart see little.
+Note that the fitted tau_envelope moves with the fit's window, because the
+bias settles with more than one time constant. The same step run by hand to
+12 ns at tt on the extracted core gave about 2 ns read from 0.25 to 4 ns and
+4 ns read from 0.25 to 10 ns.
+
+The parameters by corner are also in the datasheet. The model's wake-up in
+the CI run (32.5 ns at tt, 25.4 to 55.2 ns over the corners) is an
+estimate, because the stage currents start late and overshoot while
+boosted, which one state does not follow. The wake-up row is judged on the
+transistors.
 
 `make model-records` refits the model at 12, 15, 21 and 24 GHz at every
 corner and writes doc/records/model_iip3_band.csv and, from the 18 GHz cards,
@@ -196,12 +263,11 @@ targets.
 | `make nf CORNER=fast` | noise figure from .noise, 12 to 24 GHz |
 | `make wake TEMP=-40` | enable to settled gain, timer co-simulated |
 | `make tone` | single-tone IIP3 fit at 18 GHz |
-| `make model CORNER=slow` | the model's fit on the transistors and the compiled model |
+| `make model CORNER=slow` | the model's fit on the transistors, two tones on the transistors and the compiled model |
 | `make stagger`, `stress`, `pd`, `power`, `startup`, `loop` | the other benches |
 | `make timer-test` | the timer's Icarus testbench and its co-simulation with the model |
 | `make flow` | the timer's place and route and its timing, in build/flow |
 | `make layout`, `drc`, `lvs`, `pex`, `plot` | the core's GDS, its checks, its extraction and its plot |
-| `make two-tone` | two-tone IIP3 at tt and fast (TWO_TONE_CORNERS), outside CI |
 | `make crossings` | the shortest benches at the crossings of the specification's ranges, outside CI |
 | `make selfheat` | the operating point with and without the helper's self-heating, outside CI |
 | `make model-records` | the model across the band and in compression, outside CI |
@@ -219,8 +285,8 @@ row of the locked limits (signoff/bigbandlna.limits.toml) at every corner,
 and the drawn core's checks (signoff/core.toml). Only a run whose last line is
 SIGNOFF PASS is signed off. A row of the specification that is not met
 stands in signoff/pending and turns the verdict to SIGNOFF OPEN. The list
-also holds the project's own open items (the stretch rows that are missed,
-the two-tone record and the tool's wording), which gate nothing, and CI
+also holds the project's own open items (the stretch rows that are missed
+and the tool's wording), which gate nothing, and CI
 prints it.
 
 Four planted faults, patches under tests/faults/ that signoff applies to a
@@ -234,6 +300,13 @@ fresh clone of 0104139.
 | output_coil_digit | L_E2 typed as 75 pH instead of 175 pH | iip3 on the model (-14.69 dBm at slow_cold, -12.77 dBm at best) |
 | done_one_cycle_early | done compared with the count after its increment | timer_bench (16 failures, RTL and model) |
 | missing_base_via | the Via2 from the output stage's base bus to the Q3 bases left out in layout/core.py | LVS in signoff/core.toml (no match) |
+
+The model's quadrature and envelope terms came after that run. On a copy of
+the working tree at c8ccb69 with output_coil_digit applied,
+`signoff sim signoff/bigbandlna.toml model --corner slow_cold,tt` gave the
+model's IIP3 as -15.64 dBm at slow_cold and -14.06 dBm at tt, within
+0.22 dB of two tones on the patched transistors. The other corners were
+not run on the patched copy.
 
 The test command is `make check`, which CI runs through .ci/run.
 
