@@ -23,6 +23,10 @@ NETLIST = "circuit/bigbandlna.sp"
 TOP     = "bigbandlna"
 
 EXTRACTED      = "* core, extracted by Magic"
+
+# The model bench's figures that come from, or against, its transistor runs
+MODEL_AGAINST     = {"model.gain_error_db", "model.iip3_gap_db"}
+MODEL_TRANSISTORS = {"model.two_tone_iip3_dbm"}
 TABLE_COLUMNS  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 MODEL_COLUMNS  = ["name", "value", "unit"]
 STATUS_WORDS   = ("not measured", "missed", "met")
@@ -349,7 +353,7 @@ def bench_source(run, bench, figure, where):
         return "logic simulation"
     if bench == "flow":
         return "routed layout"
-    if bench == "model" and figure != "model.gain_error_db":
+    if bench == "model" and figure not in MODEL_AGAINST | MODEL_TRANSISTORS:
         return "model"
 
     path = pathlib.Path(run) / "spec" / bench / run_folder(where) / "cells.spice"
@@ -361,7 +365,7 @@ def bench_source(run, bench, figure, where):
         raise MeasurementError(f"{path}: cannot be read ({error})") from None
 
     netlist = "extracted core" if extracted else "schematic"
-    return f"model against {netlist}" if bench == "model" else netlist
+    return f"model against {netlist}" if figure in MODEL_AGAINST else netlist
 
 
 def unmeasured_source(bench):

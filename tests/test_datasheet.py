@@ -14,7 +14,7 @@ from pathlib import Path
 import pytest
 
 from measure import MeasurementError
-from measure.datasheet import PLOTS, block_diagram, read_model_parameters, worst_entry
+from measure.datasheet import PLOTS, bench_source, block_diagram, read_model_parameters, worst_entry
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests" / "cases"
@@ -177,6 +177,15 @@ def test_model_agreement_against_schematic(run, out):
     done = generate(run, out)
     assert done.returncode == 0, done.stderr
     assert characteristics(out.read_text())["model_agreement"]["Source"] == "model against schematic"
+
+
+@pytest.mark.parametrize("figure, source", [
+    ("model.iip3_dbm",          "model"),
+    ("model.iip3_gap_db",       "model against extracted core"),
+    ("model.two_tone_iip3_dbm", "extracted core"),
+])
+def test_model_bench_figures_name_their_netlist(run, figure, source):
+    assert bench_source(run, "model", figure, "tt") == source
 
 
 @pytest.mark.parametrize("name, corners", [

@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,12 +12,13 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.iip3 import amplitude_to_dbm
+from measure.iip3 import amplitude_to_dbm, fit_single_tone, quadrature_ratio, tone_gains
 from measure.model import (envelope_coefficient, fit_envelope_step, input_p1db, instantaneous_a3,
                            load_division, nf_db_at, read_settle, s21_db_at, settle_constants,
                            settled_fraction, step_gain, thevenin_coefficients, write_parameters)
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
 
@@ -262,6 +265,29 @@ def test_instantaneous_a3_takes_out_the_settled_envelope():
     fraction = settled_fraction(3e-9, 1e-9, 2e-9)
     assert instantaneous_a3(-1700.0, 800.0, 3e-9, (1e-9, 2e-9)) == \
         pytest.approx(-1700.0 - 2 / 3 * 800.0 * fraction)
+
+
+#---- compiled model against the fit ------------------------------------------
+# tests/cases/model_tone.sp drives the compiled model with a1 = 14, a3 = -1900,
+# a3_quadrature = -950, a_envelope = 800 and tau_envelope = 3 ns like the
+# single-tone bench. The bench's fit must read back the quadrature part and
+# the cubic that the envelope has added to by 1 to 2 ns.
+def test_compiled_model_reads_back_through_the_fit(tmp_path):
+    compiled = subprocess.run(["openvaf", str(ROOT / "model" / "bigbandlna.va"),
+                               "-o", str(tmp_path / "model.osdi")], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    shutil.copy(CASES / "model_tone.sp", tmp_path / "deck.sp")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    paths = [tmp_path / f"tone_{number}.txt" for number in (1, 2, 3)]
+    vin, gain = tone_gains(paths, CARRIER, 1e-9, 2e-9)
+    b1, b3 = fit_single_tone(vin, vin * np.abs(gain))
+    a1, a3_fit = thevenin_coefficients(b1, b3, CARRIER)
+    assert a1 == pytest.approx(14, rel=0.005)
+    assert a3_fit == pytest.approx(-1900 + 2 / 3 * 800 * settled_fraction(3e-9, 1e-9, 2e-9), rel=0.02)
+    assert instantaneous_a3(a3_fit, 800, 3e-9, (1e-9, 2e-9)) == pytest.approx(-1900, rel=0.02)
+    assert a1 * quadrature_ratio(vin, gain) == pytest.approx(-950, rel=0.02)
 
 
 #---- compression --------------------------------------------------------------
