@@ -27,7 +27,9 @@ Cload   rfout     0         50f
 * The second run repeats the step 30 dB lower, where the amplifier is linear
 * to 1e-4. Dividing the first run's gain by it cycle by cycle removes the
 * linear settling of the step, so only the envelope's own dynamics are left.
-* The grid is that of tone.sp, 40 points a cycle, for 6 ns after the step.
+* The grid is 40 points a cycle, for 6 ns after the step. The model bench
+* writes its own grid at other frequencies, and the step at 2 ns is a whole
+* number of cycles at 12, 15, 18, 21 and 24 GHz.
 .control
 option interp
 set wr_singlescale

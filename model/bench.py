@@ -144,9 +144,11 @@ def run(folder, header, netlist, osdi, frequency):
     a1, a3_fit = thevenin_coefficients(b1, b3, frequency)
     a3_quadrature = a1 * quadrature_ratio(vin, gain)
 
-    # The first cycles after the step hold the step's own edge, so the fit
-    # starts 0.25 ns later.
-    deck = write_deck(folder, "fit_step", "tone_step.sp", header, tone_frequency)
+    # The step's grid is 40 points a cycle at any frequency, because the
+    # gain is read cycle by cycle. The first cycles after the step hold the
+    # step's own edge, so the fit starts 0.25 ns later.
+    grid = [(r"1\.38888888889p", f"{1 / (40 * frequency):.12g}")]
+    deck = write_deck(folder, "fit_step", "tone_step.sp", header, tone_frequency + grid)
     simulate(folder, deck, ["tone_step_1.txt", "tone_step_2.txt"])
     delay, relative, before, after = step_gain(
         folder / "tone_step_1.txt", folder / "tone_step_2.txt", frequency, STEP_AT)
