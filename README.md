@@ -209,11 +209,25 @@ transistors.
 `make model-records` refits the model at 12, 15, 21 and 24 GHz at every
 corner and writes doc/records/model_iip3_band.csv and, from the 18 GHz cards,
 the model's compression (doc/records/model_compression.csv). In the records
-run (`make model-records` at c077a3d) the model's IIP3 across the band lay
-between -12.06 dBm (slow_cold, 21 GHz) and -5.62 dBm, its input P1dB at
-18 GHz between -20.53 dBm (slow_cold) and -18.81 dBm (fast), and its gain
-agreed with S21 within 0.28 dB across the band. The input P1dB is that of the
-fitted cubic; no transistor run of compression is recorded.
+run (`make model-records` at 7fc1d6a, whose two CSV steps were run by hand
+with the same arguments because signoff sim had exited with 1 on the missed
+iip3 row) the model's IIP3 across the band lay between -12.94 dBm
+(slow_cold, 21 GHz) and -9.53 dBm (slow, 15 GHz), its input P1dB at 18 GHz
+between -20.42 dBm (slow_cold) and -18.78 dBm (fast), and its gain agreed
+with S21 within 0.28 dB across the band. The input P1dB is that of the
+fitted model; no transistor run of compression is recorded.
+
+Away from 18 GHz the model follows the transistors' two tones less well.
+The next table gives, from the same run, the transistors' two-tone IIP3
+and the model's distance from it, largest over the four corners.
+
+| Frequency | Two tones on the transistors, dBm | Largest gap, dB, at |
+|---|---|---|
+| 12 GHz | -12.38 to -9.01 | 0.84, slow (model lower) |
+| 15 GHz | -10.48 to -8.85 | 0.68, slow (model lower) |
+| 18 GHz | -12.17 to -10.39 | 0.31, slow (model lower) |
+| 21 GHz | -13.75 to -10.69 | 0.97, fast (model higher) |
+| 24 GHz | -12.83 to -9.32 | 1.86, slow (model lower) |
 
 ## 4 Timer
 
