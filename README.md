@@ -320,7 +320,10 @@ the working tree at c8ccb69 with output_coil_digit applied,
 `signoff sim signoff/bigbandlna.toml model --corner slow_cold,tt` gave the
 model's IIP3 as -15.64 dBm at slow_cold and -14.06 dBm at tt, within
 0.22 dB of two tones on the patched transistors. The other corners were
-not run on the patched copy.
+not run on the patched copy. Because the clean model misses iip3 at
+slow_cold, `signoff run signoff/bigbandlna.toml --only faults` at 9bb4fbc
+counts no catch for this fault, which stands in signoff/pending until iip3
+is met at every corner.
 
 The test command is `make check`, which CI runs through .ci/run.
 
