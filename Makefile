@@ -65,7 +65,7 @@ RECORDS          := signoff/extra/records.toml
 # at each case of signoff/extra/crossings.toml, without mismatch samples.
 CROSSINGS        := signoff/extra/crossings.toml
 CROSSING_CASES   ?= fast_hot_low,slow_bcs_rc_cold,slow_bcs_rc_hot,fast_wcs_rc_cold,fast_wcs_rc_hot
-CROSSING_BENCHES ?= sp nf tone startup loop pd stress wake
+CROSSING_BENCHES ?= sp nf tone startup loop pd stress wake supply_step model
 CROSSINGS_RUN    := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CASES) --samples 0
 
 crossings: build
