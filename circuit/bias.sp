@@ -15,7 +15,10 @@ XQref   refc   refb   refe   vss   npn13G2  Nx=1              ; 150 uA, RF densi
 XRre    refe   vss    vss    rsil  w=2u   l=1.573u            ; 9.95 ohm, 20 x L_E1 coil
 XRtb    twin   refb   vss    rppd  w=1u   l=14.377u  b=9      ; 39.9 kohm, 20 x R_B1
 XRtf    bline  twin   vss    rppd  w=1u   l=14.377u  b=9      ; 39.9 kohm, 20 x R_F1
-XCc     iref   vss    cap_cmim     w=14u  l=14u               ; 0.3 pF, dominant pole
+* XCc also sets how fast iref climbs before the reference turns on. At
+* 0.3 pF the bias line overshot its level while vdda ramped and lifted the
+* gain 1.9 dB above its settled value during boost.
+XCc     iref   vss    cap_cmim     w=17u  l=17u               ; 0.44 pF, dominant pole
 * The twin resistors and their own capacitance put a pole near 100 MHz
 * inside the loop, which leaves about 20 degrees of margin. The bypass
 * capacitor removes it.
