@@ -47,8 +47,10 @@ Cload   rfout     0         50f
 * EMF on the same grid cancels the loss of the grid's linear interpolation.
 * wake_ns runs from en to the last window outside 1 dB of the mean gain from
 * 250 to 300 ns, and drift_db is how far the mean from 200 to 250 ns lies
-* from it, to show a slow tail. Both en phases are run, and the larger wake time and the
-* lower gain are printed. A boost that never ends voids the run, because its
+* from it, to show a slow tail. overshoot_db is the largest gain above the
+* settled gain once the envelope has first come within 1 dB of it. Both en
+* phases are run, and the larger wake time and overshoot and the lower gain
+* are printed. A boost that never ends voids the run, because its
 * measure fails and is used again. Each phase's envelope (window middle and
 * gain) goes to wake_envelope_1.txt and wake_envelope_2.txt for the plots.
 .control
@@ -97,6 +99,8 @@ foreach ten_value 5.2n 4.8n
   let before  = (mid gt 200n) * (mid le 250n)
   let drift   = abs(mean(gain*before)/mean(before) - final)
   let outside = abs(gain - final) gt 1
+  let entered = avg(1 - outside)*count[0,last-window] gt 0
+  let above   = vecmax((gain - final)*entered)
   meas tran t_en when v(en)={vddl/2} rise=1
   meas tran t_boost_end when v(boost)={vddl/2} fall=1
   let wake    = (vecmax(outside*mid) - t_en)*1e9
@@ -114,13 +118,15 @@ foreach ten_value 5.2n 4.8n
     set wake_first = "$&wake"
     set gain_first = "$&final"
     set drift_first = "$&drift"
-    echo "en after a clk edge: boost $&boosted ns, wake $&wake ns, gain $&final dB"
+    set above_first = "$&above"
+    echo "en after a clk edge: boost $&boosted ns, wake $&wake ns, gain $&final dB, overshoot $&above dB"
   else
-    echo "en before a clk edge: boost $&boosted ns, wake $&wake ns, gain $&final dB"
+    echo "en before a clk edge: boost $&boosted ns, wake $&wake ns, gain $&final dB, overshoot $&above dB"
     let wake_ns = max(wake, $wake_first)
     let gain_db = min(final, $gain_first)
     let drift_db = max(drift, $drift_first)
-    print wake_ns gain_db drift_db
+    let overshoot_db = max(above, $above_first)
+    print wake_ns gain_db drift_db overshoot_db
   end
   set phase = 1
 end
