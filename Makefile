@@ -16,7 +16,7 @@ OSDI    := build/model/bigbandlna.osdi
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv cosim cells osdi timer-test test check signoff corner $(BENCHES) two-tone crossings selfheat model-records flow layout drc lvs pex plot datasheet clean
+.PHONY: all build venv cosim cells osdi timer-test test check signoff corner $(BENCHES) two-tone crossings selfheat model-records wake-phases flow layout drc lvs pex plot datasheet clean
 
 all: build
 
@@ -116,6 +116,19 @@ model-records: build
 	$(PYTHON) model/records.py compression build/sim/model-records \
 	  --run "$(MODEL_RECORD)" --out doc/records/model_compression.csv
 	cat doc/records/model_iip3_band.csv
+
+# The wake bench at one en phase a run, across one clock period at slow_cold
+# and fast; the table goes to doc/records/ and is committed.
+WAKE_PHASES       ?= 5.2n,5.8n,6.3n,7.0n,7.6n,8.3n,9.0n,9.8n
+WAKE_PHASE_RUN    := signoff sim $(RECORDS) wake_phase --corner slow_cold,fast --samples 0 --at ten=$(WAKE_PHASES)
+WAKE_PHASE_RECORD := make wake-phases at $(shell git describe --always --dirty)
+
+wake-phases: build
+	$(WAKE_PHASE_RUN) -j $(JOBS) --out build/sim/wake-phases
+	mkdir -p doc/records
+	$(PYTHON) -m measure.wake_phases build/sim/wake-phases/spec/values.csv --period 5 \
+	  --run "$(WAKE_PHASE_RECORD)" --out doc/records/wake_phases.csv
+	cat doc/records/wake_phases.csv
 
 # ---- timer place and route -----------------------------------------------------
 flow: venv

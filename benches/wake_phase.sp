@@ -1,0 +1,89 @@
+* wake_phase.sp  Wake-up at one en phase, timer co-simulated
+*===============================================================================
+* wake_phase.sp  Wake-up at one en phase against clk
+*===============================================================================
+
+.include ../circuit/bigbandlna.sp
+.include fixture.sp
+
+*---- bench parameters -----------------------------------------------------------
+.param fin   = 18G
+.param pin   = -40                                ; dBm available from 50 ohm
+.param vemf  = {sqrt(8*50*1e-3*10**(pin/10))}     ; source EMF, peak
+.param tclk  = 5n
+.param ten   = 5.2n                               ; swept with --at ten=
+
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+
+*---- clock, enable and reference --------------------------------------------------
+Vclk    clk_src   0         pulse(0 {vddl} 0 100p 100p {tclk/2-100p} {tclk})
+Rclk    clk_src   clk       50
+Ven     en_src    0         pulse(0 {vddl} {ten} 100p 100p 1 2)
+Ren     en_src    en        50
+Vref    ref_on    0         pulse(0 1 {ten} 2n 2n 1 2)
+
+*---- booster timer ----------------------------------------------------------------
+* Both bridges have the same delay, so the phase of en against clk is kept.
+aadc    [clk en]  [clk_d en_d]  adc
+atimer  [clk_d en_d]  [boost_d]  timer
+adac    [boost_d] [boost]   dac
+.model adc   adc_bridge  in_low={0.3*vddl} in_high={0.7*vddl} rise_delay=10p fall_delay=10p
+.model timer d_cosim     simulation="$ROOT/build/cosim/booster_timer_cosim.so" delay=100p
+.model dac   dac_bridge  out_low=0 out_high={vddl} out_undef=0 input_load=1f t_rise=100p t_fall=100p
+
+*---- tone and load ----------------------------------------------------------------
+Vrf     rf_src    0         sin(0 {vemf} {fin})
+Rrf     rf_src    rfin      50
+Rload   rfout     0         50
+Cload   rfout     0         50f
+
+.csparam fin={fin} vemf={vemf} vddl={vddl}
+
+*---- gain envelope ----------------------------------------------------------------
+* The envelope and the figures are those of the wake bench, for one en phase
+* given by ten and over 160 ns, with the settled gain taken from 130 to
+* 160 ns. Boost ends by 55 ns after en.
+.control
+option interp
+save v(rfout) v(rf_src) v(en) v(boost)
+let per     = 20
+let window  = 4*per
+let tstep   = 1/(per*fin)
+tran 2.777778p 160n 0 2.777778p
+
+*---- envelope of output and source ------------------------------------------
+let points  = length(time)
+let last    = points - 1
+let head    = last - window
+let out_i   = v(rfout)*cos(2*pi*fin*time)
+let out_q   = v(rfout)*sin(2*pi*fin*time)
+let src_i   = v(rf_src)*cos(2*pi*fin*time)
+let src_q   = v(rf_src)*sin(2*pi*fin*time)
+let count   = vector(points) + 1
+let sum_oi  = avg(out_i)*count
+let sum_oq  = avg(out_q)*count
+let sum_si  = avg(src_i)*count
+let sum_sq  = avg(src_q)*count
+let win_oi  = sum_oi[window,last] - sum_oi[0,head]
+let win_oq  = sum_oq[window,last] - sum_oq[0,head]
+let win_si  = sum_si[window,last] - sum_si[0,head]
+let win_sq  = sum_sq[window,last] - sum_sq[0,head]
+let amp_out = sqrt(win_oi*win_oi + win_oq*win_oq) + 1e-20
+let amp_src = sqrt(win_si*win_si + win_sq*win_sq)
+let gain    = 20*log10(2*amp_out/amp_src)
+
+*---- settled gain, wake time and overshoot ------------------------------------
+let mid     = time[window,last] - window*tstep/2
+let late    = mid gt 130n
+let final   = mean(gain*late)/mean(late)
+let outside = abs(gain - final) gt 1
+let entered = avg(1 - outside)*count[0,last-window] gt 0
+meas tran t_en when v(en)={vddl/2} rise=1
+meas tran t_boost_end when v(boost)={vddl/2} fall=1
+let wake_ns      = (vecmax(outside*mid) - t_en)*1e9
+let gain_db      = final
+let overshoot_db = vecmax((gain - final)*entered)
+let boost_ns     = (t_boost_end - t_en)*1e9
+print wake_ns gain_db overshoot_db boost_ns
+.endc
+.end

@@ -90,6 +90,7 @@ passives and HBT, 2.625 V, -40 C).
 The project adds rows of its own: the stagger peaks (22.65 GHz and
 12.02 GHz at tt, within 20 to 28 and 10 to 15 GHz at every corner), the bias
 loop's phase margin (81.3 degrees at least), the settled gain drift, the
+wake-up gain overshoot (added after the CI run, at most 1 dB), the
 single-tone IIP3 on the transistors (-10.91 dBm at slow_cold), the clock
 gate's enable margins on the routed timer (1.61 ns before clk falls and
 0.31 ns after it rises, the worse of slow and fast) and, in
@@ -205,6 +206,7 @@ targets.
 | `make crossings` | the shortest benches at the crossings of the specification's ranges, outside CI |
 | `make selfheat` | the operating point with and without the helper's self-heating, outside CI |
 | `make model-records` | the model across the band and in compression, outside CI |
+| `make wake-phases` | the wake bench at eight en phases across one clock period at slow_cold and fast, outside CI |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off run |
 | `make check` | the tests of measure/, then `signoff run` on every configuration |
 
