@@ -127,7 +127,8 @@ wake-phases: build
 	$(WAKE_PHASE_RUN) -j $(JOBS) --out build/sim/wake-phases
 	mkdir -p doc/records
 	$(PYTHON) -m measure.wake_phases build/sim/wake-phases/spec/values.csv --period 5 \
-	  --run "$(WAKE_PHASE_RECORD)" --out doc/records/wake_phases.csv
+	  --run "$(WAKE_PHASE_RECORD)" --netlist "core extracted by Magic, other blocks schematic" \
+	  --out doc/records/wake_phases.csv
 	cat doc/records/wake_phases.csv
 
 # ---- timer place and route -----------------------------------------------------
