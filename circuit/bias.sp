@@ -15,7 +15,10 @@ XQref   refc   refb   refe   vss   npn13G2  Nx=1              ; 150 uA, RF densi
 XRre    refe   vss    vss    rsil  w=2u   l=2.18u             ; 12.06 ohm, 20 x L_E1 coil
 XRtb    twin   refb   vss    rppd  w=1u   l=14.377u  b=9      ; 39.9 kohm, 20 x R_B1
 XRtf    bline  twin   vss    rppd  w=1u   l=14.377u  b=9      ; 39.9 kohm, 20 x R_F1
-XCc     iref   vss    cap_cmim     w=14u  l=14u               ; 0.3 pF, dominant pole
+* XCc also sets how fast iref climbs before the reference turns on. At
+* 0.3 pF the bias line overshot its level while vdda ramped and lifted the
+* gain 1.9 dB above its settled value during boost.
+XCc     iref   vss    cap_cmim     w=17u  l=17u               ; 0.44 pF, dominant pole
 * The twin resistors and their own capacitance put a pole near 100 MHz
 * inside the loop, which leaves about 20 degrees of margin. The bypass
 * capacitor removes it.
@@ -50,7 +53,7 @@ XRcm2   cmb1   cmb    vss    rppd  w=1u   l=14.377u  b=9
 XQcm    cmc    cmb    cme    vss   npn13G2  Nx=1              ; 150 uA copy of the reference
 XRcme   cme    vss    vss    rsil  w=2u   l=2.18u
 XQd3    pgate  pgate  cmc    vss   npn13G2  Nx=1              ; holds the copy near one V_BE
-XRcmb   cmc    vss    vss    rppd  w=1u   l=37.755u  b=9      ; 100 kohm, keeps the drops while the copy is off
+XRcmb   cmc    vss    vss    rppd  w=1u   l=18.88u   b=4      ; 50 kohm, holds cmc down while vdda ramps and the copy is off
 XMp1    pgate  pgate  vdda   vdda  sg13_hv_pmos  w=120u l=1u  ng=12   ; low V_SG, copy keeps 0.5 V at slow_cold
 XMp2    casc   pgate  vdda   vdda  sg13_hv_pmos  w=120u l=1u  ng=12
 XQr     casc   casc   half   vss   npn13G2  Nx=1              ; replica of the cascode V_BE
