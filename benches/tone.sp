@@ -28,6 +28,11 @@ Cload   rfout     0         50f
 * at tt and 2 dB at fast within 35 ns, while the two-tone IIP3 stays within
 * 0.15 dB from 1 to 25 ns. The step carries twelve digits, because a rounded
 * one clips the last step of the grid.
+* The project's gear integration damps the carrier by an amount that follows
+* the time step, and the envelope moves the step, so gear added a spurious
+* third-order term at 40 points a cycle (0.45 dB of two-tone IIP3 at tt, a
+* third of the single tone's AM-PM). The RF runs use the trapezoidal rule,
+* which agreed within 0.03 dB with runs at a quarter of the step or less.
 .control
 option interp
 set wr_singlescale
@@ -38,6 +43,7 @@ foreach level -42 -37 -32
   let run = run + 1
   alterparam pin = $level
   reset
+  option method=trap
   tran 1.38888888889p 2n 0 1.38888888889p
   wrdata tone_{$&run}.txt v(rfout) v(rf_src)
 end

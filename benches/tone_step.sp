@@ -30,6 +30,11 @@ Cload   rfout     0         50f
 * The grid is 40 points a cycle, for 6 ns after the step. The model bench
 * writes its own grid at other frequencies, and the step at 2 ns is a whole
 * number of cycles at 12, 15, 18, 21 and 24 GHz.
+* The project's gear integration damps the carrier by an amount that follows
+* the time step, and the envelope moves the step, so gear added a spurious
+* third-order term at 40 points a cycle (0.45 dB of two-tone IIP3 at tt, a
+* third of the single tone's AM-PM). The RF runs use the trapezoidal rule,
+* which agreed within 0.03 dB with runs at a quarter of the step or less.
 .control
 option interp
 set wr_singlescale
@@ -43,6 +48,7 @@ foreach shift 0 -30
   alterparam pfrom = $&from
   alterparam pto = $&to
   reset
+  option method=trap
   tran 1.38888888889p 8n 0 1.38888888889p
   wrdata tone_step_{$&run}.txt v(rfout) v(rf_src)
 end

@@ -26,8 +26,13 @@ Cload   rfout     0         50f
 * input P1dB at tt and fast. Both tones and both IM3 products (17.25 and
 * 18.75 GHz) repeat every 4 ns, which the 1.25 ps grid cuts into 3200 points,
 * 42 a cycle at 18.75 GHz. The window is 1 to 5 ns.
+* The project's gear integration damps the carrier by an amount that follows
+* the time step, and the envelope moves the step, so gear added a spurious
+* third-order term at 40 points a cycle (0.45 dB of two-tone IIP3 at tt, a
+* third of the single tone's AM-PM). The RF runs use the trapezoidal rule,
+* which agreed within 0.03 dB with runs at a quarter of the step or less.
 .control
-option interp
+option interp method=trap
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(rf_src)

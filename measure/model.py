@@ -5,8 +5,9 @@
 
 The model is a noiseless 50 ohm input, an input-referred noise voltage,
 and a Thevenin source behind 50 ohm of state times a cubic in v, with a
-quadrature cubic and an envelope term p v, where p is v^2 through a
-low-pass of tau_envelope. The state settles towards 1 with tau_boost
+quadrature cubic and two envelope terms p v, where each p is v^2 through
+a low-pass of its own (tau_envelope, tau_drift), each with an in-phase
+and a quadrature coefficient. The state settles towards 1 with tau_boost
 while boost is high and tau_settle after.
 """
 
@@ -146,7 +147,8 @@ def read_settle(path, en="v(en)", boost="v(boost)",
 
 
 #---- envelope step ------------------------------------------------------------
-ENVELOPE_TAUS = np.geomspace(0.1e-9, 100e-9, 301)
+FAST_TAUS = np.geomspace(0.05e-9, 2e-9, 41)
+SLOW_TAUS = np.geomspace(2e-9, 200e-9, 41)
 
 
 def step_gain(path, reference, frequency, t_step, output="v(rfout)", source="v(rf_src)"):
@@ -193,15 +195,19 @@ def step_gain(path, reference, frequency, t_step, output="v(rfout)", source="v(r
     return delay, gain[:count] / linear[:count], before, after
 
 
-def fit_envelope_step(delay, relative, start, stop, taus=ENVELOPE_TAUS):
-    """c0, c1 and tau of |relative| - 1 = c0 + c1 (1 - exp(-delay / tau)).
+def fit_envelope_step(delay, relative, start, stop, fast_taus=FAST_TAUS, slow_taus=SLOW_TAUS):
+    """c0, the fast and slow terms (c, tau) of the complex relative gain.
 
-    tau is the best of a fixed grid, c0 and c1 by least squares at each.
-    c0 is the compression right after the step, c1 what the envelope adds
-    as it settles.
+    relative - 1 = c0 + c_fast (1 - exp(-delay / tau_fast))
+                      + c_slow (1 - exp(-delay / tau_slow))
+
+    with complex c0, c_fast and c_slow, so the phase of the gain is fitted
+    with its magnitude. Both taus are the best pair of two fixed grids that
+    meet at 2 ns, the c by least squares at each pair. c0 is the
+    compression right after the step.
     """
     delay = np.asarray(delay, dtype=float)
-    change = np.abs(np.asarray(relative, dtype=complex)) - 1
+    change = np.asarray(relative, dtype=complex) - 1
     inside = (delay >= start) & (delay <= stop)
     if inside.sum() < 10:
         raise MeasurementError(f"fewer than ten cycles from {start:.4g} to {stop:.4g} s after the step")
@@ -210,21 +216,25 @@ def fit_envelope_step(delay, relative, start, stop, taus=ENVELOPE_TAUS):
         raise MeasurementError("non-finite relative gain")
 
     best = None
-    for tau in taus:
-        basis = np.column_stack([np.ones_like(delay), 1 - np.exp(-delay / tau)])
-        coefficients, *_ = np.linalg.lstsq(basis, change, rcond=None)
-        error = float(np.sum((basis @ coefficients - change) ** 2))
-        if best is None or error < best[0]:
-            best = (error, tau, coefficients)
-    _, tau, (c0, c1) = best
-    return float(c0), float(c1), float(tau)
+    for tau_fast in fast_taus:
+        for tau_slow in slow_taus:
+            basis = np.column_stack([np.ones_like(delay), 1 - np.exp(-delay / tau_fast),
+                                     1 - np.exp(-delay / tau_slow)]).astype(complex)
+            coefficients, *_ = np.linalg.lstsq(basis, change, rcond=None)
+            error = float(np.sum(np.abs(basis @ coefficients - change) ** 2))
+            if best is None or error < best[0]:
+                best = (error, tau_fast, tau_slow, coefficients)
+    _, tau_fast, tau_slow, (c0, c_fast, c_slow) = best
+    return complex(c0), (complex(c_fast), float(tau_fast)), (complex(c_slow), float(tau_slow))
 
 
 def envelope_coefficient(c1, a1, before, after):
-    """a_envelope of the model from the settled change c1 of a level step.
+    """Envelope coefficient of the model from the settled change c1 of a level step.
 
     The model's power p settles from before^2 / 2 to after^2 / 2, and its
     gain moves by a_envelope p, so c1 = a_envelope (after^2 - before^2) / (2 a1).
+    A complex c1 gives the in-phase coefficient as its real part and the
+    quadrature one as its imaginary part.
     """
     if not after > before >= 0:
         raise MeasurementError(f"amplitudes {before!r} to {after!r} V do not step up")
@@ -242,7 +252,9 @@ def instantaneous_a3(a3_fit, a_envelope, tau, window):
     """The model's a3 from a single-tone fit read over window after switch-on.
 
     Over that window the envelope term has added a_envelope / 2 times the
-    settled fraction to the fitted (3/4) a3, which is taken back out.
+    settled fraction to the fitted (3/4) a3, which is taken back out. The
+    same holds for the quadrature parts, and for each of several envelope
+    terms in turn.
     """
     return a3_fit - 2 / 3 * a_envelope * settled_fraction(tau, *window)
 

@@ -142,7 +142,7 @@ def run(folder, header, netlist, osdi, frequency):
     vin, gain = tone_gains([folder / name for name in tone_files], frequency, *TONE_WINDOW)
     b1, b3 = fit_single_tone(vin, vin * abs(gain))
     a1, a3_fit = thevenin_coefficients(b1, b3, frequency)
-    a3_quadrature = a1 * quadrature_ratio(vin, gain)
+    a3_quadrature_fit = a1 * quadrature_ratio(vin, gain)
 
     # The step's grid is 40 points a cycle at any frequency, because the
     # gain is read cycle by cycle. The first cycles after the step hold the
@@ -152,9 +152,16 @@ def run(folder, header, netlist, osdi, frequency):
     simulate(folder, deck, ["tone_step_1.txt", "tone_step_2.txt"])
     delay, relative, before, after = step_gain(
         folder / "tone_step_1.txt", folder / "tone_step_2.txt", frequency, STEP_AT)
-    _, c1, tau_envelope = fit_envelope_step(delay, relative, *ENVELOPE_WINDOW)
-    a_envelope = envelope_coefficient(c1, a1, before, after)
-    a3 = instantaneous_a3(a3_fit, a_envelope, tau_envelope, TONE_WINDOW)
+    _, (c_fast, tau_envelope), (c_slow, tau_drift) = fit_envelope_step(
+        delay, relative, *ENVELOPE_WINDOW)
+    envelope = envelope_coefficient(c_fast, a1, before, after)
+    drift = envelope_coefficient(c_slow, a1, before, after)
+
+    # envelope parts settled in the single tone's window
+    a3, a3_quadrature = a3_fit, a3_quadrature_fit
+    for coefficient, tau in ((envelope, tau_envelope), (drift, tau_drift)):
+        a3 = instantaneous_a3(a3, coefficient.real, tau, TONE_WINDOW)
+        a3_quadrature = instantaneous_a3(a3_quadrature, coefficient.imag, tau, TONE_WINDOW)
 
     deck = write_deck(folder, "fit_sp", "sp.sp", header)
     simulate(folder, deck, ["bigbandlna.s2p"])
@@ -179,8 +186,10 @@ def run(folder, header, netlist, osdi, frequency):
 
     # the fitted model
     card = (f".model bigbandlna_fit bigbandlna_model a1={a1:.6g} a3={a3:.6g} "
-            f"a3_quadrature={a3_quadrature:.6g} a_envelope={a_envelope:.6g} "
-            f"tau_envelope={tau_envelope:.6g} f_carrier={frequency:.6g} "
+            f"a3_quadrature={a3_quadrature:.6g} a_envelope={envelope.real:.6g} "
+            f"a_envelope_quadrature={envelope.imag:.6g} tau_envelope={tau_envelope:.6g} "
+            f"a_drift={drift.real:.6g} a_drift_quadrature={drift.imag:.6g} "
+            f"tau_drift={tau_drift:.6g} f_carrier={frequency:.6g} "
             f"nf_db={nf_db:.6g} tau_boost={tau_boost:.6g} tau_settle={tau_settle:.6g}\n"
             f".param t_boost={t_boost_end - t_en:.6g}\n")
     (folder / "model_card.spice").write_text(card)
@@ -200,8 +209,12 @@ def run(folder, header, netlist, osdi, frequency):
         "a1":              (a1, "V/V"),
         "a3":              (a3, "1/V^2"),
         "a3_quadrature":   (a3_quadrature, "1/V^2"),
-        "a_envelope":      (a_envelope, "1/V^2"),
+        "a_envelope":      (envelope.real, "1/V^2"),
+        "a_envelope_quadrature": (envelope.imag, "1/V^2"),
         "tau_envelope_ns": (tau_envelope * 1e9, "ns"),
+        "a_drift":         (drift.real, "1/V^2"),
+        "a_drift_quadrature": (drift.imag, "1/V^2"),
+        "tau_drift_ns":    (tau_drift * 1e9, "ns"),
         "nf_db":           (nf_db, "dB"),
         "tau_boost_ns":    (tau_boost * 1e9, "ns"),
         "tau_settle_ns":   (tau_settle * 1e9, "ns"),
@@ -227,8 +240,13 @@ def run(folder, header, netlist, osdi, frequency):
         "a3":                a3,
         "a3_fit":            a3_fit,
         "a3_quadrature":     a3_quadrature,
-        "a_envelope":        a_envelope,
+        "a3_quadrature_fit": a3_quadrature_fit,
+        "a_envelope":        envelope.real,
+        "a_envelope_quadrature": envelope.imag,
         "tau_envelope_ns":   tau_envelope * 1e9,
+        "a_drift":           drift.real,
+        "a_drift_quadrature": drift.imag,
+        "tau_drift_ns":      tau_drift * 1e9,
         "tau_boost_ns":      tau_boost * 1e9,
         "tau_settle_ns":     tau_settle * 1e9,
     }

@@ -8,28 +8,34 @@
 module bigbandlna_model(rfin, rfout, en, boost, vss);
     inout rfin, rfout, en, boost, vss;
     electrical rfin, rfout, en, boost, vss;
-    electrical noisy, wake, envelope;
+    electrical noisy, wake, envelope, drift;
 
     // ---- parameters -----------------------------------------------------------
     // a1, a3 and a3_quadrature are the Thevenin polynomial behind r_out:
-    // into a matched load the fundamental gain is a1 / 2. a_envelope scales
-    // the envelope term power * vin. The defaults are the typical corner's
-    // fit on the extracted core; the model bench sets every corner's own.
-    parameter real a1            = 14.19     from (0:inf);
-    parameter real a3            = -1927.0;
-    parameter real a3_quadrature = -961.3;
-    parameter real a_envelope    = 792.6;
-    parameter real tau_envelope  = 2.95e-9   from (0:inf);
-    parameter real f_carrier     = 18e9      from (0:inf);
-    parameter real nf_db         = 2.47      from [0:inf);
-    parameter real r_in          = 50.0      from (0:inf);
-    parameter real r_out         = 50.0      from (0:inf);
-    parameter real tau_boost     = 14.6e-9   from (0:inf);
-    parameter real tau_settle    = 4.49e-9   from (0:inf);
-    parameter real v_threshold   = 0.6;
-    parameter real v_width       = 0.03      from (0:inf);
+    // into a matched load the fundamental gain is a1 / 2. The envelope
+    // terms scale power * vin (a_envelope, fast) and drift * vin (a_drift,
+    // slow), each with a quadrature part. The defaults are the typical
+    // corner's fit on the extracted core; the model bench sets every
+    // corner's own.
+    parameter real a1                    = 12.76     from (0:inf);
+    parameter real a3                    = -1081.0;
+    parameter real a3_quadrature         = -421.7;
+    parameter real a_envelope            = -509.4;
+    parameter real a_envelope_quadrature = -472.4;
+    parameter real tau_envelope          = 0.263e-9  from (0:inf);
+    parameter real a_drift               = 479.3;
+    parameter real a_drift_quadrature    = 146.9;
+    parameter real tau_drift             = 3.99e-9   from (0:inf);
+    parameter real f_carrier             = 18e9      from (0:inf);
+    parameter real nf_db                 = 2.47      from [0:inf);
+    parameter real r_in                  = 50.0      from (0:inf);
+    parameter real r_out                 = 50.0      from (0:inf);
+    parameter real tau_boost             = 14.6e-9   from (0:inf);
+    parameter real tau_settle            = 4.49e-9   from (0:inf);
+    parameter real v_threshold           = 0.6;
+    parameter real v_width               = 0.03      from (0:inf);
 
-    real vin, state, on, boosted, tau, power, quadrature, emf, noise_psd;
+    real vin, state, on, boosted, tau, power, slow_power, rotated, quadrature, emf, noise_psd;
 
     analog begin
         // ---- input port and its noise -------------------------------------
@@ -52,12 +58,15 @@ module bigbandlna_model(rfin, rfout, en, boost, vss);
         state = V(wake, vss);
 
         // ---- envelope ------------------------------------------------------
-        // power follows vin^2 through a first-order low-pass, so it holds
-        // the tone's mean square and a two-tone beat, not the carrier's
-        // second harmonic.
+        // power and slow_power follow vin^2 through first-order low-passes,
+        // so they hold the tone's mean square and a two-tone beat, not the
+        // carrier's second harmonic. The fast one stands for the stage
+        // supplies' droop, the slow one for the bias drift.
         vin = V(noisy, vss);
         I(envelope, vss) <+ tau_envelope * ddt(V(envelope, vss)) + V(envelope, vss) - vin * vin;
-        power = V(envelope, vss);
+        I(drift, vss) <+ tau_drift * ddt(V(drift, vss)) + V(drift, vss) - vin * vin;
+        power      = V(envelope, vss);
+        slow_power = V(drift, vss);
 
         // ---- output stage -------------------------------------------------
         // The quadrature cubic is d(vin^3)/dt over the carrier's angular
@@ -65,9 +74,13 @@ module bigbandlna_model(rfin, rfout, en, boost, vss);
         // f_carrier (AM-PM). It is written as 3 vin^2 ddt(vin), because
         // ddt(vin^3) cut the transient's steps and ran the two-tone check
         // for 90 s instead of a tenth of a second.
-        quadrature = 3 * vin * vin * ddt(vin) / (`M_TWO_PI * f_carrier);
+        // rotated is vin turned by 90 degrees at f_carrier, so the envelope
+        // terms move the gain's phase as well as its magnitude.
+        rotated    = ddt(vin) / (`M_TWO_PI * f_carrier);
+        quadrature = 3 * vin * vin * rotated;
         emf = state * (a1 * vin + a3 * vin * vin * vin + a3_quadrature * quadrature
-                       + a_envelope * power * vin);
+                       + (a_envelope * vin + a_envelope_quadrature * rotated) * power
+                       + (a_drift * vin + a_drift_quadrature * rotated) * slow_power);
         I(rfout, vss) <+ (V(rfout, vss) - emf) / r_out;
     end
 endmodule
