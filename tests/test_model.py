@@ -197,19 +197,20 @@ def step_file(path, before, after, change=lambda delay: 0.0 * delay, a1=7.0, sto
     amplitude = np.where(delay < 0, before, after)
     source = 2 * amplitude * np.sin(2 * np.pi * CARRIER * time)
     factor = np.where(delay < 0, 1.0, 1 + change(np.clip(delay, 0, None)))
+    output = a1 * amplitude * np.imag(factor * np.exp(2j * np.pi * CARRIER * time))
     lines = ["time v(rfout) v(rf_src)"]
-    lines += [f"{t:.12e} {a1 * factor[k] * source[k] / 2:.12e} {source[k]:.12e}"
-              for k, t in enumerate(time)]
+    lines += [f"{t:.12e} {output[k]:.12e} {source[k]:.12e}" for k, t in enumerate(time)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def envelope(c0=-0.006, c1=0.0016, tau=3e-9):
-    return lambda delay: c0 + c1 * (1 - np.exp(-delay / tau))
+def envelope(c0=-0.006 - 0.003j, fast=(-0.0012 - 0.001j, 0.3e-9), slow=(0.0016 + 0.0004j, 4e-9)):
+    return lambda delay: c0 + sum(c * (1 - np.exp(-delay / tau)) for c, tau in (fast, slow))
 
 
 def test_step_gain_divides_out_the_reference(tmp_path):
-    path = step_file(tmp_path / "big.txt", 0.0025, 0.0079, envelope(c1=0.0))
+    path = step_file(tmp_path / "big.txt", 0.0025, 0.0079,
+                     envelope(c0=-0.006, fast=(0, 1e-9), slow=(0, 4e-9)))
     reference = step_file(tmp_path / "small.txt", 0.000079, 0.00025)
     delay, relative, before, after = step_gain(path, reference, CARRIER, T_STEP)
     assert (before, after) == (pytest.approx(0.0025, rel=1e-3), pytest.approx(0.0079, rel=1e-3))
@@ -217,15 +218,18 @@ def test_step_gain_divides_out_the_reference(tmp_path):
     assert np.abs(relative) == pytest.approx(np.full(relative.size, 0.994), rel=1e-6)
 
 
-@pytest.mark.parametrize("tau", [1e-9, 3e-9, 8e-9])
-def test_envelope_step_fit_recovers_its_terms(tmp_path, tau):
-    path = step_file(tmp_path / "big.txt", 0.0025, 0.0079, envelope(tau=tau))
+@pytest.mark.parametrize("fast_tau, slow_tau", [(0.3e-9, 4e-9), (0.6e-9, 8e-9), (1e-9, 5e-9)])
+def test_envelope_step_fit_recovers_its_terms(tmp_path, fast_tau, slow_tau):
+    fast, slow = (-0.0012 - 0.001j, fast_tau), (0.0016 + 0.0004j, slow_tau)
+    path = step_file(tmp_path / "big.txt", 0.0025, 0.0079, envelope(fast=fast, slow=slow))
     reference = step_file(tmp_path / "small.txt", 0.000079, 0.00025)
     delay, relative, _, _ = step_gain(path, reference, CARRIER, T_STEP)
-    c0, c1, fitted = fit_envelope_step(delay, relative, 0.25e-9, 6e-9)
-    assert fitted == pytest.approx(tau, rel=0.03)
-    assert c0 == pytest.approx(-0.006, abs=2e-5)
-    assert c1 == pytest.approx(0.0016, rel=0.03)
+    c0, (c_fast, tau_fast), (c_slow, tau_slow) = fit_envelope_step(delay, relative, 0.25e-9, 6e-9)
+    assert tau_fast == pytest.approx(fast_tau, rel=0.15)
+    assert tau_slow == pytest.approx(slow_tau, rel=0.15)
+    assert c0 == pytest.approx(-0.006 - 0.003j, abs=1.5e-4)
+    assert c_fast == pytest.approx(fast[0], abs=1.5e-4)
+    assert c_slow == pytest.approx(slow[0], abs=2e-4)
 
 
 def test_a_falling_step_is_refused(tmp_path):
@@ -250,6 +254,8 @@ def test_envelope_fit_needs_ten_cycles():
 def test_envelope_coefficient_of_a_known_step():
     a_envelope = envelope_coefficient(0.0016, 14.0, 0.0025, 0.0079)
     assert a_envelope * (0.0079 ** 2 - 0.0025 ** 2) / (2 * 14.0) == pytest.approx(0.0016)
+    rotated = envelope_coefficient(0.0016 - 0.0008j, 14.0, 0.0025, 0.0079)
+    assert rotated.imag == pytest.approx(-a_envelope / 2)
     with pytest.raises(MeasurementError):
         envelope_coefficient(0.0016, 14.0, 0.0079, 0.0025)
 
@@ -269,9 +275,9 @@ def test_instantaneous_a3_takes_out_the_settled_envelope():
 
 #---- compiled model against the fit ------------------------------------------
 # tests/cases/model_tone.sp drives the compiled model with a1 = 14, a3 = -1900,
-# a3_quadrature = -950, a_envelope = 800 and tau_envelope = 3 ns like the
-# single-tone bench. The bench's fit must read back the quadrature part and
-# the cubic that the envelope has added to by 1 to 2 ns.
+# a3_quadrature = -950, a fast envelope term of 800 - 300j over 3 ns and a
+# slow one of 400 + 100j over 20 ns, like the single-tone bench. The bench's
+# fit must read back both cubic parts once the settled envelope is taken out.
 def test_compiled_model_reads_back_through_the_fit(tmp_path):
     compiled = subprocess.run(["openvaf", str(ROOT / "model" / "bigbandlna.va"),
                                "-o", str(tmp_path / "model.osdi")], capture_output=True, text=True)
@@ -283,11 +289,14 @@ def test_compiled_model_reads_back_through_the_fit(tmp_path):
     paths = [tmp_path / f"tone_{number}.txt" for number in (1, 2, 3)]
     vin, gain = tone_gains(paths, CARRIER, 1e-9, 2e-9)
     b1, b3 = fit_single_tone(vin, vin * np.abs(gain))
-    a1, a3_fit = thevenin_coefficients(b1, b3, CARRIER)
+    a1, a3 = thevenin_coefficients(b1, b3, CARRIER)
+    a3_quadrature = a1 * quadrature_ratio(vin, gain)
     assert a1 == pytest.approx(14, rel=0.005)
-    assert a3_fit == pytest.approx(-1900 + 2 / 3 * 800 * settled_fraction(3e-9, 1e-9, 2e-9), rel=0.02)
-    assert instantaneous_a3(a3_fit, 800, 3e-9, (1e-9, 2e-9)) == pytest.approx(-1900, rel=0.02)
-    assert a1 * quadrature_ratio(vin, gain) == pytest.approx(-950, rel=0.02)
+    for coefficient, tau in ((800 - 300j, 3e-9), (400 + 100j, 20e-9)):
+        a3 = instantaneous_a3(a3, coefficient.real, tau, (1e-9, 2e-9))
+        a3_quadrature = instantaneous_a3(a3_quadrature, coefficient.imag, tau, (1e-9, 2e-9))
+    assert a3 == pytest.approx(-1900, rel=0.02)
+    assert a3_quadrature == pytest.approx(-950, rel=0.03)
 
 
 #---- compression --------------------------------------------------------------

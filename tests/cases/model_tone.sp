@@ -5,10 +5,11 @@ Compiled model driven like the single-tone bench
 
 .param pin  = -42                                 ; dBm available from 50 ohm
 .param vemf = {sqrt(8*50*1e-3*10**(pin/10))}      ; source EMF, peak
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=trap
 
 .model known bigbandlna_model a1=14 a3=-1900 a3_quadrature=-950 a_envelope=800
-+ tau_envelope=3e-9 f_carrier=18e9 nf_db=0
++ a_envelope_quadrature=-300 tau_envelope=3e-9 a_drift=400 a_drift_quadrature=100
++ tau_drift=20e-9 f_carrier=18e9 nf_db=0
 
 *---- source, model and mixer load ---------------------------------------------
 Vrf     rf_src    0         sin(0 {vemf} 18G)

@@ -130,15 +130,20 @@ model/bigbandlna.va is compiled by OpenVAF. Its input is a noiseless 50 ohm
 resistor with a noise voltage in series, sized for the noise figure with a
 290 K source. Its output is a Thevenin source behind 50 ohm of
 
-    state * (a1 v + a3 v^3 + a3_quadrature * 3 v^2 (dv/dt) / (2 pi f_carrier) + a_envelope * p v)
+    state * (a1 v + a3 v^3 + a3_quadrature * 3 v^2 u
+             + (a_envelope v + a_envelope_quadrature u) p
+             + (a_drift v + a_drift_quadrature u) q)
 
-where v is the input voltage with its noise and p is v^2 through a
-first-order low-pass of tau_envelope, held on an internal node through
-ddt. The quadrature term is d(v^3)/dt over the carrier's angular
-frequency, which turns the third-order product by 90 degrees near
-f_carrier (AM-PM). The envelope term follows the tone's mean square, and a
-two-tone beat, with the delay of the base bias, and leaves the carrier's
-second harmonic out. Both new terms are zero for small signals, so the
+where v is the input voltage with its noise, u = (dv/dt) / (2 pi f_carrier)
+is v turned by 90 degrees near f_carrier, and p and q are v^2 through
+first-order low-passes of tau_envelope and tau_drift, each held on an
+internal node through ddt. The quadrature cubic turns the third-order
+product by 90 degrees (AM-PM). The envelope terms follow the tone's mean
+square and a two-tone beat, and leave the carrier's second harmonic out.
+The fast term (tau_envelope near 0.3 ns) stands for the droop of the stage
+supplies behind their 63 ohm resistors and compresses, the slow one
+(tau_drift of 2.5 to 6 ns) for the rectified base current, which relaxes
+the compression. All of these terms are zero for small signals, so the
 gain, S21 and noise figure are those of a1 and nf_db alone.
 
 The state is a first-order variable, settled through ddt towards 1 when en
@@ -153,9 +158,9 @@ sources are listed below.
 | Parameter | Fitted from |
 |---|---|
 | a1 | the single-tone bench at -42, -37 and -32 dBm, read from 1 to 2 ns and divided by the output's division into 50 ohm in parallel with 50 fF |
-| a3 | the same fit, less the part of the envelope term that has settled from 1 to 2 ns |
-| a3_quadrature | a1 times the imaginary part of b3 / b1 in the complex fit gain = b1 + (3/4) b3 v^2 of the same three tones |
-| a_envelope, tau_envelope | benches/tone_step.sp: an 18 GHz tone stepped from -42 to -32 dBm at 2 ns, its gain cycle by cycle over that of the same step 30 dB lower, fitted from 0.25 to 6 ns after the step with c0 + c1 (1 - exp(-t / tau_envelope)) |
+| a3 | the same fit, less the in-phase parts of both envelope terms that have settled from 1 to 2 ns |
+| a3_quadrature | a1 times the imaginary part of b3 / b1 in the complex fit gain = b1 + (3/4) b3 v^2 of the same three tones, less the settled quadrature parts |
+| a_envelope, a_envelope_quadrature, tau_envelope, a_drift, a_drift_quadrature, tau_drift | benches/tone_step.sp: an 18 GHz tone stepped from -42 to -32 dBm at 2 ns, its complex gain cycle by cycle over that of the same step 30 dB lower, fitted from 0.25 to 6 ns after the step with c0 + c1 (1 - exp(-t / tau_envelope)) + c2 (1 - exp(-t / tau_drift)), complex c and the taus from grids of 0.05 to 2 ns and 2 to 200 ns; real and imaginary parts give the in-phase and quadrature coefficients |
 | f_carrier | the fit frequency |
 | nf_db | .noise at 18 GHz (the nf bench) |
 | tau_boost | the time from en until the product of both stage currents, each over its settled value, first reaches 1 - 1/e |
@@ -168,37 +173,43 @@ tones, model.iip3_gap_db against the transistors' model.two_tone_iip3_dbm,
 its S21 at 18 GHz against the transistors' S21 at 18 GHz from the separate
 .sp run (which the fit does not use), its noise figure and its wake-up time.
 
+The single-tone, step and two-tone benches integrate with the trapezoidal
+rule. The project's gear integration damps the carrier by an amount that
+follows the time step, which the envelope moves, and at 40 points a cycle
+it read the transistors' two-tone IIP3 0.45 dB high at tt and 0.68 dB high
+at fast, and a third of the single tone's AM-PM was lost. Runs at a quarter
+of the step or less agreed with the trapezoidal ones within 0.03 dB.
+
 The next table gives the model's figures at each corner from
-`signoff sim signoff/bigbandlna.toml model --corner tt,slow,slow_cold,fast`
-on the working tree at c8ccb69 with -j 1 (model fitted on the extracted
-core). The run time is that of the model bench at one corner, on a host
-whose load average was near 9 on 8 cores.
+`signoff sim signoff/bigbandlna.toml model --corner tt,slow,slow_cold,fast -j 3`
+on the model, bench and benches of 9770e82 (model fitted on the extracted
+core). The whole run took 51 s.
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| two tones on the transistors, dBm | -10.51 | -10.39 | -12.17 | -10.43 |
-| two tones on the model, dBm | -10.65 | -10.69 | -12.10 | -10.34 |
-| gap, dB | 0.14 | 0.31 | 0.08 | 0.09 |
-| single-tone IIP3 on the transistors, dBm | -9.58 | -9.85 | -10.91 | -9.18 |
-| a1, V/V | 14.19 | 12.61 | 16.97 | 15.61 |
-| a3, 1/V^2 | -1927 | -1686 | -2996 | -2087 |
-| a3 of the single-tone fit, 1/V^2 | -1718 | -1626 | -2788 | -1722 |
-| a3_quadrature, 1/V^2 | -961 | -956 | -1909 | -741 |
-| a_envelope, 1/V^2 | 793 | 405 | 962 | 1205 |
-| tau_envelope, ns | 2.95 | 5.89 | 3.80 | 2.45 |
-| model gain against S21, dB | 0.019 | 0.032 | 0.016 | 0.018 |
-| run time, s | 24 | 29 | 24 | 24 |
+| two tones on the transistors, dBm | -9.21 | -9.27 | -10.43 | -8.83 |
+| two tones on the model, dBm | -9.44 | -9.47 | -10.54 | -9.18 |
+| gap, dB | 0.23 | 0.21 | 0.11 | 0.35 |
+| single-tone IIP3 on the transistors, dBm | -8.90 | -9.27 | -9.70 | -8.36 |
+| a1, V/V | 12.76 | 11.57 | 14.98 | 13.75 |
+| a3, 1/V^2 | -1081 | -949 | -1594 | -1413 |
+| a3 of the single-tone fit, 1/V^2 | -1319 | -1303 | -1866 | -1257 |
+| a3_quadrature, 1/V^2 | -422 | -513 | -897 | -340 |
+| a_envelope, 1/V^2 | -509 | -700 | -629 | 74 |
+| a_envelope_quadrature, 1/V^2 | -472 | -497 | -804 | -201 |
+| tau_envelope, ns | 0.26 | 0.38 | 0.35 | 0.32 |
+| a_drift, 1/V^2 | 479 | 340 | 511 | 690 |
+| a_drift_quadrature, 1/V^2 | 147 | 144 | 260 | 78 |
+| tau_drift, ns | 3.99 | 2.52 | 2.83 | 5.64 |
+| model gain against S21, dB | 0.002 | 0.002 | 0.003 | 0.000 |
 
-In the same run the quadrature part is 0.56 of the in-phase cubic at tt and
-0.69 at slow_cold, and it alone puts the single-tone fit's IIP3 0.59 and
-0.83 dB lower. The rest of the gap was the envelope term. The rectified base
-current lowers the bias through the base feed resistors and relaxes the
-compression with a time constant of 2.5 to 6 ns, so a single tone read from
-1 to 2 ns already sees some of it, while two tones 500 MHz apart see little.
-Note that the fitted tau_envelope moves with the fit's window, because the
-bias settles with more than one time constant. The same step run by hand to
-12 ns at tt on the extracted core gave about 2 ns read from 0.25 to 4 ns and
-4 ns read from 0.25 to 10 ns.
+A single envelope term fitted to the step's magnitude alone ran its tau to
+the end of the grid (100 ns) at slow and slow_cold, because the fast
+compression and the slow relaxation cancel in the magnitude from 0.25 to
+2 ns. The step's phase and the two time constants separate them. The
+two-tone IIP3 of the transistors at tt moves with the tone spacing (-9.53,
+-9.18 and -7.93 dBm at 0.125, 0.5 and 1 GHz, gear at a quarter step), so
+the 0.5 GHz beat sits on the fast term's roll-off.
 
 The parameters by corner are also in the datasheet. The model's wake-up in
 the CI run (32.5 ns at tt, 25.4 to 55.2 ns over the corners) is an
