@@ -80,9 +80,11 @@ def settle_constants(time, first, second, t_en, t_boost_end, settled_from, floor
     their product p stands for the gain. The stages start late and
     overshoot while boosted, so no single exponential fits p. tau_boost
     is the time from en until p first reaches 1 - 1/e, the rise of an
-    equivalent first-order state. tau_settle is the decay of |p - 1| from
-    the end of boost, fitted to its logarithm down to floor; where p is
-    already within floor at the end of boost, the rise stands for it.
+    equivalent first-order state. tau_settle is the time from the largest
+    |p - 1| after the end of boost to the last time |p - 1| is above 1/e of
+    that value, because p can first move away from 1 as the filters take
+    over from the booster and can cross 1 on its way back; where p stays
+    within floor after boost, the rise stands for it.
     """
     time = np.asarray(time, dtype=float)
     first = np.asarray(first, dtype=float)
@@ -115,15 +117,14 @@ def settle_constants(time, first, second, t_en, t_boost_end, settled_from, floor
     # decay after boost
     error = np.abs(product - 1)
     after = np.flatnonzero(time >= t_boost_end)
-    below = np.flatnonzero(error[after] < floor)
-    stop = after[below[0]] if below.size else after[-1] + 1
-    decay = np.arange(after[0], stop)
-    if decay.size < 5:
+    peak = after[np.argmax(error[after])]
+    if error[peak] < floor:
         return float(tau_boost), float(tau_boost)
-    slope = np.polyfit(time[decay], np.log(error[decay]), 1)[0]
-    if not slope < 0:
+    above = np.flatnonzero(error[peak:] > error[peak] / math.e)
+    tau_settle = time[peak + above[-1]] - time[peak]
+    if not tau_settle > 0:
         raise MeasurementError("the current product does not settle after boost")
-    return float(tau_boost), float(-1 / slope)
+    return float(tau_boost), float(tau_settle)
 
 
 def read_settle(path, en="v(en)", boost="v(boost)",

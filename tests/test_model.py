@@ -138,6 +138,16 @@ def test_settled_at_boost_end_gives_the_rise_for_both():
     assert tau_settle == tau_boost
 
 
+def test_a_dip_after_boost_is_timed_from_its_deepest_point():
+    time = np.linspace(0, 200e-9, 20001)
+    first = np.where(time < 5e-9, 0.0, 1 - np.exp(-(time - 5e-9) / 3e-9))
+    ramp = np.clip((time - 60e-9) / 10e-9, 0, 1)
+    decay = np.exp(-np.clip(time - 70e-9, 0, None) / 25e-9)
+    second = 1 - 0.02 * ramp * decay
+    _, tau_settle = settle_constants(time, first, second, 5e-9, 60e-9, 190e-9)
+    assert tau_settle == pytest.approx(25e-9, rel=0.02)
+
+
 def test_a_product_that_never_rises_fails():
     time, first, second = currents(tau_rise=500e-9)
     with pytest.raises(MeasurementError, match="stays below"):
