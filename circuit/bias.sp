@@ -61,7 +61,11 @@ XRk     casc   half   vss    rppd  w=1u   l=37.755u  b=9      ; 100 kohm, define
 * The divider is stiff enough that casc stays near vdda/2 plus a V_BE while
 * the replica current is still missing, as during a slow supply ramp.
 XRh1    vdda   half   vss    rppd  w=2u   l=14.12u            ; 1.85 kohm
-XRh2    half   vss    vss    rppd  w=2u   l=11.48u            ; 1.51 kohm, replica current lifts half to vdda/2
+* half sits 0.2 V under vdda/2 with the replica current, because the stage
+* supply resistors take 0.17 to 0.28 V off the collectors. With casc at
+* vdda/2 plus a V_BE, Q1 reached 1.58 V at fast while its base was still
+* charging.
+XRh2    half   vss    vss    rppd  w=2u   l=8.2u              ; 1.10 kohm
 
 *---- power-down clamps --------------------------------------------------------
 * bline is left to its bleed, because a clamp would pull it down before vdda

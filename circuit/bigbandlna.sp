@@ -29,7 +29,7 @@ Xcore      lb e1 c1 s1 e2 c2 s2 rfout filt1 filt2 casc vdda vss core
 * with it the two-tone IM3 at the output stage, stays down.
 XLB        rfin lb  coil l=420p
 XLE1       e1   vss coil l=80p
-XLC1       c1   s1  coil l=360p
+XLC1       c1   s1  coil l=350p
 * L_E2 is larger than the output stage's match alone needs. The extra
 * degeneration trades gain for IIP3 at slow_cold, where the gain at 18 GHz
 * is highest.

@@ -26,7 +26,7 @@ XMpt    bline  boost_hv_b  twin   bline  sg13_hv_pmos  w=0.5u  l=0.4u   ng=1
 XRpu    vdda   ptop   vss    rppd  w=4u  l=4.31u                       ; 296 ohm, trims casc to the generator
 XMpu    casc   boost_hv_b  ptop   vdda   sg13_hv_pmos  w=80u  l=0.4u   ng=16  ; tracks the vdda ramp
 XMpd    pmid   boost_hv_b  casc   vdda   sg13_hv_pmos  w=80u  l=0.4u   ng=16
-XRpd    pmid   pd0    vss    rppd  w=4u  l=4.359u                      ; 300 ohm
+XRpd    pmid   pd0    vss    rppd  w=4u  l=1.32u                       ; 103 ohm, with XRpu sets the generator's level
 XQp1    pd0    pd0    pd1    vss   npn13G2  Nx=10                       ; 1.5 mA, 150 uA per unit
 XQp2    pd1    pd1    vss    vss   npn13G2  Nx=10
 .ends booster

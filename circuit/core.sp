@@ -12,7 +12,10 @@ XQ1b   m1    b1    e1   vss  npn13G2  Nx=10
 XQ2a   c1    cb1   m1   vss  npn13G2  Nx=10       ; cascode
 XQ2b   c1    cb1   m1   vss  npn13G2  Nx=10
 XRf1   c1    f1    vss  rppd  w=2u l=3.5u         ; 490 ohm shunt feedback
-XCf1   f1    b1    cap_cmim  w=26u l=26u          ; 1 pF feedback DC block
+* Cf1 is small because a stage-1 current step moves c1 through Rs1, and
+* Cf1 feeds that back to b1, whose only DC path is R_B1: at 1 pF the wake-up
+* took 36 ns at slow_cold. 0.35 pF is 38 ohm at 12 GHz beside R_f1.
+XCf1   f1    b1    cap_cmim  w=15u l=15u          ; 0.35 pF feedback DC block
 XRL1   c1    s1    vss  rppd  w=2u l=2.1u         ; 300 ohm, sets the peak's Q
 
 *---- interstage -----------------------------------------------------------------
@@ -47,8 +50,10 @@ XCcb2g cb2   vss   cap_cmim  w=16.3u l=16.3u
 * that also damps the 1.6 GHz resonance of 10 pF with the supply's 1 nH. The
 * resistor is long on purpose: on a supply step, a stage's own current change
 * pulls its collector back through it, so less of the step reaches the RF
-* bases through Cf1, Cc and Cf2. It costs about 0.25 V of collector headroom.
-XRs1   vdda  s1    vss  rsil  w=4u l=35u          ; 63 ohm, 0.19 V
+* bases through Cf1, Cc and Cf2. It costs 0.14 and 0.28 V of collector
+* headroom. Rs1 is the shorter, because through Cf1 it also slows the input
+* stage's wake-up.
+XRs1   vdda  s1    vss  rsil  w=4u l=25u          ; 46 ohm, 0.14 V
 XCs1a  s1    vss   cap_cmim  w=58u l=58u          ; 5 pF
 XCs1b  s1    vss   cap_cmim  w=58u l=58u
 XRs2   vdda  s2    vss  rsil  w=4u l=35u          ; 63 ohm, 0.28 V

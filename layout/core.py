@@ -202,8 +202,12 @@ for centre, name in ((centre1, "c1"), (centre2, "c2")):
     pin(7, name, centre - 1.0, C_STRIP[0] + 3.5, centre + 1.0, C_STRIP[0] + 6.5)
 
 #---- input: Cin and Cf1 on one bottom plate, b1 ----------------------------------
+# Cf1 sits in the upper right corner of its old 26 um bottom plate, which
+# stays as a Metal5 sheet, so RB1's base end and the b1 taps keep their plate.
 cin = mim(1.0, 2.0, 28)
-cf1 = mim(30.2, 2.0, 26)
+CF1 = 15.0
+cf1 = mim(56.2 - CF1, 28.0 - CF1, CF1)
+wire(5, 29.6, 1.4, 56.8, 28.6)
 onto(cin, x2=cin[0] + 5.0)
 wire(7, 0.4, 10.0, cin[0] + 2.0, 22.0)
 pin(7, "lb", 0.4, 10.0, 3.4, 22.0)
@@ -358,8 +362,9 @@ pin(7, "s2", 213.8, 36.0, 217.8, 40.0)
 #---- vdda through Rs1 and Rs2 at the top edge -------------------------------------
 # The bus carries both stage currents, 7.5 mA, so it runs on TopMetal2.
 top_edge = BLOCK + 118.4
-for x in (cs1a[0] + 12.4, cs2a[2] - 16.4):
-    low, high = resistor("rsil", x, top_edge + 3.8, 4, 35)
+# Rs1 is shorter than Rs2 and starts higher, so both tops meet the bus.
+for x, length in ((cs1a[0] + 12.4, 25), (cs2a[2] - 16.4, 35)):
+    low, high = resistor("rsil", x, top_edge + 3.8 + 35 - length, 4, length)
     stack(1, 7, x - 0.5, top_edge + 1.1, x + 4.5, low[3])
     wire(7, x - 0.5, cs1a[3] - 1.0, x + 4.5, low[3])
     stack(1, 7, x - 0.5, high[1], x + 4.5, high[1] + 2.2)
