@@ -88,6 +88,53 @@ the corner named.
    crossings with rshunt and failed slow_cold without it. The pull-down is
    now 40 kohm and rshunt stays.
 
+1.11 Wake-up gain 1.9 dB above its settled value during boost
+   The wake bench at tt put the 18 GHz gain 1.9 dB above its settled value
+   from 25 to 35 ns after en, and wake_ns was 36.5 ns (54cc04e). The boosted
+   operating point was not the cause: filt1 and filt2 lay within 0.4 mV of
+   their settled levels at the end of boost. The output stage reached 18 mA,
+   because the 9 ns vdda ramp coupled through the interstage and feedback
+   capacitors into its base while the bias line overshot by 94 mV, and iref
+   had climbed to 1.84 V before the reference turned on. On a 120 ns cut of
+   the wake bench at tt, a 0.8 mA bleed on bline during boost gave 1.70 dB,
+   a 0.6 pF iref capacitor 1.45 dB, a 0.97 kohm ramp resistor 1.49 dB, both
+   of the last two 0.38 dB (but 37.1 ns at slow_cold), and 0.44 pF with a
+   1.35 kohm ramp resistor 1.22 dB. The ramp resistor is now 0.97 kohm
+   (vdda in 5 ns) and the iref capacitor 0.44 pF.
+
+1.12 Cascode-base copy at 1.52 V with the faster ramp
+   With the 5 ns vdda ramp, the stress bench at fast and -40 C put XQcm at
+   1.52 V, 8 ns after en, while the copy was still off: its collector
+   followed the mirror gate, which the PMOS gate capacitance carried up with
+   vdda. The copy's bleed is now 50 kohm, and XQcm reaches 1.30 V.
+
+1.13 A switched vdd feed of the helper slowed the wake-up
+   To remove the helper's saturation while vdda ramps, its collector diode
+   was fed from vdd through a PMOS switched by en, so the helper had its
+   supply before iref climbed. The wake-up at slow_cold rose from 35.7 to
+   55.6 ns and at fast from 28.9 to 33.7 ns (wake_phase, en at 5.2 ns,
+   extracted core, fa89634 and the same with the feed), and the stress
+   bench stalled at slow and -40 C in the helper during the 1 us supply ramp,
+   where the helper saturates whatever feeds it. The feed from vdda, its
+   reverse diode and the pull-down stay. With the 5 ns ramp the helper's
+   saturation while vdda ramps lasts 2.1 ns at tt instead of 10.2 ns, and
+   the wake bench ran at every phase of ``make wake-phases`` at slow_cold
+   and fast (doc/records/wake_phases.csv).
+
+1.14 The supply resistors slowed the input stage's wake-up
+   With 63 ohm stage supply resistors (9.1) the wake-up at slow_cold rose
+   from 27.9 to 35.7 ns. The input stage's current rose over about 30 ns
+   after filt1 had settled: as it rises, c1 falls through Rs1, and Cf1 feeds
+   that back to b1, whose only DC path is R_B1, so the base charges like a
+   Miller capacitance of gm1 Rs1 Cf1. On copies of the extracted netlist
+   (wake_phase at slow_cold, supply_step at fast) Rs1 of 10, 25, 41 and
+   63 ohm gave 28.6, 30.6, 32.7 and 35.7 ns against 1.72, 1.25, 1.01 and
+   0.81 dB, and Cf1 of 0.5 and 0.3 pF with Rs1 at 63 ohm gave 33.2 and
+   30.1 ns against 0.74 and 0.68 dB. Cf1 is now 0.35 pF and Rs1 46 ohm,
+   drawn: 29.7 ns at slow_cold and 0.88 dB at fast. A 0.25 pF Cf1 with a
+   54 ohm Rs1 gave 28.8 ns and 0.71 dB, but put the model's two-tone IIP3
+   0.50 dB above the transistors' at slow_cold.
+
 2 Overstress
 ============
 
@@ -112,6 +159,16 @@ the corner named.
    a quarter of vdda. The divider is now 1.85 kohm over 1.51 kohm, so casc
    stays near vdda/2 without the replica current. The highest static value
    over a vdd sweep from 1 to 2.7 V fell from 1.59 V to 1.37 V.
+
+2.4 Q1 at 1.58 V while its base charged
+   With the smaller Cf1 and the faster vdda ramp, the stress bench at fast
+   and -40 C put Q1 at 1.58 V, 10 ns after en: the precharge had taken casc
+   to 2.15 V while b1 was still at 0.3 to 0.7 V, so Q2 ran at almost no
+   current and m1 sat a small V_BE under casc. In settled operation Q1 was at
+   1.30 V and Q2 at 1.13 V, because the stage supply resistors take 0.14 to
+   0.28 V off the collectors. casc was lowered in the generator (XRh2) and,
+   by the same amount, in the booster's precharge (XRpd): 0.1 V gave 1.51 V,
+   0.15 V gave 1.48 V, and 0.2 V gives 1.44 V, with Q2 at 1.43 V.
 
 3 Control path and timer
 ========================
@@ -294,13 +351,12 @@ core.
    fell to -11.2 dBm at slow. The feedback resistors stay rppd.
 
 7.6 Longer stage supply resistors cost 0.45 dB of two-tone IIP3
-   The 63 ohm stage supply resistors (section 9.1) lowered two tones at
-   slow_cold from -10.24 to -10.69 dBm, because the envelope current at the
-   tone spacing now sees about 28 ohm at s1 and s2 instead of about 8 ohm
-   and moves the collectors, which reach the bases through Cf1, Cc and Cf2.
-   A 41 ohm resistor cost 0.36 dB and left the supply step at 1.31 dB at
-   fast. The figure keeps 0.31 dB over the -11 dBm row.
-
+   The 63 ohm stage supply resistors (9.1) lowered two tones at slow_cold
+   from -10.24 to -10.69 dBm (gear integration, 7179e51 against b985806),
+   because the envelope current at the tone spacing now sees about 28 ohm at
+   s1 and s2 instead of about 8 ohm and moves the collectors, which reach the
+   bases through Cf1, Cc and Cf2. A 41 ohm resistor cost 0.36 dB and left
+   the supply step at 1.31 dB at fast.
 
 8 Model, timer bench and flow
 =============================
@@ -342,6 +398,55 @@ core.
    waited for 19 minutes. CTS_ARGS now carries -dont_use_dummy_load: slack is
    0.277 ns at slow and 0.138 ns at fast with no routing violation.
 
+8.6 The model's two tones read 0.9 to 1.3 dB above the transistors'
+   The memoryless cubic, fitted to the magnitude of one tone read from 1 to
+   2 ns, gave -9.54 dBm at tt and -10.89 dBm at slow_cold against -10.51 and
+   -12.17 dBm from two tones on the extracted core (54cc04e). The magnitude
+   fit did not see the cubic's quadrature part, 0.56 of the in-phase part at
+   tt and 0.69 at slow_cold, which alone accounts for 0.59 and 0.83 dB. The
+   rectified base current also relaxes the compression through the base
+   feed within 2.5 to 6 ns, so a single tone sees part of it by 1 to 2 ns
+   while two tones 500 MHz apart see little. The model gained a quadrature
+   cubic, fitted on the phase of the same three tones, and an envelope term
+   fitted on a level step of one tone (benches/tone_step.sp).
+
+8.7 ddt(vin^3) held the model's two-tone check for 90 s
+   The quadrature term was first written as ddt of vin^3. The two-tone
+   transient of the check deck then took 89 s at tt instead of 0.05 s, even
+   with the term's coefficient at zero. Written as 3 vin^2 ddt(vin) it runs
+   in 0.03 s.
+
+8.8 The level step stopped the band records at 21 GHz
+   The step deck's 1.389 ps grid gives 34.29 points a cycle at 21 GHz, and
+   the cycle-by-cycle reading refused it. The model bench now writes a grid
+   of 40 points a cycle at the fit frequency.
+
+8.9 Gear integration made IM3 of its own
+   On the re-balanced core the model's two tones read 0.71 dB (slow) and
+   0.58 dB (fast) under the transistors' (model bench at b7cd71b). Gear
+   integration damps the carrier by an amount that follows the time step,
+   the envelope moves the step, and at 40 points a cycle this added
+   third-order products: the transistors' two-tone IIP3 at tt read -8.75 dBm
+   with gear, -9.15 and -9.20 dBm with a quarter and an eighth of the step,
+   and -9.21 dBm with the trapezoidal rule at the normal step. Gear also lost
+   a third of the single tone's AM-PM. The single-tone, step and two-tone
+   benches now use the trapezoidal rule, set after each ``reset``, because
+   ``reset`` restores the header's options. The memory that remained was a
+   fast compression from the stage supplies (about 0.3 ns) and a slow
+   relaxation from the base bias (2.5 to 6 ns), which cancel in the step's
+   magnitude, so the single magnitude-only envelope fit ran its time constant
+   to the end of its grid. Two envelope terms with quadrature parts, fitted
+   on the step's complex gain from 0.25 to 6 ns, brought the gap to 0.35 dB
+   or less at every corner.
+
+8.10 The settle fit refused a dip after boost
+   With the 5 ns vdda ramp the product of the stage currents first moved
+   away from 1 after boost (by 1.4 % at tt and 4.5 % at slow, 20 ns after
+   boost) and crossed 1 on its way back, so the log-linear fit from the end of
+   boost found no decay and the model bench stopped. tau_settle is now the
+   time from the largest error after boost to its last crossing of 1/e of
+   it (measure/model.py, tests/test_model.py).
+
 9 Supply
 ========
 
@@ -355,7 +460,7 @@ core.
    moved the bases by less than 0.2 mV. Stage supply resistors of 25, 41 and
    63 ohm at tt (rsil 13.2, 22 and 35 um long, edited into the extracted
    netlist) gave 1.73, 1.31 and 0.95 dB at fast, because the stage's own
-   current change then pulls its collector back. The core now has the 35 um
-   resistors, drawn: 0.68 to 0.84 dB at the four corners, at a cost of 0.19
-   and 0.28 V of collector headroom and 0.45 dB of two-tone IIP3 (7.6).
-
+   current change then pulls its collector back. The drawn core first had
+   63 ohm in both (0.68 to 0.84 dB), and now has 46 ohm in Rs1 and 63 ohm in
+   Rs2 with a 0.35 pF Cf1 (1.14), at a cost of 0.14 and 0.28 V of collector
+   headroom and about 0.4 dB of two-tone IIP3 (7.6).
