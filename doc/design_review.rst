@@ -343,9 +343,11 @@ parts open, and ``signoff run signoff/core.toml`` gave SIGNOFF PASS.
      - One attempt: a 200 pH output emitter coil lifted the two-tone figure
        at slow_cold to -11.52 dBm but took the least S21 at the
        slow_bcs_rc_hot crossing to 11.98 dB, under the gain row, so the
-       coil stays at 175 pH. The two-tone figure stands as a missed record
-       row in signoff/pending, and the datasheet is to give both figures.
-     - ``make two-tone TWO_TONE_CORNERS=tt,fast,slow_cold`` (table below)
+       coil stays at 175 pH. The two-tone figure stood as a missed record
+       row in signoff/pending until the stagger was re-balanced (section 5,
+       finding N2).
+     - then ``make two-tone TWO_TONE_CORNERS=tt,fast,slow_cold`` (table
+       below); now the model bench (row two_tone_iip3) at every corner in CI.
    * - D1
      - On its first extraction the drawn core put the input stage's peak at
        21.9 GHz, near the 20 GHz limit, because full-width collector plates
@@ -719,15 +721,17 @@ run is ``make model-records`` at c077a3d.
      - Fix, or reason for none
      - Test or run that covers it
    * - Q1
-     - The model is a memoryless cubic, so its two-tone IIP3 equals the
-       single-tone fit: -10.89 dBm at slow_cold, where two tones on the
-       transistors give -12.17 dBm (finding L2). The iip3 row is met on the
-       model while the transistors' own two-tone figure misses -12 dBm.
+     - The memoryless cubic, fitted to the magnitude of one tone from 1 to
+       2 ns, read two tones 0.97 dB above the transistors at tt (-9.54
+       against -10.51 dBm) and 1.28 dB above at slow_cold (-10.89 against
+       -12.17 dBm). The iip3 row was met on the model while the transistors'
+       own two-tone figure missed -12 dBm.
      - serious
-     - None inside the model's form, which the specification sets. The
-       README and this table give both figures, and the two-tone record
-       stays in signoff/pending as a missed stretch row.
-     - model (row iip3) at every corner in CI; ``make two-tone``.
+     - A quadrature cubic fitted on the single tone's phase, and a fast and
+       a slow envelope term with quadrature parts fitted on a level step of
+       one tone, none of them fitted on two tones (section 5, finding N1).
+     - model (rows iip3, two_tone_iip3, model_iip3_agreement) at every corner
+       in CI.
    * - Q2
      - The model is fitted at 18 GHz. Refitted across the band it reads
        -12.06 dBm at 21 GHz at slow_cold, under -12 dBm, though the row is
@@ -807,3 +811,306 @@ run is ``make model-records`` at c077a3d.
      - None: the two-flop synchroniser takes en, and the bound only keeps
        the flow from leaving the path untimed.
      - flow in CI (en to boost at slow is the worst setup path).
+
+
+5 Findings on the margins
+=========================
+
+The signed-off amplifier was reviewed again where a design review looks after
+the rows: the model's IIP3 against two tones on the transistors, the gain's
+flatness and the input match, the wake-up envelope and a supply step while
+receiving. Each finding is listed below in the form of section 1. The CI run
+here is the sign-off run of .ci/run on a fresh clone of 75679ca, which ended
+with SIGNOFF PASS on both configurations, and every figure in the fix column
+is from it, on the extracted core, unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - N1
+     - The model's IIP3 read 0.9 to 1.3 dB above two tones on the
+       transistors (finding Q1), so the binding iip3 row rested on a model
+       that was optimistic about its own transistors.
+     - serious
+     - Two tones at 17.75 and 18.25 GHz on the transistors run in the model
+       bench at every corner, with a project row of at least -11 dBm. The
+       model has a quadrature cubic and two envelope terms fitted on the
+       single tone and a level step, never on two tones (design failures
+       8.6 and 8.9). Two tones on the transistors: -8.97, -9.12, -10.38 and
+       -8.59 dBm at tt, slow, slow_cold and fast. The model agrees within
+       0.38 dB (slow_cold).
+     - model (rows two_tone_iip3, model_iip3_agreement, iip3) at every
+       corner in CI.
+   * - N2
+     - The extraction cost about 1.5 dB of two-tone IIP3 at tt.
+     - serious
+     - Traced to the interstage node's wiring (b2 and c1), which pulled the
+       input stage's peak towards 18 GHz and raised the gain ahead of the
+       output stage (design failures 7.3). The input collector coil is
+       350 pH instead of 395 pH.
+     - model (row two_tone_iip3) and stagger (row stagger_peak1) at every
+       corner in CI.
+   * - N3
+     - Gain flatness (stretch) missed at 1.61 to 1.95 dB: the band's low end
+       sat about 2 dB under the mid-band, and the top end fell at slow.
+     - minor
+     - The stagger was re-balanced on the extracted netlist: input coil
+       420 pH, input emitter coil 80 pH, input collector coil 350 pH,
+       output collector coil 580 pH, output emitter coil 185 pH, RL2
+       295 ohm and Rf1 490 ohm (design failures 7.4). Flatness is 0.71 to
+       1.41 dB (slow), with the lowest S21 13.51 dB (slow). The noise figure
+       rose to 4.11 dB at slow from the larger input coil's loss.
+     - sp (rows gain, gain_flatness, gain_mismatch) and nf at every corner in
+       CI.
+   * - N4
+     - S11 was -7.63 dB at slow.
+     - minor
+     - The 420 pH input coil resonates the input's series capacitance near
+       12 GHz: S11 is -8.78 dB at worst (fast, at 24 GHz).
+     - sp (row input_match) at every corner in CI.
+   * - N5
+     - The wake envelope at tt overshot its settled gain by 1.9 dB while
+       boost was high and settled within 1 dB only at 36.5 ns.
+     - serious
+     - The boosted operating point was already the settled one; the output
+       stage was kicked through its base capacitors by the 9 ns vdda ramp
+       while the bias line overshot. The ramp is now 5 ns and the iref
+       capacitor 0.44 pF (design failures 1.11, 1.12). Overshoot 0.23 to
+       0.42 dB and wake-up 20.9 to 29.95 ns (slow). The input stage's own
+       supply resistor slowed its wake-up, which a 0.35 pF Cf1 and a 46 ohm
+       Rs1 bring back under 30 ns (1.14).
+     - wake (rows wake_up, wake_overshoot, wake_settled, function) at every
+       corner in CI; ``make wake-phases``.
+   * - N6
+     - The wake transient was reported to stall at slow_cold with en 1.3 ns
+       after a clk edge, the helper's saturation while vdda ramps.
+     - serious
+     - The stall did not come back at 54cc04e or later. The 5 ns ramp
+       shortens the saturation (2.1 ns at tt instead of 10.2 ns), but does
+       not remove it: a switched vdd feed of the helper removed it and
+       slowed the wake-up to 55.6 ns, and the helper still saturates on a
+       slow supply ramp (1.13). rshunt, the reverse diode and the pull-down
+       stay.
+     - ``make wake-phases``: eight en phases across the clock period at
+       slow_cold and fast, each completed (doc/records/wake_phases.csv).
+   * - N7
+     - A 50 mV supply step with 100 ps edges while receiving moved the gain
+       by up to 2.84 dB at fast, because the collector steps reach the RF
+       bases through Cf1, Cc and Cf2.
+     - serious
+     - Stage supply resistors of 46 and 63 ohm, so a stage's own current
+       change holds its collector (design failures 9.1): 0.69 to 0.88 dB
+       (fast). They cost 0.14 and 0.28 V of collector headroom and about
+       0.4 dB of two-tone IIP3 (7.6).
+     - supply_step (row supply_step, at most 1 dB) at every corner in CI.
+   * - N8
+     - With the supply resistors and the faster ramp, Q1 reached 1.58 V at
+       fast and -40 C while its base was still charging.
+     - serious
+     - casc 0.2 V lower in the generator and in the booster's precharge
+       (design failures 2.4): 1.44 V at worst (Q1, fast, -40 C).
+     - stress (row vce_max) at every corner at -40 and 85 C in CI.
+
+5.1 Crossings
+-------------
+
+The five crossings of section 3.4 were run again on the circuit of the CI
+run (75679ca), with the supply step and model benches added. Every binding
+row and every row added in this section holds at each of them. Two stretch
+rows read outside their limits there. gain_flatness is 1.58 dB at
+fast_wcs_rc_hot, against 1.41 dB at worst over the four corners, and stands
+in signoff/pending. noise_figure_typical is a row of the typical corner only,
+and its 4.39 dB at slow_bcs_rc_hot is the slow crossing's noise figure, under
+the 5 dB of noise_figure. The table below is the output of ``make
+crossings`` (measure/crossings.py), unedited.
+
+Rows at the crossings, from ``signoff sim signoff/extra/crossings.toml sp nf tone startup loop pd stress wake supply_step model --corner fast_hot_low,slow_bcs_rc_cold,slow_bcs_rc_hot,fast_wcs_rc_cold,fast_wcs_rc_hot --samples 0``.
+Each cell is the row's worst figure at that case; a temperature is
+named where the row runs at several.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - fast_hot_low
+     - slow_bcs_rc_cold
+     - slow_bcs_rc_hot
+     - fast_wcs_rc_cold
+     - fast_wcs_rc_hot
+   * - gain
+     - >= 12 dB
+     - 13.21
+     - 14.82
+     - 12.26
+     - 16.91
+     - 14.48
+   * - noise_figure
+     - <= 5 dB
+     - 3.59
+     - 2.757
+     - 4.39
+     - 2.049
+     - 3.285
+   * - input_match
+     - <= -6 dB
+     - -10.48
+     - -10.21
+     - -10.23
+     - -9.36
+     - -10.05
+   * - wake_up
+     - <= 100 ns
+     - 20.36
+     - 24.09
+     - 23.84
+     - 25.76
+     - 23.88
+   * - power_down_current
+     - <= 2 uA
+     - 0.2341
+     - 0.03022
+     - 0.03022
+     - 0.2793
+     - 0.2793
+   * - iip3
+     - >= -12 dBm
+     - -7.854
+     - -9.078
+     - -8.181
+     - -9.202
+     - -8.54
+   * - stability_k
+     - >= 1
+     - 4.742
+     - 4.115
+     - 7.383
+     - 2.331
+     - 4.419
+   * - stability_b
+     - >= 0
+     - 0.0086
+     - 0.007
+     - 0.0091
+     - 0.0098
+     - 0.0127
+   * - vce_max
+     - <= 1.5 V
+     - 1.396 (-40 C)
+     - 1.469 (-40 C)
+     - 1.469 (-40 C)
+     - 1.402 (-40 C)
+     - 1.402 (-40 C)
+   * - startup_stage1
+     - >= 2.4 and <= 3.6 mA
+     - 3.066 (85 C)
+     - 3.03 (85 C)
+     - 3.03 (85 C)
+     - 3.117 (85 C)
+     - 3.117 (85 C)
+   * - startup_stage2
+     - >= 3.6 and <= 5.4 mA
+     - 3.934 (-40 C)
+     - 4.053 (-40 C)
+     - 4.053 (-40 C)
+     - 4.017 (-40 C)
+     - 4.017 (-40 C)
+   * - function_typical
+     - >= 12 dB
+     - 14.48
+     - 15.68
+     - 13.47
+     - 17.85
+     - 15.97
+   * - function
+     - >= 12 dB
+     - 14.48
+     - 15.68
+     - 13.47
+     - 17.85
+     - 15.97
+   * - model_agreement
+     - <= 0.7 dB
+     - 0.001642
+     - 0.001406
+     - 0.001173
+     - 0.002201
+     - 0.003184
+   * - noise_figure_typical (stretch)
+     - <= 4 dB
+     - 3.59
+     - 2.757
+     - 4.39 missed (stretch)
+     - 2.049
+     - 3.285
+   * - gain_flatness (stretch)
+     - <= 1.5 dB
+     - 1.317
+     - 0.9163
+     - 1.244
+     - 1.253
+     - 1.581 missed (stretch)
+   * - wake_settled
+     - <= 0.1 dB
+     - 0.000141
+     - 2.746e-05
+     - 0.0001053
+     - 0.003139
+     - 0.005747
+   * - supply_step
+     - <= 1 dB
+     - 0.7763
+     - 0.8957
+     - 0.807
+     - 0.6969
+     - 0.6136
+   * - wake_overshoot
+     - <= 1 dB
+     - 0.4347
+     - 0.246
+     - 0.3803
+     - 0.4007
+     - 0.6713
+   * - loop_phase_margin
+     - >= 60 deg
+     - 90.38
+     - 89.49
+     - 92.98
+     - 86.79
+     - 89.14
+   * - loop_phase_margin_boost
+     - >= 60 deg
+     - 80.21
+     - 86.77
+     - 88.59
+     - 78.45
+     - 77.27
+   * - tone_iip3
+     - >= -12 dBm
+     - -7.583
+     - -8.166
+     - -7.726
+     - -9.075
+     - -8.607
+   * - two_tone_iip3
+     - >= -11 dBm
+     - -7.774
+     - -9.333
+     - -8.24
+     - -9.519
+     - -8.536
+   * - model_iip3_agreement
+     - <= 0.5 dB
+     - 0.08026
+     - 0.255
+     - 0.05955
+     - 0.3175
+     - 0.004549
+
+Missed: noise_figure_typical at slow_bcs_rc_hot, gain_flatness at fast_wcs_rc_hot.

@@ -119,7 +119,8 @@ def read_envelope(path):
     return data[:, 0], data[:, 1]
 
 
-PHASE_LINE = re.compile(r"^(en (?:after|before) a clk edge): boost (\S+) ns, wake (\S+) ns, gain (\S+) dB$")
+PHASE_LINE = re.compile(r"^(en (?:after|before) a clk edge): boost (\S+) ns, wake (\S+) ns, gain (\S+) dB"
+                        r"(?:, overshoot \S+ dB)?$")
 T_EN_LINE  = re.compile(r"^t_en\s*=\s*(\S+)$")
 
 

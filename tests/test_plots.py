@@ -41,10 +41,10 @@ LOG = """\
 No. of Data Rows : 108000
 t_en                =  5.000000e-09
 t_boost_end         =  5.500000e-08
-en after a clk edge: boost 50.000 ns, wake 36.5 ns, gain 16.9 dB
+en after a clk edge: boost 50.000 ns, wake 36.5 ns, gain 16.9 dB, overshoot 0.405 dB
 t_en                =  4.600000e-09
 t_boost_end         =  5.460000e-08
-en before a clk edge: boost 50.000 ns, wake 34.25 ns, gain 16.95 dB
+en before a clk edge: boost 50.000 ns, wake 34.25 ns, gain 16.95 dB, overshoot 0.418 dB
 wake_ns = 3.6500000000e+01
 """
 

@@ -17,8 +17,8 @@ The diagram shows the blocks of the top-level netlist, with the control path abo
  boost -> sg13g2_buf_2 -> level_shifter -> booster
  iref ------------------------------------> bias -----------> filt1, filt2, casc
                                                                     |
- rfin -> L_B 250 pH -> core stage 1 (Q1, Q2) ------> core stage 2 (Q3, Q4) -> rfout
-                     L_E1 66 pH, L_C1 395 pH       L_E2 175 pH, L_C2 520 pH
+ rfin -> L_B 420 pH -> core stage 1 (Q1, Q2) ------> core stage 2 (Q3, Q4) -> rfout
+                     L_E1 80 pH, L_C1 350 pH       L_E2 185 pH, L_C2 580 pH
 ```
 
 ## 3 Pins
@@ -55,34 +55,38 @@ Every row of the specification is given in the next table, with its value at tt 
 
 | Row | Parameter | Limit | tt | Worst, at | Source | Run at | Status |
 |---|---|---|---|---|---|---|---|
-| `gain` | lowest S21 across 12 to 24 GHz, 50 ohm source, 50 ohm \|\| 50 fF load | at least 12 dB | 15.19 dB | 14.06 dB, slow | extracted core | tt, slow, slow_cold, fast | met |
-| `noise_figure` | highest noise figure across 12 to 24 GHz, from .noise, source at 290 K | at most 5 dB | 2.662 dB | 3.589 dB, slow | extracted core | tt, slow, slow_cold, fast | met |
-| `input_match` | highest S11 across 12 to 24 GHz | at most -6 dB | -8.361 dB | -7.631 dB, slow | extracted core | tt, slow, slow_cold, fast | met |
-| `wake_up` | enable to the last time the gain of a -40 dBm 18 GHz tone is outside 1 dB of its final value, timer co-simulated | at most 100 ns | 36.49 ns | 36.49 ns, tt | extracted core | tt, slow, slow_cold, fast | met |
-| `power_down_current` | vdd and vddl current with en low, the receiver's gated reference included, from a transient, at 85 C | at most 2 uA | 0.06635 uA | 0.2792 uA, fast temp=85 | extracted core | tt, slow, slow_cold, fast, each at temp=85 | met |
-| `supply_power` | vdd and vddl power with the reference included, enabled and settled, from a transient | at most 40 mW | 21.56 mW | tt only | extracted core | tt | met |
-| `iip3` | input third-order intercept at 18 GHz, two tones on the behavioural model fitted at that corner | at least -12 dBm | -9.542 dBm | -10.89 dBm, slow_cold | model | tt, slow, slow_cold, fast | met |
-| `stability_k` | lowest Rollett K from 0.1 to 100 GHz; must stay above 1 | at least 1 | 5.311 | 3.177, fast | extracted core | tt, slow, slow_cold, fast | met |
-| `stability_b` | lowest B1 = 1 + \|S11\|^2 - \|S22\|^2 - \|det S\|^2 from 0.1 to 100 GHz; must stay above 0 | at least 0 | 0.0057 | 0.0038, fast | extracted core | tt, slow, slow_cold, fast | met |
-| `vce_max` | highest collector-emitter voltage of any HBT through power-down, enable, boost and settled operation | at most 1.5 V | 1.381 V (temp=-40) | 1.391 V, fast temp=-40 | extracted core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `startup_stage1` | input-stage current after a supply ramp with en high; near 3 mA | 2.4 to 3.6 mA | 3.118 mA (temp=85) | 3.197 mA, fast temp=85 (upper limit) | extracted core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `startup_stage2` | output-stage current after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.103 mA (temp=-40) | 4.071 mA, fast temp=-40 (lower limit) | extracted core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `function_typical` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 16.93 dB | tt only | extracted core | tt | met |
-| `function` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 16.93 dB | 15.9 dB, slow | extracted core | tt, slow, slow_cold, fast | met |
-| `gain_mismatch` | lowest S21 across 12 to 24 GHz over ten fixed-seed mismatch samples | at least 12 dB | 14.69 dB (sample 10) | 14.69 dB, tt sample 10 | extracted core | tt, 10 mismatch samples | met |
-| `model_agreement` | model gain at 18 GHz against the transistors' S21 at 18 GHz, absolute | at most 0.7 dB | 0.01906 dB | 0.03199 dB, slow | model against extracted core | tt, slow, slow_cold, fast | met |
+| `gain` | lowest S21 across 12 to 24 GHz, 50 ohm source, 50 ohm \|\| 50 fF load | at least 12 dB | 14.57 dB | 13.51 dB, slow | extracted core | tt, slow, slow_cold, fast | met |
+| `noise_figure` | highest noise figure across 12 to 24 GHz, from .noise, source at 290 K | at most 5 dB | 3.119 dB | 4.111 dB, slow | extracted core | tt, slow, slow_cold, fast | met |
+| `input_match` | highest S11 across 12 to 24 GHz | at most -6 dB | -10.77 dB | -8.777 dB, fast | extracted core | tt, slow, slow_cold, fast | met |
+| `wake_up` | enable to the last time the gain of a -40 dBm 18 GHz tone is outside 1 dB of its final value, timer co-simulated | at most 100 ns | 23.14 ns | 29.95 ns, slow | extracted core | tt, slow, slow_cold, fast | met |
+| `power_down_current` | vdd and vddl current with en low, the receiver's gated reference included, from a transient, at 85 C | at most 2 uA | 0.06642 uA | 0.2794 uA, fast temp=85 | extracted core | tt, slow, slow_cold, fast, each at temp=85 | met |
+| `supply_power` | vdd and vddl power with the reference included, enabled and settled, from a transient | at most 40 mW | 21.65 mW | tt only | extracted core | tt | met |
+| `iip3` | input third-order intercept at 18 GHz, two tones on the behavioural model fitted at that corner | at least -12 dBm | -8.764 dBm | -10 dBm, slow_cold | model | tt, slow, slow_cold, fast | met |
+| `stability_k` | lowest Rollett K from 0.1 to 100 GHz; must stay above 1 | at least 1 | 4.457 | 2.578, fast | extracted core | tt, slow, slow_cold, fast | met |
+| `stability_b` | lowest B1 = 1 + \|S11\|^2 - \|S22\|^2 - \|det S\|^2 from 0.1 to 100 GHz; must stay above 0 | at least 0 | 0.0097 | 0.0066, fast | extracted core | tt, slow, slow_cold, fast | met |
+| `vce_max` | highest collector-emitter voltage of any HBT through power-down, enable, boost and settled operation | at most 1.5 V | 1.398 V (temp=-40) | 1.443 V, fast temp=-40 | extracted core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `startup_stage1` | input-stage current after a supply ramp with en high; near 3 mA | 2.4 to 3.6 mA | 3.067 mA (temp=85) | 3.087 mA, fast temp=85 (upper limit) | extracted core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `startup_stage2` | output-stage current after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.031 mA (temp=-40) | 3.962 mA, fast temp=-40 (lower limit) | extracted core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `function_typical` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 15.72 dB | tt only | extracted core | tt | met |
+| `function` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 15.72 dB | 14.88 dB, slow | extracted core | tt, slow, slow_cold, fast | met |
+| `gain_mismatch` | lowest S21 across 12 to 24 GHz over ten fixed-seed mismatch samples | at least 12 dB | 14.14 dB (sample 10) | 14.14 dB, tt sample 10 | extracted core | tt, 10 mismatch samples | met |
+| `model_agreement` | model gain at 18 GHz against the transistors' S21 at 18 GHz, absolute | at most 0.7 dB | 0.002137 dB | 0.003338 dB, slow_cold | model against extracted core | tt, slow, slow_cold, fast | met |
 | `timer_bench` | self-checking bench failures plus unknown outputs after reset in Icarus | at most 0 | 0 | tt only | logic simulation | tt | met |
 | `timer_slack_slow` | worst setup or hold slack of the routed timer at the slow corner | at least 0 ns | 0.277 ns | tt only | routed layout | tt | met |
 | `timer_slack_fast` | worst setup or hold slack of the routed timer at the fast corner | at least 0 ns | 0.1383 ns | tt only | routed layout | tt | met |
 | `timer_route` | detailed-route DRC violations of the timer | at most 0 | 0 | tt only | routed layout | tt | met |
-| `noise_figure_typical` | highest noise figure across 12 to 24 GHz at typical (stretch) | at most 4 dB | 2.662 dB | tt only | extracted core | tt | met |
-| `gain_flatness` | highest minus lowest S21 across 12 to 24 GHz (stretch) | at most 1.5 dB | 1.925 dB | 1.953 dB, slow_cold | extracted core | tt, slow, slow_cold, fast | missed |
-| `stagger_peak1` | input-stage peak, loaded by the output stage, near the top of the band | 20 to 28 GHz | 22.65 GHz | 21.63 GHz, slow (lower limit) | extracted core | tt, slow, slow_cold, fast | met |
-| `stagger_peak2` | output-stage peak, loaded by the mixer input, near the bottom of the band | 10 to 15 GHz | 12.02 GHz | 11.35 GHz, fast (lower limit) | extracted core | tt, slow, slow_cold, fast | met |
-| `wake_settled` | settled gain from 200 to 250 ns against 250 to 300 ns after enable, both en phases | at most 0.1 dB | 5.054e-05 dB | 0.0004456 dB, slow | extracted core | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin` | phase margin of the reference and helper loop, boost low | at least 60 deg | 87.43 deg | 85.65 deg, fast | extracted core | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin_boost` | phase margin of the reference and helper loop with the booster on | at least 60 deg | 85.17 deg | 81.27 deg, fast | extracted core | tt, slow, slow_cold, fast | met |
-| `tone_iip3` | IIP3 at 18 GHz from a1 and a3 fitted to one tone at -42, -37 and -32 dBm on the transistors | at least -12 dBm | -9.58 dBm | -10.91 dBm, slow_cold | extracted core | tt, slow, slow_cold, fast | met |
+| `noise_figure_typical` | highest noise figure across 12 to 24 GHz at typical (stretch) | at most 4 dB | 3.119 dB | tt only | extracted core | tt | met |
+| `gain_flatness` | highest minus lowest S21 across 12 to 24 GHz (stretch) | at most 1.5 dB | 1.225 dB | 1.411 dB, slow | extracted core | tt, slow, slow_cold, fast | met |
+| `stagger_peak1` | input-stage peak, loaded by the output stage, near the top of the band | 20 to 28 GHz | 23.44 GHz | 22.39 GHz, slow (lower limit) | extracted core | tt, slow, slow_cold, fast | met |
+| `stagger_peak2` | output-stage peak, loaded by the mixer input, near the bottom of the band | 10 to 15 GHz | 11.35 GHz | 10.72 GHz, fast (lower limit) | extracted core | tt, slow, slow_cold, fast | met |
+| `wake_settled` | settled gain from 200 to 250 ns against 250 to 300 ns after enable, both en phases | at most 0.1 dB | 6.489e-05 dB | 0.001187 dB, slow | extracted core | tt, slow, slow_cold, fast | met |
+| `supply_step` | largest move of the gain of a -40 dBm 18 GHz tone from its settled value after vdd steps up and back down by 50 mV with 100 ps edges | at most 1 dB | 0.7547 dB | 0.877 dB, fast | extracted core | tt, slow, slow_cold, fast | met |
+| `wake_overshoot` | largest gain above the settled value after the envelope first comes within 1 dB of it, both en phases | at most 1 dB | 0.4185 dB | 0.4185 dB, tt | extracted core | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin` | phase margin of the reference and helper loop, boost low | at least 60 deg | 89.57 deg | 87.82 deg, fast | extracted core | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_boost` | phase margin of the reference and helper loop with the booster on | at least 60 deg | 82.95 deg | 78.52 deg, fast | extracted core | tt, slow, slow_cold, fast | met |
+| `tone_iip3` | IIP3 at 18 GHz from a1 and a3 fitted to one tone at -42, -37 and -32 dBm on the transistors | at least -12 dBm | -8.422 dBm | -9.284 dBm, slow_cold | extracted core | tt, slow, slow_cold, fast | met |
+| `two_tone_iip3` | IIP3 at 18 GHz from two -35 dBm tones at 17.75 and 18.25 GHz and their IM3 products on the transistors | at least -11 dBm | -8.966 dBm | -10.38 dBm, slow_cold | extracted core | tt, slow, slow_cold, fast | met |
+| `model_iip3_agreement` | model's two-tone IIP3 against the transistors' two-tone IIP3 at 18 GHz, the model fitted without the two-tone run | at most 0.5 dB | 0.2027 dB | 0.3753 dB, slow_cold | model against extracted core | tt, slow, slow_cold, fast | met |
 | `timer_gate_setup` | clock gate enable from done settled before clk falls at the gate, summed on the routed timer | at least 0 ns | 1.609 ns | tt only | routed layout | tt | met |
 | `timer_gate_hold` | clock gate enable from done changing after clk rises at the gate, summed on the routed timer | at least 0 ns | 0.3126 ns | tt only | routed layout | tt | met |
 
@@ -92,15 +96,22 @@ The behavioural model's parameters at each corner of its run are given in the ne
 
 | Parameter | Unit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| a1 | V/V | 14.19 | 12.61 | 16.97 | 15.61 |
-| a3 | 1/V^2 | -1718 | -1625 | -2788 | -1722 |
-| nf_db | dB | 2.473 | 3.23 | 1.999 | 1.761 |
-| tau_boost_ns | ns | 14.62 | 19.47 | 25.33 | 11.42 |
-| tau_settle_ns | ns | 4.488 | 3.244 | 3.927 | 21.58 |
+| a1 | V/V | 12.4 | 11.25 | 14.58 | 13.38 |
+| a3 | 1/V^2 | -836.7 | -813 | -1296 | -762.6 |
+| a3_quadrature | 1/V^2 | -473.2 | -503.2 | -904.6 | -308.8 |
+| a_envelope | 1/V^2 | -642.9 | -635.9 | -736.4 | -747.9 |
+| a_envelope_quadrature | 1/V^2 | -341.7 | -397.9 | -631 | -250.5 |
+| tau_envelope_ns | ns | 0.2884 | 0.417 | 0.3468 | 0.1818 |
+| a_drift | 1/V^2 | 540.6 | 317.7 | 565.8 | 789.1 |
+| a_drift_quadrature | 1/V^2 | 151.9 | 153.9 | 254 | 36.28 |
+| tau_drift_ns | ns | 3.991 | 2.518 | 3.557 | 4.477 |
+| nf_db | dB | 2.667 | 3.413 | 2.148 | 1.964 |
+| tau_boost_ns | ns | 18.97 | 24.62 | 25.3 | 19.53 |
+| tau_settle_ns | ns | 0.34 | 0.42 | 0.32 | 0.18 |
 | t_boost_ns | ns | 55 | 54.99 | 54.99 | 55.01 |
-| gain_db | dB | 16.93 | 15.91 | 18.49 | 17.76 |
-| iip3_dbm | dBm | -9.542 | -9.824 | -10.89 | -9.142 |
-| wake_ns | ns | 32.48 | 43.24 | 55.22 | 25.39 |
+| gain_db | dB | 15.76 | 14.92 | 17.17 | 16.42 |
+| iip3_dbm | dBm | -8.764 | -8.891 | -10 | -8.369 |
+| wake_ns | ns | 42.13 | 54.67 | 55.05 | 43.38 |
 
 ## 7 Plots
 
@@ -132,4 +143,4 @@ The drawn core, whose extraction every transistor bench simulates.
 
 ![Core layout](core_layout.png)
 
-Figures are from the run `make check in .ci/run on a fresh clone of 597ba32`, whose sign-off verdict was PASS.
+Figures are from the run `the sign-off run of .ci/run on a fresh clone of 75679ca`, whose sign-off verdict was PASS.
