@@ -733,12 +733,15 @@ run is ``make model-records`` at c077a3d.
      - model (rows iip3, two_tone_iip3, model_iip3_agreement) at every corner
        in CI.
    * - Q2
-     - The model is fitted at 18 GHz. Refitted across the band it reads
-       -12.06 dBm at 21 GHz at slow_cold, under -12 dBm, though the row is
-       at 18 GHz only.
+     - The model is fitted at 18 GHz. Refitted across the band it read
+       -12.06 dBm at 21 GHz at slow_cold (records run at c077a3d). On the
+       re-balanced core the transistors' own two tones read -12.04 dBm at
+       21 GHz and -12.92 dBm at 24 GHz at slow_cold, and the model -12.68 dBm
+       at 24 GHz (``make model-records`` at 263f6ad).
      - minor
-     - None: the row is at 18 GHz, where the least figure is -10.89 dBm.
-       The band is recorded in doc/records/model_iip3_band.csv.
+     - None: the row is at 18 GHz, where the least figures are -10.38 dBm on
+       the transistors and -10.00 dBm on the model. The band is recorded in
+       doc/records/model_iip3_band.csv and in the README.
      - records run.
    * - Q3
      - The model's wake-up time follows a first-order fit to the stage

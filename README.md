@@ -55,12 +55,12 @@ its limit, its value at tt, its worst corner, its source and the corners it
 was run at, the model's parameters by corner and the main curves. It is
 written by `make datasheet` from the last sign-off run and names that run.
 The table below summarises it. Each figure comes from the CI run, the
-sign-off run of .ci/run on a fresh clone of 597ba32, in which
+sign-off run of .ci/run on a fresh clone of 75679ca, in which
 `signoff run signoff/bigbandlna.toml` and `signoff run signoff/core.toml`
 both ended with SIGNOFF PASS.
 
 Every transistor figure is simulated with the core as drawn by
-layout/core.py and extracted by Magic (capacitance only, 442.9 fF of wiring),
+layout/core.py and extracted by Magic (capacitance only, 471.4 fF of wiring),
 and every other block from its SPICE netlist. The corners are those of the
 locked limits: tt (2.5 V, 27 C), slow (ss, worst-case passives and HBT,
 2.375 V, 85 C), slow_cold (the same at -40 C) and fast (ff, best-case
@@ -68,56 +68,57 @@ passives and HBT, 2.625 V, -40 C).
 
 | Row | Limit | tt | Worst, at | Source |
 |---|---|---|---|---|
-| Gain, lowest S21 from 12 to 24 GHz | at least 12 dB | 15.19 dB | 14.06 dB, slow | extracted core |
-| Gain over ten mismatch samples | at least 12 dB | | 14.69 dB, tt sample 10 | extracted core |
-| Noise figure, highest from 12 to 24 GHz | at most 5 dB | 2.66 dB | 3.59 dB, slow | extracted core |
-| Input match, highest S11 from 12 to 24 GHz | at most -6 dB | -8.36 dB | -7.63 dB, slow | extracted core |
-| Wake-up to within 1 dB of settled gain | at most 100 ns | 36.49 ns | 36.49 ns, tt | extracted core |
+| Gain, lowest S21 from 12 to 24 GHz | at least 12 dB | 14.57 dB | 13.51 dB, slow | extracted core |
+| Gain over ten mismatch samples | at least 12 dB | | 14.14 dB, tt sample 10 | extracted core |
+| Noise figure, highest from 12 to 24 GHz | at most 5 dB | 3.12 dB | 4.11 dB, slow | extracted core |
+| Input match, highest S11 from 12 to 24 GHz | at most -6 dB | -10.77 dB | -8.78 dB, fast | extracted core |
+| Wake-up to within 1 dB of settled gain | at most 100 ns | 23.14 ns | 29.95 ns, slow | extracted core |
 | Power-down current at 85 C | at most 2 uA | 0.066 uA | 0.279 uA, fast | extracted core |
-| Supply power | at most 40 mW | 21.56 mW | tt only | extracted core |
-| IIP3 at 18 GHz, two tones on the model (1) | at least -12 dBm | -10.65 dBm | -12.10 dBm, slow_cold (missed) | model |
-| Model gain against S21 at 18 GHz | at most 0.7 dB | 0.019 dB | 0.032 dB, slow | model against extracted core |
-| Stability, lowest K and B1 from 0.1 to 100 GHz | above 1 and 0 | 5.31, 0.0057 | 3.18, 0.0038, fast | extracted core |
-| Highest HBT collector-emitter voltage | at most 1.5 V | 1.38 V | 1.39 V, fast at -40 C | extracted core |
-| Stage currents after start-up | 2.4 to 3.6 mA, 3.6 to 5.4 mA | 3.09 to 3.12, 4.10 to 4.35 mA | 3.06 to 3.20, 4.07 to 4.38 mA | extracted core |
-| Settled gain of an 18 GHz tone after enable | at least 12 dB | 16.93 dB | 15.90 dB, slow | extracted core |
+| Supply power | at most 40 mW | 21.65 mW | tt only | extracted core |
+| IIP3 at 18 GHz, two tones on the model | at least -12 dBm | -8.76 dBm | -10.00 dBm, slow_cold | model |
+| Model gain against S21 at 18 GHz | at most 0.7 dB | 0.002 dB | 0.003 dB, slow_cold | model against extracted core |
+| Stability, lowest K and B1 from 0.1 to 100 GHz | above 1 and 0 | 4.46, 0.0097 | 2.58, 0.0066, fast | extracted core |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.40 V | 1.44 V, fast at -40 C | extracted core |
+| Stage currents after start-up | 2.4 to 3.6 mA, 3.6 to 5.4 mA | 3.03 to 3.07, 4.03 to 4.29 mA | 3.02 to 3.09, 3.96 to 4.35 mA | extracted core |
+| Settled gain of an 18 GHz tone after enable | at least 12 dB | 15.72 dB | 14.88 dB, slow | extracted core |
 | Timer bench failures | 0 | 0 | | RTL and model |
 | Timer slack at slow and fast, 5 % derate | at least 0 ns | | 0.277 ns, 0.138 ns | routed timer |
 | Timer routing violations | 0 | 0 | | routed timer |
-| Noise figure at tt (stretch) | at most 4 dB | 2.66 dB | | extracted core |
-| Gain flatness (stretch) | at most 1.5 dB | 1.93 dB (missed) | 1.95 dB, slow_cold (missed) | extracted core |
+| Noise figure at tt (stretch) | at most 4 dB | 3.12 dB | | extracted core |
+| Gain flatness (stretch) | at most 1.5 dB | 1.23 dB | 1.41 dB, slow | extracted core |
 
-(1) From the model run named below, because the model gained its
-quadrature and envelope terms after the CI run.
-
-Two rows of the project compare the model with two tones at 17.75 and
-18.25 GHz on the transistors, which the model bench runs at every corner
-and which the fit does not use. Their figures, in the next table, come from
-`signoff sim signoff/bigbandlna.toml model --corner tt,slow,slow_cold,fast`
-on the working tree at c8ccb69.
+The IIP3 row is judged on the model, so the project holds the transistors
+to it as well. The model bench runs two tones at 17.75 and 18.25 GHz on the
+transistors at every corner, which its fit does not use, and two rows of the
+project compare them. Their figures, in the next table, are from the CI run.
 
 | Row | Limit | tt | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
-| two_tone_iip3, two tones on the transistors | at least -11 dBm | -10.51 dBm | -10.39 dBm | -12.17 dBm (missed) | -10.43 dBm | extracted core |
-| iip3, two tones on the model | at least -12 dBm | -10.65 dBm | -10.69 dBm | -12.10 dBm (missed) | -10.34 dBm | model |
-| model_iip3_agreement | at most 0.5 dB | 0.14 dB | 0.31 dB | 0.08 dB | 0.09 dB | model against extracted core |
+| two_tone_iip3, two tones on the transistors | at least -11 dBm | -8.97 dBm | -9.12 dBm | -10.38 dBm | -8.59 dBm | extracted core |
+| iip3, two tones on the model | at least -12 dBm | -8.76 dBm | -8.89 dBm | -10.00 dBm | -8.37 dBm | model |
+| model_iip3_agreement | at most 0.5 dB | 0.20 dB | 0.23 dB | 0.38 dB | 0.23 dB | model against extracted core |
+| tone_iip3, one tone on the transistors | at least -12 dBm | -8.42 dBm | -8.76 dBm | -9.28 dBm | -7.95 dBm | extracted core |
 
-Both IIP3 rows miss at slow_cold and stand in signoff/pending. The model
-used to read 0.9 to 1.3 dB above the transistors' two tones, because the
-memoryless cubic saw neither the cubic's quadrature part nor the slow
-envelope of the rectified base current (section 3). It now follows them
-within 0.31 dB, so the locked iip3 row is missed by 0.10 dB at slow_cold
-for as long as the core's own two-tone figure is under -12 dBm.
+The rows added with them hold the margins a design review looks at next,
+each at every corner in CI.
 
-The project adds rows of its own: the stagger peaks (22.65 GHz and
-12.02 GHz at tt, within 20 to 28 and 10 to 15 GHz at every corner), the bias
-loop's phase margin (81.3 degrees at least), the settled gain drift, the
-wake-up gain overshoot (added after the CI run, at most 1 dB), the
-single-tone IIP3 on the transistors (-10.91 dBm at slow_cold), the clock
-gate's enable margins on the routed timer (1.61 ns before clk falls and
-0.31 ns after it rises, the worse of slow and fast) and, in
-signoff/core.toml, S21 of the core alone (15.98 dB at slow). The datasheet
-lists them with the others.
+| Row | Limit | tt | Worst, at | Source |
+|---|---|---|---|---|
+| supply_step, gain move after 50 mV vdd steps while receiving | at most 1 dB | 0.75 dB | 0.88 dB, fast | extracted core |
+| wake_overshoot, gain above settled after entering the 1 dB band | at most 1 dB | 0.42 dB | 0.42 dB, tt | extracted core |
+
+The project's other rows are the stagger peaks (23.44 GHz and 11.35 GHz at
+tt, within 20 to 28 and 10 to 15 GHz at every corner), the bias loop's
+phase margin (78.5 degrees at least, boost high at fast), the settled gain
+drift, the clock gate's enable margins on the routed timer (1.61 ns before
+clk falls and 0.31 ns after it rises, the worse of slow and fast) and, in
+signoff/core.toml, S21 of the core alone (16.39 dB at slow). The datasheet
+lists them with the others. At the five crossings of the specification's
+ranges (`make crossings` on the circuit of 75679ca, doc/design_review.rst
+section 5.1) every binding row and every row above holds; the least gain
+is 12.26 dB (slow_bcs_rc_hot) and the least two-tone IIP3 -9.52 dBm
+(fast_wcs_rc_cold), and the flatness, a stretch row, reads 1.58 dB at
+fast_wcs_rc_hot.
 
 signoff prints the amplifier's rows as met "on the schematic" although each
 run simulates the extracted core, which each run's cells.spice names; this
@@ -142,7 +143,7 @@ internal node through ddt. The quadrature cubic turns the third-order
 product by 90 degrees (AM-PM). The envelope terms follow the tone's mean
 square and a two-tone beat, and leave the carrier's second harmonic out.
 The fast term (tau_envelope near 0.3 ns) stands for the droop of the stage
-supplies behind their 63 ohm resistors and compresses, the slow one
+supplies behind their 46 and 63 ohm resistors and compresses, the slow one
 (tau_drift of 2.5 to 6 ns) for the rectified base current, which relaxes
 the compression. All of these terms are zero for small signals, so the
 gain, S21 and noise figure are those of a1 and nf_db alone.
@@ -165,7 +166,7 @@ sources are listed below.
 | f_carrier | the fit frequency |
 | nf_db | .noise at 18 GHz (the nf bench) |
 | tau_boost | the time from en until the product of both stage currents, each over its settled value, first reaches 1 - 1/e |
-| tau_settle | the decay of that product's error after boost (benches/settle.sp, timer co-simulated) |
+| tau_settle | the time from that product's largest error after boost to its last crossing of 1/e of it (benches/settle.sp, timer co-simulated) |
 
 The model bench also runs benches/two_tone.sp on the transistors (two
 -35 dBm tones at 17.75 and 18.25 GHz, read from 1 to 5 ns), which fits
@@ -178,68 +179,69 @@ The single-tone, step and two-tone benches integrate with the trapezoidal
 rule. The project's gear integration damps the carrier by an amount that
 follows the time step, which the envelope moves, and at 40 points a cycle
 it read the transistors' two-tone IIP3 0.45 dB high at tt and 0.68 dB high
-at fast, and a third of the single tone's AM-PM was lost. Runs at a quarter
+at fast (model bench at b7cd71b against 9770e82), and a third of the single
+tone's AM-PM was lost. Runs at a quarter
 of the step or less agreed with the trapezoidal ones within 0.03 dB.
 
-The next table gives the model's figures at each corner from
-`signoff sim signoff/bigbandlna.toml model --corner tt,slow,slow_cold,fast -j 3`
-on the model, bench and benches of 9770e82 (model fitted on the extracted
-core). The whole run took 51 s.
+The next table gives the model's figures at each corner from the model
+bench of the CI run (model fitted on the extracted core). The model reads
+0.20 to 0.38 dB above two tones on the transistors.
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| two tones on the transistors, dBm | -9.21 | -9.27 | -10.43 | -8.83 |
-| two tones on the model, dBm | -9.44 | -9.47 | -10.54 | -9.18 |
-| gap, dB | 0.23 | 0.21 | 0.11 | 0.35 |
-| single-tone IIP3 on the transistors, dBm | -8.90 | -9.27 | -9.70 | -8.36 |
-| a1, V/V | 12.76 | 11.57 | 14.98 | 13.75 |
-| a3, 1/V^2 | -1081 | -949 | -1594 | -1413 |
-| a3 of the single-tone fit, 1/V^2 | -1319 | -1303 | -1866 | -1257 |
-| a3_quadrature, 1/V^2 | -422 | -513 | -897 | -340 |
-| a_envelope, 1/V^2 | -509 | -700 | -629 | 74 |
-| a_envelope_quadrature, 1/V^2 | -472 | -497 | -804 | -201 |
-| tau_envelope, ns | 0.26 | 0.38 | 0.35 | 0.32 |
-| a_drift, 1/V^2 | 479 | 340 | 511 | 690 |
-| a_drift_quadrature, 1/V^2 | 147 | 144 | 260 | 78 |
-| tau_drift, ns | 3.99 | 2.52 | 2.83 | 5.64 |
+| two tones on the transistors, dBm | -8.97 | -9.12 | -10.38 | -8.59 |
+| two tones on the model, dBm | -8.76 | -8.89 | -10.00 | -8.37 |
+| gap, dB | 0.20 | 0.23 | 0.38 | 0.23 |
+| single-tone IIP3 on the transistors, dBm | -8.42 | -8.76 | -9.28 | -7.95 |
+| a1, V/V | 12.40 | 11.25 | 14.58 | 13.38 |
+| a3, 1/V^2 | -837 | -813 | -1296 | -763 |
+| a3 of the single-tone fit, 1/V^2 | -1149 | -1128 | -1649 | -1112 |
+| a3_quadrature, 1/V^2 | -473 | -503 | -905 | -309 |
+| a_envelope, 1/V^2 | -643 | -636 | -736 | -748 |
+| a_envelope_quadrature, 1/V^2 | -342 | -398 | -631 | -250 |
+| tau_envelope, ns | 0.29 | 0.42 | 0.35 | 0.18 |
+| a_drift, 1/V^2 | 541 | 318 | 566 | 789 |
+| a_drift_quadrature, 1/V^2 | 152 | 154 | 254 | 36 |
+| tau_drift, ns | 3.99 | 2.52 | 3.56 | 4.48 |
 | model gain against S21, dB | 0.002 | 0.002 | 0.003 | 0.000 |
 
 A single envelope term fitted to the step's magnitude alone ran its tau to
 the end of the grid (100 ns) at slow and slow_cold, because the fast
 compression and the slow relaxation cancel in the magnitude from 0.25 to
-2 ns. The step's phase and the two time constants separate them. The
-two-tone IIP3 of the transistors at tt moves with the tone spacing (-9.53,
--9.18 and -7.93 dBm at 0.125, 0.5 and 1 GHz, gear at a quarter step), so
-the 0.5 GHz beat sits on the fast term's roll-off.
+2 ns (model bench at b7cd71b). The step's phase and the two time constants
+separate them. On the model and benches of 9770e82 the two-tone IIP3 of the
+transistors at tt moved with the tone spacing (-9.53, -9.18 and -7.93 dBm at
+0.125, 0.5 and 1 GHz, gear at a quarter step), so the 0.5 GHz beat sits on
+the fast term's roll-off.
 
 The parameters by corner are also in the datasheet. The model's wake-up in
-the CI run (32.5 ns at tt, 25.4 to 55.2 ns over the corners) is an
-estimate, because the stage currents start late and overshoot while
-boosted, which one state does not follow. The wake-up row is judged on the
-transistors.
+the CI run (42.1 ns at tt, 42.1 to 55.0 ns over the corners, against 20.9
+to 29.95 ns on the transistors) is an estimate, because the stage currents
+start late and dip after boost, which one state does not follow. The
+wake-up row is judged on the transistors.
 
 `make model-records` refits the model at 12, 15, 21 and 24 GHz at every
 corner and writes doc/records/model_iip3_band.csv and, from the 18 GHz cards,
 the model's compression (doc/records/model_compression.csv). In the records
-run (`make model-records` at 7fc1d6a, whose two CSV steps were run by hand
-with the same arguments because signoff sim had exited with 1 on the missed
-iip3 row) the model's IIP3 across the band lay between -12.94 dBm
-(slow_cold, 21 GHz) and -9.53 dBm (slow, 15 GHz), its input P1dB at 18 GHz
-between -20.42 dBm (slow_cold) and -18.78 dBm (fast), and its gain agreed
-with S21 within 0.28 dB across the band. The input P1dB is that of the
-fitted model; no transistor run of compression is recorded.
+run (`make model-records` at 263f6ad, the circuit of the CI run) the
+model's IIP3 across the band lay between -12.68 dBm (slow_cold, 24 GHz) and
+-8.20 dBm (slow, 15 GHz), its input P1dB at 18 GHz between -18.76 dBm
+(slow_cold) and -17.55 dBm (fast), and its gain agreed with S21 within
+0.07 dB across the band. The input P1dB is that of the fitted model; no
+transistor run of compression is recorded.
 
-Away from 18 GHz the model follows the transistors' two tones less well.
-The next table gives, from the same run, the transistors' two-tone IIP3
-and the model's distance from it, largest over the four corners.
+The model also follows the transistors' two tones away from 18 GHz, where
+no row applies. The next table gives, from the same run, the transistors'
+two-tone IIP3 and the model's distance from it, largest over the four
+corners. At slow_cold the transistors read under -12 dBm at 21 and 24 GHz.
 
 | Frequency | Two tones on the transistors, dBm | Largest gap, dB, at |
 |---|---|---|
-| 12 GHz | -12.38 to -9.01 | 0.84, slow (model lower) |
-| 15 GHz | -10.48 to -8.85 | 0.68, slow (model lower) |
-| 18 GHz | -12.17 to -10.39 | 0.31, slow (model lower) |
-| 21 GHz | -13.75 to -10.69 | 0.97, fast (model higher) |
-| 24 GHz | -12.83 to -9.32 | 1.86, slow (model lower) |
+| 12 GHz | -12.27 to -9.13 | 0.41, tt (model lower) |
+| 15 GHz | -9.07 to -7.74 | 0.54, tt (model lower) |
+| 18 GHz | -10.38 to -8.59 | 0.38, slow_cold (model higher) |
+| 21 GHz | -12.04 to -9.97 | 0.46, slow_cold (model higher) |
+| 24 GHz | -12.92 to -10.19 | 0.38, fast (model higher) |
 
 ## 4 Timer
 
@@ -264,11 +266,12 @@ gate itself and prints both margins. The flow's GDS stays under build/.
 
 The core (Q1 to Q4, feedback, coupling, DC-block, base feed and decoupling
 parts) is drawn by one klayout.db script, layout/core.py, from the kit's
-PCells. It is 298 by 202 um (60292 um2, from `signoff run signoff/core.toml`
+PCells. It is 298 by 231 um (68788 um2, from `signoff run signoff/core.toml`
 in the CI run). The parallel HBTs of each stage sit side by side with their
 cascodes directly above, the collectors run on Metal3 strips to the coil
 ports, and the stage supply capacitors fill the middle over a continuous vss
-sheet. The plot below is made by layout/plot_core.py.
+sheet, with the long stage supply resistors between them and the vdda bus at
+the top edge. The plot below is made by layout/plot_core.py.
 
 ![Core layout](doc/core_layout.png)
 
@@ -302,7 +305,10 @@ targets.
 | `make check` | the tests of measure/, then `signoff run` on every configuration |
 
 CORNER is one of tt, slow, slow_cold and fast, and an unknown name stops with
-the list. `make datasheet` runs `make signoff` first when no sign-off run is
+the list. A bench run directly with `signoff sim` needs the project's .venv
+on PATH, as the Makefile sets it: `signoff sim signoff/bigbandlna.toml model`
+outside make stops on a missing scikit-rf. Run `make venv` once, then
+`PATH=$PWD/.venv/bin:$PATH signoff sim ...`. `make datasheet` runs `make signoff` first when no sign-off run is
 there. CI runs `make check`, then `make datasheet`.
 
 ## 7 Sign-off
@@ -312,31 +318,20 @@ row of the locked limits (signoff/bigbandlna.limits.toml) at every corner,
 and the drawn core's checks (signoff/core.toml). Only a run whose last line is
 SIGNOFF PASS is signed off. A row of the specification that is not met
 stands in signoff/pending and turns the verdict to SIGNOFF OPEN. The list
-also holds the project's own open items (the stretch rows that are missed
-and the tool's wording), which gate nothing, and CI
-prints it.
+also holds the project's own open items (a stretch row missed at a crossing
+and the tool's wording), which gate nothing, and CI prints it.
 
 Four planted faults, patches under tests/faults/ that signoff applies to a
 copy of the project, must each be caught by the row they name. The figures
 below are those of the patched copies in the sign-off run of .ci/run on a
-fresh clone of 0104139.
+fresh clone of 75679ca (the CI run).
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| twin_left_out | the reference's base resistor fed from bline instead of the twin | startup_stage2 (3.33 mA at slow, 85 C, extracted core) |
-| output_coil_digit | L_E2 typed as 75 pH instead of 175 pH | iip3 on the model (-14.69 dBm at slow_cold, -12.77 dBm at best) |
+| twin_left_out | the reference's base resistor fed from bline instead of the twin | startup_stage2 (3.32 mA at slow, 85 C, extracted core) |
+| output_coil_digit | L_E2 typed as 85 pH instead of 185 pH | iip3 on the model (-13.87 dBm at fast, -13.57 dBm at slow_cold, -11.90 dBm at slow) |
 | done_one_cycle_early | done compared with the count after its increment | timer_bench (16 failures, RTL and model) |
 | missing_base_via | the Via2 from the output stage's base bus to the Q3 bases left out in layout/core.py | LVS in signoff/core.toml (no match) |
-
-The model's quadrature and envelope terms came after that run. On a copy of
-the working tree at c8ccb69 with output_coil_digit applied,
-`signoff sim signoff/bigbandlna.toml model --corner slow_cold,tt` gave the
-model's IIP3 as -15.64 dBm at slow_cold and -14.06 dBm at tt, within
-0.22 dB of two tones on the patched transistors. The other corners were
-not run on the patched copy. Because the clean model misses iip3 at
-slow_cold, `signoff run signoff/bigbandlna.toml --only faults` at 9bb4fbc
-counts no catch for this fault, which stands in signoff/pending until iip3
-is met at every corner.
 
 The test command is `make check`, which CI runs through .ci/run.
 
