@@ -900,8 +900,9 @@ is from it, on the extracted core, unless a run is named.
        slowed the wake-up to 55.6 ns, and the helper still saturates on a
        slow supply ramp (1.13). rshunt, the reverse diode and the pull-down
        stay.
-     - ``make wake-phases``: eight en phases across the clock period at
-       slow_cold and fast, each completed (doc/records/wake_phases.csv).
+     - ``make wake-phases`` on the circuit of 75679ca: eight en phases
+       across the clock period at slow_cold and fast, each completed, wake-up
+       29.71 to 29.72 ns and 20.85 to 20.86 ns (doc/records/wake_phases.csv).
    * - N7
      - A 50 mV supply step with 100 ps edges while receiving moved the gain
        by up to 2.84 dB at fast, because the collector steps reach the RF

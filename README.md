@@ -120,6 +120,13 @@ is 12.26 dB (slow_bcs_rc_hot) and the least two-tone IIP3 -9.52 dBm
 (fast_wcs_rc_cold), and the flatness, a stretch row, reads 1.58 dB at
 fast_wcs_rc_hot.
 
+The wake-up does not depend on where en falls in the clock period. `make
+wake-phases` on the circuit of the CI run ran the wake bench with en at
+eight phases from 0.2 to 4.8 ns after a clk edge, at slow_cold and fast
+(doc/records/wake_phases.csv): every run completed, with wake-up between
+29.71 and 29.72 ns at slow_cold and between 20.85 and 20.86 ns at fast, and
+an overshoot of at most 0.35 dB.
+
 signoff prints the amplifier's rows as met "on the schematic" although each
 run simulates the extracted core, which each run's cells.spice names; this
 stands as a tool row in signoff/pending, and the datasheet takes the source
