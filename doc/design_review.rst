@@ -824,8 +824,10 @@ the rows: the model's IIP3 against two tones on the transistors, the gain's
 flatness and the input match, the wake-up envelope and a supply step while
 receiving. Each finding is listed below in the form of section 1. The CI run
 here is the sign-off run of .ci/run on a fresh clone of 75679ca, which ended
-with SIGNOFF PASS on both configurations, and every figure in the fix column
-is from it, on the extracted core, unless a run is named.
+with SIGNOFF PASS on both configurations (its datasheet step then stopped on
+the wake bench's new phase lines, since read by measure/plots.py), and every
+figure in the fix column is from it, on the extracted core, unless a run is
+named.
 
 .. list-table::
    :header-rows: 1

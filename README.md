@@ -57,7 +57,9 @@ written by `make datasheet` from the last sign-off run and names that run.
 The table below summarises it. Each figure comes from the CI run, the
 sign-off run of .ci/run on a fresh clone of 75679ca, in which
 `signoff run signoff/bigbandlna.toml` and `signoff run signoff/core.toml`
-both ended with SIGNOFF PASS.
+both ended with SIGNOFF PASS. That run's last step, `make datasheet`,
+stopped on the wake bench's new phase lines, which measure/plots.py did not
+read yet; the datasheet was then made from the run's own results.
 
 Every transistor figure is simulated with the core as drawn by
 layout/core.py and extracted by Magic (capacitance only, 471.4 fF of wiring),
