@@ -46,7 +46,7 @@ XCF2    filt2  vss    cap_cmim     w=100u l=100u              ; 15 pF, 8 MHz cor
 
 *---- cascode-base generator ---------------------------------------------------
 * A copy of the reference, fed from the bias line, sets the current of a
-* replica diode that sits on a divider near vdda/2, so casc is that level
+* replica diode that sits on a divider under vdda/2, so casc is that level
 * plus the V_BE of the cascode devices and rises with the stage current.
 XRcm1   bline  cmb1   vss    rppd  w=1u   l=14.377u  b=9      ; base path equal to the twin
 XRcm2   cmb1   cmb    vss    rppd  w=1u   l=14.377u  b=9
@@ -58,11 +58,11 @@ XMp1    pgate  pgate  vdda   vdda  sg13_hv_pmos  w=120u l=1u  ng=12   ; low V_SG
 XMp2    casc   pgate  vdda   vdda  sg13_hv_pmos  w=120u l=1u  ng=12
 XQr     casc   casc   half   vss   npn13G2  Nx=1              ; replica of the cascode V_BE
 XRk     casc   half   vss    rppd  w=1u   l=37.755u  b=9      ; 100 kohm, defines casc at zero current
-* The divider is stiff enough that casc stays near vdda/2 plus a V_BE while
-* the replica current is still missing, as during a slow supply ramp.
+* The divider is stiff enough that casc stays near its level while the
+* replica current is still missing, as during a slow supply ramp.
 XRh1    vdda   half   vss    rppd  w=2u   l=14.12u            ; 1.85 kohm
 * half sits 0.2 V under vdda/2 with the replica current, because the stage
-* supply resistors take 0.17 to 0.28 V off the collectors. With casc at
+* supply resistors take 0.14 to 0.28 V off the collectors. With casc at
 * vdda/2 plus a V_BE, Q1 reached 1.58 V at fast while its base was still
 * charging.
 XRh2    half   vss    vss    rppd  w=2u   l=8.2u              ; 1.10 kohm

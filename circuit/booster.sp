@@ -20,7 +20,7 @@ XMpt    bline  boost_hv_b  twin   bline  sg13_hv_pmos  w=0.5u  l=0.4u   ng=1
 
 *---- cascode-base precharge ---------------------------------------------------
 * A switched divider with two diodes at the RF density in its lower leg
-* gives vdda/2 plus one V_BE, close to the settled level of casc. Both legs
+* gives about 0.2 V under vdda/2 plus one V_BE, the settled level of casc. Both legs
 * are switched by PMOS devices with their sources near casc, so they turn
 * off together. A skew between the legs moved casc by over 100 mV.
 XRpu    vdda   ptop   vss    rppd  w=4u  l=4.31u                       ; 296 ohm, trims casc to the generator

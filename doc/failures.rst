@@ -242,6 +242,20 @@ the corner named.
    fitted IIP3 missed by several tenths of a dB. The case runs with the
    project's own options, reltol of 1e-4 and gear integration.
 
+4.10 The datasheet step stopped on the wake bench's new lines
+   The wake bench's phase lines gained an overshoot field, and
+   measure/plots.py, which read them for the wake plot, found none, so the
+   last step of .ci/run on a fresh clone of 75679ca stopped after both
+   sign-off runs had passed. The reader now takes the field as optional
+   (tests/test_plots.py reads the new form).
+
+4.11 A fault patch no longer applied
+   The twin_left_out patch carried the old line of the reference's emitter
+   resistor as context, and after that resistor followed the 80 pH input
+   emitter coil the patch failed to apply in the fault run of .ci/run on a
+   fresh clone of 32e4a85. The patch was made again from the present bias
+   netlist, and its patched copy gives 3.32 mA at slow and 85 C.
+
 5 Power-down
 ============
 
