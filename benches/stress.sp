@@ -67,7 +67,7 @@ let vce_qd2   = v(xdut.vdda)         - v(xdut.xbias.hcol)
 let vce_qh    = v(xdut.xbias.hcol)   - v(xdut.bline)
 let vce_qd2r  = v(xdut.xbias.hcol)   - v(xdut.vdda)
 let vce_qcm   = v(xdut.xbias.cmc)    - v(xdut.xbias.cme)
-let vce_qd3   = v(xdut.xbias.pgate)  - v(xdut.xbias.cmc)
+let vce_qd3   = v(xdut.pgate)        - v(xdut.xbias.cmc)
 let vce_qr    = v(xdut.casc)         - v(xdut.xbias.half)
 let vce_qp1   = v(xdut.xboost.pd0)   - v(xdut.xboost.pd1)
 let vce_qp2   = v(xdut.xboost.pd1)

@@ -5,7 +5,7 @@
 * Junction areas and perimeters of every sg13_hv device come from the kit's
 * subcircuit, which computes them from w and ng when as is left at zero.
 
-.subckt bias vdda vss iref en_hv en_hv_b bline filt1 filt2 twin casc
+.subckt bias vdda vss iref en_hv en_hv_b bline filt1 filt2 twin casc pgate
 
 *---- reference leg ------------------------------------------------------------
 * The helper's base sits on the iref pin, one V_BE above the reference's
@@ -53,7 +53,7 @@ XRcm2   cmb1   cmb    vss    rppd  w=1u   l=14.377u  b=9
 XQcm    cmc    cmb    cme    vss   npn13G2  Nx=1              ; 150 uA copy of the reference
 XRcme   cme    vss    vss    rsil  w=2u   l=2.18u
 XQd3    pgate  pgate  cmc    vss   npn13G2  Nx=1              ; holds the copy near one V_BE
-XRcmb   cmc    vss    vss    rppd  w=1u   l=18.88u   b=4      ; 50 kohm, holds cmc down while vdda ramps and the copy is off
+XRcmb   cmc    vss    vss    rppd  w=1u   l=18.88u   b=4      ; 25.6 kohm, holds cmc down while vdda ramps and the copy is off
 XMp1    pgate  pgate  vdda   vdda  sg13_hv_pmos  w=120u l=1u  ng=12   ; low V_SG, copy keeps 0.5 V at slow_cold
 XMp2    casc   pgate  vdda   vdda  sg13_hv_pmos  w=120u l=1u  ng=12
 XQr     casc   casc   half   vss   npn13G2  Nx=1              ; replica of the cascode V_BE

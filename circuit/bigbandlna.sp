@@ -18,7 +18,7 @@ Xls_boost  vdd vddl vss boost_buf boost_hv boost_hv_b level_shifter
 Xsw        vdd vdda vss en_hv en_hv_b power_switch
 
 *---- bias and booster ----------------------------------------------------------
-Xbias      vdda vss iref en_hv en_hv_b bline filt1 filt2 twin casc bias
+Xbias      vdda vss iref en_hv en_hv_b bline filt1 filt2 twin casc pgate bias
 Xboost     vdda vss boost_hv boost_hv_b bline filt1 filt2 twin casc booster
 
 *---- signal path ---------------------------------------------------------------

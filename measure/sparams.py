@@ -1,10 +1,21 @@
 # ==============================================================================
-# sparams.py  Gain, match and stability from a Touchstone file
+# sparams.py  Gain, match, balance and stability from sp benches
 # ==============================================================================
-"""Two-port figures from the Touchstone file of the sp bench.
+"""Two-port and balun figures from the S-parameters of the sp benches.
 
-ngspice writes the file with `wrs2p` after `let Rbase = 50`. Run as
-`python3 -m measure.sparams FILE` to print the bench's figures.
+The single-ended bench writes a Touchstone file with `wrs2p` after
+`let Rbase = 50`. Run as `python3 -m measure.sparams FILE` to print its
+figures.
+
+The balun bench has three 50 ohm ports (rfin, rfoutp, rfoutn) and writes
+
+    set wr_singlescale
+    set wr_vecnames
+    wrdata FILE S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
+
+Run as `python3 -m measure.sparams --three-port FILE --touchstone OUT.s3p`.
+The S-parameters are written to OUT.s3p and the figures are computed from
+that file as scikit-rf reads it back.
 """
 
 import argparse
@@ -23,10 +34,24 @@ STABILITY_MIN  = 0.1e9     # Hz, K and B1
 STABILITY_MAX  = 100e9
 REFERENCE_OHMS = 50.0
 
+#---- balun output -------------------------------------------------------------
+DIFFERENTIAL_OHMS = 100.0    # mixed-mode references
+COMMON_OHMS       = 25.0
+
+# wrdata prints the real and the imaginary part under the same name
+THREE_PORT_COLUMNS = ["frequency"] + [
+    f"S_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3) for _ in range(2)]
+
 
 #---- reading ------------------------------------------------------------------
 def read_touchstone(path):
     """Frequencies in Hz and S-matrices (n, 2, 2) of a 50 ohm two-port file."""
+    network = read_network(path, 2)
+    return network.f.copy(), network.s.copy()
+
+
+def read_network(path, ports):
+    """skrf.Network of a 50 ohm Touchstone file with the given port count."""
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("ignore")
@@ -38,8 +63,8 @@ def read_touchstone(path):
             f"{path}: not a readable Touchstone file ({type(error).__name__}: {error})"
         ) from None
 
-    if network.nports != 2:
-        raise MeasurementError(f"{path}: {network.nports} ports, expected 2")
+    if network.nports != ports:
+        raise MeasurementError(f"{path}: {network.nports} ports, expected {ports}")
     if network.f.size == 0:
         raise MeasurementError(f"{path}: no data rows")
 
@@ -52,7 +77,60 @@ def read_touchstone(path):
     if not np.allclose(network.z0, REFERENCE_OHMS):
         raise MeasurementError(
             f"{path}: reference {network.z0.flat[0]} ohm, expected {REFERENCE_OHMS:g}")
-    return network.f.copy(), network.s.copy()
+    return network
+
+
+def read_three_port(path):
+    """Frequencies in Hz and S-matrices (n, 3, 3) of the balun bench's wrdata file."""
+    try:
+        with open(path) as stream:
+            lines = [line.split() for line in stream if line.strip()]
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+    if not lines or lines[0] != THREE_PORT_COLUMNS:
+        raise MeasurementError(
+            f"{path}: header is not 'frequency S_1_1 S_1_1 ... S_3_3 S_3_3' "
+            "(set wr_vecnames and wr_singlescale)")
+    if len(lines) == 1:
+        raise MeasurementError(f"{path}: no data rows")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=1):
+        if len(fields) != len(THREE_PORT_COLUMNS):
+            raise MeasurementError(
+                f"{path}: data row {number} has {len(fields)} columns, "
+                f"expected {len(THREE_PORT_COLUMNS)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}: data row {number} is not numeric") from None
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: non-finite values")
+    s = (data[:, 1::2] + 1j * data[:, 2::2]).reshape(-1, 3, 3)
+    return data[:, 0], s
+
+
+#---- writing ------------------------------------------------------------------
+def write_s3p(path, frequency, s):
+    """Touchstone v1 three-port file, one matrix row a line."""
+    lines = ["! S-parameters of rfin, rfoutp and rfoutn",
+             f"# Hz S RI R {REFERENCE_OHMS:g}"]
+    for point, matrix in zip(frequency, s):
+        lead = f"{point:.12e}"
+        for row in matrix:
+            pairs = " ".join(f"{value.real: .12e} {value.imag: .12e}" for value in row)
+            lines.append(f"{lead:<18} {pairs}")
+            lead = ""
+    try:
+        with open(path, "w") as stream:
+            stream.write("\n".join(lines) + "\n")
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot be written ({error})") from None
 
 
 #---- stability ----------------------------------------------------------------
@@ -111,14 +189,116 @@ def figures(path):
     }
 
 
+#---- balun --------------------------------------------------------------------
+def mixed_mode(network):
+    """S-matrices (n, 3, 3) of rfin, differential and common-mode output.
+
+    se2gmm pairs the first two ports and takes the first of them as the
+    positive one (differential voltage V_p - V_n), so rfoutp is placed
+    first and S_ds21 = (S21 - S31) / sqrt(2) with a positive sign. The
+    figures use magnitudes only.
+    """
+    mixed = network.copy()
+
+    # rfoutp, rfoutn, rfin
+    mixed.renumber([0, 1, 2], [2, 0, 1])
+    mixed.se2gmm(p=1, z0_mm=np.array([DIFFERENTIAL_OHMS, COMMON_OHMS]))
+
+    # rfin, differential, common mode
+    mixed.renumber([0, 1, 2], [1, 2, 0])
+    return mixed.s
+
+
+def two_port(s, output):
+    """Input and one output of S-matrices (n, 3, 3), the third port loaded."""
+    ports = [0, output]
+    return s[:, ports][:, :, ports]
+
+
+def band_points(frequency):
+    """Slice of the band's points and the nearest one beyond each edge."""
+    first = np.searchsorted(frequency, BAND_MIN, side="right") - 1
+    last = np.searchsorted(frequency, BAND_MAX, side="left")
+    return slice(first, last + 1)
+
+
+def balun_figures(raw, touchstone):
+    """The balun bench's figures, in print order."""
+    if not str(touchstone).lower().endswith(".s3p"):
+        raise MeasurementError(f"{touchstone}: a three-port Touchstone file must end in .s3p")
+
+    frequency, s = read_three_port(raw)
+    check_sweep(frequency, BAND_MIN, BAND_MAX, raw)
+    check_sweep(frequency, STABILITY_MIN, STABILITY_MAX, raw)
+    write_s3p(touchstone, frequency, s)
+
+    # judged from the file as written
+    network = read_network(touchstone, 3)
+    frequency, s = network.f, network.s
+    check_sweep(frequency, STABILITY_MIN, STABILITY_MAX, touchstone)
+    mixed = mixed_mode(network)
+
+    # band
+    band = band_points(frequency)
+    inside = frequency[band]
+    ds21_db = in_band(inside, db20(mixed[band, 1, 0]), BAND_MIN, BAND_MAX)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = s[band, 1, 0] / s[band, 2, 0]
+    amplitude_db = in_band(inside, db20(ratio), BAND_MIN, BAND_MAX)
+
+    # Unwrap before the edges are interpolated, because a deviation
+    # that crosses +-180 deg between two points would read as 0 at the edge.
+    phase_deg = in_band(inside, np.degrees(np.unwrap(np.angle(-ratio))), BAND_MIN, BAND_MAX)
+    phase_deg = (phase_deg + 180) % 360 - 180
+    if not (np.all(np.isfinite(amplitude_db)) and np.all(np.isfinite(phase_deg))):
+        raise MeasurementError(f"{touchstone}: no transmission to an output in band")
+
+    reflection_db = [in_band(inside, db20(s[band, port, port]), BAND_MIN, BAND_MAX)
+                     for port in range(3)]
+
+    # Stability is judged on the sweep's own points, without interpolation.
+    whole = (frequency >= STABILITY_MIN * (1 - 1e-6)) & (frequency <= STABILITY_MAX * (1 + 1e-6))
+    differential = mixed[whole, :2, :2]
+    positive = two_port(s[whole], 1)
+    negative = two_port(s[whole], 2)
+
+    return {
+        "s_ds21_min_db":          float(ds21_db.min()),
+        "s_ds21_flatness_db":     float(ds21_db.max() - ds21_db.min()),
+        "amplitude_imbalance_db": float(abs(amplitude_db).max()),
+        "phase_imbalance_deg":    float(abs(phase_deg).max()),
+        "s11_max_db":             float(reflection_db[0].max()),
+        "s22_max_db":             float(reflection_db[1].max()),
+        "s33_max_db":             float(reflection_db[2].max()),
+        "k_min":                  float(rollett_k(differential).min()),
+        "b_min":                  float(stability_b1(differential).min()),
+        "k_p_min":                float(rollett_k(positive).min()),
+        "b_p_min":                float(stability_b1(positive).min()),
+        "k_n_min":                float(rollett_k(negative).min()),
+        "b_n_min":                float(stability_b1(negative).min()),
+    }
+
+
 #---- command line -------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.sparams",
                                      description=__doc__.splitlines()[0])
-    parser.add_argument("file", help="two-port Touchstone file, 50 ohm")
+    parser.add_argument("file", nargs="?", help="two-port Touchstone file, 50 ohm")
+    parser.add_argument("--three-port", metavar="RAW",
+                        help="wrdata file of the balun bench's three-port")
+    parser.add_argument("--touchstone", metavar="OUT",
+                        help="three-port Touchstone file written from RAW (.s3p)")
     arguments = parser.parse_args(argv)
 
-    return print_figures("measure.sparams", lambda: figures(arguments.file))
+    if arguments.three_port is None:
+        if arguments.file is None or arguments.touchstone is not None:
+            parser.error("give either FILE or --three-port RAW --touchstone OUT")
+        return print_figures("measure.sparams", lambda: figures(arguments.file))
+
+    if arguments.file is not None or arguments.touchstone is None:
+        parser.error("give either FILE or --three-port RAW --touchstone OUT")
+    return print_figures("measure.sparams", lambda: balun_figures(
+        arguments.three_port, arguments.touchstone))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_sparams.py  K, B1 and band figures from Touchstone files
+# test_sparams.py  K, B1, band and balun figures from S-parameter files
 # ==============================================================================
 
 import subprocess
@@ -8,9 +8,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
 from measure import MeasurementError
-from measure.sparams import figures, read_touchstone, rollett_k, stability_b1
+from measure.common import in_band
+from measure.sparams import balun_figures, figures, read_touchstone, rollett_k, stability_b1
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -237,3 +239,340 @@ def test_falling_frequencies_refused(tmp_path):
     result = run_cli(path)
     assert result.returncode != 0
     assert "frequency falls back" in result.stderr
+
+
+#---- balun three-port ---------------------------------------------------------
+NAMES = [f"S_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3)]
+
+
+def wrdata_lines(frequency, s):
+    """wrdata layout of the balun bench: frequency, then re and im of S_1_1 .. S_3_3."""
+    s = np.broadcast_to(s, (len(frequency), 3, 3))
+    lines = [" frequency       " + " ".join(f"{name:<15} {name:<15}" for name in NAMES)]
+    for f, m in zip(frequency, s):
+        lines.append(f" {f:.8e} " + " ".join(f"{v.real: .8e} {v.imag: .8e}" for v in m.flat))
+    return lines
+
+
+def write_three_port(path, frequency, s):
+    path.write_text("\n".join(wrdata_lines(frequency, s)) + "\n")
+    return path
+
+
+def run_three_port(raw, touchstone):
+    return subprocess.run([sys.executable, "-m", "measure.sparams", "--three-port", str(raw),
+                           "--touchstone", str(touchstone)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def outputs_swapped(s):
+    """rfoutp and rfoutn exchanged in the file."""
+    order = [0, 2, 1]
+    return np.asarray(s)[..., order, :][..., :, order]
+
+
+def balun(gain, amplitude_db=0.0, phase_deg=0.0):
+    """Matched balun, rfoutn amplitude_db below rfoutp and phase_deg off antiphase."""
+    s = np.zeros((3, 3), dtype=complex)
+    s[1, 0] = gain / np.sqrt(2) * np.exp(-0.7j)
+    s[2, 0] = -s[1, 0] * 10 ** (-amplitude_db / 20) * np.exp(1j * np.radians(phase_deg))
+    s[0, 0], s[1, 1], s[2, 2] = 0.05, 0.08j, -0.1
+    s[0, 1], s[0, 2], s[1, 2], s[2, 1] = 0.01, -0.012, 0.02, 0.03
+    return s
+
+
+def ds21_db(gain, amplitude_db, phase_deg):
+    """|S_ds21| of balun() by hand: |S21 - S31| / sqrt(2) = g/2 |1 + r exp(j phase)|."""
+    ratio = 10 ** (-amplitude_db / 20) * np.exp(1j * np.radians(phase_deg))
+    return db(gain / 2 * abs(1 + ratio))
+
+
+def mixed_two_port(s):
+    """Input and differential output from the textbook mixed-mode formulas."""
+    s = np.asarray(s)
+    m = np.empty(s.shape[:-2] + (2, 2), dtype=complex)
+    m[..., 0, 0] = s[..., 0, 0]
+    m[..., 0, 1] = (s[..., 0, 1] - s[..., 0, 2]) / np.sqrt(2)
+    m[..., 1, 0] = (s[..., 1, 0] - s[..., 2, 0]) / np.sqrt(2)
+    m[..., 1, 1] = (s[..., 1, 1] - s[..., 1, 2] - s[..., 2, 1] + s[..., 2, 2]) / 2
+    return m
+
+
+def side(s, output):
+    ports = [0, output]
+    return np.asarray(s)[..., ports, :][..., :, ports]
+
+
+#---- balun figures ------------------------------------------------------------
+@pytest.mark.parametrize("order", ["p_first", "n_first"])
+def test_balun_imbalance_and_gain(tmp_path, order):
+    # 12 dB balun, rfoutn 0.6 dB low and 4 deg off
+    s = balun(4.0, amplitude_db=0.6, phase_deg=4.0)
+    if order == "n_first":
+        s = outputs_swapped(s)
+    values = printed(run_three_port(write_three_port(tmp_path / "balun.txt", SWEEP, s),
+                                    tmp_path / "balun.s3p"))
+
+    assert list(values)[:7] == ["s_ds21_min_db", "s_ds21_flatness_db", "amplitude_imbalance_db",
+                                "phase_imbalance_deg", "s11_max_db", "s22_max_db", "s33_max_db"]
+    # 2 |1 + 0.93325 exp(j 4 deg)| = 2 |1.93098 + 0.06510j| = 3.86416
+    assert values["s_ds21_min_db"] == pytest.approx(11.7411, abs=1e-4)
+    assert values["s_ds21_min_db"] == pytest.approx(ds21_db(4.0, 0.6, 4.0), abs=1e-4)
+    assert values["s_ds21_flatness_db"] == pytest.approx(0, abs=1e-4)
+    assert values["amplitude_imbalance_db"] == pytest.approx(0.6, abs=1e-4)
+    assert values["phase_imbalance_deg"] == pytest.approx(4.0, abs=1e-4)
+    assert values["s11_max_db"] == pytest.approx(db(0.05), abs=1e-4)
+    p, n = (db(0.08), db(0.1)) if order == "p_first" else (db(0.1), db(0.08))
+    assert values["s22_max_db"] == pytest.approx(p, abs=1e-4)
+    assert values["s33_max_db"] == pytest.approx(n, abs=1e-4)
+
+
+# Mixed-mode two-port of KNOWN["complex_amplifier"] (S11 = 0.3j, S_ds21 = 2j,
+# S_sd12 = 0.1, S_dd22 = 0.4) split over unequal outputs. Worked by hand:
+#   p side [[0.3j, 0.1/sqrt2], [sqrt2 j, 0.5]]   K = 3.3125  B1 = 0.8375
+#   n side [[0.3j, -0.1/sqrt2], [-sqrt2 j, 0.3]] K = 4.1005  B1 = 0.9999
+def known_balun():
+    s = np.zeros((3, 3), dtype=complex)
+    s[0, 0] = 0.3j
+    s[1, 0], s[2, 0] = np.sqrt(2) * 1j, -np.sqrt(2) * 1j
+    s[0, 1], s[0, 2] = 0.1 / np.sqrt(2), -0.1 / np.sqrt(2)
+    s[1, 1], s[2, 2] = 0.5, 0.3
+    return s
+
+
+@pytest.mark.parametrize("order", ["p_first", "n_first"])
+def test_balun_known_k_and_b1(tmp_path, order):
+    s = known_balun()
+    p, n = (3.3125, 0.8375), (4.1005, 0.9999)
+    if order == "n_first":
+        s, p, n = outputs_swapped(s), n, p
+    values = printed(run_three_port(write_three_port(tmp_path / "balun.txt", SWEEP, s),
+                                    tmp_path / "balun.s3p"))
+
+    assert list(values)[7:] == ["k_min", "b_min", "k_p_min", "b_p_min", "k_n_min", "b_n_min"]
+    assert values["s_ds21_min_db"] == pytest.approx(db(2), abs=1e-4)
+    assert values["k_min"] == pytest.approx(1.891, abs=1e-4)
+    assert values["b_min"] == pytest.approx(0.9236, abs=1e-4)
+    assert values["k_p_min"] == pytest.approx(p[0], abs=1e-4)
+    assert values["b_p_min"] == pytest.approx(p[1], abs=1e-4)
+    assert values["k_n_min"] == pytest.approx(n[0], abs=1e-4)
+    assert values["b_n_min"] == pytest.approx(n[1], abs=1e-4)
+
+
+def test_balun_common_mode_has_no_differential_gain(tmp_path):
+    # both outputs in phase: a sign slip on rfoutn would read 12 dB
+    s = balun(4.0)
+    s[2, 0] = s[1, 0]
+    values = printed(run_three_port(write_three_port(tmp_path / "balun.txt", SWEEP, s),
+                                    tmp_path / "balun.s3p"))
+    assert values["s_ds21_min_db"] < -100
+    assert values["phase_imbalance_deg"] == pytest.approx(180, abs=1e-4)
+
+
+#---- balun worst point over the sweep -----------------------------------------
+@pytest.mark.parametrize("order", ["worst_low", "worst_high"])
+def test_balun_worst_point_in_both_orders(tmp_path, order):
+    frequency = np.array([0.1, 1, 11.9, 12, 15, 18, 21, 24, 24.1, 60, 100]) * 1e9
+    band = slice(3, 8)
+    gain_db      = np.array([20, 20, 0, 13, 15, 16, 15.5, 14, 0, 20, 20], dtype=float)
+    amplitude_db = np.array([3, 3, 3, 0.2, -0.9, 0.4, 0.1, 0.3, 3, 3, 3])
+    phase_deg    = np.array([20, 20, 20, 1, 2, 3, -5, 0.5, 20, 20, 20], dtype=float)
+    reflection_db = np.array([
+        [-1, -1, -1, -8, -12, -15, -11, -10, -1, -1, -1],
+        [-1, -1, -1, -20, -14, -18, -16, -19, -1, -1, -1],
+        [-1, -1, -1, -17, -16, -19, -12, -18, -1, -1, -1]], dtype=float)
+    isolation = np.linspace(0.02, 0.2, frequency.size)
+    if order == "worst_high":
+        for array in (gain_db, amplitude_db, phase_deg, *reflection_db):
+            array[band] = array[band][::-1].copy()
+        isolation = isolation[::-1]
+
+    s = np.array([balun(10 ** (g / 20), a, p) for g, a, p in zip(gain_db, amplitude_db, phase_deg)])
+    for port in range(3):
+        s[:, port, port] = 10 ** (reflection_db[port] / 20)
+    s[:, 0, 1] = isolation
+    s[:, 0, 2] = -0.7 * isolation
+    values = printed(run_three_port(write_three_port(tmp_path / "sweep.txt", frequency, s),
+                                    tmp_path / "sweep.s3p"))
+
+    gain = ds21_db(10 ** (gain_db[band] / 20), amplitude_db[band], phase_deg[band])
+    assert values["s_ds21_min_db"] == pytest.approx(gain.min(), abs=1e-4)
+    assert values["s_ds21_flatness_db"] == pytest.approx(gain.max() - gain.min(), abs=1e-4)
+    assert values["amplitude_imbalance_db"] == pytest.approx(0.9, abs=1e-4)
+    assert values["phase_imbalance_deg"] == pytest.approx(5, abs=1e-4)
+    assert values["s11_max_db"] == pytest.approx(-8, abs=1e-4)
+    assert values["s22_max_db"] == pytest.approx(-14, abs=1e-4)
+    assert values["s33_max_db"] == pytest.approx(-12, abs=1e-4)
+
+    # stability over the whole sweep, against the textbook mixed-mode matrix
+    for name, two_port in [("", mixed_two_port(s)), ("_p", side(s, 1)), ("_n", side(s, 2))]:
+        assert values[f"k{name}_min"] == pytest.approx(rollett_k(two_port).min(), abs=1e-4)
+        assert values[f"b{name}_min"] == pytest.approx(stability_b1(two_port).min(), abs=1e-4)
+
+
+def test_balun_band_edges_interpolated(tmp_path):
+    # no point on 12 or 24 GHz: the edges come from the straight line in dB
+    frequency = np.array([0.1, 10, 14, 22, 26, 100]) * 1e9
+    gain_db = np.array([20, 10, 14, 16, 12, 20], dtype=float)
+    s = np.array([balun(10 ** (g / 20)) for g in gain_db])
+    values = printed(run_three_port(write_three_port(tmp_path / "edges.txt", frequency, s),
+                                    tmp_path / "edges.s3p"))
+    assert values["s_ds21_min_db"] == pytest.approx(12, abs=1e-4)
+    assert values["s_ds21_flatness_db"] == pytest.approx(4, abs=1e-4)
+
+
+def test_balun_phase_edge_across_180(tmp_path):
+    # 170 deg at 10 GHz and -170 deg at 14 GHz are 20 deg apart, so 12 GHz reads 180
+    frequency = np.array([0.1, 10, 14, 22, 26, 100]) * 1e9
+    phase_deg = [0, 170, -170, 0, 0, 0]
+    s = np.array([balun(4.0, phase_deg=p) for p in phase_deg])
+    values = printed(run_three_port(write_three_port(tmp_path / "wrap.txt", frequency, s),
+                                    tmp_path / "wrap.s3p"))
+    assert values["phase_imbalance_deg"] == pytest.approx(180, abs=1e-4)
+
+
+#---- balun Touchstone file ----------------------------------------------------
+def test_balun_touchstone_in_port_order(tmp_path):
+    rng = np.random.default_rng(3)
+    s = (rng.normal(size=(SWEEP.size, 3, 3)) + 1j * rng.normal(size=(SWEEP.size, 3, 3))) * 0.4
+    touchstone = tmp_path / "random.s3p"
+    result = run_three_port(write_three_port(tmp_path / "random.txt", SWEEP, s), touchstone)
+    assert result.returncode == 0, result.stderr
+
+    assert "# Hz S RI R 50" in touchstone.read_text().splitlines()
+    network = skrf.Network(str(touchstone))
+    assert network.nports == 3
+    assert np.allclose(network.f, SWEEP)
+    assert np.allclose(network.z0, 50)
+    assert np.allclose(network.s, s, atol=1e-8)
+
+
+def balun_vccs_s(frequency):
+    """S-matrix of tests/cases/balun_vccs.sp from its admittances."""
+    rin, rf, rx, gm1, gm2, rp, rn, cn, y0 = 60, 2e3, 5e3, 40e-3, 35e-3, 100, 80, 30e-15, 1 / 50
+    s = np.empty((frequency.size, 3, 3), dtype=complex)
+    for i, f in enumerate(frequency):
+        y = np.array([[1 / rin + 1 / rf, -1 / rf, 0],
+                      [gm1 - 1 / rf, 1 / rp + 1 / rf + 1 / rx, -1 / rx],
+                      [-gm2, -1 / rx, 1 / rn + 1 / rx + 2j * np.pi * f * cn]])
+        s[i] = (y0 * np.eye(3) - y) @ np.linalg.inv(y0 * np.eye(3) + y)
+    return s
+
+
+def test_balun_ngspice_three_port(tmp_path):
+    deck = CASES / "balun_vccs.sp"
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    values = printed(run_three_port(tmp_path / "balun.txt", tmp_path / "balun.s3p"))
+    network = skrf.Network(str(tmp_path / "balun.s3p"))
+    frequency = network.f
+    expected = balun_vccs_s(frequency)
+    assert np.allclose(network.s, expected, atol=2e-5)
+    assert abs(expected[0, 1, 0]) > 20 * abs(expected[0, 0, 1])
+
+    gain = in_band(frequency, db(abs(mixed_two_port(expected)[:, 1, 0])), 12e9, 24e9)
+    amplitude = in_band(frequency, db(abs(expected[:, 1, 0] / expected[:, 2, 0])), 12e9, 24e9)
+    phase = in_band(frequency, np.degrees(np.angle(-expected[:, 1, 0] / expected[:, 2, 0])),
+                    12e9, 24e9)
+    assert values["s_ds21_min_db"] == pytest.approx(gain.min(), abs=1e-3)
+    assert values["amplitude_imbalance_db"] == pytest.approx(abs(amplitude).max(), abs=1e-3)
+    assert values["phase_imbalance_deg"] == pytest.approx(abs(phase).max(), abs=1e-3)
+    assert values["k_min"] == pytest.approx(rollett_k(mixed_two_port(expected)).min(), abs=1e-3)
+    assert values["b_n_min"] == pytest.approx(stability_b1(side(expected, 2)).min(), abs=1e-3)
+
+
+#---- balun refused input ------------------------------------------------------
+def garbled(edit):
+    """A good balun file with one edit applied to its list of lines."""
+    lines = wrdata_lines(SWEEP, balun(4.0))
+    return "\n".join(edit(lines)) + "\n"
+
+
+def with_field(row, column, text):
+    """Row `row` of the data with field `column` replaced by text."""
+    def edit(lines):
+        fields = lines[row].split()
+        fields[column] = text
+        return lines[:row] + [" ".join(fields)] + lines[row + 1:]
+    return edit
+
+
+GARBLED_THREE_PORT = {
+    "empty":           "",
+    "header_only":     garbled(lambda lines: lines[:1]),
+    "no_header":       garbled(lambda lines: lines[1:]),
+    "names_reordered": garbled(with_field(0, 1, "S_1_2")),
+    "single_names":    garbled(lambda lines: [" frequency " + " ".join(NAMES)] + lines[1:]),
+    "two_port":        garbled(lambda lines: [" ".join(lines[0].split()[:9])] + lines[1:]),
+    "short_row":       garbled(lambda lines: lines[:3] + [lines[3].rsplit(" ", 1)[0]] + lines[4:]),
+    "long_row":        garbled(lambda lines: lines[:3] + [lines[3] + " 0.0"] + lines[4:]),
+    "letter":          garbled(with_field(3, 7, "x")),
+    "not_a_number":    garbled(with_field(3, 7, "nan")),
+    "infinite":        garbled(with_field(3, 7, "inf")),
+    "falling":         garbled(lambda lines: lines[:3] + [lines[4], lines[3]] + lines[5:]),
+    "repeated":        garbled(lambda lines: lines[:4] + lines[3:]),
+    "to_60_ghz":       garbled(lambda lines: lines[:-1]),
+    "from_1_ghz":      garbled(lambda lines: lines[:1] + lines[2:]),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED_THREE_PORT)
+def test_balun_garbled_file_refused(tmp_path, case):
+    raw = tmp_path / "bad.txt"
+    raw.write_text(GARBLED_THREE_PORT[case])
+    with pytest.raises(MeasurementError):
+        balun_figures(raw, tmp_path / "direct.s3p")
+
+    result = run_three_port(raw, tmp_path / "bad.s3p")
+    assert result.returncode == 1
+    assert "error" in result.stderr and "bad.txt" in result.stderr
+    assert result.stdout == ""
+    assert not (tmp_path / "bad.s3p").exists()
+
+
+def test_balun_short_sweep_says_so(tmp_path):
+    raw = write_three_port(tmp_path / "short.txt", SWEEP[:-1], balun(4.0))
+    result = run_three_port(raw, tmp_path / "short.s3p")
+    assert result.returncode == 1
+    assert "does not cover" in result.stderr
+    assert result.stdout == ""
+
+
+def test_balun_dead_output_refused(tmp_path):
+    s = np.array([balun(4.0) for _ in SWEEP])
+    s[3, 2, 0] = 0
+    result = run_three_port(write_three_port(tmp_path / "dead.txt", SWEEP, s),
+                            tmp_path / "dead.s3p")
+    assert result.returncode == 1
+    assert "no transmission" in result.stderr
+    assert result.stdout == ""
+
+
+def test_balun_missing_file_refused(tmp_path):
+    result = run_three_port(tmp_path / "absent.txt", tmp_path / "absent.s3p")
+    assert result.returncode == 1
+    assert "no such file" in result.stderr
+    assert result.stdout == ""
+
+
+def test_balun_touchstone_name_refused(tmp_path):
+    raw = write_three_port(tmp_path / "balun.txt", SWEEP, balun(4.0))
+    result = run_three_port(raw, tmp_path / "balun.s2p")
+    assert result.returncode == 1
+    assert ".s3p" in result.stderr
+    assert result.stdout == ""
+    assert not (tmp_path / "balun.s2p").exists()
+
+
+@pytest.mark.parametrize("arguments", [["--three-port", "balun.txt"],
+                                       ["--touchstone", "balun.s3p", "amp.s2p"],
+                                       ["amp.s2p", "--three-port", "balun.txt",
+                                        "--touchstone", "balun.s3p"],
+                                       []])
+def test_balun_options_refused(arguments):
+    result = subprocess.run([sys.executable, "-m", "measure.sparams", *arguments],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""

@@ -1,0 +1,92 @@
+*===============================================================================
+* core_diff.sp  Input stage and active-balun output stage
+*===============================================================================
+
+.subckt core_diff lb e1 c1 s1 e2p e2n tail c2p c2n s2 rfoutp rfoutn bias1 bias2
++ casc vdda vss
+
+*---- input stage ----------------------------------------------------------------
+XCin   lb    b1    cap_cmim  w=28u l=28u          ; 1.2 pF, input DC block
+XRB1   bias1 b1    vss  rppd  w=1u l=7.5u         ; 2 kohm base feed
+XQ1a   m1    b1    e1   vss  npn13G2  Nx=10       ; 1.5 mA each, 3 mA stage
+XQ1b   m1    b1    e1   vss  npn13G2  Nx=10
+XQ2a   c1    cb1   m1   vss  npn13G2  Nx=10       ; cascode
+XQ2b   c1    cb1   m1   vss  npn13G2  Nx=10
+XRf1   c1    f1    vss  rppd  w=2u l=3.5u         ; 490 ohm shunt feedback
+XCf1   f1    b1    cap_cmim  w=15u l=15u          ; 0.35 pF, as in the single-ended core
+XRL1   c1    s1    vss  rppd  w=2u l=2.1u         ; 300 ohm, sets the peak's Q
+
+*---- interstage -----------------------------------------------------------------
+XCc    c1    b2p   cap_cmim  w=26u l=26u          ; 1 pF coupling
+
+*---- balun, p side --------------------------------------------------------------
+XRB2p  bias2 b2p   vss  rppd  w=1u l=4.9u         ; 1.333 kohm base feed
+XQ3pa  m2p   b2p   e2p  vss  npn13G2  Nx=10       ; 1.5 mA each, 4.5 mA a side
+XQ3pb  m2p   b2p   e2p  vss  npn13G2  Nx=10
+XQ3pc  m2p   b2p   e2p  vss  npn13G2  Nx=10
+XQ4pa  c2p   cb2   m2p  vss  npn13G2  Nx=10       ; cascode
+XQ4pb  c2p   cb2   m2p  vss  npn13G2  Nx=10
+XQ4pc  c2p   cb2   m2p  vss  npn13G2  Nx=10
+XRf2p  c2p   f2p   vss  rppd  w=2u l=3.97u        ; 550 ohm shunt feedback
+XCf2p  f2p   b2p   cap_cmim  w=26u l=26u          ; 1 pF feedback DC block
+XRL2p  c2p   s2    vss  rppd  w=2u l=2u           ; 295 ohm, sets the peak's Q
+XCoutp c2p   rfoutp cap_cmim  w=36u l=36u         ; 2 pF output DC block
+
+*---- balun, n side --------------------------------------------------------------
+* The n side's base is held at AC ground, so its feedback resistor is a plain
+* load on c2n. It is shorter than the p side's, because the p side's output
+* resistance is lowered by its feedback and the two outputs must match.
+XRB2n  bias2 b2n   vss  rppd  w=1u l=4.9u         ; 1.333 kohm base feed
+XCbn   b2n   vss   cap_cmim  w=58u l=58u          ; 5 pF, AC ground of the n bases
+XQ3na  m2n   b2n   e2n  vss  npn13G2  Nx=10
+XQ3nb  m2n   b2n   e2n  vss  npn13G2  Nx=10
+XQ3nc  m2n   b2n   e2n  vss  npn13G2  Nx=10
+XQ4na  c2n   cb2   m2n  vss  npn13G2  Nx=10
+XQ4nb  c2n   cb2   m2n  vss  npn13G2  Nx=10
+XQ4nc  c2n   cb2   m2n  vss  npn13G2  Nx=10
+XRf2n  c2n   f2n   vss  rppd  w=2u l=6.67u        ; 900 ohm
+XCf2n  f2n   b2n   cap_cmim  w=26u l=26u
+XRL2n  c2n   s2    vss  rppd  w=2u l=2.66u        ; 380 ohm
+XCoutn c2n   rfoutn cap_cmim  w=36u l=36u
+
+*---- tail -------------------------------------------------------------------------
+* The tail capacitor tunes L_T near 20 GHz, so the tail stays high above the
+* band's top and the coil stays small enough for its DC drop.
+XCt    tail  vss   cap_cmim  w=7.5u l=7.5u        ; 85 fF
+
+*---- cascode bases ----------------------------------------------------------------
+XRcb1  casc  cb1   vss  rppd  w=1u l=0.5u         ; 200 ohm, isolates the stages
+XCcb1s cb1   s1    cap_cmim  w=32.6u l=32.6u      ; 1.6 pF
+XCcb1g cb1   vss   cap_cmim  w=16.3u l=16.3u      ; 0.4 pF
+XRcb2  casc  cb2   vss  rppd  w=1u l=0.5u         ; both sides' cascodes
+XCcb2s cb2   s2    cap_cmim  w=32.6u l=32.6u
+XCcb2g cb2   vss   cap_cmim  w=16.3u l=16.3u
+
+*---- stage supplies ---------------------------------------------------------------
+* Each balun side has its own 63 ohm resistor and pair of capacitors on the
+* shared s2, so each resistor carries the single-ended stage's 4.5 mA.
+XRs1   vdda  s1    vss  rsil  w=4u l=25u          ; 46 ohm, 0.14 V
+XCs1a  s1    vss   cap_cmim  w=58u l=58u          ; 5 pF
+XCs1b  s1    vss   cap_cmim  w=58u l=58u
+XRs2p  vdda  s2    vss  rsil  w=4u l=35u          ; 63 ohm, 0.28 V
+XCs2pa s2    vss   cap_cmim  w=58u l=58u
+XCs2pb s2    vss   cap_cmim  w=58u l=58u
+XRs2n  vdda  s2    vss  rsil  w=4u l=35u
+XCs2na s2    vss   cap_cmim  w=58u l=58u
+XCs2nb s2    vss   cap_cmim  w=58u l=58u
+
+*---- estimated wire loads -----------------------------------------------------------
+* Taken from the drawn single-ended core's extraction of the matching nets.
+Cwb1   b1    vss   25f
+Cwc1   c1    vss   15f
+Cwe1   e1    vss   12f
+Cwb2p  b2p   vss   23f
+Cwc2p  c2p   vss   19f
+Cwe2p  e2p   vss   18f
+Cwb2n  b2n   vss   23f
+Cwc2n  c2n   vss   19f
+Cwe2n  e2n   vss   18f
+Cwt    tail  vss   20f
+Cwm2p  m2p   c2p   8f
+Cwm2n  m2n   c2n   8f
+.ends core_diff
