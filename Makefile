@@ -2,21 +2,30 @@
 # Makefile  Build, benches and sign-off of bigbandlna
 # =============================================================================
 
-CONFIG  := signoff/bigbandlna.toml
-CORNERS := tt slow slow_cold fast
-CORNER  ?= tt
+VARIANTS := single diff
+VARIANT  ?= single
+CORNERS  := tt slow slow_cold fast
+CORNER   ?= tt
 TEMP    ?=
 JOBS    ?= $(shell nproc)
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
-BENCHES := stagger sp nf wake stress pd power startup loop tone supply_step model
+BENCHES := stagger sp nf wake stress pd power startup loop tone supply_step model two_tone
+
+# Each variant has its own configuration and benches; the differential
+# version runs only what its output stage changes.
+CONFIG_single  := signoff/bigbandlna.toml
+CONFIG_diff    := signoff/bigbandlna_diff.toml
+BENCHES_single := stagger sp nf wake stress pd power startup loop tone supply_step model
+BENCHES_diff   := sp nf two_tone wake pd power startup loop
+CONFIG         := $(CONFIG_$(VARIANT))
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS     := build/layout/core.gds
 OSDI    := build/model/bigbandlna.osdi
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv cosim cells osdi timer-test test check signoff corner $(BENCHES) crossings selfheat model-records wake-phases flow layout drc lvs pex plot datasheet clean
+.PHONY: all build venv cosim cells osdi timer-test test check signoff corner variant $(BENCHES) crossings selfheat model-records wake-phases flow layout drc lvs pex plot datasheet clean
 
 all: build
 
@@ -54,8 +63,15 @@ corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2 ;; esac
 
-$(BENCHES): corner build
-	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) -j $(JOBS) --out build/sim/$@
+variant:
+	@case " $(VARIANTS) " in *" $(VARIANT) "*) ;; \
+	  *) echo "unknown variant '$(VARIANT)'; the variants are: $(VARIANTS)" >&2; exit 2 ;; esac
+
+$(BENCHES): corner variant
+	@case " $(BENCHES_$(VARIANT)) " in *" $@ "*) ;; \
+	  *) echo "the $(VARIANT) variant has no bench '$@'; its benches are: $(BENCHES_$(VARIANT))" >&2; exit 2 ;; esac
+	$(MAKE) build
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) -j $(JOBS) --out build/sim/$(VARIANT)/$@
 
 # ---- records outside CI -------------------------------------------------------
 # The records configuration sits below signoff/, so the sign-off loop skips it.

@@ -30,12 +30,12 @@ Xboostp    vss boost_hv boost_hv_b blinep filtp twinp booster_pair
 *---- signal path ---------------------------------------------------------------
 Xcore      lb e1 c1 s1 e2p e2n tail c2p c2n s2 rfoutp rfoutn filt1 filtp casc vdda vss
 +          core_diff
-XLB        rfin lb   coil l=420p
+XLB        rfin lb   coil l=360p
 XLE1       e1   vss  coil l=80p
 XLC1       c1   s1   coil l=350p
 XLE2p      e2p  tail coil l=185p
 XLE2n      e2n  tail coil l=185p
 XLT        tail vss  coil l=1.3n
-XLC2p      c2p  s2   coil l=850p
-XLC2n      c2n  s2   coil l=950p
+XLC2p      c2p  s2   coil l=1n
+XLC2n      c2n  s2   coil l=1.1n
 .ends bigbandlna_diff

@@ -29,13 +29,14 @@ XQ4pb  c2p   cb2   m2p  vss  npn13G2  Nx=10
 XQ4pc  c2p   cb2   m2p  vss  npn13G2  Nx=10
 XRf2p  c2p   f2p   vss  rppd  w=2u l=3.97u        ; 550 ohm shunt feedback
 XCf2p  f2p   b2p   cap_cmim  w=26u l=26u          ; 1 pF feedback DC block
-XRL2p  c2p   s2    vss  rppd  w=2u l=2u           ; 295 ohm, sets the peak's Q
+XRL2p  c2p   s2    vss  rppd  w=2u l=2.66u        ; 380 ohm, sets the peak's Q
 XCoutp c2p   rfoutp cap_cmim  w=36u l=36u         ; 2 pF output DC block
 
 *---- balun, n side --------------------------------------------------------------
 * The n side's base is held at AC ground, so its feedback resistor is a plain
-* load on c2n. It is shorter than the p side's, because the p side's output
-* resistance is lowered by its feedback and the two outputs must match.
+* load on c2n. Q3p's base-collector capacitance adds current from the driven
+* base to the p side alone, 0.5 dB at 12 GHz rising to 2.7 dB at 24 GHz, so
+* the n side is loaded less and its coil is larger (L_C2n 1.1 nH).
 XRB2n  bias2 b2n   vss  rppd  w=1u l=4.9u         ; 1.333 kohm base feed
 XCbn   b2n   vss   cap_cmim  w=58u l=58u          ; 5 pF, AC ground of the n bases
 XQ3na  m2n   b2n   e2n  vss  npn13G2  Nx=10
@@ -46,13 +47,15 @@ XQ4nb  c2n   cb2   m2n  vss  npn13G2  Nx=10
 XQ4nc  c2n   cb2   m2n  vss  npn13G2  Nx=10
 XRf2n  c2n   f2n   vss  rppd  w=2u l=6.67u        ; 900 ohm
 XCf2n  f2n   b2n   cap_cmim  w=26u l=26u
-XRL2n  c2n   s2    vss  rppd  w=2u l=2.66u        ; 380 ohm
+XRL2n  c2n   s2    vss  rppd  w=2u l=3.43u        ; 480 ohm
 XCoutn c2n   rfoutn cap_cmim  w=36u l=36u
 
 *---- tail -------------------------------------------------------------------------
-* The tail capacitor tunes L_T near 20 GHz, so the tail stays high above the
-* band's top and the coil stays small enough for its DC drop.
-XCt    tail  vss   cap_cmim  w=7.5u l=7.5u        ; 85 fF
+* The tail capacitor puts the tail's resonance with L_T near 13.5 GHz. Above
+* it the tail is capacitive, so the n side's share of the signal current
+* rises towards 24 GHz and cancels the rise of Q3p's feedthrough. Tuned near
+* 20 GHz, as first drawn, the amplitude imbalance reached 2 dB at 24 GHz.
+XCt    tail  vss   cap_cmim  w=7.5u l=7.5u        ; 85 fF, 420 and 90 ohm at 12 and 24 GHz
 
 *---- cascode bases ----------------------------------------------------------------
 XRcb1  casc  cb1   vss  rppd  w=1u l=0.5u         ; 200 ohm, isolates the stages

@@ -24,3 +24,22 @@ def test_unknown_corner_stops_with_the_list():
 def test_known_corner_passes_the_check():
     done = run_make("corner", "CORNER=slow_cold")
     assert done.returncode == 0, done.stderr
+
+
+def test_unknown_variant_stops_with_the_list():
+    done = run_make("sp", "VARIANT=nokit")
+    assert done.returncode != 0
+    assert "unknown variant 'nokit'" in done.stderr
+    assert done.stderr.split("variants are:")[1].splitlines()[0].split() == ["single", "diff"]
+
+
+def test_bench_outside_the_variant_stops_with_its_benches():
+    done = run_make("stress", "VARIANT=diff")
+    assert done.returncode != 0
+    assert "the diff variant has no bench 'stress'" in done.stderr
+    assert "two_tone" in done.stderr.split("its benches are:")[1].splitlines()[0].split()
+
+
+def test_known_variant_passes_the_check():
+    done = run_make("variant", "VARIANT=diff")
+    assert done.returncode == 0, done.stderr
