@@ -21,5 +21,15 @@ sp dec 100 0.1e9 100e9
 set wr_singlescale
 set wr_vecnames
 wrdata bigbandlna_diff_sp.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
+
+*---- tail impedance -----------------------------------------------------------------
+* Both emitter coils feed the tail, so their summed current is what flows
+* into L_T and the tail's capacitance, and the ratio is the tail impedance.
+ac lin 13 12e9 24e9
+let z_tail = mag(v(xdut.tail)/(i(l.xdut.xle2p.l1) + i(l.xdut.xle2n.l1)))
+let z_tail_12_ohm = z_tail[0]
+let z_tail_24_ohm = z_tail[12]
+echo "z_tail_12_ohm = $&z_tail_12_ohm"
+echo "z_tail_24_ohm = $&z_tail_24_ohm"
 .endc
 .end
