@@ -23,7 +23,11 @@ XQref   refc   refb   refe   vss   npn13G2  Nx=1              ; 150 uA, RF densi
 XRre    refe   vss    vss    rppd  w=1u   l=2.17u             ; 630 ohm, 30 x (R_LE2 + 2 R_LT)
 XRtb    twinp  refb   vss    rppd  w=1u   l=14.377u  b=9      ; 39.9 kohm, 30 x R_B2
 XRtf    blinep twinp  vss    rppd  w=1u   l=14.377u  b=9      ; 39.9 kohm, 60 x R_F, both sides
-XCc     irefp  vss    cap_cmim     w=17u  l=17u               ; 0.44 pF, dominant pole
+* The dominant-pole capacitor returns to vdda, so the vdda ramp carries irefp
+* and the helper up with it while the copy current is still missing. Returned
+* to vss, it left the helper off for 10 ns with vdda up, at 1.65 V
+* collector-emitter, and Q3n at 1.50 V.
+XCc     irefp  vdda   cap_cmim     w=17u  l=17u               ; 0.44 pF, dominant pole
 XCbyp   blinep refb   cap_cmim     w=7u   l=7u                ; 75 fF
 
 *---- helper -----------------------------------------------------------------------

@@ -38,7 +38,7 @@ XCoutp c2p   rfoutp cap_cmim  w=36u l=36u         ; 2 pF output DC block
 * base to the p side alone, 0.5 dB at 12 GHz rising to 2.7 dB at 24 GHz, so
 * the n side is loaded less and its coil is larger (L_C2n 1.1 nH).
 XRB2n  bias2 b2n   vss  rppd  w=1u l=4.9u         ; 1.333 kohm base feed
-XCbn   b2n   vss   cap_cmim  w=58u l=58u          ; 5 pF, AC ground of the n bases
+XCbn   b2n   vss   cap_cmim  w=36u l=36u          ; 2 pF, AC ground of the n bases, 2.7 ns behind R_B2n
 XQ3na  m2n   b2n   e2n  vss  npn13G2  Nx=10
 XQ3nb  m2n   b2n   e2n  vss  npn13G2  Nx=10
 XQ3nc  m2n   b2n   e2n  vss  npn13G2  Nx=10
