@@ -106,7 +106,10 @@ the corner named.
    With the 5 ns vdda ramp, the stress bench at fast and -40 C put XQcm at
    1.52 V, 8 ns after en, while the copy was still off: its collector
    followed the mirror gate, which the PMOS gate capacitance carried up with
-   vdda. The copy's bleed is now 50 kohm, and XQcm reaches 1.30 V.
+   vdda. The copy's bleed is now 25.6 kohm, and XQcm reaches 1.30 V. The
+   bleed was written as 50 kohm in bias.sp and here until the differential
+   version's copy was sized (10.1); the length of 18.88 um with four bends
+   gives 25.6 kohm, which every run since has simulated.
 
 1.13 A switched vdd feed of the helper slowed the wake-up
    To remove the helper's saturation while vdda ramps, its collector diode
@@ -478,3 +481,61 @@ core.
    63 ohm in both (0.68 to 0.84 dB), and now has 46 ohm in Rs1 and 63 ohm in
    Rs2 with a 0.35 pF Cf1 (1.14), at a cost of 0.14 and 0.28 V of collector
    headroom and about 0.4 dB of two-tone IIP3 (7.6).
+
+10 Differential version
+=======================
+
+Runs in this section are ``signoff sim signoff/bigbandlna_diff.toml BENCH``
+on the schematic at the corner named.
+
+10.1 The pair ran 17 % above 4.5 mA
+   The pair's reference copies the current of the cascode-base generator's
+   diode XMp1 through XMp3. With XMp3 the size of XMp1 each balun side ran at
+   5.28 mA at tt (sp, op), because XMp1 carries the copy XQcm's 150 uA and
+   also the copy's 25.6 kohm bleed, 176.7 uA in all. XMp3 now has ten of the
+   twelve fingers, and the sides run at 4.42 mA at tt and 4.28 to 4.57 mA
+   over the corners at -40 and 85 C (startup).
+
+10.2 Amplitude imbalance of 2 dB with the tail tuned near 20 GHz
+   With L_T of 1.3 nH tuned near 20 GHz by a 30 fF capacitor, and both sides
+   loaded alike, S21 stood 1.26 dB above S31 at 12 GHz and 2.05 dB at
+   24 GHz (sp, tt). The emitter currents of the two sides differed by only
+   +0.78 to -0.62 dB, as the tail's impedance sets, but the current into
+   Q3p's cascode was 1.9 to 2.4 dB above Q3n's: the driven base feeds its
+   own collector through Q3p's base-collector capacitance, which the
+   grounded base of Q3n does not, and that current rises with frequency.
+   An RC from the n bases to ground (60 to 200 ohm) made the gain worse by
+   1.2 to 2 dB. The tail capacitor is now 85 fF, which moves the tail's
+   resonance to about 13.5 GHz. Above it the tail is capacitive and the
+   n side's share of the signal current rises towards 24 GHz. The n side is
+   also loaded
+   less (Rf2n 900 ohm, RL2n 480 ohm) with a larger coil (L_C2n 1.1 nH
+   against 1 nH). The amplitude imbalance is now 0.36 dB at tt and 0.50 dB
+   at worst (slow). The tail's impedance is 422 and 92 ohm at 12 and 24 GHz
+   at tt, under the 160 ohm first budgeted at 24 GHz.
+
+10.3 Differential gain of 12.0 dB at 12 GHz
+   With the single-ended stage's L_C2 of 580 pH, RL2 of 295 ohm and Rf2 of
+   400 ohm the lowest S_ds21 was 12.04 dB at 12 GHz at tt (sp), so slow
+   would have missed the 12 dB row. The balun's collector coils are now
+   1 nH and 1.1 nH, RL2p 380 ohm and Rf2p 550 ohm, for 13.70 dB at tt and
+   12.52 dB at slow. A tenth more pair current (XMp3 of eleven fingers)
+   added 0.17 dB at slow and was not kept.
+
+10.4 S11 of -6.8 dB at fast
+   The pair loads the input stage less than the single-ended output stage,
+   so with L_B of 420 pH S11 reached -6.79 dB at 24 GHz at fast (sp). L_B of
+   the differential top is now 360 pH, for -7.93 dB at fast. A smaller L_C1
+   of 300 pH also helped S11 but cost 1.4 dB of gain at slow.
+
+10.5 The pair's helper at 1.65 V while its reference was still off
+   The pair's reference current comes from the generator, which needs the
+   bias line first, so it arrived about 15 ns after en, when vdda was up.
+   Until then the pair's helper held vdda less one V_BE on its collector
+   with its emitter near vss: 1.65 V at tt and 85 C, and Q3n reached
+   1.50 V because the pair carried no current while casc was precharged
+   (wake, tt). The n bases also settled slowly, behind 1.333 kohm on a 5 pF
+   capacitor. The pair's dominant-pole capacitor now returns to vdda, so the
+   ramp carries irefp and the helper up with vdda, and the n bases' capacitor
+   is 2 pF: the helper reaches 0.92 V and the n bases settle by 30 ns.
+
