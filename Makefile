@@ -163,16 +163,21 @@ plot: layout
 	$(PYTHON_EXE) layout/plot_core.py $(GDS) doc/core_layout.png
 
 # ---- datasheet ------------------------------------------------------------------
-# The figures come from the last sign-off run, which is made first when
-# missing. DATASHEET_RUN names that run; set it by hand when the run is older
-# than the checkout.
-SIGNOFF_RUN   := build/signoff/bigbandlna
-DATASHEET_RUN ?= make signoff at $(shell git describe --always --dirty)
+# The figures come from the last sign-off runs of both variants, which are
+# made first when either is missing. DATASHEET_RUN and DIFF_DATASHEET_RUN name
+# those runs; set them by hand when a run is older than the checkout.
+SIGNOFF_RUN        := build/signoff/bigbandlna
+DIFF_RUN           := build/signoff/bigbandlna_diff
+DIFF_NETLIST       := circuit/bigbandlna_diff.sp
+DATASHEET_RUN      ?= make signoff at $(shell git describe --always --dirty)
+DIFF_DATASHEET_RUN ?= $(DATASHEET_RUN)
 
 datasheet: venv
-	@test -f $(SIGNOFF_RUN)/spec/values.csv || $(MAKE) signoff
-	$(PYTHON) -m measure.plots $(SIGNOFF_RUN) --out doc
-	$(PYTHON) -m measure.datasheet $(SIGNOFF_RUN) --run "$(DATASHEET_RUN)" --out doc/datasheet.md
+	@test -f $(SIGNOFF_RUN)/spec/values.csv && test -f $(DIFF_RUN)/spec/values.csv || $(MAKE) signoff
+	$(PYTHON) -m measure.plots $(SIGNOFF_RUN) --out doc --diff-run $(DIFF_RUN) --diff-config $(CONFIG_diff)
+	$(PYTHON) -m measure.datasheet $(SIGNOFF_RUN) --run "$(DATASHEET_RUN)" \
+	  --diff-run $(DIFF_RUN) --diff-config $(CONFIG_diff) --diff-netlist $(DIFF_NETLIST) \
+	  --diff-run-text "$(DIFF_DATASHEET_RUN)" --out doc/datasheet.md
 
 # ---- tests and sign-off ---------------------------------------------------------
 test: venv

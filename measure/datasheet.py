@@ -4,6 +4,10 @@
 """Writes the datasheet of bigbandlna from a sign-off run folder.
 
     python3 -m measure.datasheet RUN_FOLDER --run "TEXT" --out doc/datasheet.md
+        [--diff-run DIFF_FOLDER --diff-run-text "TEXT"]
+
+With --diff-run, the differential version gets its own section from the
+sign-off run of its configuration.
 """
 
 import argparse
@@ -18,9 +22,12 @@ import tomllib
 from measure.common import MeasurementError, read_values
 
 #---- inputs -------------------------------------------------------------------
-CONFIG  = "signoff/bigbandlna.toml"
-NETLIST = "circuit/bigbandlna.sp"
-TOP     = "bigbandlna"
+CONFIG       = "signoff/bigbandlna.toml"
+NETLIST      = "circuit/bigbandlna.sp"
+TOP          = "bigbandlna"
+DIFF_CONFIG  = "signoff/bigbandlna_diff.toml"
+DIFF_NETLIST = "circuit/bigbandlna_diff.sp"
+DIFF_TOP     = "bigbandlna_diff"
 
 EXTRACTED      = "* core, extracted by Magic"
 
@@ -45,6 +52,17 @@ PINS = [
     ("boost", "input",  "vddl", "Booster pulse from the booster timer, high for 50 to 55 ns after en rises"),
 ]
 
+# The differential version shares every pin but the output.
+SHARED_PINS = {row[0]: row for row in PINS}
+DIFF_PINS = [
+    SHARED_PINS["rfin"],
+    ("rfoutp", "output", "RF", "Output of the balun's driven side into the mixer's differential input "
+                               "(50 ohm in parallel with 50 fF), DC-blocked on chip"),
+    ("rfoutn", "output", "RF", "Output of the balun's common-base side, in antiphase with rfoutp "
+                               "(50 ohm in parallel with 50 fF), DC-blocked on chip"),
+    *[SHARED_PINS[pin] for pin in ("vdd", "vddl", "vss", "iref", "en", "boost")],
+]
+
 #---- block diagram ------------------------------------------------------------
 # The coil values are filled in from the netlist, and every block of the
 # netlist must be named here.
@@ -57,6 +75,25 @@ DIAGRAM = """\
                                                                     |
  rfin -> L_B {XLB:<6} -> core stage 1 (Q1, Q2) ------> core stage 2 (Q3, Q4) -> rfout
                      {first:<30}{second}"""
+
+DIFF_DIAGRAM_BLOCKS = {"level_shifter", "sg13g2_buf_2", "power_switch", "bias", "bias_pair", "booster",
+                       "booster_pair", "core_diff", "coil"}
+DIFF_DIAGRAM_COILS  = ["XLB", "XLE1", "XLC1", "XLE2p", "XLE2n", "XLT", "XLC2p", "XLC2n"]
+DIFF_DIAGRAM = """\
+ en --------------> level_shifter -------> power_switch ----> vdda
+ boost -> sg13g2_buf_2 -> level_shifter -> booster, booster_pair
+ iref ------------------------------------> bias -----------> filt1, casc
+                                            | pgate
+                                            v
+                                            bias_pair ------> filtp
+                                                              |
+ rfin -> L_B {XLB:<6} -> core stage 1 (Q1, Q2) ------> balun p side (Q3p, Q4p) -> rfoutp
+                     {first:<32}{p_side}
+                                                     |
+                                                     tail, {tail} to vss
+                                                     |
+                                                     balun n side (Q3n, Q4n) -> rfoutn
+                                                     {n_side}"""
 
 #---- plots --------------------------------------------------------------------
 PLOTS = [
@@ -79,6 +116,15 @@ PLOTS = [
     ("core_layout.png", "Core layout",
      "The drawn core, whose extraction every transistor bench simulates."),
 ]
+
+DIFF_PLOTS = [
+    ("sparams_diff.png", "Differential S-parameters",
+     "S21 and S31 to the two outputs, the mixed-mode gain S_ds21 and S11 at every corner, with the band "
+     "shaded and the limits of gain and input match. The lower panel gives the amplitude and phase "
+     "imbalance between the outputs across the band, against their limits."),
+]
+
+TAIL_LINE = re.compile(r"^z_tail_(12|24)_ohm\s*=\s*(\S+)$")
 
 
 #---- configuration ------------------------------------------------------------
@@ -270,21 +316,35 @@ def spice_henry(text):
     return f"{match.group(1)} {scale[match.group(2)]}" if match else text
 
 
-def block_diagram(path):
-    ports, instances = read_top(path)
-    if ports != [pin for pin, *_ in PINS]:
+def diagram_coils(path, top, pins, drawn_blocks, drawn_coils):
+    """Coil values of a top-level netlist whose pins and blocks match its diagram."""
+    ports, instances = read_top(path, top)
+    if ports != [pin for pin, *_ in pins]:
         raise MeasurementError(
             f"{path}: ports {' '.join(ports)} differ from the datasheet's pins "
-            f"{' '.join(pin for pin, *_ in PINS)}")
+            f"{' '.join(pin for pin, *_ in pins)}")
 
     blocks = {block for _, block, _ in instances}
-    if blocks != DIAGRAM_BLOCKS:
+    if blocks != drawn_blocks:
         raise MeasurementError(
-            f"{path}: blocks {', '.join(sorted(blocks ^ DIAGRAM_BLOCKS))} differ from the block diagram")
+            f"{path}: blocks {', '.join(sorted(blocks ^ drawn_blocks))} differ from the block diagram")
     coils = {name: parameters.get("l") for name, block, parameters in instances if block == "coil"}
-    if set(coils) != set(DIAGRAM_COILS) or None in coils.values():
+    if set(coils) != set(drawn_coils) or None in coils.values():
         raise MeasurementError(f"{path}: coils {', '.join(sorted(coils))} differ from the block diagram")
-    henry = {name: spice_henry(value) for name, value in coils.items()}
+    return {name: spice_henry(value) for name, value in coils.items()}
+
+
+def differential_block_diagram(path):
+    henry = diagram_coils(path, DIFF_TOP, DIFF_PINS, DIFF_DIAGRAM_BLOCKS, DIFF_DIAGRAM_COILS)
+    return DIFF_DIAGRAM.format(XLB=henry["XLB"],
+                               first=f"L_E1 {henry['XLE1']}, L_C1 {henry['XLC1']}",
+                               p_side=f"L_E2p {henry['XLE2p']}, L_C2p {henry['XLC2p']}",
+                               tail=f"L_T {henry['XLT']}",
+                               n_side=f"L_E2n {henry['XLE2n']}, L_C2n {henry['XLC2n']}")
+
+
+def block_diagram(path):
+    henry = diagram_coils(path, TOP, PINS, DIAGRAM_BLOCKS, DIAGRAM_COILS)
     return DIAGRAM.format(XLB=henry["XLB"],
                           first=f"L_E1 {henry['XLE1']}, L_C1 {henry['XLC1']}",
                           second=f"L_E2 {henry['XLE2']}, L_C2 {henry['XLC2']}")
@@ -468,6 +528,43 @@ def model_parameters(run, configuration, entries):
     return wheres, [(name, unit, values) for name, (unit, values) in table.items()]
 
 
+def tail_impedance(run, corners):
+    """(corner, ohm at 12 GHz, ohm at 24 GHz) from the sp bench's log at each corner."""
+    result = []
+    for corner in corners:
+        log = pathlib.Path(run) / "spec" / "sp" / run_folder(corner) / "run.log"
+        try:
+            lines = log.read_text(errors="replace").splitlines()
+        except FileNotFoundError:
+            raise MeasurementError(f"{log}: no such file") from None
+        except OSError as error:
+            raise MeasurementError(f"{log}: cannot be read ({error})") from None
+
+        printed = {}
+        for line in lines:
+            match = TAIL_LINE.match(line.strip())
+            if not match:
+                continue
+            if match.group(1) in printed:
+                raise MeasurementError(f"{log}: z_tail_{match.group(1)}_ohm printed twice")
+            printed[match.group(1)] = match.group(2)
+
+        values = []
+        for band_edge in ("12", "24"):
+            name = f"z_tail_{band_edge}_ohm"
+            if band_edge not in printed:
+                raise MeasurementError(f"{log}: no line '{name} = value'")
+            try:
+                value = float(printed[band_edge])
+            except ValueError:
+                raise MeasurementError(f"{log}: {name} is not numeric") from None
+            if not math.isfinite(value) or value <= 0:
+                raise MeasurementError(f"{log}: {name} is not a positive finite value")
+            values.append(value)
+        result.append((corner, *values))
+    return result
+
+
 #---- markdown -----------------------------------------------------------------
 def cell(text):
     return str(text).replace("|", "\\|")
@@ -479,7 +576,116 @@ def markdown_table(header, rows):
     return lines
 
 
-def datasheet(run, run_text, configuration, netlist, out_folder):
+def conditions_table(corners):
+    """Operating conditions of a configuration's corners, with the note on typical models."""
+    params = []
+    for corner in corners:
+        params += [key for key in corner.get("params", {}) if key not in params]
+    lines = markdown_table(
+        ["Corner", "Process", "vdd", *params, "Temperature", "Resistors", "Capacitors", "HBT"],
+        [[corner["name"], corner.get("process", ""), f"{corner['vdd']:g}",
+          *[f"{corner.get('params', {}).get(key, '')}" for key in params],
+          f"{corner['temp']:g}",
+          *[corner.get(kind, "typical") for kind in ("res", "cap", "hbt")]] for corner in corners])
+    if any(kind not in corner for corner in corners for kind in ("res", "cap", "hbt")):
+        lines += ["",
+                  "A corner that names no resistor, capacitor or HBT corner uses the kit's "
+                  "typical models of them."]
+    return lines
+
+
+def characteristics_table(rows):
+    return markdown_table(
+        ["Row", "Parameter", "Limit", "tt", "Worst, at", "Source", "Run at", "Status"],
+        [[f"`{row['name']}`", row["about"], row["limit"], row["typical"], row["worst"],
+          row["source"], row["corners"], row["status"]] for row in rows])
+
+
+def missing_plots(out_folder, plots):
+    missing = [name for name, _, _ in plots if not (pathlib.Path(out_folder) / name).is_file()]
+    if missing:
+        raise MeasurementError(
+            f"{out_folder}: plots {', '.join(missing)} are missing; run measure.plots first")
+
+
+def differential_section(section, differential, corners, out_folder):
+    """Lines of the differential version's section and the verdict of its run."""
+    run = pathlib.Path(differential["run"])
+    if not run.is_dir():
+        raise MeasurementError(f"{run}: no such run folder")
+
+    configuration = differential["configuration"]
+    entries = read_entries(run / "spec" / "values.csv", configuration)
+    verdict = read_verdict(run / "report.json")
+    rows = characteristics(run, configuration, entries)
+    diagram = differential_block_diagram(differential["netlist"])
+    tail = tail_impedance(run, [corner["name"] for corner in configuration["corners"]])
+    missing_plots(out_folder, DIFF_PLOTS)
+
+    lines = [f"## {section} Differential version",
+             "",
+             "bigbandlna_diff is the differential version of the amplifier, for a mixer with a "
+             "differential input. It keeps the input stage, bias, booster, power switch, level "
+             "shifters and booster timer of bigbandlna, and an active balun replaces the output "
+             "stage. The balun's p side, the cascode Q3p and Q4p, is driven from the input stage. "
+             "The n side, the cascode Q3n and Q4n, has its bases at AC ground. The emitters of both "
+             "sides are joined through L_E2p and L_E2n at a tail node, which returns to vss through "
+             "L_T, so the signal current of the p side drives the emitter of the n side and leaves "
+             "its collector in antiphase. The outputs rfoutp and rfoutn each drive 50 ohm in "
+             "parallel with 50 fF, a differential load of 100 ohm. The pair has a reference leg of "
+             "its own (bias_pair), fed from the current generator of the shared bias, so no pin is "
+             "added. Its booster (booster_pair) shorts the pair's noise filter during the boost "
+             "pulse, as the shared booster does for the input stage.",
+             ""]
+    if configuration["corners"] == corners:
+        lines += ["The differential version is specified at the corners of section 4."]
+    else:
+        lines += ["The differential version is specified at the corners of the next table.", ""]
+        lines += conditions_table(configuration["corners"])
+
+    lines += ["",
+              f"### {section}.1 Block diagram",
+              "",
+              "The diagram shows the blocks of the differential top-level netlist in the same way "
+              "as section 2.",
+              "",
+              "```",
+              diagram,
+              "```",
+              "",
+              f"### {section}.2 Pins",
+              "",
+              "The pins of the differential version are listed in the next table.",
+              ""]
+    lines += markdown_table(["Pin", "Direction", "Domain", "Function"], DIFF_PINS)
+
+    lines += ["",
+              f"### {section}.3 Electrical characteristics",
+              "",
+              "Every row of the differential version's specification is given in the next table, "
+              "with the columns of section 5.",
+              ""]
+    lines += characteristics_table(rows)
+
+    lines += ["",
+              f"### {section}.4 Tail impedance",
+              "",
+              "The impedance of the tail node, its voltage over the summed current of L_E2p and "
+              "L_E2n, is given in the next table at both band edges. The sp bench prints it at "
+              "every corner. The higher it is against the emitter impedance of the n side, the "
+              "closer the two sides' signal currents are to equal and opposite.",
+              ""]
+    lines += markdown_table(["Corner", "12 GHz, ohm", "24 GHz, ohm"],
+                            [[corner, number(low), number(high)] for corner, low, high in tail])
+
+    lines += ["", f"### {section}.5 Plots", ""]
+    for name, title, sentence in DIFF_PLOTS:
+        lines += [sentence, "", f"![{title}]({name})", ""]
+    return lines, verdict
+
+
+def datasheet(run, run_text, configuration, netlist, out_folder, differential=None):
+    """The datasheet's text; differential holds run, run_text, configuration and netlist."""
     run = pathlib.Path(run)
     if not run.is_dir():
         raise MeasurementError(f"{run}: no such run folder")
@@ -490,11 +696,7 @@ def datasheet(run, run_text, configuration, netlist, out_folder):
     wheres, parameters = model_parameters(run, configuration, entries)
     diagram = block_diagram(netlist)
     wake_limit = find_row(configuration, "wake_up")["max"]
-
-    missing = [name for name, _, _ in PLOTS if not (pathlib.Path(out_folder) / name).is_file()]
-    if missing:
-        raise MeasurementError(
-            f"{out_folder}: plots {', '.join(missing)} are missing; run measure.plots first")
+    missing_plots(out_folder, PLOTS)
 
     lines = ["*Generated by measure/datasheet.py from a sign-off run. Not edited by hand.*",
              "",
@@ -529,26 +731,13 @@ def datasheet(run, run_text, configuration, netlist, out_folder):
              ""]
     lines += markdown_table(["Pin", "Direction", "Domain", "Function"], PINS)
 
-    corners = configuration["corners"]
-    params = []
-    for corner in corners:
-        params += [key for key in corner.get("params", {}) if key not in params]
     lines += ["",
               "## 4 Operating conditions",
               "",
               "The amplifier is specified at the corners of the next table. Supplies are in "
               "volts and temperatures in degrees Celsius.",
               ""]
-    lines += markdown_table(
-        ["Corner", "Process", "vdd", *params, "Temperature", "Resistors", "Capacitors", "HBT"],
-        [[corner["name"], corner.get("process", ""), f"{corner['vdd']:g}",
-          *[f"{corner.get('params', {}).get(key, '')}" for key in params],
-          f"{corner['temp']:g}",
-          *[corner.get(kind, "typical") for kind in ("res", "cap", "hbt")]] for corner in corners])
-    if any(kind not in corner for corner in corners for kind in ("res", "cap", "hbt")):
-        lines += ["",
-                  "A corner that names no resistor, capacitor or HBT corner uses the kit's "
-                  "typical models of them."]
+    lines += conditions_table(configuration["corners"])
 
     lines += ["",
               "## 5 Electrical characteristics",
@@ -559,10 +748,7 @@ def datasheet(run, run_text, configuration, netlist, out_folder):
               "that gave the figure, read from the run's own cells. Stretch rows are printed "
               "and gate nothing.",
               ""]
-    lines += markdown_table(
-        ["Row", "Parameter", "Limit", "tt", "Worst, at", "Source", "Run at", "Status"],
-        [[f"`{row['name']}`", row["about"], row["limit"], row["typical"], row["worst"],
-          row["source"], row["corners"], row["status"]] for row in rows])
+    lines += characteristics_table(rows)
 
     lines += ["", "## 6 Model parameters by corner", ""]
     if wheres:
@@ -579,7 +765,15 @@ def datasheet(run, run_text, configuration, netlist, out_folder):
     for name, title, sentence in PLOTS:
         lines += [sentence, "", f"![{title}]({name})", ""]
 
-    lines += [f"Figures are from the run `{run_text}`, whose sign-off verdict was {verdict}."]
+    if differential is None:
+        lines += [f"Figures are from the run `{run_text}`, whose sign-off verdict was {verdict}."]
+        return "\n".join(lines) + "\n"
+
+    section_lines, diff_verdict = differential_section(8, differential, configuration["corners"], out_folder)
+    lines += section_lines
+    lines += [f"Figures are from the run `{run_text}`, whose sign-off verdict was {verdict}, and those "
+              f"of the differential version from the run `{differential['run_text']}`, whose sign-off "
+              f"verdict was {diff_verdict}."]
     return "\n".join(lines) + "\n"
 
 
@@ -592,12 +786,32 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/datasheet.md", help="datasheet to write")
     parser.add_argument("--config", default=CONFIG, help="configuration of the run")
     parser.add_argument("--netlist", default=NETLIST, help="top-level netlist")
+    parser.add_argument("--diff-run", help="folder of the differential version's signoff run")
+    parser.add_argument("--diff-run-text", help="the run that made the differential figures")
+    parser.add_argument("--diff-config", help=f"configuration of the differential run ({DIFF_CONFIG})")
+    parser.add_argument("--diff-netlist", help=f"differential top-level netlist ({DIFF_NETLIST})")
     arguments = parser.parse_args(argv)
+
+    if arguments.diff_run is None:
+        given = [option for option, value in (("--diff-run-text", arguments.diff_run_text),
+                                              ("--diff-config", arguments.diff_config),
+                                              ("--diff-netlist", arguments.diff_netlist)) if value is not None]
+        if given:
+            parser.error(f"{', '.join(given)} need --diff-run")
+    elif arguments.diff_run_text is None:
+        parser.error("--diff-run needs --diff-run-text")
 
     out = pathlib.Path(arguments.out)
     try:
         configuration = read_configuration(arguments.config)
-        text = datasheet(arguments.run_folder, arguments.run, configuration, arguments.netlist, out.parent)
+        differential = None
+        if arguments.diff_run is not None:
+            differential = {"run":           arguments.diff_run,
+                            "run_text":      arguments.diff_run_text,
+                            "configuration": read_configuration(arguments.diff_config or DIFF_CONFIG),
+                            "netlist":       arguments.diff_netlist or DIFF_NETLIST}
+        text = datasheet(arguments.run_folder, arguments.run, configuration, arguments.netlist, out.parent,
+                         differential)
     except MeasurementError as error:
         print(f"measure.datasheet: error: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,9 @@
 # ==============================================================================
 """Draws the datasheet's PNG plots from a sign-off run folder.
 
-    python3 -m measure.plots RUN_FOLDER --out doc/
+    python3 -m measure.plots RUN_FOLDER --out doc/ [--diff-run DIFF_FOLDER]
+
+With --diff-run, the differential version's plots are drawn as well.
 """
 
 import argparse
@@ -17,14 +19,15 @@ import sys
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib.lines import Line2D
 import numpy as np
 from PIL import Image, PngImagePlugin
 
 from measure.common import MeasurementError, check_sweep
-from measure.datasheet import CONFIG, find_row, read_configuration
+from measure.datasheet import CONFIG, DIFF_CONFIG, find_row, read_configuration
 from measure.noise import noise_figure_db, read_spectrum
-from measure.sparams import (BAND_MAX, BAND_MIN, STABILITY_MAX, STABILITY_MIN, db20,
-                             read_touchstone, rollett_k, stability_b1)
+from measure.sparams import (BAND_MAX, BAND_MIN, STABILITY_MAX, STABILITY_MIN, band_points, db20,
+                             mixed_mode, read_network, read_touchstone, rollett_k, stability_b1)
 
 #---- figure -------------------------------------------------------------------
 RECORDS   = "doc/records"
@@ -35,6 +38,10 @@ VIEW_MIN  = 5e9              # Hz, S-parameter view
 VIEW_MAX  = 35e9
 COLOURS   = ["#000000", "#d62728", "#1f77b4", "#2ca02c", "#9467bd", "#8c564b"]
 WAKE_VIEW = 20.0             # dB shown below the settled gain
+
+# differential S-parameters
+IMBALANCE_VIEW = 2.0         # imbalance panel spans at least twice the limits
+S11_FLOOR      = -30.0       # dB, deepest S11 notch shown
 
 COMPRESSION_COLUMNS = ["corner", "pin_dbm", "pout_dbm", "gain_db"]
 IIP3_BAND_COLUMNS   = ["corner", "freq_ghz", "iip3_dbm"]
@@ -76,6 +83,39 @@ def stability_curves(data):
         whole = (frequency >= STABILITY_MIN * (1 - 1e-6)) & (frequency <= STABILITY_MAX * (1 + 1e-6))
         curves[corner] = {"ghz": frequency[whole] / 1e9, "k": rollett_k(s[whole]),
                           "b1": stability_b1(s[whole])}
+    return curves
+
+
+def balun_data(run, corners):
+    """Frequency, S-matrices and mixed-mode S-matrices of the differential sp bench at each corner."""
+    data = {}
+    for corner in corners:
+        path = pathlib.Path(run) / "spec" / "sp" / corner / "bigbandlna_diff.s3p"
+        network = read_network(path, 3)
+        check_sweep(network.f, VIEW_MIN, VIEW_MAX, path)
+        band = band_points(network.f)
+        if not (np.all(network.s[band, 1, 0] != 0) and np.all(network.s[band, 2, 0] != 0)):
+            raise MeasurementError(f"{path}: no transmission to an output in band")
+        data[corner] = (network.f.copy(), network.s.copy(), mixed_mode(network))
+    return data
+
+
+def balun_curves(data):
+    """S21, S31, S_ds21 and S11 in dB over the view, and the outputs' imbalance, by corner.
+
+    The imbalance is taken on the band's points and the nearest one beyond
+    each edge, with the phase against 180 deg, as the sp bench's figures are.
+    """
+    curves = {}
+    for corner, (frequency, s, mixed) in data.items():
+        view = (frequency >= VIEW_MIN) & (frequency <= VIEW_MAX)
+        band = band_points(frequency)
+        ratio = s[band, 1, 0] / s[band, 2, 0]
+        curves[corner] = {"ghz": frequency[view] / 1e9, "s21_db": db20(s[view, 1, 0]),
+                          "s31_db": db20(s[view, 2, 0]), "sds21_db": db20(mixed[view, 1, 0]),
+                          "s11_db": db20(s[view, 0, 0]), "band_ghz": frequency[band] / 1e9,
+                          "amplitude_db": db20(ratio),
+                          "phase_deg": (np.degrees(np.unwrap(np.angle(-ratio))) + 180) % 360 - 180}
     return curves
 
 
@@ -207,13 +247,16 @@ def colour(index):
     return COLOURS[index % len(COLOURS)]
 
 
-def limit_line(axes, value, label, vertical=False):
+def limit_line(axes, value, label, vertical=False, left=False):
     draw = axes.axvline if vertical else axes.axhline
     draw(value, color="0.4", linestyle=(0, (4, 3)), linewidth=1.0)
-    axes.annotate(label, xy=(value, 1.0) if vertical else (1.0, value),
-                  xycoords=("data", "axes fraction") if vertical else ("axes fraction", "data"),
-                  xytext=(3, -10) if vertical else (-3, 3), textcoords="offset points",
-                  ha="left" if vertical else "right", fontsize=8, color="0.3",
+    if vertical:
+        place = {"xy": (value, 1.0), "xycoords": ("data", "axes fraction"), "xytext": (3, -10), "ha": "left"}
+    elif left:
+        place = {"xy": (0.0, value), "xycoords": ("axes fraction", "data"), "xytext": (3, 3), "ha": "left"}
+    else:
+        place = {"xy": (1.0, value), "xycoords": ("axes fraction", "data"), "xytext": (-3, 3), "ha": "right"}
+    axes.annotate(label, **place, textcoords="offset points", fontsize=8, color="0.3",
                   bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.8, "pad": 1})
 
 
@@ -259,6 +302,59 @@ def draw_sparams(curves, configuration, path):
     upper.legend(loc="lower center", ncol=len(curves), fontsize=8)
     figure.tight_layout()
     return save(figure, path, "spec/sp/*/bigbandlna.s2p")
+
+
+BALUN_STYLES = [("sds21_db", "S_ds21", "solid", 1.6),
+                ("s21_db", "S21", (0, (4, 2)), 0.9),
+                ("s31_db", "S31", (0, (1, 1.5)), 0.9),
+                ("s11_db", "S11", (0, (6, 2, 1, 2)), 0.9)]
+
+
+def draw_balun(curves, configuration, path):
+    gain = find_row(configuration, "gain")["min"]
+    match = find_row(configuration, "input_match")["max"]
+    amplitude = find_row(configuration, "amplitude_imbalance")["max"]
+    phase = find_row(configuration, "phase_imbalance")["max"]
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, height_ratios=(3, 2))
+    right = lower.twinx()
+    for index, (corner, curve) in enumerate(curves.items()):
+        for key, _, style, width in BALUN_STYLES:
+            upper.plot(curve["ghz"], curve[key], color=colour(index), linestyle=style, linewidth=width)
+        lower.plot(curve["band_ghz"], curve["amplitude_db"], color=colour(index), label=corner)
+        right.plot(curve["band_ghz"], curve["phase_deg"], color=colour(index), linestyle=(0, (4, 2)))
+
+    # S-parameters
+    band_span(upper)
+    upper.grid(True, color="0.85", linewidth=0.6)
+    limit_line(upper, gain, f"S_ds21 at least {gain:g} dB", left=True)
+    limit_line(upper, match, f"S11 at most {match:g} dB")
+    upper.set_ylabel("dB")
+    upper.set_xlabel("Frequency, GHz", labelpad=1)
+    upper.set_xlim(VIEW_MIN / 1e9, VIEW_MAX / 1e9)
+    upper.set_ylim(max(upper.get_ylim()[0], S11_FLOOR), None)
+    upper.legend([Line2D([], [], color="0.3", linestyle=style, linewidth=width)
+                  for _, _, style, width in BALUN_STYLES],
+                 [label for _, label, _, _ in BALUN_STYLES], loc="lower center", ncol=len(BALUN_STYLES),
+                 fontsize=8)
+
+    # The phase axis is scaled so that both limits fall on the same lines.
+    reach = [IMBALANCE_VIEW]
+    for curve in curves.values():
+        reach += [1.15 * abs(curve["amplitude_db"]).max() / amplitude, 1.15 * abs(curve["phase_deg"]).max() / phase]
+    reach = max(reach)
+    lower.set_ylim(-reach * amplitude, reach * amplitude)
+    right.set_ylim(-reach * phase, reach * phase)
+    for sign in (1, -1):
+        limit_line(lower, sign * amplitude, f"{sign * amplitude:+g} dB, {sign * phase:+g} deg")
+    lower.set_xlim(BAND_MIN / 1e9, BAND_MAX / 1e9)
+    lower.grid(True, color="0.85", linewidth=0.6)
+    lower.set_xlabel("Frequency, GHz", labelpad=1)
+    lower.set_ylabel("Amplitude, dB (solid)")
+    right.set_ylabel("Phase, deg (dashed)")
+    lower.legend(loc="lower left", ncol=len(curves), fontsize=8)
+    figure.tight_layout()
+    return save(figure, path, "spec/sp/*/bigbandlna_diff.s3p")
 
 
 def draw_stability(curves, configuration, path):
@@ -379,6 +475,10 @@ def plot_iip3_band(run, records, configuration, path):
     return draw_iip3_band(data, configuration, path)
 
 
+def plot_balun(run, records, configuration, path):
+    return draw_balun(balun_curves(balun_data(run, corner_names(configuration))), configuration, path)
+
+
 PLOTS = {
     "sparams":           plot_sparams,
     "stability":         plot_stability,
@@ -386,6 +486,10 @@ PLOTS = {
     "wake":              plot_wake,
     "model_compression": plot_compression,
     "model_iip3_band":   plot_iip3_band,
+}
+
+DIFF_PLOTS = {
+    "sparams_diff":      plot_balun,
 }
 
 
@@ -397,23 +501,46 @@ def main(argv=None):
     parser.add_argument("--out", default="doc", help="folder of the PNG files")
     parser.add_argument("--config", default=CONFIG, help="configuration of the run")
     parser.add_argument("--records", default=RECORDS, help="folder of the model's record files")
-    parser.add_argument("--only", help="comma-separated plots, all by default: " + ", ".join(PLOTS))
+    parser.add_argument("--diff-run", help="folder of the differential version's signoff run")
+    parser.add_argument("--diff-config", help=f"configuration of the differential run ({DIFF_CONFIG})")
+    parser.add_argument("--only", help="comma-separated plots, all by default: "
+                                       + ", ".join([*PLOTS, *DIFF_PLOTS]))
     arguments = parser.parse_args(argv)
 
-    names = list(PLOTS) if arguments.only is None else [name for name in arguments.only.split(",") if name]
-    unknown = [name for name in names if name not in PLOTS]
+    if arguments.diff_config is not None and arguments.diff_run is None:
+        parser.error("--diff-config needs --diff-run")
+    known = {**PLOTS, **DIFF_PLOTS} if arguments.diff_run is not None else PLOTS
+    names = list(known) if arguments.only is None else [name for name in arguments.only.split(",") if name]
+    unknown = [name for name in names if name not in known]
     if unknown or not names:
-        parser.error(f"unknown plots {', '.join(unknown) or '(none given)'}; the plots are {', '.join(PLOTS)}")
+        needs = [name for name in unknown if name in DIFF_PLOTS]
+        if needs:
+            parser.error(f"plots {', '.join(needs)} need --diff-run")
+        parser.error(f"unknown plots {', '.join(unknown) or '(none given)'}; the plots are "
+                     f"{', '.join([*PLOTS, *DIFF_PLOTS])}")
 
     try:
         run = pathlib.Path(arguments.run_folder)
         if not run.is_dir():
             raise MeasurementError(f"{run}: no such run folder")
         configuration = read_configuration(arguments.config)
+
+        # The differential run is checked before any plot is drawn.
+        if arguments.diff_run is not None:
+            diff_run = pathlib.Path(arguments.diff_run)
+            if not diff_run.is_dir():
+                raise MeasurementError(f"{diff_run}: no such run folder")
+            if not (diff_run / "spec" / "values.csv").is_file():
+                raise MeasurementError(f"{diff_run / 'spec' / 'values.csv'}: no such file")
+            diff_configuration = read_configuration(arguments.diff_config or DIFF_CONFIG)
+
         out = pathlib.Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)
         for name in names:
-            PLOTS[name](run, arguments.records, configuration, out / f"{name}.png")
+            if name in DIFF_PLOTS:
+                DIFF_PLOTS[name](diff_run, arguments.records, diff_configuration, out / f"{name}.png")
+            else:
+                PLOTS[name](run, arguments.records, configuration, out / f"{name}.png")
     except MeasurementError as error:
         print(f"measure.plots: error: {error}", file=sys.stderr)
         return 1

@@ -14,7 +14,8 @@ from pathlib import Path
 import pytest
 
 from measure import MeasurementError
-from measure.datasheet import PLOTS, bench_source, block_diagram, read_model_parameters, worst_entry
+from measure.datasheet import (DIFF_PLOTS, PLOTS, bench_source, block_diagram, differential_block_diagram,
+                               read_model_parameters, worst_entry)
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests" / "cases"
@@ -361,3 +362,255 @@ def test_run_text_required(run, out):
 def test_model_parameters_in_file_order():
     names = [name for name, _, _ in read_model_parameters(CASES / "datasheet_model_parameters_hot.csv")]
     assert names == ["a1", "gain_db", "a3", "iip3_dbm", "compression_dbm"]
+
+
+#---- differential version -----------------------------------------------------
+DIFF_CONFIG = CASES / "datasheet_diff_config.toml"
+
+# nf at hot holds the extracted core, so the source column must come from
+# cells.spice even though values.csv says "schematic" on every line.
+DIFF_FOLDERS = {
+    "sp":      {"tt": False, "hot": False, "tt_sample_1": False, "tt_sample_2": False, "tt_sample_3": False},
+    "nf":      {"tt": False, "hot": True},
+    "startup": {"tt_temp_-40": False, "tt_temp_85": False, "hot_temp_-40": False, "hot_temp_85": False},
+    "power":   {"tt": False},
+    "wake":    {"tt": False, "hot": False},
+}
+
+TAIL_LOGS = {"tt": ("422.233", "92.2923"), "hot": ("551.7", "8.25748e+01")}
+
+
+def make_diff_run(folder):
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_diff_values.csv", spec / "values.csv")
+    shutil.copy(CASES / "datasheet_diff_table.md", spec / "table.md")
+    (folder / "report.json").write_text(json.dumps({"verdict": "FAIL"}))
+    for bench, runs in DIFF_FOLDERS.items():
+        for name, extracted in runs.items():
+            (spec / bench / name).mkdir(parents=True)
+            lines = [f"* The cells of bench {bench}", "* core, extracted by Magic" if extracted else "* core_diff",
+                     ".subckt core_diff a b", ".ends"]
+            (spec / bench / name / "cells.spice").write_text("\n".join(lines) + "\n")
+    for corner, (low, high) in TAIL_LOGS.items():
+        (spec / "sp" / corner / "run.log").write_text(
+            "No. of Data Rows : 1201\nNo. of Data Rows : 13\n"
+            f"z_tail_12_ohm = {low}\nz_tail_24_ohm = {high}\n")
+    return folder
+
+
+@pytest.fixture
+def diff_run(tmp_path):
+    return make_diff_run(tmp_path / "diff_run")
+
+
+@pytest.fixture
+def diff_out(out):
+    for name, _, _ in DIFF_PLOTS:
+        (out.parent / name).write_bytes(b"")
+    return out
+
+
+def generate_both(run, diff_run, out, *options, config=DIFF_CONFIG):
+    return generate(run, out, "--diff-run", str(diff_run), "--diff-config", str(config),
+                    "--diff-run-text", "make signoff at def5678", *options)
+
+
+def subsection(text, number):
+    body = text.split(f"\n### {number} ")[1]
+    return body.split("\n### ")[0].split("\n## ")[0]
+
+
+def diff_characteristics(text):
+    return {row["Row"].strip("`"): row for row in table(subsection(text, "8.3"))}
+
+
+@pytest.fixture
+def diff_sheet(run, diff_run, diff_out):
+    done = generate_both(run, diff_run, diff_out)
+    assert done.returncode == 0, done.stderr
+    return diff_out.read_text()
+
+
+def test_differential_rows_in_configuration_order(diff_sheet):
+    assert list(diff_characteristics(diff_sheet)) == [
+        "gain", "gain_mismatch", "amplitude_imbalance", "phase_imbalance", "input_match", "stability_k",
+        "stability_b", "noise_figure", "startup_stage2p", "supply_power", "wake_up", "wake_settled"]
+
+
+# tt is the better of the two in gain, phase imbalance, K and wake-up, and the
+# worse in amplitude imbalance, input match and B1.
+@pytest.mark.parametrize("name, typical, worst", [
+    ("gain",                "14.5 dB",            "13.25 dB, hot"),
+    ("gain_mismatch",       "13.5 dB (sample 2)", "tt only"),
+    ("amplitude_imbalance", "0.75 dB",            "0.75 dB, tt"),
+    ("phase_imbalance",     "4.5 deg",            "6.25 deg, hot"),
+    ("input_match",         "-9.5 dB",            "-9.5 dB, tt"),
+    ("stability_k",         "3.25",               "2.5, hot"),
+    ("stability_b",         "0.004",              "0.004, tt"),
+    ("startup_stage2p",     "4 mA (temp=85)",     "5.25 mA, hot temp=-40 (upper limit)"),
+    ("supply_power",        "22.5 mW",            "tt only"),
+    ("wake_up",             "40.5 ns",            "47.25 ns, hot"),
+    ("wake_settled",        "not measured",       "not measured"),
+])
+def test_differential_typical_and_worst_values(diff_sheet, name, typical, worst):
+    row = diff_characteristics(diff_sheet)[name]
+    assert (row["tt"], row["Worst, at"]) == (typical, worst)
+
+
+def test_differential_worst_picked_in_either_order(run, diff_run, diff_out):
+    values = diff_run / "spec" / "values.csv"
+    header, *lines = values.read_text().splitlines()
+    values.write_text("\n".join([header, *lines[::-1]]) + "\n")
+    done = generate_both(run, diff_run, diff_out)
+    assert done.returncode == 0, done.stderr
+    rows = diff_characteristics(diff_out.read_text())
+    assert rows["gain"]["Worst, at"] == "13.25 dB, hot"
+    assert rows["amplitude_imbalance"]["Worst, at"] == "0.75 dB, tt"
+    assert rows["startup_stage2p"]["Worst, at"] == "5.25 mA, hot temp=-40 (upper limit)"
+
+
+@pytest.mark.parametrize("name, source", [
+    ("gain",         "schematic"),
+    ("noise_figure", "schematic (tt), extracted core (hot)"),
+    ("wake_up",      "schematic"),
+    ("wake_settled", "transistors"),
+])
+def test_differential_source_read_from_the_cells(diff_sheet, name, source):
+    assert diff_characteristics(diff_sheet)[name]["Source"] == source
+
+
+def test_differential_columns_and_status(diff_sheet):
+    rows = diff_characteristics(diff_sheet)
+    assert rows["startup_stage2p"]["Limit"] == "3.6 to 5.4 mA"
+    assert rows["startup_stage2p"]["Run at"] == "tt, hot, each at temp=-40 and temp=85"
+    assert rows["gain_mismatch"]["Run at"] == "tt, 3 mismatch samples"
+    assert rows["gain"]["Parameter"] == "lowest S_ds21 across 12 to 24 GHz, each output 50 ohm || 50 fF"
+    assert rows["wake_settled"]["Status"] == "not measured"
+    assert rows["gain"]["Status"] == "met"
+
+
+def test_tail_impedance_by_corner(diff_sheet):
+    rows = table(subsection(diff_sheet, "8.4"))
+    assert rows == [{"Corner": "tt", "12 GHz, ohm": "422.2", "24 GHz, ohm": "92.29"},
+                    {"Corner": "hot", "12 GHz, ohm": "551.7", "24 GHz, ohm": "82.57"}]
+
+
+TAIL_BROKEN = {
+    "no_line":     (lambda log: log.write_text("z_tail_12_ohm = 400\n"), "z_tail_24_ohm"),
+    "empty_value": (lambda log: log.write_text("z_tail_12_ohm = 400\nz_tail_24_ohm = \n"), "z_tail_24_ohm"),
+    "text":        (lambda log: log.write_text("z_tail_12_ohm = high\nz_tail_24_ohm = 90\n"), "z_tail_12_ohm"),
+    "twice":       (lambda log: append(log, "z_tail_12_ohm = 410\n"), "z_tail_12_ohm"),
+    "no_log":      (lambda log: log.unlink(), "no such file"),
+}
+
+
+@pytest.mark.parametrize("case", TAIL_BROKEN)
+def test_log_without_tail_impedance_refused(run, diff_run, diff_out, case):
+    damage, named = TAIL_BROKEN[case]
+    damage(diff_run / "spec" / "sp" / "hot" / "run.log")
+    done = generate_both(run, diff_run, diff_out)
+    assert done.returncode == 1, done.stdout
+    assert "sp/hot/run.log" in done.stderr and named in done.stderr
+    assert not diff_out.exists()
+
+
+def test_differential_section_layout(diff_sheet):
+    body = section(diff_sheet, 8)
+    assert body.startswith("Differential version\n")
+    assert "rfoutp and rfoutn each drive 50 ohm in parallel with 50 fF" in body
+    assert "specified at the corners of section 4" in body
+    assert [row["Pin"] for row in table(subsection(diff_sheet, "8.2"))] == [
+        "rfin", "rfoutp", "rfoutn", "vdd", "vddl", "vss", "iref", "en", "boost"]
+    assert "L_T 1.3 nH" in subsection(diff_sheet, "8.1")
+    for name, _, _ in DIFF_PLOTS:
+        assert f"]({name})" in subsection(diff_sheet, "8.5")
+    assert diff_sheet.index("## 7 Plots") < diff_sheet.index("## 8 Differential version")
+
+
+def test_closing_line_names_both_runs(diff_sheet):
+    assert diff_sheet.rstrip().splitlines()[-1] == (
+        "Figures are from the run `make signoff at abc1234`, whose sign-off verdict was OPEN, and those "
+        "of the differential version from the run `make signoff at def5678`, whose sign-off verdict was FAIL.")
+
+
+def test_no_differential_section_without_its_run(sheet):
+    assert "\n## 8 " not in sheet and "Differential" not in sheet
+
+
+def test_other_corners_get_their_own_table(run, diff_run, diff_out, tmp_path):
+    config = tmp_path / "diff.toml"
+    config.write_text(DIFF_CONFIG.read_text().replace("temp    = 85", "temp    = 125"))
+    done = generate_both(run, diff_run, diff_out, config=config)
+    assert done.returncode == 0, done.stderr
+    body = section(diff_out.read_text(), 8).split("\n### ")[0]
+    rows = {row["Corner"]: row for row in table(body)}
+    assert rows["hot"]["Temperature"] == "125"
+
+
+def test_block_diagram_of_the_differential_netlist():
+    diagram = differential_block_diagram(ROOT / "circuit" / "bigbandlna_diff.sp")
+    for text in ("L_B 360 pH", "L_E1 80 pH", "L_C1 350 pH", "L_E2p 185 pH", "L_C2p 1 nH",
+                 "L_E2n 185 pH", "L_C2n 1.1 nH", "L_T 1.3 nH", "booster_pair", "bias_pair"):
+        assert text in diagram
+
+
+def test_differential_netlist_with_another_block_refused(tmp_path):
+    text = (ROOT / "circuit" / "bigbandlna_diff.sp").read_text()
+    path = tmp_path / "top.sp"
+    path.write_text(text.replace(".ends bigbandlna_diff", "Xextra rfoutp rfoutn vss transformer\n"
+                                                          ".ends bigbandlna_diff"))
+    with pytest.raises(MeasurementError, match="transformer"):
+        differential_block_diagram(path)
+
+
+def test_differential_netlist_with_other_pins_refused(tmp_path):
+    text = (ROOT / "circuit" / "bigbandlna_diff.sp").read_text()
+    path = tmp_path / "top.sp"
+    path.write_text(text.replace("rfin rfoutp rfoutn vdd", "rfin rfoutn rfoutp vdd", 1))
+    with pytest.raises(MeasurementError, match="ports"):
+        differential_block_diagram(path)
+
+
+def test_differential_netlist_without_the_tail_coil_refused(tmp_path):
+    text = (ROOT / "circuit" / "bigbandlna_diff.sp").read_text()
+    path = tmp_path / "top.sp"
+    path.write_text(text.replace("XLT ", "* XLT ", 1))
+    with pytest.raises(MeasurementError, match="coils"):
+        differential_block_diagram(path)
+
+
+DIFF_MISSING = {
+    "folder":     (lambda run: shutil.rmtree(run), "diff_run: no such run folder"),
+    "values":     (lambda run: (run / "spec" / "values.csv").unlink(), "values.csv: no such file"),
+    "report":     (lambda run: (run / "report.json").unlink(), "report.json"),
+    "cells":      (lambda run: (run / "spec" / "nf" / "hot" / "cells.spice").unlink(), "nf/hot/cells.spice"),
+    "table_row":  (lambda run: remove_line(run / "spec" / "table.md", "| supply power"), "table.md"),
+}
+
+
+@pytest.mark.parametrize("case", DIFF_MISSING)
+def test_broken_differential_run_refused(run, diff_run, diff_out, case):
+    damage, named = DIFF_MISSING[case]
+    damage(diff_run)
+    done = generate_both(run, diff_run, diff_out)
+    assert done.returncode == 1, done.stdout
+    assert "measure.datasheet: error:" in done.stderr and named in done.stderr
+    assert not diff_out.exists()
+
+
+def test_missing_differential_plot_refused(run, diff_run, diff_out):
+    (diff_out.parent / "sparams_diff.png").unlink()
+    done = generate_both(run, diff_run, diff_out)
+    assert done.returncode == 1
+    assert "sparams_diff.png" in done.stderr and not diff_out.exists()
+
+
+@pytest.mark.parametrize("options, named", [
+    (["--diff-run", "somewhere"], "--diff-run-text"),
+    (["--diff-run-text", "make signoff at def5678"], "--diff-run"),
+    (["--diff-config", str(DIFF_CONFIG)], "--diff-run"),
+])
+def test_differential_options_go_together(run, out, options, named):
+    done = generate(run, out, *options)
+    assert done.returncode == 2 and named in done.stderr
