@@ -55,6 +55,18 @@ def print_figures(program, compute):
     return 0
 
 
+def read_fields(path):
+    """Whitespace-split fields of every non-blank line of a text file."""
+    try:
+        with open(path) as stream:
+            lines = [line.split() for line in stream if line.strip()]
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    return lines
+
+
 def read_values(path):
     """(row, where, value, netlist) of every line of a signoff values.csv.
 

@@ -24,7 +24,7 @@ import sys
 
 import numpy as np
 
-from measure.common import MeasurementError, print_figures, read_values
+from measure.common import MeasurementError, print_figures, read_values, read_fields
 
 PORT_OHMS = 50.0
 
@@ -88,13 +88,7 @@ def read_waveforms(path, names):
     The decks write with `set wr_singlescale` and `set wr_vecnames`, so
     the first line names the columns and time is the only scale.
     """
-    try:
-        with open(path) as stream:
-            lines = [line.split() for line in stream if line.strip()]
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    lines = read_fields(path)
 
     if not lines or lines[0][0] != "time":
         raise MeasurementError(f"{path}: no header line starting with time")

@@ -24,7 +24,7 @@ import sys
 
 import numpy as np
 
-from measure.common import MeasurementError, check_sweep, in_band, print_figures
+from measure.common import MeasurementError, check_sweep, in_band, print_figures, read_fields
 
 BOLTZMANN = 1.380649e-23    # J/K, exact in the SI
 T0        = 290.0           # K, reference temperature of the noise figure
@@ -38,13 +38,7 @@ def noise_figure_db(inoise, rs=50.0):
 
 def read_spectrum(path):
     """Frequency and inoise_spectrum columns of a wrdata file."""
-    try:
-        with open(path) as stream:
-            lines = [line.split() for line in stream if line.strip()]
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    lines = read_fields(path)
 
     if lines and lines[0][0] == "frequency":
         names = lines[0]

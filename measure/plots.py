@@ -23,7 +23,7 @@ from matplotlib.lines import Line2D
 import numpy as np
 from PIL import Image, PngImagePlugin
 
-from measure.common import MeasurementError, check_sweep
+from measure.common import MeasurementError, check_sweep, read_fields
 from measure.datasheet import CONFIG, DIFF_CONFIG, find_row, read_configuration
 from measure.noise import noise_figure_db, read_spectrum
 from measure.sparams import (BAND_MAX, BAND_MIN, STABILITY_MAX, STABILITY_MIN, band_points, db20,
@@ -133,13 +133,7 @@ def noise_data(run, corners):
 
 def read_envelope(path):
     """Window middles in s and gain in dB of one wake_envelope file."""
-    try:
-        with open(path) as stream:
-            lines = [line.split() for line in stream if line.strip()]
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    lines = read_fields(path)
 
     if not lines or lines[0] != ["mid", "gain"]:
         raise MeasurementError(f"{path}: no header line 'mid gain'")

@@ -25,7 +25,7 @@ import warnings
 import numpy as np
 import skrf
 
-from measure.common import MeasurementError, check_sweep, in_band, print_figures
+from measure.common import MeasurementError, check_sweep, in_band, print_figures, read_fields
 
 #---- bands --------------------------------------------------------------------
 BAND_MIN       = 12e9      # Hz, gain and match
@@ -82,13 +82,7 @@ def read_network(path, ports):
 
 def read_three_port(path):
     """Frequencies in Hz and S-matrices (n, 3, 3) of the balun bench's wrdata file."""
-    try:
-        with open(path) as stream:
-            lines = [line.split() for line in stream if line.strip()]
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    lines = read_fields(path)
 
     if not lines or lines[0] != THREE_PORT_COLUMNS:
         raise MeasurementError(
