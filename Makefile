@@ -185,11 +185,19 @@ test: venv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, because the single-ended wake bench
+# alone sets the length of its run and leaves cores idle; each log is
+# printed when all have ended.
 signoff: build
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config -j $(JOBS) || exit 1; \
-	done
+	@mkdir -p build/signoff
+	@pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in build/signoff/$$name.log"; \
+	  signoff run $$config -j $(JOBS) > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: test signoff
 

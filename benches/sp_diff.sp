@@ -17,6 +17,15 @@ Cloadn  rfoutn    0         50f
 
 .control
 op
+
+*---- headroom of the balun ----------------------------------------------------------
+let vce_q3_v = v(xdut.xcore.m2p) - v(xdut.e2p)
+let vce_q4_v = v(xdut.c2p) - v(xdut.xcore.m2p)
+let header_drop_mv = (v(vdd) - v(xdut.vdda))*1e3
+echo "vce_q3_v = $&vce_q3_v"
+echo "vce_q4_v = $&vce_q4_v"
+echo "header_drop_mv = $&header_drop_mv"
+
 sp dec 100 0.1e9 100e9
 set wr_singlescale
 set wr_vecnames

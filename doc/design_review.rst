@@ -1120,3 +1120,112 @@ named where the row runs at several.
      - 0.004549
 
 Missed: noise_figure_typical at slow_bcs_rc_hot, gain_flatness at fast_wcs_rc_hot.
+
+6 Findings on the differential version
+======================================
+
+The plan of the differential version, an active balun in place of the output
+stage, was reviewed by hand calculation at 18 GHz before it was built. Each
+finding is listed below in the form of section 1. The run here is
+``signoff run signoff/bigbandlna_diff.toml`` at 947738c, which ended with
+SIGNOFF PASS (29 of 29 rows, its fault caught), and every figure is from it,
+on the schematic, unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - D1
+     - The tail coil's DC resistance, about 10 ohm, lifts the pair's
+       emitters by about 90 mV that the single-ended reference does not
+       copy, so each side would fall to 1.3 to 1.6 mA.
+     - serious
+     - The pair has its own reference leg, helper, twin and filter
+       (circuit/bias_pair.sp) with an emitter resistor of
+       30 x (R_LE2 + 2 R_LT), 630 ohm of rppd. Its current is copied from
+       the cascode-base generator's gate (design failures 10.1). Each side
+       runs at 4.28 to 4.57 mA.
+     - startup (rows startup_stage2p, startup_stage2n) at every corner at
+       -40 and 85 C in CI.
+   * - D2
+     - A shared bias line would pass both sides' base current through R_F2,
+       so the gain would step down about 1 dB when boost ends.
+     - serious
+     - The pair's own filter and twin are shorted by booster_pair at
+       1 : 1/60 during boost. The settled transient gain lies 0.035 to
+       0.061 dB from the .ac gain at 18 GHz, and the overshoot after the
+       first entry into the 1 dB band is at most 0.26 dB.
+     - wake (rows wake_up, wake_settled, wake_overshoot, function) and
+       startup at every corner in CI.
+   * - D3
+     - Above the tail's resonance the tail term subtracts the emitter
+       reactance, and Rf2p acts on the p side alone, so the amplitude
+       imbalance would pass 1 dB at 24 GHz.
+     - serious
+     - The largest term found on the transistors was neither: Q3p's
+       base-collector capacitance feeds the driven side alone, 0.5 dB at
+       12 GHz rising to 2.7 dB at 24 GHz (design failures 10.2). The tail is
+       tuned near 13.5 GHz, so its term falls across the band against that
+       rise, and the n side is loaded less. Amplitude imbalance 0.35 to
+       0.49 dB (slow), 0.31 to 0.52 dB over ten mismatch samples, phase
+       imbalance 2.4 to 5.1 degrees.
+     - sp (rows amplitude_imbalance, amplitude_imbalance_mismatch,
+       phase_imbalance) at every corner and ten samples at tt in CI.
+   * - D4
+     - The pair's two-tone IIP3 was expected 0.2 to 1.3 dB below the
+       single-ended output stage's, on a margin of about 2 dB at slow_cold.
+     - serious
+     - L_E2p and L_E2n stay at 185 pH. On the differential output the
+       two-tone IIP3 is -4.56 dBm at tt and -5.44 dBm at worst (slow_cold),
+       4 to 5 dB above the single-ended amplifier's, because each collector
+       swings half the output and the products that the two sides share
+       cancel in the differential output.
+     - two_tone (row iip3) at every corner in CI.
+   * - D5
+     - Repeating every single-ended bench for the differential netlist would
+       take CI past 30 minutes.
+     - serious
+     - The differential configuration runs sp with ten samples, nf, two
+       tones, power, power-down, startup, loop and one 150 ns wake per
+       corner that probes every HBT. Its sign-off run took 9 min 40 s with
+       seven jobs. The stress bench, the timer and the model stay with the
+       single-ended configuration.
+     - CI wall time on a fresh clone (README section 6).
+   * - D6
+     - The n side's feedback resistor to an AC-grounded base gives it about
+       twice the p side's output resistance.
+     - minor
+     - Open. With the same resistors and coils on both sides the simulated
+       output impedances at tt were 115 + j47 against 130 + j61 ohm at
+       12 GHz and 81 - j76 against 69 - j94 ohm at 18 GHz (p against n),
+       with S22 at -3.6 dB and S33 at -2.7 dB, far closer than the estimate.
+       The balance trim loads the n side less, so its impedance is now
+       184 + j64 ohm at 12 GHz, and S33 is -1.89 dB at tt and -1.64 dB at
+       slow against S22 of -3.60 and -2.92 dB. A capacitor of 15 to 30 fF from either collector to the
+       other side's cascode emitter did not balance the sides (sp at tt).
+       S22 and S33 have no limit and are printed.
+     - sp prints s22_max_db and s33_max_db at every corner.
+   * - D7
+     - The header and Rs2 drops were left out of the headroom budget.
+     - minor
+     - Budgeted. At slow the header drops 56 mV, and Q3 keeps 0.85 V and Q4
+       0.96 V of collector-emitter voltage (sp prints header_drop_mv,
+       vce_q3_v and vce_q4_v at the operating point).
+     - sp at every corner; vce_max_startup and vce_max_wake at -40 and
+       85 C.
+   * - D8
+     - A 10 % shift of the tail capacitance would take a band edge's tail
+       impedance down to 165 to 185 ohm.
+     - minor
+     - The tail's capacitance is set by an 85 fF cap_cmim, which is largest
+       at the slow corners (wcs): 551 and 83 ohm at 12 and 24 GHz there,
+       against 422 and 92 ohm at tt and 338 and 105 ohm at fast. The
+       imbalance rows hold at every corner, so the tail is sized at the
+       corner with the most capacitance.
+     - sp (z_tail_12_ohm and z_tail_24_ohm printed; imbalance rows) at
+       every corner.

@@ -505,7 +505,9 @@ on the schematic at the corner named.
    own collector through Q3p's base-collector capacitance, which the
    grounded base of Q3n does not, and that current rises with frequency.
    An RC from the n bases to ground (60 to 200 ohm) made the gain worse by
-   1.2 to 2 dB. The tail capacitor is now 85 fF, which moves the tail's
+   1.2 to 2 dB. With equal loads on both sides, a capacitor of 15 to 30 fF
+   from either collector to the other side's cascode emitter left the
+   imbalance at 0.8 to 2.5 dB (sp, tt). The tail capacitor is now 85 fF, which moves the tail's
    resonance to about 13.5 GHz. Above it the tail is capacitive and the
    n side's share of the signal current rises towards 24 GHz. The n side is
    also loaded

@@ -59,7 +59,11 @@ sign-off run of .ci/run on a fresh clone of 75679ca, in which
 `signoff run signoff/bigbandlna.toml` and `signoff run signoff/core.toml`
 both ended with SIGNOFF PASS. That run's last step, `make datasheet`,
 stopped on the wake bench's new phase lines, which measure/plots.py did not
-read yet; the datasheet was then made from the run's own results.
+read yet; the datasheet was then made from the run's own results. The
+single-ended circuit has not changed since, and the sign-off run of .ci/run
+on a fresh clone of c7140aa, which also signed off the differential version
+(section 6), gave every figure of the single-ended datasheet again; the
+committed datasheet is made from that run.
 
 Every transistor figure is simulated with the core as drawn by
 layout/core.py and extracted by Magic (capacitance only, 471.4 fF of wiring),
@@ -288,7 +292,106 @@ signoff/core.toml judges the drawn core alone: no DRC error in the kit's
 KLayout deck, an LVS match, a capacitance-only extraction and S21 at 18 GHz
 with its five coils. Every bench of the amplifier simulates that extraction.
 
-## 6 Use
+## 6 Differential version
+
+bigbandlna_diff drives a balanced mixer input from the same single-ended
+50 ohm antenna port. Its input stage, bias, booster, power switch, level
+shifters and timer are those of the single-ended amplifier, and only the
+output stage changes: it becomes an active balun. Q3p/Q4p is driven from the
+input stage through C_c, like the single-ended output stage, and Q3n/Q4n has
+its base held at AC ground by a 2 pF cap_cmim capacitor. Their emitters meet
+through their own 185 pH coils at a tail node, which returns to vss through
+the 1.3 nH coil L_T, so the n side takes the p side's emitter current in
+antiphase. Each side carries 4.5 mA in three npn13G2 of Nx = 10 and three
+cascodes, has its own collector coil, de-Q and feedback resistors and DC
+block, and returns through its own 63 ohm supply resistor to the shared s2.
+Each output drives 50 ohm in parallel with 50 fF, 100 ohm differential.
+
+```
+ en (1.2 V) ─┬──────────────────► level_shifter ─ en_hv ─► power_switch ─ vdda ─┐
+             └► booster_timer ─ boost ─► sg13g2_buf_2 ─► level_shifter ─► booster, booster_pair
+ iref ──────────────────────────────────────► bias ─ pgate ─► bias_pair ◄───────┘
+                                     filt1 │  casc │            filtp │
+ rfin ─► L_B ─► ┌────────────────────────── core_diff ───────────────────────┐ ─► rfoutp
+                │ Q1/Q2 cascode ─ Rf1 ─► C_c ─► Q3p/Q4p ─┬─ tail ─┬─ Q3n/Q4n │ ─► rfoutn
+                └─────────────────────────────────────────────────────────────┘
+                  L_E1  L_C1              L_E2p  L_C2p   L_T   L_E2n  L_C2n
+```
+
+The tail coil's DC resistance (9.8 ohm at Q = 15) carries both sides'
+current, about 90 mV that no copy of the single-ended reference sees, so the
+pair has its own reference leg, helper, twin and noise filter in
+circuit/bias_pair.sp, with an emitter resistor of 30 x (R_LE2 + 2 R_LT),
+630 ohm of rppd, whose temperature coefficient is near zero like the coils'
+resistance. Its 147 uA comes from a third PMOS on the cascode-base
+generator's gate (pgate, now a port of the bias block), and its
+dominant-pole capacitor returns to vdda, so the vdda ramp starts the pair's
+helper before the copy current arrives. circuit/booster_pair.sp shorts the
+pair's filter resistor and its twin at 1 : 1/60 during boost, so the boosted
+and settled operating points are the same. Q3p's base-collector capacitance
+feeds the driven side alone, which would put S21 up to 2 dB above S31 near
+24 GHz, so the tail is tuned near 13.5 GHz with an 85 fF capacitor and the
+n side is loaded less (design failures 10.2). The differential top uses L_B
+of 360 pH and collector coils of 1 and 1.1 nH.
+
+The blocks and ports of the differential version are listed in the next
+table.
+
+| Block | File | Ports |
+|---|---|---|
+| core_diff | circuit/core_diff.sp | lb e1 c1 s1 e2p e2n tail c2p c2n s2 rfoutp rfoutn bias1 bias2 casc vdda vss |
+| bias_pair | circuit/bias_pair.sp | vdda vss pgate en_hv_b blinep filtp twinp |
+| booster_pair | circuit/booster_pair.sp | vss boost_hv boost_hv_b blinep filtp twinp |
+| bias | circuit/bias.sp | vdda vss iref en_hv en_hv_b bline filt1 filt2 twin casc pgate |
+| top | circuit/bigbandlna_diff.sp | rfin rfoutp rfoutn vdd vddl vss iref en boost |
+
+signoff/bigbandlna_diff.toml judges the differential version at the four
+corners of section 2, with its own project rows, because the locked rows are
+the single-ended amplifier's. Mixed-mode figures take the single-ended input
+against the 100 ohm differential output with the common mode terminated in
+25 ohm (scikit-rf's conversion in measure/sparams.py). Every figure in the
+next table is simulated on the schematic, with estimated wire loads in
+core_diff taken from the drawn single-ended core's extraction, in the
+sign-off run of .ci/run on a fresh clone of c7140aa.
+
+| Row | Limit | tt | Worst, at |
+|---|---|---|---|
+| Differential gain S_ds21, lowest from 12 to 24 GHz | at least 12 dB | 13.69 dB | 12.50 dB, slow |
+| S_ds21 over ten mismatch samples at tt | at least 12 dB | | 13.06 dB, sample 10 |
+| Amplitude imbalance, 12 to 24 GHz | at most 1 dB | 0.35 dB | 0.49 dB, slow (0.52 dB, tt sample 6) |
+| Phase imbalance, 12 to 24 GHz | at most 10 deg | 2.8 deg | 5.1 deg, slow |
+| Noise figure to the differential output | at most 5 dB | 2.89 dB | 3.74 dB, slow |
+| S11, 12 to 24 GHz | at most -6 dB | -9.89 dB | -7.92 dB, fast |
+| K and B1 of the mixed-mode two-port, 0.1 to 100 GHz | above 1 and 0 | 4.22, 0.0037 | 2.64, 0.0029, fast |
+| K and B1 of rfin to rfoutp, rfoutn loaded | above 1 and 0 | 5.33, 0.0119 | 3.53, 0.0085, fast |
+| K and B1 of rfin to rfoutn, rfoutp loaded | above 1 and 0 | 24.3, 0.0133 | 16.7, 0.0095, fast |
+| Two-tone IIP3 at 18 GHz on the differential output | at least -12 dBm | -4.56 dBm | -5.44 dBm, slow_cold |
+| Wake-up, timer co-simulated | at most 100 ns | 25.0 ns | 35.9 ns, slow |
+| Settled gain at 18 GHz after enable | at least 12 dB | 14.43 dB | 13.79 dB, slow |
+| Power-down current at 85 C | at most 2 uA | 0.066 uA | 0.280 uA, fast |
+| Supply power | at most 40 mW | 34.0 mW | tt only |
+| Highest collector-emitter voltage, start-up and wake | at most 1.5 V | 1.36 V | 1.44 V, fast (Q1, wake) |
+| Input-stage current after start-up | 2.4 to 3.6 mA | 3.03 to 3.07 mA | 3.02 to 3.09 mA |
+| Each balun side's current after start-up | 3.6 to 5.4 mA | 4.30 to 4.53 mA | 4.28 to 4.57 mA |
+| Output match S22 and S33, 12 to 24 GHz | printed | -3.60, -1.89 dB | -2.92, -1.64 dB, slow |
+
+The project's other rows hold the loop margins of both reference and helper
+loops (the pair's with its booster on at least 63.1 degrees, at fast), the
+wake-up overshoot (0.26 dB at most) and the settled transient gain against
+the .ac gain (0.061 dB at most). The tail's impedance is 422 and 92 ohm at
+12 and 24 GHz at tt, 551 and 83 ohm at slow, where the capacitor is largest.
+At slow Q3 keeps 0.85 V and Q4 0.96 V of collector-emitter voltage, and the
+header drops 56 mV.
+
+The two-tone IIP3 on the differential output lies 4 to 5 dB above the
+single-ended amplifier's two tones on the transistors, where the plan
+expected it up to 1.3 dB below: each collector swings half the output, and
+the products that the two sides share cancel in the differential output.
+The n output is matched worse than the p output, because the balance trim
+loads it less. The stress bench, the timer and the model stay with the
+single-ended configuration, whose control path is the same.
+
+## 7 Use
 
 The benches are plain ngspice decks under benches/, run through signoff at one
 corner by make. Set-up (the Python environment, the timer's co-simulation
@@ -298,6 +401,7 @@ targets.
 | Command | What it runs |
 |---|---|
 | `make sp CORNER=slow` | S-parameters, K and B1 from 0.1 to 100 GHz |
+| `make sp CORNER=slow VARIANT=diff` | the differential version's three-port S-parameters, mixed-mode gain, imbalance, K and B1 |
 | `make nf CORNER=fast` | noise figure from .noise, 12 to 24 GHz |
 | `make wake TEMP=-40` | enable to settled gain, timer co-simulated |
 | `make tone` | single-tone IIP3 fit at 18 GHz |
@@ -310,21 +414,25 @@ targets.
 | `make selfheat` | the operating point with and without the helper's self-heating, outside CI |
 | `make model-records` | the model across the band and in compression, outside CI |
 | `make wake-phases` | the wake bench at eight en phases across one clock period at slow_cold and fast, outside CI |
-| `make datasheet` | doc/datasheet.md and its plots from the last sign-off run |
+| `make datasheet` | doc/datasheet.md and its plots from the last sign-off runs of both versions |
 | `make check` | the tests of measure/, then `signoff run` on every configuration |
 
-CORNER is one of tt, slow, slow_cold and fast, and an unknown name stops with
-the list. A bench run directly with `signoff sim` needs the project's .venv
+CORNER is one of tt, slow, slow_cold and fast, and VARIANT is single (the
+default) or diff. An unknown name of either stops with the list. The diff
+variant runs sp, nf, two_tone, wake, pd, power, startup and loop, and any
+other bench stops with that list. A bench run directly with `signoff sim` needs the project's .venv
 on PATH, as the Makefile sets it: `signoff sim signoff/bigbandlna.toml model`
 outside make stops on a missing scikit-rf. Run `make venv` once, then
 `PATH=$PWD/.venv/bin:$PATH signoff sim ...`. `make datasheet` runs `make signoff` first when no sign-off run is
 there. CI runs `make check`, then `make datasheet`.
 
-## 7 Sign-off
+## 8 Sign-off
 
 The project needs the `signoff` command of this machine, which judges every
 row of the locked limits (signoff/bigbandlna.limits.toml) at every corner,
-and the drawn core's checks (signoff/core.toml). Only a run whose last line is
+the differential version's own rows at the same corners
+(signoff/bigbandlna_diff.toml) and the drawn core's checks
+(signoff/core.toml). Only a run whose last line is
 SIGNOFF PASS is signed off. A row of the specification that is not met
 stands in signoff/pending and turns the verdict to SIGNOFF OPEN. The list
 also holds the project's own open items (a stretch row missed at a crossing
@@ -342,9 +450,15 @@ fresh clone of 75679ca (the CI run).
 | done_one_cycle_early | done compared with the count after its increment | timer_bench (16 failures, RTL and model) |
 | missing_base_via | the Via2 from the output stage's base bus to the Q3 bases left out in layout/core.py | LVS in signoff/core.toml (no match) |
 
+The differential version has one planted fault of its own,
+tests/faults/balun_base_cap_left_out.patch, which leaves out the n side's
+AC-ground capacitor in core_diff.sp. Its row gain catches it: S_ds21 falls
+to 10.25 dB at slow (the sign-off run of .ci/run on a fresh clone of
+c7140aa, schematic).
+
 The test command is `make check`, which CI runs through .ci/run.
 
-## 8 Tools
+## 9 Tools
 
 ngspice 45, Verilator, Icarus Verilog, Yosys, OpenVAF and the `signoff`
 command must be on PATH, the kit must be under PDK_ROOT (ihp-sg13g2), and

@@ -143,4 +143,100 @@ The drawn core, whose extraction every transistor bench simulates.
 
 ![Core layout](core_layout.png)
 
-Figures are from the run `the sign-off run of .ci/run on a fresh clone of 75679ca`, whose sign-off verdict was PASS.
+## 8 Differential version
+
+bigbandlna_diff is the differential version of the amplifier, for a mixer with a differential input. It keeps the input stage, bias, booster, power switch, level shifters and booster timer of bigbandlna, and an active balun replaces the output stage. The balun's p side, the cascode Q3p and Q4p, is driven from the input stage. The n side, the cascode Q3n and Q4n, has its bases at AC ground. The emitters of both sides are joined through L_E2p and L_E2n at a tail node, which returns to vss through L_T, so the signal current of the p side drives the emitter of the n side and leaves its collector in antiphase. The outputs rfoutp and rfoutn each drive 50 ohm in parallel with 50 fF, a differential load of 100 ohm. The pair has a reference leg of its own (bias_pair), fed from the current generator of the shared bias, so no pin is added. Its booster (booster_pair) shorts the pair's noise filter during the boost pulse, as the shared booster does for the input stage.
+
+The differential version is specified at the corners of section 4.
+
+### 8.1 Block diagram
+
+The diagram shows the blocks of the differential top-level netlist in the same way as section 2.
+
+```
+ en --------------> level_shifter -------> power_switch ----> vdda
+ boost -> sg13g2_buf_2 -> level_shifter -> booster, booster_pair
+ iref ------------------------------------> bias -----------> filt1, casc
+                                            | pgate
+                                            v
+                                            bias_pair ------> filtp
+                                                              |
+ rfin -> L_B 360 pH -> core stage 1 (Q1, Q2) ------> balun p side (Q3p, Q4p) -> rfoutp
+                     L_E1 80 pH, L_C1 350 pH         L_E2p 185 pH, L_C2p 1 nH
+                                                     |
+                                                     tail, L_T 1.3 nH to vss
+                                                     |
+                                                     balun n side (Q3n, Q4n) -> rfoutn
+                                                     L_E2n 185 pH, L_C2n 1.1 nH
+```
+
+### 8.2 Pins
+
+The pins of the differential version are listed in the next table.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| rfin | input | RF | Amplifier input from the 50 ohm antenna path, DC-blocked on chip |
+| rfoutp | output | RF | Output of the balun's driven side into the mixer's differential input (50 ohm in parallel with 50 fF), DC-blocked on chip |
+| rfoutn | output | RF | Output of the balun's common-base side, in antiphase with rfoutp (50 ohm in parallel with 50 fF), DC-blocked on chip |
+| vdd | supply | vdd | Supply of the stages, bias, power switch and level shifters |
+| vddl | supply | vddl | Supply of the boost buffer, the low side of the level shifters and the booster timer |
+| vss | ground | vss | Common ground |
+| iref | input | vdd | Reference current from the receiver's bias generator, which follows en |
+| en | input | vddl | Enable, high for receive. Low powers the amplifier down and clamps vdda to vss |
+| boost | input | vddl | Booster pulse from the booster timer, high for 50 to 55 ns after en rises |
+
+### 8.3 Electrical characteristics
+
+Every row of the differential version's specification is given in the next table, with the columns of section 5.
+
+| Row | Parameter | Limit | tt | Worst, at | Source | Run at | Status |
+|---|---|---|---|---|---|---|---|
+| `gain` | lowest mixed-mode gain S_ds21 across 12 to 24 GHz, single-ended 50 ohm input to the 100 ohm differential output, each output 50 ohm \|\| 50 fF | at least 12 dB | 13.69 dB | 12.5 dB, slow | schematic | tt, slow, slow_cold, fast | met |
+| `gain_mismatch` | lowest S_ds21 across 12 to 24 GHz over ten fixed-seed mismatch samples | at least 12 dB | 13.06 dB (sample 10) | tt only | schematic | tt, 10 mismatch samples | met |
+| `amplitude_imbalance` | largest abs(20 log10 abs(S21 / S31)) across 12 to 24 GHz | at most 1 dB | 0.3465 dB | 0.4897 dB, slow | schematic | tt, slow, slow_cold, fast | met |
+| `amplitude_imbalance_mismatch` | largest amplitude imbalance across 12 to 24 GHz over ten fixed-seed mismatch samples | at most 1 dB | 0.5241 dB (sample 6) | tt only | schematic | tt, 10 mismatch samples | met |
+| `phase_imbalance` | largest abs(arg(S21 / S31) - 180 deg) across 12 to 24 GHz | at most 10 deg | 2.817 deg | 5.093 deg, slow | schematic | tt, slow, slow_cold, fast | met |
+| `input_match` | highest S11 across 12 to 24 GHz | at most -6 dB | -9.889 dB | -7.923 dB, fast | schematic | tt, slow, slow_cold, fast | met |
+| `stability_k` | lowest Rollett K from 0.1 to 100 GHz of the mixed-mode two-port, common mode terminated; must stay above 1 | at least 1 | 4.22 | 2.64, fast | schematic | tt, slow, slow_cold, fast | met |
+| `stability_b` | lowest B1 from 0.1 to 100 GHz of the mixed-mode two-port, common mode terminated; must stay above 0 | at least 0 | 0.0037 | 0.0029, fast | schematic | tt, slow, slow_cold, fast | met |
+| `stability_k_p` | lowest K from 0.1 to 100 GHz from rfin to rfoutp, rfoutn loaded | at least 1 | 5.329 | 3.526, fast | schematic | tt, slow, slow_cold, fast | met |
+| `stability_b_p` | lowest B1 from 0.1 to 100 GHz from rfin to rfoutp, rfoutn loaded | at least 0 | 0.0119 | 0.0085, fast | schematic | tt, slow, slow_cold, fast | met |
+| `stability_k_n` | lowest K from 0.1 to 100 GHz from rfin to rfoutn, rfoutp loaded | at least 1 | 24.33 | 16.72, fast | schematic | tt, slow, slow_cold, fast | met |
+| `stability_b_n` | lowest B1 from 0.1 to 100 GHz from rfin to rfoutn, rfoutp loaded | at least 0 | 0.0133 | 0.0095, fast | schematic | tt, slow, slow_cold, fast | met |
+| `noise_figure` | highest noise figure across 12 to 24 GHz to the differential output, from .noise, source at 290 K | at most 5 dB | 2.892 dB | 3.738 dB, slow | schematic | tt, slow, slow_cold, fast | met |
+| `iip3` | input third-order intercept from two -35 dBm tones at 17.75 and 18.25 GHz and their IM3 products at the differential output | at least -12 dBm | -4.559 dBm | -5.441 dBm, slow_cold | schematic | tt, slow, slow_cold, fast | met |
+| `power_down_current` | vdd and vddl current with en low, the receiver's gated reference and the timer's cells included, from a transient, at 85 C | at most 2 uA | 0.06636 uA | 0.2797 uA, fast temp=85 | schematic | tt, slow, slow_cold, fast, each at temp=85 | met |
+| `supply_power` | vdd and vddl power with the reference included, enabled and settled, from a transient | at most 40 mW | 33.99 mW | tt only | schematic | tt | met |
+| `startup_stage1` | input-stage current after a supply ramp with en high; near 3 mA | 2.4 to 3.6 mA | 3.066 mA (temp=85) | 3.085 mA, fast temp=85 (upper limit) | schematic | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `startup_stage2p` | current of the balun's p side after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.3 mA (temp=-40) | 4.284 mA, slow temp=-40 (lower limit) | schematic | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `startup_stage2n` | current of the balun's n side after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.3 mA (temp=-40) | 4.284 mA, slow temp=-40 (lower limit) | schematic | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `vce_max_startup` | highest collector-emitter voltage of any HBT through a supply ramp with en high and the settled bias | at most 1.5 V | 1.319 V (temp=-40) | 1.413 V, fast temp=-40 | schematic | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `loop_phase_margin` | phase margin of the reference and helper loop, boost low | at least 60 deg | 89.54 deg | 87.79 deg, fast | schematic | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_boost` | phase margin of the reference and helper loop with the booster on | at least 60 deg | 82.52 deg | 78.25 deg, fast | schematic | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_pair` | phase margin of the pair's reference and helper loop, boost low | at least 60 deg | 92.15 deg | 91.79 deg, fast | schematic | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_pair_boost` | phase margin of the pair's reference and helper loop with the pair's booster on | at least 60 deg | 68.98 deg | 63.11 deg, fast | schematic | tt, slow, slow_cold, fast | met |
+| `wake_up` | en to the middle of the last four-cycle window outside 1 dB of the settled small-signal gain at 18 GHz, -40 dBm, en 0.2 ns after a clk edge, timer co-simulated | at most 100 ns | 25.04 ns | 35.86 ns, slow | schematic | tt, slow, slow_cold, fast | met |
+| `function` | mean transducer gain of the 18 GHz tone from 140 to 150 ns after the start, 50 ohm source to the 100 ohm differential load | at least 12 dB | 14.43 dB | 13.79 dB, slow | schematic | tt, slow, slow_cold, fast | met |
+| `vce_max_wake` | highest collector-emitter voltage of every HBT through power-down, wake-up and settling | at most 1.5 V | 1.365 V (temp=-40) | 1.444 V, fast temp=-40 | schematic | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `wake_overshoot` | largest envelope gain above the small-signal gain once within 1 dB of it | at most 1 dB | 0.1438 dB | 0.2634 dB, fast | schematic | tt, slow, slow_cold, fast | met |
+| `wake_settled` | abs(mean gain from 140 to 150 ns minus the small-signal gain at 18 GHz with en high and boost low) | at most 0.5 dB | 0.03647 dB | 0.06075 dB, slow | schematic | tt, slow, slow_cold, fast | met |
+
+### 8.4 Tail impedance
+
+The impedance of the tail node, its voltage over the summed current of L_E2p and L_E2n, is given in the next table at both band edges. The sp bench prints it at every corner. The higher it is against the emitter impedance of the n side, the closer the two sides' signal currents are to equal and opposite.
+
+| Corner | 12 GHz, ohm | 24 GHz, ohm |
+|---|---|---|
+| tt | 422.2 | 92.29 |
+| slow | 551.6 | 82.57 |
+| slow_cold | 550.9 | 82.62 |
+| fast | 338.2 | 104.6 |
+
+### 8.5 Plots
+
+S21 and S31 to the two outputs, the mixed-mode gain S_ds21 and S11 at every corner, with the band shaded and the limits of gain and input match. The lower panel gives the amplitude and phase imbalance between the outputs across the band, against their limits.
+
+![Differential S-parameters](sparams_diff.png)
+
+Figures are from the run `the sign-off run of .ci/run on a fresh clone of c7140aa`, whose sign-off verdict was PASS, and those of the differential version from the run `the sign-off run of .ci/run on a fresh clone of c7140aa`, whose sign-off verdict was PASS.
