@@ -19,7 +19,7 @@ XMp3    irefp  pgate  vdda   vdda  sg13_hv_pmos  w=100u l=1u  ng=10   ; 147 uA a
 * reference's emitter resistor is 30 x (R_LE2 + 2 R_LT). It is rppd, whose
 * temperature coefficient is near zero like the coils' resistance.
 XQd1    irefp  irefp  refc   vss   npn13G2  Nx=1              ; level shift
-XQref   refc   refb   refe   vss   npn13G2  Nx=1              ; 150 uA, RF density
+XQref   refc   refb   refe   vss   npn13G2  Nx=1              ; about 150 uA, RF density
 XRre    refe   vss    vss    rppd  w=1u   l=2.17u             ; 630 ohm, 30 x (R_LE2 + 2 R_LT)
 XRtb    twinp  refb   vss    rppd  w=1u   l=14.377u  b=9      ; 39.9 kohm, 30 x R_B2
 XRtf    blinep twinp  vss    rppd  w=1u   l=14.377u  b=9      ; 39.9 kohm, 60 x R_F, both sides

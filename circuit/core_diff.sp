@@ -54,7 +54,7 @@ XCoutn c2n   rfoutn cap_cmim  w=36u l=36u
 * The tail capacitor puts the tail's resonance with L_T near 13.5 GHz. Above
 * it the tail is capacitive, so the n side's share of the signal current
 * rises towards 24 GHz and cancels the rise of Q3p's feedthrough. Tuned near
-* 20 GHz, as first drawn, the amplitude imbalance reached 2 dB at 24 GHz.
+* 20 GHz, as first sized, the amplitude imbalance reached 2 dB at 24 GHz.
 XCt    tail  vss   cap_cmim  w=7.5u l=7.5u        ; 85 fF, 420 and 90 ohm at 12 and 24 GHz
 
 *---- cascode bases ----------------------------------------------------------------

@@ -1194,7 +1194,10 @@ on the schematic, unless a run is named.
        tones, power, power-down, startup, loop and one 150 ns wake per
        corner that probes every HBT. Its sign-off run took 9 min 40 s with
        seven jobs. The stress bench, the timer and the model stay with the
-       single-ended configuration.
+       single-ended configuration. make signoff runs the configurations side
+       by side: .ci/run on a fresh clone took 19 min 44 s at 9988aac, against
+       21 min 22 s at c7140aa with the configurations one after another
+       (while short sp runs shared the machine).
      - CI wall time on a fresh clone (README section 6).
    * - D6
      - The n side's feedback resistor to an AC-grounded base gives it about

@@ -60,10 +60,10 @@ sign-off run of .ci/run on a fresh clone of 75679ca, in which
 both ended with SIGNOFF PASS. That run's last step, `make datasheet`,
 stopped on the wake bench's new phase lines, which measure/plots.py did not
 read yet; the datasheet was then made from the run's own results. The
-single-ended circuit has not changed since, and the sign-off run of .ci/run
-on a fresh clone of c7140aa, which also signed off the differential version
-(section 6), gave every figure of the single-ended datasheet again; the
-committed datasheet is made from that run.
+single-ended circuit has not changed since, and the sign-off runs of .ci/run
+on fresh clones of c7140aa and 9988aac, which also signed off the
+differential version (section 6), gave every figure of the single-ended
+datasheet again; the committed datasheet is made from the run at 9988aac.
 
 Every transistor figure is simulated with the core as drawn by
 layout/core.py and extracted by Magic (capacitance only, 471.4 fF of wiring),
@@ -352,7 +352,8 @@ against the 100 ohm differential output with the common mode terminated in
 25 ohm (scikit-rf's conversion in measure/sparams.py). Every figure in the
 next table is simulated on the schematic, with estimated wire loads in
 core_diff taken from the drawn single-ended core's extraction, in the
-sign-off run of .ci/run on a fresh clone of c7140aa.
+sign-off run of .ci/run on a fresh clone of 9988aac (the CI run of this
+section).
 
 | Row | Limit | tt | Worst, at |
 |---|---|---|---|
@@ -382,6 +383,12 @@ the .ac gain (0.061 dB at most). The tail's impedance is 422 and 92 ohm at
 12 and 24 GHz at tt, 551 and 83 ohm at slow, where the capacitor is largest.
 At slow Q3 keeps 0.85 V and Q4 0.96 V of collector-emitter voltage, and the
 header drops 56 mV.
+
+The CI run at 9988aac took 19 min 44 s on an 8-core machine with the three
+configurations side by side; `signoff run signoff/bigbandlna_diff.toml`
+took 542 s of it. The differential configuration runs only what its output
+stage changes: sp with ten samples, nf, two tones, power, power-down,
+start-up, loop and one 150 ns wake per corner.
 
 The two-tone IIP3 on the differential output lies 4 to 5 dB above the
 single-ended amplifier's two tones on the transistors, where the plan
@@ -454,7 +461,7 @@ The differential version has one planted fault of its own,
 tests/faults/balun_base_cap_left_out.patch, which leaves out the n side's
 AC-ground capacitor in core_diff.sp. Its row gain catches it: S_ds21 falls
 to 10.25 dB at slow (the sign-off run of .ci/run on a fresh clone of
-c7140aa, schematic).
+9988aac, schematic).
 
 The test command is `make check`, which CI runs through .ci/run.
 

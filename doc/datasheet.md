@@ -218,7 +218,7 @@ Every row of the differential version's specification is given in the next table
 | `loop_phase_margin_pair_boost` | phase margin of the pair's reference and helper loop with the pair's booster on | at least 60 deg | 68.98 deg | 63.11 deg, fast | schematic | tt, slow, slow_cold, fast | met |
 | `wake_up` | en to the middle of the last four-cycle window outside 1 dB of the settled small-signal gain at 18 GHz, -40 dBm, en 0.2 ns after a clk edge, timer co-simulated | at most 100 ns | 25.04 ns | 35.86 ns, slow | schematic | tt, slow, slow_cold, fast | met |
 | `function` | mean transducer gain of the 18 GHz tone from 140 to 150 ns after the start, 50 ohm source to the 100 ohm differential load | at least 12 dB | 14.43 dB | 13.79 dB, slow | schematic | tt, slow, slow_cold, fast | met |
-| `vce_max_wake` | highest collector-emitter voltage of every HBT through power-down, wake-up and settling | at most 1.5 V | 1.365 V (temp=-40) | 1.444 V, fast temp=-40 | schematic | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `vce_max_wake` | highest collector-emitter voltage of every HBT through power-down, wake-up and settling, at each corner's own temperature (85 C at slow, -40 C at slow_cold and fast) | at most 1.5 V | 1.356 V | 1.444 V, fast | schematic | tt, slow, slow_cold, fast | met |
 | `wake_overshoot` | largest envelope gain above the small-signal gain once within 1 dB of it | at most 1 dB | 0.1438 dB | 0.2634 dB, fast | schematic | tt, slow, slow_cold, fast | met |
 | `wake_settled` | abs(mean gain from 140 to 150 ns minus the small-signal gain at 18 GHz with en high and boost low) | at most 0.5 dB | 0.03647 dB | 0.06075 dB, slow | schematic | tt, slow, slow_cold, fast | met |
 
@@ -239,4 +239,4 @@ S21 and S31 to the two outputs, the mixed-mode gain S_ds21 and S11 at every corn
 
 ![Differential S-parameters](sparams_diff.png)
 
-Figures are from the run `the sign-off run of .ci/run on a fresh clone of c7140aa`, whose sign-off verdict was PASS, and those of the differential version from the run `the sign-off run of .ci/run on a fresh clone of c7140aa`, whose sign-off verdict was PASS.
+Figures are from the run `the sign-off run of .ci/run on a fresh clone of 9988aac`, whose sign-off verdict was PASS, and those of the differential version from the run `the sign-off run of .ci/run on a fresh clone of 9988aac`, whose sign-off verdict was PASS.
