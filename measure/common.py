@@ -67,6 +67,28 @@ def read_fields(path):
     return lines
 
 
+def numeric_rows(lines, columns, path):
+    """The rows of split lines as a float array of `columns` columns.
+
+    A short or long row, a field that is not a number or a value that is
+    not finite stops the reading, with the row's number from 1.
+    """
+    rows = []
+    for number, fields in enumerate(lines, start=1):
+        if len(fields) != columns:
+            raise MeasurementError(
+                f"{path}: data row {number} has {len(fields)} columns, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}: data row {number} is not numeric") from None
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: non-finite values")
+    return data
+
+
 def read_values(path):
     """(row, where, value, netlist) of every line of a signoff values.csv.
 

@@ -24,7 +24,7 @@ import sys
 
 import numpy as np
 
-from measure.common import MeasurementError, check_sweep, in_band, print_figures, read_fields
+from measure.common import MeasurementError, check_sweep, in_band, numeric_rows, print_figures, read_fields
 
 BOLTZMANN = 1.380649e-23    # J/K, exact in the SI
 T0        = 290.0           # K, reference temperature of the noise figure
@@ -49,19 +49,7 @@ def read_spectrum(path):
     if not lines:
         raise MeasurementError(f"{path}: no data rows")
 
-    rows = []
-    for number, fields in enumerate(lines, start=1):
-        if len(fields) != 2:
-            raise MeasurementError(
-                f"{path}: data row {number} has {len(fields)} columns, expected 2")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}: data row {number} is not numeric") from None
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: non-finite values")
+    data = numeric_rows(lines, 2, path)
     if np.any(data[:, 1] < 0):
         raise MeasurementError(f"{path}: negative noise density")
     return data[:, 0], data[:, 1]

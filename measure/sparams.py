@@ -25,7 +25,7 @@ import warnings
 import numpy as np
 import skrf
 
-from measure.common import MeasurementError, check_sweep, in_band, print_figures, read_fields
+from measure.common import MeasurementError, check_sweep, in_band, numeric_rows, print_figures, read_fields
 
 #---- bands --------------------------------------------------------------------
 BAND_MIN       = 12e9      # Hz, gain and match
@@ -91,20 +91,7 @@ def read_three_port(path):
     if len(lines) == 1:
         raise MeasurementError(f"{path}: no data rows")
 
-    rows = []
-    for number, fields in enumerate(lines[1:], start=1):
-        if len(fields) != len(THREE_PORT_COLUMNS):
-            raise MeasurementError(
-                f"{path}: data row {number} has {len(fields)} columns, "
-                f"expected {len(THREE_PORT_COLUMNS)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}: data row {number} is not numeric") from None
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: non-finite values")
+    data = numeric_rows(lines[1:], len(THREE_PORT_COLUMNS), path)
     s = (data[:, 1::2] + 1j * data[:, 2::2]).reshape(-1, 3, 3)
     return data[:, 0], s
 
