@@ -1232,3 +1232,42 @@ on the schematic, unless a run is named.
        corner with the most capacitance.
      - sp (z_tail_12_ohm and z_tail_24_ohm printed; imbalance rows) at
        every corner.
+
+6.1 Stage currents over mismatch
+--------------------------------
+
+The mismatch rows of both versions judge the gain at tt alone. While the
+differential version was signed off, its start-up and sp benches were also
+run over the ten fixed-seed samples, outside the rows, with
+``signoff sim signoff/bigbandlna_diff.toml startup --corner tt --samples 10``
+and ``signoff sim signoff/bigbandlna_diff.toml sp --corner slow --samples 10``
+at 6c97305, on the schematic. The stage currents spread far more than the
+corners move them, and the input stage and the pair move together, so the
+spread comes from the shared reference leg (its Nx = 1 reference against the
+Nx = 10 stage devices) rather than from the pair's own copy. This finding is
+open and stands in signoff/pending, and it bears on the single-ended
+amplifier as well, whose bias is the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ten samples
+     - Least
+     - Greatest
+     - Sigma
+     - Without mismatch
+   * - Input-stage current, tt (27 C)
+     - 2.78 mA
+     - 3.62 mA (sample 8)
+     - 0.30 mA
+     - 3.03 and 3.07 mA at -40 and 85 C
+   * - p side's current, tt (27 C)
+     - 3.84 mA
+     - 5.39 mA (sample 2)
+     - 0.47 mA
+     - 4.30 and 4.53 mA at -40 and 85 C
+   * - Lowest S_ds21 at slow
+     - 11.98 dB (sample 10)
+     - 13.21 dB
+     - 0.41 dB
+     - 12.50 dB
