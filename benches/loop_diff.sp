@@ -25,7 +25,7 @@ Xdut    rfin  rfoutp  rfoutn  vdd  vddl  0  iref  en  boost  bigbandlna_diff
 * the bias line at AC ground stops every path around the loop and keeps the
 * operating point. The pair's reference node has no pin, so its test current
 * comes from a bench source on the inner node. At tt the pair's margins agree
-* within 0.3 degrees, and its crossovers within 5 %, with an L/C break at the
+* within 1.1 degrees, and its crossovers within 5 %, with an L/C break at the
 * pair helper's base.
 Chold   xdut.bline    0     {hold}
 Cholp   xdut.blinep   0     {hold_pair}

@@ -259,6 +259,26 @@ the corner named.
    fresh clone of 32e4a85. The patch was made again from the present bias
    netlist, and its patched copy gives 3.32 mA at slow and 85 C.
 
+4.12 The differential wake bench printed an overshoot of -0
+   The first wake bench of the differential version took the overshoot as
+   the largest gain above the .ac gain after the envelope first came within
+   1 dB, and where the envelope rose from below it printed -0.0 dB, which
+   signoff counted as met without a measured overshoot. The bench now holds
+   the gain at the reference until the envelope first comes within 1 dB, so
+   it prints +0, and prints nothing, which fails the row, when the envelope
+   never comes within 1 dB.
+
+4.13 A two-point .ac gave one point
+   ``ac lin 2 12e9 24e9`` in the differential sp bench returned a single
+   point, so the tail impedance at 24 GHz could not be indexed and the run
+   printed no figure. The bench now sweeps 13 points at 1 GHz steps and
+   reads the first and the last.
+
+4.14 A string loop in the differential loop bench stopped
+   ``foreach level low high`` with a string comparison stopped the first
+   loop bench of the differential version with "vector low is not
+   available". It loops over 0 and 1, as loop.sp does.
+
 5 Power-down
 ============
 
@@ -512,8 +532,9 @@ on the schematic at the corner named.
    n side's share of the signal current rises towards 24 GHz. The n side is
    also loaded
    less (Rf2n 900 ohm, RL2n 480 ohm) with a larger coil (L_C2n 1.1 nH
-   against 1 nH). The amplitude imbalance is now 0.36 dB at tt and 0.50 dB
-   at worst (slow). The tail's impedance is 422 and 92 ohm at 12 and 24 GHz
+   against 1 nH). On the present circuit the amplitude imbalance is 0.35 dB
+   at tt and 0.49 dB at worst (slow), in the sign-off run of .ci/run on a
+   fresh clone of 9988aac. The tail's impedance is 422 and 92 ohm at 12 and 24 GHz
    at tt, under the 160 ohm first budgeted at 24 GHz.
 
 10.3 Differential gain of 12.0 dB at 12 GHz
@@ -521,13 +542,15 @@ on the schematic at the corner named.
    400 ohm the lowest S_ds21 was 12.04 dB at 12 GHz at tt (sp), so slow
    would have missed the 12 dB row. The balun's collector coils are now
    1 nH and 1.1 nH, RL2p 380 ohm and Rf2p 550 ohm, for 13.70 dB at tt and
-   12.52 dB at slow. A tenth more pair current (XMp3 of eleven fingers)
+   12.52 dB at slow (sp at that step; 13.69 and 12.50 dB on the present
+   circuit in the CI run at 9988aac). A tenth more pair current (XMp3 of eleven fingers)
    added 0.17 dB at slow and was not kept.
 
 10.4 S11 of -6.8 dB at fast
    The pair loads the input stage less than the single-ended output stage,
    so with L_B of 420 pH S11 reached -6.79 dB at 24 GHz at fast (sp). L_B of
-   the differential top is now 360 pH, for -7.93 dB at fast. A smaller L_C1
+   the differential top is now 360 pH, for -7.93 dB at fast (-7.92 dB in
+   the CI run at 9988aac). A smaller L_C1
    of 300 pH also helped S11 but cost 1.4 dB of gain at slow.
 
 10.5 The pair's helper at 1.65 V while its reference was still off
@@ -539,5 +562,8 @@ on the schematic at the corner named.
    (wake, tt). The n bases also settled slowly, behind 1.333 kohm on a 5 pF
    capacitor. The pair's dominant-pole capacitor now returns to vdda, so the
    ramp carries irefp and the helper up with vdda, and the n bases' capacitor
-   is 2 pF: the helper reaches 0.92 V and the n bases settle by 30 ns.
+   is 2 pF: the helper reaches 0.92 V and the n bases settle by 30 ns (the
+   wake deck at tt and 85 C, cut to 80 ns without the tone, on the schematic
+   with both changes). In the CI run at 9988aac the highest
+   collector-emitter voltage through wake is 1.44 V (fast, Q1).
 

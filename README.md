@@ -323,7 +323,8 @@ current, about 90 mV that no copy of the single-ended reference sees, so the
 pair has its own reference leg, helper, twin and noise filter in
 circuit/bias_pair.sp, with an emitter resistor of 30 x (R_LE2 + 2 R_LT),
 630 ohm of rppd, whose temperature coefficient is near zero like the coils'
-resistance. Its 147 uA comes from a third PMOS on the cascode-base
+resistance. Its current (147 uA at tt, 135 to 154 uA over the corners, at
+the operating point of the CI run's sp decks) comes from a third PMOS on the cascode-base
 generator's gate (pgate, now a port of the bias block), and its
 dominant-pole capacitor returns to vdda, so the vdda ramp starts the pair's
 helper before the copy current arrives. circuit/booster_pair.sp shorts the
