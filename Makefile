@@ -21,6 +21,7 @@ BENCHES_diff   := sp nf two_tone wake pd power startup loop
 CONFIG         := $(CONFIG_$(VARIANT))
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS     := build/layout/core.gds
+BLOCKS  := core bias booster power_switch level_shifter
 OSDI    := build/model/bigbandlna.osdi
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -144,14 +145,20 @@ wake-phases: build
 flow: venv
 	flow/timer.sh build/flow
 
-# ---- layout of the core ----------------------------------------------------------
-# The GDS is always drawn afresh from the script, so a patched script is seen.
+# ---- layout of the drawn blocks ---------------------------------------------------
+# Every GDS is always drawn afresh from its script, so a patched script is seen.
+# A block whose script is not written yet is skipped with a note.
 layout:
 	@command -v $(PYTHON_EXE) >/dev/null 2>&1 || \
 	  { echo "make layout: PYTHON_EXE=$(PYTHON_EXE) is not there; point it to a Python with KLayout's klayout module" >&2; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
 	  { echo "make layout: $(PYTHON_EXE) has no klayout module" >&2; exit 1; }
-	$(PYTHON_EXE) layout/core.py $(GDS)
+	@for block in $(BLOCKS); do \
+	  if [ -f layout/$$block.py ]; then \
+	    echo "$(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds"; \
+	    $(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds || exit 1; \
+	  else echo "make layout: layout/$$block.py is not written yet"; fi; \
+	done
 
 drc lvs: layout
 	signoff run signoff/core.toml --only $@

@@ -5,23 +5,10 @@
 import os
 import sys
 
-if not os.environ.get("PDK_ROOT"):
-    sys.exit("core.py: PDK_ROOT is not set")
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
-
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing, grid  # noqa: E402
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
-
-#---- layers -------------------------------------------------------------------
-METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67, 6: 126, 7: 134}   # Metal1 .. TopMetal2
-PIN, LABEL = 2, 25
-# cut between metal n and n+1: layer, size, space, inset from the plate edge
-CUT = {1: (19, 0.19, 0.29, 0.06), 2: (29, 0.19, 0.29, 0.06),
-       3: (49, 0.19, 0.29, 0.06), 4: (66, 0.19, 0.29, 0.06),
-       5: (125, 0.42, 0.50, 0.42), 6: (133, 0.90, 1.10, 0.50)}
 
 #---- npn13G2 with Nx = 10, in the PCell's own coordinates ----------------------
 EMITTER   = (-0.925, -0.785, 17.575, 0.77)     # Metal2
@@ -35,86 +22,9 @@ PITCH_Y   = 7.1                                # cascode above its RF device
 # cascode row sits 0.01 um into the row below.
 COLLECTOR_STRIP = (1.5, 2.7)                   # Metal3 over the cascode collectors
 
-layout = db.Layout()
-layout.dbu = 0.001
-core = layout.create_cell("core")
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2, purpose=0):
-    box = db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
-    core.shapes(layout.layer(layer, purpose)).insert(box)
-
-
-def wire(metal, x1, y1, x2, y2):
-    rect(METAL[metal], x1, y1, x2, y2)
-
-
-def cuts(level, x1, y1, x2, y2):
-    layer, size, space, inset = CUT[level]
-    pitch = size + space
-    spans = []
-    for low, high in ((x1, x2), (y1, y2)):
-        room = high - low - 2 * inset
-        if room < size - 1e-9:
-            raise ValueError(f"no room for a cut of level {level} in {x1},{y1} {x2},{y2}")
-        count = int((room + space + 1e-9) // pitch)
-        spans.append((grid((low + high - count * pitch + space) / 2), count))
-    (x0, nx), (y0, ny) = spans
-    for i in range(nx):
-        for j in range(ny):
-            x, y = x0 + i * pitch, y0 + j * pitch
-            rect(layer, x, y, x + size, y + size)
-
-
-def stack(low, high, x1, y1, x2, y2):
-    for metal in range(low, high + 1):
-        wire(metal, x1, y1, x2, y2)
-    for level in range(low, high):
-        cuts(level, x1, y1, x2, y2)
-
-
-def pin(metal, name, x1, y1, x2, y2):
-    wire(metal, x1, y1, x2, y2)
-    rect(METAL[metal], x1, y1, x2, y2, PIN)
-    text = db.DText(name, db.DTrans(grid((x1 + x2) / 2), grid((y1 + y2) / 2)))
-    core.shapes(layout.layer(METAL[metal], LABEL)).insert(text)
-
-
-def device(pcell, x, y, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    if cell is None:
-        sys.exit(f"core.py: the kit has no PCell {pcell}")
-    core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(grid(x), grid(y))))
-    return cell
-
-
-def mim(x, y, side):
-    """A cap_cmim with its lower left MIM corner at x, y; returns its top plate."""
-    cell = device("cmim", x, y, w=f"{side}u", l=f"{side}u")
-    plate = db.Region(cell.begin_shapes_rec(layout.layer(METAL[6], 0))).bbox().to_dtype(layout.dbu)
-    return (x + plate.left, y + plate.bottom, x + plate.right, y + plate.top)
-
-
-def onto(plate, x1=None, y1=None, x2=None, y2=None):
-    """TopMetal2 over part of a top plate, with TopVia2 down to it."""
-    left, bottom, right, top = plate
-    box = (left if x1 is None else x1, bottom if y1 is None else y1,
-           right if x2 is None else x2, top if y2 is None else y2)
-    wire(7, *box)
-    cuts(6, *box)
-
-
-def resistor(kind, x, y, width, length):
-    """An upright rppd or rsil; returns its lower and upper Metal1 terminals."""
-    device(kind, x, y, w=f"{width}u", l=f"{length}u")
-    reach = 0.43 if kind == "rppd" else 0.33
-    inner = 0.13 if kind == "rppd" else 0.07
-    return ((x + 0.02, y - reach, x + width - 0.02, y - inner),
-            (x + 0.02, y + length + inner, x + width - 0.02, y + length + reach))
+drawing = Drawing("core")
+rect, wire, cuts, stack, pin = drawing.rect, drawing.wire, drawing.cuts, drawing.stack, drawing.pin
+device, mim, onto, resistor = drawing.device, drawing.mim, drawing.onto, drawing.resistor
 
 
 def stage(x0, count, y1, bus_y):
@@ -379,5 +289,4 @@ for tie, far in ((110.6, 131.0), (186.5 - 4.75, 176.5)):
     wire(3, min(tie, far), 34.2, max(tie + 1.0, far), 35.4)
     stack(3, 5, far - 2.0, 34.2, far, ROW)
 
-os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-layout.write(OUT)
+drawing.write(OUT)
