@@ -11,7 +11,7 @@
 .param pin   = -40                                ; dBm available from 50 ohm
 .param vemf  = {sqrt(8*50*1e-3*10**(pin/10))}     ; source EMF, peak
 .param tclk  = 5n
-.param ten   = 5.2n                               ; 0.2 ns after a clk edge
+.param ten   = 5.2n                               ; 0.2 ns after a clk edge, 4.8n set by the configuration
 
 Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
 
@@ -48,11 +48,16 @@ Cload   rfout     0         50f
 * wake_ns runs from en to the last window outside 1 dB of the mean gain from
 * 250 to 300 ns, and drift_db is how far the mean from 200 to 250 ns lies
 * from it, to show a slow tail. overshoot_db is the largest gain above the
-* settled gain once the envelope has first come within 1 dB of it. Both en
-* phases are run, and the larger wake time and overshoot and the lower gain
-* are printed. A boost that never ends voids the run, because its
-* measure fails and is used again. Each phase's envelope (window middle and
-* gain) goes to wake_envelope_1.txt and wake_envelope_2.txt for the plots.
+* settled gain once the envelope has first come within 1 dB of it. A boost
+* that never ends voids the run, because its measure fails and is used again.
+* The envelope (window middle and gain) goes to wake_envelope.txt for the
+* plots.
+*
+* Each en phase is its own run, so the two phases run side by side: the
+* configuration runs this deck at ten = 5.2n, 0.2 ns after a clk edge, and
+* again at 4.8n, 0.2 ns before one.
+.csparam ten={ten} tclk={tclk}
+
 .control
 option interp
 set wr_singlescale
@@ -61,74 +66,57 @@ save v(rfout) v(rf_src) v(en) v(boost)
 let per     = 20
 let window  = 4*per
 let tstep   = 1/(per*fin)
-set phase   = 0
-let run     = 0
+tran 2.777778p 300n 0 2.777778p
 
-* en 0.2 ns after and 0.2 ns before a clk edge
-foreach ten_value 5.2n 4.8n
-  let run = run + 1
-  alterparam ten = $ten_value
-  reset
-  tran 2.777778p 300n 0 2.777778p
+*---- envelope of output and source ------------------------------------------
+let points  = length(time)
+let last    = points - 1
+let head    = last - window
+let out_i   = v(rfout)*cos(2*pi*fin*time)
+let out_q   = v(rfout)*sin(2*pi*fin*time)
+let src_i   = v(rf_src)*cos(2*pi*fin*time)
+let src_q   = v(rf_src)*sin(2*pi*fin*time)
+let count   = vector(points) + 1
+let sum_oi  = avg(out_i)*count
+let sum_oq  = avg(out_q)*count
+let sum_si  = avg(src_i)*count
+let sum_sq  = avg(src_q)*count
+let win_oi  = sum_oi[window,last] - sum_oi[0,head]
+let win_oq  = sum_oq[window,last] - sum_oq[0,head]
+let win_si  = sum_si[window,last] - sum_si[0,head]
+let win_sq  = sum_sq[window,last] - sum_sq[0,head]
+let amp_out = sqrt(win_oi*win_oi + win_oq*win_oq) + 1e-20
+let amp_src = sqrt(win_si*win_si + win_sq*win_sq)
+let gain    = 20*log10(2*amp_out/amp_src)
 
-* envelope of output and source
-  let points  = length(time)
-  let last    = points - 1
-  let head    = last - window
-  let out_i   = v(rfout)*cos(2*pi*fin*time)
-  let out_q   = v(rfout)*sin(2*pi*fin*time)
-  let src_i   = v(rf_src)*cos(2*pi*fin*time)
-  let src_q   = v(rf_src)*sin(2*pi*fin*time)
-  let count   = vector(points) + 1
-  let sum_oi  = avg(out_i)*count
-  let sum_oq  = avg(out_q)*count
-  let sum_si  = avg(src_i)*count
-  let sum_sq  = avg(src_q)*count
-  let win_oi  = sum_oi[window,last] - sum_oi[0,head]
-  let win_oq  = sum_oq[window,last] - sum_oq[0,head]
-  let win_si  = sum_si[window,last] - sum_si[0,head]
-  let win_sq  = sum_sq[window,last] - sum_sq[0,head]
-  let amp_out = sqrt(win_oi*win_oi + win_oq*win_oq) + 1e-20
-  let amp_src = sqrt(win_si*win_si + win_sq*win_sq)
-  let gain    = 20*log10(2*amp_out/amp_src)
+*---- settled gain, wake time and overshoot ------------------------------------
+let mid     = time[window,last] - window*tstep/2
+let late    = mid gt 250n
+let final   = mean(gain*late)/mean(late)
+let before  = (mid gt 200n) * (mid le 250n)
+let outside = abs(gain - final) gt 1
+let entered = avg(1 - outside)*count[0,last-window] gt 0
+meas tran t_en when v(en)={vddl/2} rise=1
+meas tran t_boost_end when v(boost)={vddl/2} fall=1
+let wake_ns      = (vecmax(outside*mid) - t_en)*1e9
+let gain_db      = final
+let drift_db     = abs(mean(gain*before)/mean(before) - final)
+let overshoot_db = vecmax((gain - final)*entered)
+let boost_ns     = (t_boost_end - t_en)*1e9
 
-* settled gain and wake time
-  let mid     = time[window,last] - window*tstep/2
-  let late    = mid gt 250n
-  let final   = mean(gain*late)/mean(late)
-  let before  = (mid gt 200n) * (mid le 250n)
-  let drift   = abs(mean(gain*before)/mean(before) - final)
-  let outside = abs(gain - final) gt 1
-  let entered = avg(1 - outside)*count[0,last-window] gt 0
-  let above   = vecmax((gain - final)*entered)
-  meas tran t_en when v(en)={vddl/2} rise=1
-  meas tran t_boost_end when v(boost)={vddl/2} fall=1
-  let wake    = (vecmax(outside*mid) - t_en)*1e9
-  let boosted = (t_boost_end - t_en)*1e9
-
-* envelope for the plots
+*---- envelope for the plots ---------------------------------------------------
 * wrdata writes the plot's scale beside each vector, so mid is made the scale
 * for the write and time is put back at once.
-  setscale mid
-  wrdata wake_envelope_{$&run}.txt gain
-  setscale time
+setscale mid
+wrdata wake_envelope.txt gain
+setscale time
 
-* worst of both phases
-  if $phase = 0
-    set wake_first = "$&wake"
-    set gain_first = "$&final"
-    set drift_first = "$&drift"
-    set above_first = "$&above"
-    echo "en after a clk edge: boost $&boosted ns, wake $&wake ns, gain $&final dB, overshoot $&above dB"
-  else
-    echo "en before a clk edge: boost $&boosted ns, wake $&wake ns, gain $&final dB, overshoot $&above dB"
-    let wake_ns = max(wake, $wake_first)
-    let gain_db = min(final, $gain_first)
-    let drift_db = max(drift, $drift_first)
-    let overshoot_db = max(above, $above_first)
-    print wake_ns gain_db drift_db overshoot_db
-  end
-  set phase = 1
+let offset = ten - tclk*floor(ten/tclk)
+if offset < tclk/2
+  echo "en after a clk edge: boost $&boost_ns ns, wake $&wake_ns ns, gain $&gain_db dB, overshoot $&overshoot_db dB"
+else
+  echo "en before a clk edge: boost $&boost_ns ns, wake $&wake_ns ns, gain $&gain_db dB, overshoot $&overshoot_db dB"
 end
+print wake_ns gain_db drift_db overshoot_db
 .endc
 .end

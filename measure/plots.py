@@ -161,34 +161,38 @@ T_EN_LINE  = re.compile(r"^t_en\s*=\s*(\S+)$")
 def wake_data(run, corner="tt"):
     """Each en phase of the wake bench: label, time after en in ns, gain, settled gain, wake time.
 
-    The settled gain, the wake time and the time of en are the deck's own,
-    read from its log in phase order, so the plot shows what was printed.
+    Each phase is its own run, the corner's own folder and one folder for each
+    other en time (CORNER_ten_*). The settled gain, the wake time and the time
+    of en are the deck's own, read from its log, so the plot shows what was
+    printed.
     """
-    folder = pathlib.Path(run) / "spec" / "wake" / corner
-    log = folder / "run.log"
-    try:
-        lines = [line.strip() for line in log.read_text(errors="replace").splitlines()]
-    except FileNotFoundError:
-        raise MeasurementError(f"{log}: no such file") from None
-    except OSError as error:
-        raise MeasurementError(f"{log}: cannot be read ({error})") from None
-
-    phases = [PHASE_LINE.match(line) for line in lines]
-    phases = [match.groups() for match in phases if match]
-    starts = [match.group(1) for match in map(T_EN_LINE.match, lines) if match]
-    if len(phases) != 2 or len(starts) != 2:
-        raise MeasurementError(
-            f"{log}: {len(phases)} phase lines and {len(starts)} t_en lines, expected two of each")
-
+    base = pathlib.Path(run) / "spec" / "wake"
+    folders = [base / corner] + sorted(base.glob(f"{corner}_ten_*"))
     result = []
-    for number, ((label, _, wake, gain), start) in enumerate(zip(phases, starts), start=1):
+    for folder in folders:
+        log = folder / "run.log"
+        try:
+            lines = [line.strip() for line in log.read_text(errors="replace").splitlines()]
+        except FileNotFoundError:
+            raise MeasurementError(f"{log}: no such file") from None
+        except OSError as error:
+            raise MeasurementError(f"{log}: cannot be read ({error})") from None
+
+        phases = [match.groups() for match in map(PHASE_LINE.match, lines) if match]
+        starts = [match.group(1) for match in map(T_EN_LINE.match, lines) if match]
+        if len(phases) != 1 or len(starts) != 1:
+            raise MeasurementError(
+                f"{log}: {len(phases)} phase lines and {len(starts)} t_en lines, expected one of each")
+        (label, _, wake, gain), start = phases[0], starts[0]
         try:
             wake, gain, start = float(wake), float(gain), float(start)
         except ValueError:
-            raise MeasurementError(f"{log}: phase {number} is not numeric") from None
-        middle, envelope = read_envelope(folder / f"wake_envelope_{number}.txt")
+            raise MeasurementError(f"{log}: the phase line is not numeric") from None
+        middle, envelope = read_envelope(folder / "wake_envelope.txt")
         result.append({"label": label, "time_ns": (middle - start) * 1e9, "gain_db": envelope,
                        "settled_db": gain, "wake_ns": wake})
+    if len(result) < 2:
+        raise MeasurementError(f"{base}: {len(result)} en phase at {corner}, expected runs at two en times")
     return result
 
 
@@ -408,7 +412,7 @@ def draw_wake(phases, configuration, path):
     axes.grid(True, color="0.85", linewidth=0.6)
     axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
-    return save(figure, path, "spec/wake/tt/wake_envelope_*.txt")
+    return save(figure, path, "spec/wake/tt*/wake_envelope.txt")
 
 
 def draw_compression(records, configuration, path):

@@ -39,15 +39,19 @@ SWEEP = np.geomspace(0.1e9, 100e9, 61)
 NOISE = {"tt": 1.0, "hot": 3.0}
 NOISE_SWEEP = np.arange(10e9, 26.5e9, 1e9)
 
-LOG = """\
+LOG_AFTER = """\
 No. of Data Rows : 108000
 t_en                =  5.000000e-09
 t_boost_end         =  5.500000e-08
 en after a clk edge: boost 50.000 ns, wake 36.5 ns, gain 16.9 dB, overshoot 0.405 dB
+wake_ns = 3.6500000000e+01
+"""
+LOG_BEFORE = """\
+No. of Data Rows : 108000
 t_en                =  4.600000e-09
 t_boost_end         =  5.460000e-08
 en before a clk edge: boost 50.000 ns, wake 34.25 ns, gain 16.95 dB, overshoot 0.418 dB
-wake_ns = 3.6500000000e+01
+wake_ns = 3.4250000000e+01
 """
 
 
@@ -75,11 +79,11 @@ def make_run(folder):
         inoise = math.sqrt(NOISE[corner] * 4 * KT0 * 50)
         (folder / "spec" / "nf" / corner / "nf_noise.txt").write_text(
             "".join(f" {f:.10e}  {inoise:.10e} \n" for f in NOISE_SWEEP))
-    wake = folder / "spec" / "wake" / "tt"
-    wake.mkdir(parents=True)
-    (wake / "run.log").write_text(LOG)
-    write_envelope(wake / "wake_envelope_1.txt", 5.0, 16.9)
-    write_envelope(wake / "wake_envelope_2.txt", 4.6, 16.95)
+    for name, log, start, settled in (("tt", LOG_AFTER, 5.0, 16.9), ("tt_ten_4.8n", LOG_BEFORE, 4.6, 16.95)):
+        wake = folder / "spec" / "wake" / name
+        wake.mkdir(parents=True)
+        (wake / "run.log").write_text(log)
+        write_envelope(wake / "wake_envelope.txt", start, settled)
     return folder
 
 
@@ -207,7 +211,7 @@ MISSING = {
     "sparams":           "spec/sp/hot/bigbandlna.s2p",
     "stability":         "spec/sp/tt/bigbandlna.s2p",
     "noise_figure":      "spec/nf/hot/nf_noise.txt",
-    "wake":              "spec/wake/tt/wake_envelope_2.txt",
+    "wake":              "spec/wake/tt_ten_4.8n/wake_envelope.txt",
 }
 
 
@@ -276,13 +280,19 @@ def test_garbled_envelope_refused(tmp_path, case):
         read_envelope(path)
 
 
-@pytest.mark.parametrize("drop", ["en before a clk edge", "t_en"])
-def test_log_without_both_phases_refused(run, drop):
-    log = run / "spec" / "wake" / "tt" / "run.log"
+@pytest.mark.parametrize("folder, drop", [("tt_ten_4.8n", "en before a clk edge"), ("tt", "t_en")])
+def test_log_without_its_phase_refused(run, folder, drop):
+    log = run / "spec" / "wake" / folder / "run.log"
     lines = log.read_text().splitlines()
     last = max(index for index, line in enumerate(lines) if line.startswith(drop))
     log.write_text("\n".join(lines[:last] + lines[last + 1:]) + "\n")
     with pytest.raises(MeasurementError, match="run.log"):
+        wake_data(run)
+
+
+def test_one_en_phase_refused(run):
+    shutil.rmtree(run / "spec" / "wake" / "tt_ten_4.8n")
+    with pytest.raises(MeasurementError, match="expected runs at two en times"):
         wake_data(run)
 
 
