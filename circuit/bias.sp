@@ -13,8 +13,10 @@
 XQd1    iref   iref   refc   vss   npn13G2  Nx=1              ; level shift
 XQref   refc   refb   refe   vss   npn13G2  Nx=1              ; 150 uA, RF density
 XRre    refe   vss    vss    rsil  w=2u   l=2.18u             ; 12.06 ohm, 20 x L_E1 coil
-XRtb    twin   refb   vss    rppd  w=1u   l=14.377u  b=9      ; 39.9 kohm, 20 x R_B1
-XRtf    bline  twin   vss    rppd  w=1u   l=14.377u  b=9      ; 39.9 kohm, 20 x R_F1
+* The serpentines' segments are 14.375 um, because at 14.377 um the PCell
+* drew them off the 5 nm grid.
+XRtb    twin   refb   vss    rppd  w=1u   l=14.375u  b=9      ; 39.9 kohm, 20 x R_B1
+XRtf    bline  twin   vss    rppd  w=1u   l=14.375u  b=9      ; 39.9 kohm, 20 x R_F1
 * XCc also sets how fast iref climbs before the reference turns on. At
 * 0.3 pF the bias line overshot its level while vdda ramped and lifted the
 * gain 1.9 dB above its settled value during boost.
@@ -36,20 +38,24 @@ XQd2    vdda   vdda   hcol   vss   npn13G2  Nx=2              ; holds the helper
 XQd2r   hcol   hcol   vdda   vss   npn13G2  Nx=1              ; reverse diode, off in operation
 XRhc    hcol   vss    vss    rppd  w=1u   l=37.755u  b=3      ; 40 kohm, 42 uA in operation
 XQh     hcol   iref   bline  vss   npn13G2  Nx=2  selft=0     ; mA peaks while the filters charge
-XRbl    bline  vss    vss    rppd  w=1u   l=30.866u           ; 8 kohm, 100 uA bleed
+XRbl    bline  vss    vss    rppd  w=1u   l=30.865u           ; 8 kohm, 100 uA bleed, on the 5 nm grid
 
 *---- noise filters ------------------------------------------------------------
+* Each filter capacitor is two halves, because the kit allows at most
+* 5625 um2 in one MIM (MIM.g). The extra edge adds under 0.1 %.
 XRF1    bline  filt1  vss    rppd  w=1u   l=7.5u              ; 2 kohm, same cut as R_B1
-XCF1    filt1  vss    cap_cmim     w=81.5u l=81.5u            ; 10 pF, 8 MHz corner
+XCF1a   filt1  vss    cap_cmim     w=81.5u l=40.75u           ; 10 pF with XCF1b, 8 MHz corner
+XCF1b   filt1  vss    cap_cmim     w=81.5u l=40.75u
 XRF2    bline  filt2  vss    rppd  w=1u   l=4.9u              ; 1.333 kohm, same cut as R_B2
-XCF2    filt2  vss    cap_cmim     w=100u l=100u              ; 15 pF, 8 MHz corner
+XCF2a   filt2  vss    cap_cmim     w=100u l=50u               ; 15 pF with XCF2b, 8 MHz corner
+XCF2b   filt2  vss    cap_cmim     w=100u l=50u
 
 *---- cascode-base generator ---------------------------------------------------
 * A copy of the reference, fed from the bias line, sets the current of a
 * replica diode that sits on a divider under vdda/2, so casc is that level
 * plus the V_BE of the cascode devices and rises with the stage current.
-XRcm1   bline  cmb1   vss    rppd  w=1u   l=14.377u  b=9      ; base path equal to the twin
-XRcm2   cmb1   cmb    vss    rppd  w=1u   l=14.377u  b=9
+XRcm1   bline  cmb1   vss    rppd  w=1u   l=14.375u  b=9      ; base path equal to the twin
+XRcm2   cmb1   cmb    vss    rppd  w=1u   l=14.375u  b=9
 XQcm    cmc    cmb    cme    vss   npn13G2  Nx=1              ; 150 uA copy of the reference
 XRcme   cme    vss    vss    rsil  w=2u   l=2.18u
 XQd3    pgate  pgate  cmc    vss   npn13G2  Nx=1              ; holds the copy near one V_BE
@@ -72,8 +78,4 @@ XRh2    half   vss    vss    rppd  w=2u   l=8.2u              ; 1.10 kohm
 * collapses and put nearly all of vdda across the helper.
 XMci    iref   en_hv_b  vss  vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1
 
-*---- wire loads ---------------------------------------------------------------
-Cw1     bline  vss    20f                                     ; bias line to both stages
-Cw2     casc   vss    20f
-Cw3     hcol   vss    20f                                     ; helper collector
 .ends bias

@@ -26,7 +26,4 @@ XMN3      out   set_b vss   vss   sg13_hv_nmos  w=4u    l=0.45u  ng=1
 XMP4      out_b set   vdd   vdd   sg13_hv_pmos  w=8u    l=0.4u   ng=2
 XMN4      out_b set   vss   vss   sg13_hv_nmos  w=4u    l=0.45u  ng=1
 
-*---- wire load ----------------------------------------------------------------
-Cw1       out   vss   10f                                               ; route to power switch and bias
-Cw2       out_b vss   10f
 .ends level_shifter
