@@ -96,7 +96,7 @@ crossings: build
 # The bias helper's self-heating: the operating point of the whole circuit as
 # drawn (selft=0 on XQh) and with selft=1 on XQh, in a copy of the project
 # under build/selfheat/on, at tt, slow, slow_cold and fast.
-SELFHEAT_RUN := signoff sim $(RECORDS) selfheat --corner tt,slow,slow_cold,fast --samples 0
+SELFHEAT_RUN := signoff sim $(RECORDS) selfheat --corner tt,slow,slow_cold,fast --samples 0 --schematic
 
 selfheat: build
 	rm -rf build/selfheat && mkdir -p build/selfheat/on

@@ -33,8 +33,11 @@ XQd2    vdda   vdda   hcol   vss   npn13G2  Nx=2              ; holds the helper
 * the pull-down holds the node in power-down and gives the saturated
 * helper's collector a path of about 40 uA while vdda is below two V_BE;
 * with 280 kohm the wake transient stalled there at slow_cold. Self-heating
-* is off in the helper alone: the loop sets bline, so its temperature does
-* not enter the mirror (stage currents move under 0.01 % with it on).
+* is off in the helper of the schematic: the loop sets bline, so its
+* temperature does not enter the mirror (stage currents move under 0.01 %
+* with it on). The extraction keeps no selft, so the drawn helper runs with
+* the kit's default, self-heating on, and make selfheat compares the two on
+* the schematic.
 XQd2r   hcol   hcol   vdda   vss   npn13G2  Nx=1              ; reverse diode, off in operation
 XRhc    hcol   vss    vss    rppd  w=1u   l=37.755u  b=3      ; 40 kohm, 42 uA in operation
 XQh     hcol   iref   bline  vss   npn13G2  Nx=2  selft=0     ; mA peaks while the filters charge
