@@ -22,11 +22,12 @@ CONFIG         := $(CONFIG_$(VARIANT))
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS     := build/layout/core.gds
 BLOCKS  := core bias booster power_switch level_shifter
+MERGED  := bias booster power_switch level_shifter
 OSDI    := build/model/bigbandlna.osdi
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv cosim cells osdi timer-test test check signoff corner variant $(BENCHES) crossings selfheat model-records wake-phases flow layout drc lvs pex plot datasheet clean
+.PHONY: all build venv cosim cells osdi extract timer-test test check signoff corner variant $(BENCHES) crossings selfheat model-records wake-phases flow layout drc lvs pex plot datasheet clean
 
 all: build
 
@@ -38,7 +39,7 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-build: venv cosim cells osdi layout
+build: venv cosim cells osdi extract
 
 cosim:
 	$(MAKE) -C rtl cosim
@@ -147,18 +148,33 @@ flow: venv
 
 # ---- layout of the drawn blocks ---------------------------------------------------
 # Every GDS is always drawn afresh from its script, so a patched script is seen.
-# A block whose script is not written yet is skipped with a note.
 layout:
 	@command -v $(PYTHON_EXE) >/dev/null 2>&1 || \
 	  { echo "make layout: PYTHON_EXE=$(PYTHON_EXE) is not there; point it to a Python with KLayout's klayout module" >&2; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
 	  { echo "make layout: $(PYTHON_EXE) has no klayout module" >&2; exit 1; }
 	@for block in $(BLOCKS); do \
-	  if [ -f layout/$$block.py ]; then \
-	    echo "$(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds"; \
-	    $(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds || exit 1; \
-	  else echo "make layout: layout/$$block.py is not written yet"; fi; \
+	  echo "$(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds"; \
+	  $(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds || exit 1; \
 	done
+
+# Magic writes each MOS finger as a device of its own. The blocks with MOS
+# arrays are simulated from a copy with the fingers of each array merged into
+# one device, which every configuration names as the cell's extracted netlist.
+# Each block's own configuration is told to take Magic's netlist here, and
+# the power switch's to leave out the wire resistance of its own row, which
+# would keep every finger apart.
+EXTRACT_FLAGS_bias          := -D merged=
+EXTRACT_FLAGS_booster       := -D merged=
+EXTRACT_FLAGS_level_shifter := -D merged=
+EXTRACT_FLAGS_power_switch  := -D parasitics=c
+
+extract: layout venv
+	@set -e; $(foreach block,$(MERGED), \
+	  echo "signoff extract signoff/$(block).toml $(block) $(EXTRACT_FLAGS_$(block))"; \
+	  signoff extract signoff/$(block).toml $(block) $(EXTRACT_FLAGS_$(block)) > build/layout/$(block).extract.log 2>&1 || \
+	    { cat build/layout/$(block).extract.log; exit 1; }; \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$(block).spice build/extracted/$(block).merged.spice;)
 
 drc lvs: layout
 	signoff run signoff/core.toml --only $@
@@ -168,6 +184,7 @@ pex: layout
 
 plot: layout
 	$(PYTHON_EXE) layout/plot_core.py $(GDS) doc/core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout doc/layout.png
 
 # ---- datasheet ------------------------------------------------------------------
 # The figures come from the last sign-off runs of both variants, which are

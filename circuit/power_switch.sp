@@ -8,7 +8,7 @@
 .subckt power_switch vdd vdda vss en_hv en_hv_b
 
 *---- header -------------------------------------------------------------------
-XMH       vdda  gate  vdd   vdd   sg13_hv_pmos  w=2000u l=0.4u   ng=80  ; 35 mV at 8.3 mA, slow corner
+XMH       vdda  gate  vdd   vdd   sg13_hv_pmos  w=2150u l=0.4u   ng=86  ; 86 fingers, not 80, for 14.5 mA at slow
 
 *---- gate driver --------------------------------------------------------------
 * The gate is discharged through the ramp resistor, and the Miller capacitor
@@ -23,7 +23,4 @@ XCM       gate  vdda  cap_cmim    w=26u   l=26u                         ; 1 pF, 
 
 *---- clamp --------------------------------------------------------------------
 XMC       vdda  en_hv_b vss vss   sg13_hv_nmos  w=4u    l=0.45u  ng=1   ; 20 pF to 10 % in 50 ns, small crowbar
-
-*---- wire load ----------------------------------------------------------------
-Cw1       gate  vss   20f                                               ; gate line along the header
 .ends power_switch
