@@ -102,7 +102,7 @@ for origin, side, name, pull_down_gate, load_gate, drain_track in (
         (LATCH_A, 1, "set_b", IN, SET, SET_B),
         (LATCH_B, -1, "set", IN_B, SET_B, SET)):
     transistor("nmosHV", origin, side, 0.0, NMOS_Y, w="8u", l="0.45u", ng=2)
-    transistor("pmosHV", origin, side, -0.35, PMOS_Y, w="1u", l="0.8u", ng=1)
+    transistor("pmosHV", origin, side, -0.1, PMOS_Y, w="1u", l="0.55u", ng=1)
 
     # pull-down: sources to vss, gate contacted over the outer source
     strip(origin, side, 0.07, 0.3, NMOS_Y)
@@ -113,8 +113,8 @@ for origin, side, name, pull_down_gate, load_gate, drain_track in (
     via((x1 + x2) / 2, pull_down_gate)
 
     # load: source to vdd, gate contacted under it
-    strip(origin, side, -0.28, PMOS_Y + 1.0, VDD_RAIL[0] + 0.1)
-    gate(origin, side, -0.35, 0.79, ((-0.01, 0.79),), PMOS_Y, PMOS_STRAP)
+    strip(origin, side, -0.03, PMOS_Y + 1.0, VDD_RAIL[0] + 0.1)
+    gate(origin, side, -0.35, 0.79, ((0.24, 0.79),), PMOS_Y, PMOS_STRAP)
     x1, x2 = span(origin, side, -0.35, -0.05)
     wire(1, x1, load_gate - 0.15, x2, PMOS_STRAP + 0.3)
     via((x1 + x2) / 2, load_gate)

@@ -29,7 +29,8 @@ DIFF_CONFIG  = "signoff/bigbandlna_diff.toml"
 DIFF_NETLIST = "circuit/bigbandlna_diff.sp"
 DIFF_TOP     = "bigbandlna_diff"
 
-EXTRACTED      = "* core, extracted by Magic"
+EXTRACTED      = re.compile(r"^\* (\w+), extracted by ")
+BLOCKS         = {"bias", "booster", "power_switch", "level_shifter"}
 
 # The model bench's figures that come from, or against, its transistor runs
 MODEL_AGAINST     = {"model.gain_error_db", "model.iip3_gap_db"}
@@ -418,13 +419,17 @@ def bench_source(run, bench, figure, where):
 
     path = pathlib.Path(run) / "spec" / bench / run_folder(where) / "cells.spice"
     try:
-        extracted = EXTRACTED in (line.rstrip() for line in path.read_text().splitlines())
+        lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise MeasurementError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    extracted = {match.group(1) for match in map(EXTRACTED.match, lines) if match}
 
-    netlist = "extracted core" if extracted else "schematic"
+    if BLOCKS <= extracted:
+        netlist = "extracted" if "core" in extracted else "extracted blocks, schematic core"
+    else:
+        netlist = "extracted core" if "core" in extracted else "schematic"
     return f"model against {netlist}" if figure in MODEL_AGAINST else netlist
 
 

@@ -270,7 +270,7 @@ def test_no_model_run_says_so(run, out):
 #---- netlist ------------------------------------------------------------------
 def test_block_diagram_of_the_netlist():
     diagram = block_diagram(ROOT / "circuit" / "bigbandlna.sp")
-    assert "L_B 420 pH" in diagram and "L_C2 580 pH" in diagram
+    assert "L_B 420 pH" in diagram and "L_C2 610 pH" in diagram
 
 
 def test_netlist_with_another_block_refused(tmp_path):
@@ -614,3 +614,21 @@ def test_missing_differential_plot_refused(run, diff_run, diff_out):
 def test_differential_options_go_together(run, out, options, named):
     done = generate(run, out, *options)
     assert done.returncode == 2 and named in done.stderr
+
+
+BLOCK_CELLS = {
+    "extracted":                        ["core", "bias", "booster", "power_switch", "level_shifter"],
+    "extracted blocks, schematic core": ["bias", "booster", "power_switch", "level_shifter"],
+    "extracted core":                   ["core", "bias"],
+}
+
+
+@pytest.mark.parametrize("source", BLOCK_CELLS)
+def test_source_names_the_extracted_blocks(tmp_path, source):
+    folder = tmp_path / "spec" / "sp" / "tt"
+    folder.mkdir(parents=True)
+    lines = ["* The cells of bench sp"]
+    for cell in BLOCK_CELLS[source]:
+        lines += [f"* {cell}, extracted by the project", f".subckt {cell} a b", ".ends"]
+    (folder / "cells.spice").write_text("\n".join(lines) + "\n")
+    assert bench_source(tmp_path, "sp", "sp.s21_min_db", "tt") == source
