@@ -567,3 +567,59 @@ on the schematic at the corner named.
    with both changes). In the CI run at 9988aac the highest
    collector-emitter voltage through wake is 1.44 V (fast, Q1).
 
+
+11 Every analog block drawn
+===========================
+
+Runs in this section are ``signoff run signoff/BLOCK.toml`` on the block's
+extraction unless another run is named.
+
+11.1 Filter capacitors over the largest MIM the kit allows
+   C_F1 (81.5 um square) and C_F2 (100 um square) broke MIM.g, which allows
+   at most 5625 um2 in one MIM. Each is now two halves of the same total area.
+   The twin and bleed resistors' lengths were off the 5 nm grid in the PCell
+   and are now 14.375 and 30.865 um (0.01 % or less).
+
+11.2 Precharge alone 78 mV above the generator's casc
+   With XRpu of 296 ohm the booster's precharge alone set casc 78.3 mV above
+   the generator's settled level at tt (78.9 mV at slow, 84.3 mV at fast,
+   booster bench), because the trim had been set with the generator also
+   driving casc. XRpu is now 471 ohm: 1.5, 4.0 and 7.6 mV, and the
+   precharge current falls from 1.43 to 1.1 mA.
+
+11.3 Header drop of 60.7 mV at 14.5 mA
+   The 80-finger header dropped 60.66 mV at slow with the differential
+   version's 14.5 mA (power_switch bench, schematic). It has 86 fingers now:
+   56.4 mV on the schematic and 58.9 mV extracted with the bars' resistance.
+
+11.4 Level shifter 2.17 ns at slow
+   The latch loads (1 um by 0.8 um) pulled set and set_b up slowly at 85 C,
+   so the delay into the boost shifter's load was 2.17 ns at slow although
+   1.65 ns at slow_cold. Loads of 0.55 um length give 1.75 and 1.38 ns; the
+   latch still switches at 0.95 V vddl at slow_cold, not at 0.90 V.
+
+11.5 Wake bench four times slower on the extractions
+   Magic writes each MOS finger as its own device, so the header alone added
+   86 PSP instances: a 300 ns wake run took 17.5 min at tt instead of about
+   4.5. The fingers of each array are merged into one device before the
+   amplifier simulates them (layout/merge_fingers.py): 41 s against 148 s
+   for the first 40 ns, with wake-up and gain within 0.02 ns and 5 mdB.
+
+11.6 A layout fault that make extract refused
+   The planted twin fault was first built with make extract, whose
+   signoff extract refuses a layout that does not match its schematic, so
+   the build failed and caught nothing. It is built with make layout and
+   caught by LVS.
+
+11.7 Flatness of 1.58 dB at fast_wcs_rc_hot
+   The lowest gain at the crossings sits at 12 GHz. L_C2 of 610 pH instead
+   of 580 pH gives 1.42 dB there (sp in a scratch copy, extracted core, other
+   blocks schematic); 630 pH gave 1.33 dB but left the output stage's peak
+   at 10.1 GHz at fast against its 10 GHz bound.
+
+11.8 Gain under 12 dB over the seeds at slow_bcs_rc_hot
+   With ten seeds the lowest S21 there was 11.92 dB (11.94 dB with L_C2
+   630 pH). Three recorded attempts, in the same scratch runs: L_C1 of 330
+   and 310 pH lowered it to 11.68 and 11.18 dB; L_C1 of 360, 370 and 390 pH
+   raised it to 11.99, 12.03 and 12.07 dB but put the flatness at slow at
+   1.52, 1.67 and 1.98 dB against 1.5 dB. It stays open in signoff/pending.
