@@ -22,7 +22,7 @@ CONFIG         := $(CONFIG_$(VARIANT))
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS     := build/layout/core.gds
 BLOCKS  := core bias booster power_switch level_shifter
-MERGED  := bias booster power_switch level_shifter
+MERGED  := $(filter-out core,$(BLOCKS))
 OSDI    := build/model/bigbandlna.osdi
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
