@@ -65,6 +65,12 @@ on fresh clones of c7140aa and 9988aac, which also signed off the
 differential version (section 6), gave every figure of the single-ended
 datasheet again; the committed datasheet is made from the run at 9988aac.
 
+Since those runs the bias, booster, power switch and level shifter have been
+drawn, and four netlist values have changed: L_C2 is 610 pH, the booster's
+XRpu 471 ohm, the header 86 fingers and the level shifter's latch loads
+0.55 um long. No sign-off run of the amplifier on those extractions has
+completed yet, so the figures below are still those of the runs named above.
+
 Every transistor figure is simulated with the core as drawn by
 layout/core.py and extracted by Magic (capacitance only, 471.4 fF of wiring),
 and every other block from its SPICE netlist. The corners are those of the
