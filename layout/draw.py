@@ -10,6 +10,17 @@ if not os.environ.get("PDK_ROOT"):
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
 
+# The kit's library writes each preprocessed PCell module to one fixed name
+# in the temporary folder and deletes it after import, so two scripts that
+# start together (the configurations' builds run side by side) delete each
+# other's file. Each script gets a folder of its own.
+import atexit
+import shutil
+import tempfile
+
+tempfile.tempdir = tempfile.mkdtemp(prefix="layout-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
 
