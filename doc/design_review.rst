@@ -1271,3 +1271,536 @@ amplifier as well, whose bias is the same.
      - 13.21 dB
      - 0.41 dB
      - 12.50 dB
+
+7 Findings on the drawn blocks
+==============================
+
+The plan's section on the remaining layouts was reviewed before the bias,
+booster, power switch and level shifter were drawn (G5 to G9), and the drawn
+blocks raised further findings of their own (B1 to B7). Each is listed in the
+form of section 1. The CI run here is the sign-off run of .ci/run on a fresh
+clone of 21e5f3a, in which ``signoff run signoff/bigbandlna.toml`` (36 of 36
+rows, 3 faults caught) and ``signoff run signoff/bigbandlna_diff.toml`` (29
+of 29 rows, its fault caught) ended with SIGNOFF PASS with all five drawn
+blocks extracted; signoff/core.toml failed there on its fault's build
+(finding B1). Block figures are from each block's own configuration in the
+same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - G5
+     - The power switch was to be drawn for 10 mA, while the differential
+       version draws about 14.5 mA through it, 35 to 45 % over the bars'
+       rating, which no DRC, LVS or row would catch.
+     - serious
+     - The source and drain bars and their vias are sized for 15 mA at the
+       kit's current-density limit (widths and limit in a comment beside
+       them in layout/power_switch.py). The header has 86 fingers (design
+       failures 11.3) and drops 58.9 mV at 14.5 mA at slow, extracted with
+       the bars' resistance; in the differential version it drops 51.8 mV
+       at slow.
+     - signoff/power_switch.toml row header_drop (at most 60 mV at slow);
+       sp of signoff/bigbandlna_diff.toml prints header_drop_mv.
+   * - G6
+     - The plan's tail impedance was wrong, so the imbalance runs from about
+       +0.43 dB at 12 GHz to -0.79 dB at 24 GHz, leaving little for corners
+       and mismatch.
+     - minor
+     - Checked on the drawn blocks (table 7.1). The imbalance is +0.25 to
+       +0.47 dB at 12 GHz and -0.42 to +0.04 dB at 24 GHz over the corners,
+       and -0.81 to -0.01 dB at 24 GHz over the ten samples. L_T of
+       1.15 and 1.45 nH were run against 1.3 nH: the worst corner's
+       imbalance rises from 0.49 to 0.64 and 0.55 dB, so 1.3 nH stays.
+     - sp of signoff/bigbandlna_diff.toml (rows amplitude_imbalance and
+       amplitude_imbalance_mismatch); the L_T runs of table 7.1.
+   * - G7
+     - The plan gave Q3 and Q4 1.05 V of headroom at slow; Q3 has less,
+       because its emitters sit up on L_T's resistance.
+     - minor
+     - Each device's figure is stated (README section 6): at slow Q3 keeps
+       0.854 V and Q4 0.965 V of collector-emitter voltage, at tt 0.931 and
+       1.127 V, with the extracted power switch.
+     - sp of signoff/bigbandlna_diff.toml prints vce_q3_v and vce_q4_v at
+       every corner.
+   * - G8
+     - The plan drew the differential core from the single-ended core as
+       drawn, which has no steering cascode, and left the gain switch off
+       the list of blocks.
+     - minor
+     - No core was drawn twice. The differential core stays a netlist
+       (signoff/pending, diff_blocks_drawn) until the low-gain mode is
+       built, and the gain switch is drawn with that mode.
+     - signoff/pending row diff_blocks_drawn.
+   * - G9
+     - The level shifter's row was set at slow, while its weak case is
+       1.08 V vddl at slow_cold, a corner that a configuration copied from
+       the core's has not.
+     - minor
+     - signoff/level_shifter.toml adds slow_cold and runs the delay into the
+       boost shifter's load there (1.38 ns), and a second row runs it at
+       every corner, because the latch was slowest at slow (1.75 ns, design
+       failures 11.4).
+     - signoff/level_shifter.toml rows shifter_delay (at most 2 ns at
+       slow_cold) and shifter_delay_corners.
+   * - B1
+     - The core's planted layout fault failed to build in CI: the kit's PCell
+       library writes each preprocessed module to one fixed file name in the
+       temporary folder and deletes it after import, and the configurations
+       build side by side, so one script deleted another's file.
+     - serious
+     - layout/draw.py gives each script a temporary folder of its own before
+       the kit's library is imported.
+     - signoff/core.toml fault missing_base_via in make check, beside the
+       other configurations.
+   * - B2
+     - The booster's precharge alone put casc 78 mV above the generator's
+       settled level at tt, because its trim had been set with the
+       generator also driving casc.
+     - serious
+     - XRpu is 471 ohm: 1.5 mV at tt, up to 7.6 mV at fast (design failures
+       11.2).
+     - signoff/booster.toml rows casc_precharge (at most 30 mV at tt) and
+       casc_precharge_corners.
+   * - B3
+     - Magic writes every MOS finger as its own device, which made the wake
+       bench about four times slower on the extractions.
+     - serious
+     - layout/merge_fingers.py merges parallel fingers of one size into one
+       device before the amplifier simulates them (make extract); the
+       figures agree within 0.02 ns and 5 mdB (design failures 11.5).
+     - tests/test_merge_fingers.py; every amplifier bench in CI.
+   * - B4
+     - The highest collector-emitter voltage rose from 1.46 to 1.49 V (Q2,
+       fast at -40 C) when the four blocks were extracted, 10 mV under the
+       1.5 V row.
+     - serious
+     - None yet; the row holds. The rise comes with the wiring of the bias
+       and booster on casc. It is the row with the least margin, and the
+       low-gain mode's steering cascode, which sits on the same node m1,
+       must be judged against it.
+     - stress (row vce_max) at every corner at -40 and 85 C in CI.
+   * - B5
+     - Over the ten mismatch samples the lowest S21 spreads with a sigma of
+       about 0.38 dB at tt, loose for a bias that copies the stage devices at
+       one density.
+     - serious
+     - Open. With mismatch on all devices the sigma is 0.385 dB, with the
+       reference's mismatch off 0.218 dB and with every bias HBT's off
+       0.224 dB (schematic, tt). The kit's HBT mismatch is 10 % of area per
+       instance whatever its size, so no drawing or size change narrows it;
+       it stands in signoff/pending (bias_current_mismatch).
+     - sp of signoff/bigbandlna.toml with ten samples (row gain_mismatch,
+       13.90 dB at worst in the CI run).
+   * - B6
+     - At slow_bcs_rc_hot the lowest S21 over the ten samples falls under
+       12 dB.
+     - serious
+     - Open after three recorded attempts (design failures 11.8); it stands
+       in signoff/pending (gain_at_crossings_over_mismatch) with the figure
+       of table 7.2.
+     - table 7.2, sp at the five crossings with ten samples.
+   * - B7
+     - The gain flatness read 1.58 dB at fast_wcs_rc_hot, over the 1.5 dB
+       stretch row.
+     - minor
+     - L_C2 is 610 pH (design failures 11.7).
+     - make crossings (table 7.2).
+
+7.1 Imbalance of the differential version at the band edges
+------------------------------------------------------------
+
+The table gives 20 log10 of abs(S21 / S31) at 12, 18 and 24 GHz, read from
+the Touchstone files of the sp bench of the CI run, at the four corners and
+for the ten samples at tt, and from ``signoff sim
+signoff/bigbandlna_diff.toml sp --corner tt,slow,slow_cold,fast --samples 0``
+in copies of the same commit with L_T changed. The figures are in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - 12 GHz
+     - 18 GHz
+     - 24 GHz
+   * - tt
+     - 0.34
+     - 0.24
+     - -0.23
+   * - slow
+     - 0.47
+     - 0.44
+     - 0.04
+   * - slow_cold
+     - 0.42
+     - 0.28
+     - -0.29
+   * - fast
+     - 0.25
+     - 0.09
+     - -0.42
+   * - ten samples at tt
+     - 0.17 to 0.40
+     - -0.11 to 0.36
+     - -0.81 to -0.01
+   * - L_T 1.15 nH, four corners
+     - 0.40 to 0.62
+     - 0.25 to 0.59
+     - -0.25 to 0.18
+   * - L_T 1.45 nH, four corners
+     - 0.12 to 0.34
+     - -0.04 to 0.32
+     - -0.55 to -0.07
+
+The largest imbalance over the band, the row's figure, is 0.49 dB at slow
+with 1.3 nH, 0.64 dB with 1.15 nH and 0.55 dB with 1.45 nH; the worst sample
+reads 0.81 dB, 0.19 dB inside the 1 dB row.
+
+7.2 Rows before and after the extraction of the four blocks
+-----------------------------------------------------------
+
+The table compares the CI run with ``signoff run --only spec`` of both
+amplifier configurations at the same commit in a copy whose configurations
+leave out the four blocks' layouts, so that only the core is extracted
+there and the four blocks run from their netlists. The netlists carry no
+estimated wire loads since the blocks were drawn. Rows that did not move by
+more than their last printed digit are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt, blocks from netlists
+     - tt, blocks extracted
+     - Worst, blocks from netlists
+     - Worst, blocks extracted
+   * - wake_up
+     - 22.93 ns
+     - 21.32 ns
+     - 30.09 ns, slow
+     - 27.34 ns, slow_cold
+   * - wake_overshoot
+     - 0.386 dB
+     - 0.318 dB
+     - 0.386 dB, tt
+     - 0.331 dB, slow
+   * - vce_max
+     - 1.395 V
+     - 1.399 V
+     - 1.460 V, fast at -40 C
+     - 1.490 V, fast at -40 C
+   * - supply_step
+     - 0.757 dB
+     - 0.762 dB
+     - 0.878 dB, fast
+     - 0.876 dB, fast
+   * - loop_phase_margin_boost
+     - 83.1 deg
+     - 80.8 deg
+     - 78.6 deg, fast
+     - 76.0 deg, fast
+   * - gain_mismatch
+     -
+     -
+     - 14.11 dB, sample 6
+     - 13.90 dB, sample 8
+   * - model_iip3_agreement
+     - 0.186 dB
+     - 0.200 dB
+     - 0.384 dB, slow_cold
+     - 0.391 dB, slow_cold
+   * - differential wake_up
+     - 24.99 ns
+     - 23.97 ns
+     - 35.93 ns, slow
+     - 33.37 ns, slow
+   * - differential vce_max_wake
+     - 1.366 V
+     - 1.383 V
+     - 1.461 V, fast
+     - 1.484 V, fast
+   * - differential wake_overshoot
+     - 0.127 dB
+     - 0.094 dB
+     - 0.235 dB, fast
+     - 0.208 dB, fast
+   * - differential amplitude_imbalance_mismatch
+     -
+     -
+     - 0.796 dB, sample 3
+     - 0.813 dB, sample 3
+
+Every S-parameter, noise, linearity, power and start-up row moved by less
+than 0.02 dB, 0.3 uA or 0.01 mA. The sample rows moved more than any
+nominal row, although the nominal gain at tt did not move, so the samples
+are not taken to draw the same offsets for the extracted blocks as for their
+netlists, and those two rows are not a like-for-like comparison.
+
+7.3 Crossings, and ten samples at each
+--------------------------------------
+
+The five crossings of section 3.4 were run again with every drawn block
+extracted, at the commit after the CI run, whose circuit is the same. Every
+binding row and every project row holds at each crossing; the one miss is
+the stretch row noise_figure_typical (4 dB at tt only), which the slow
+crossing's noise figure of 4.39 dB exceeds, under the 5 dB of noise_figure.
+The gain flatness reads 1.42 dB at fast_wcs_rc_hot, inside its 1.5 dB
+(finding B7). The table below is the output of ``make crossings``
+(measure/crossings.py), unedited.
+
+Rows at the crossings, from ``signoff sim signoff/extra/crossings.toml sp nf tone startup loop pd stress wake supply_step model --corner fast_hot_low,slow_bcs_rc_cold,slow_bcs_rc_hot,fast_wcs_rc_cold,fast_wcs_rc_hot --samples 0``.
+Each cell is the row's worst figure at that case; a temperature is
+named where the row runs at several.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - fast_hot_low
+     - slow_bcs_rc_cold
+     - slow_bcs_rc_hot
+     - fast_wcs_rc_cold
+     - fast_wcs_rc_hot
+   * - gain
+     - >= 12 dB
+     - 13.35
+     - 14.95
+     - 12.32
+     - 17.05
+     - 14.63
+   * - noise_figure
+     - <= 5 dB
+     - 3.589
+     - 2.757
+     - 4.389
+     - 2.049
+     - 3.285
+   * - input_match
+     - <= -6 dB
+     - -10.45
+     - -10.21
+     - -10.25
+     - -9.337
+     - -10.03
+   * - wake_up
+     - <= 100 ns
+     - 18.84
+     - 22.29
+     - 20.86
+     - 22
+     - 21.83
+   * - power_down_current
+     - <= 2 uA
+     - 0.2346
+     - 0.03064
+     - 0.03064
+     - 0.2789
+     - 0.2789
+   * - iip3
+     - >= -12 dBm
+     - -7.858
+     - -9.092
+     - -8.203
+     - -9.213
+     - -8.553
+   * - stability_k
+     - >= 1
+     - 4.726
+     - 4.101
+     - 7.356
+     - 2.322
+     - 4.4
+   * - stability_b
+     - >= 0
+     - 0.0086
+     - 0.007
+     - 0.0091
+     - 0.0098
+     - 0.0128
+   * - vce_max
+     - <= 1.5 V
+     - 1.393 (-40 C)
+     - 1.47 (-40 C)
+     - 1.47 (-40 C)
+     - 1.486 (-40 C)
+     - 1.486 (-40 C)
+   * - startup_stage1
+     - >= 2.4 and <= 3.6 mA
+     - 3.066 (85 C)
+     - 3.03 (85 C)
+     - 3.03 (85 C)
+     - 3.117 (85 C)
+     - 3.117 (85 C)
+   * - startup_stage2
+     - >= 3.6 and <= 5.4 mA
+     - 3.934 (-40 C)
+     - 4.053 (-40 C)
+     - 4.053 (-40 C)
+     - 4.017 (-40 C)
+     - 4.017 (-40 C)
+   * - function_typical
+     - >= 12 dB
+     - 14.49
+     - 15.68
+     - 13.47
+     - 17.86
+     - 15.97
+   * - function
+     - >= 12 dB
+     - 14.49
+     - 15.68
+     - 13.47
+     - 17.86
+     - 15.97
+   * - model_agreement
+     - <= 0.7 dB
+     - 0.001216
+     - 0.0008403
+     - 0.0006857
+     - 0.001658
+     - 0.002648
+   * - noise_figure_typical (stretch)
+     - <= 4 dB
+     - 3.589
+     - 2.757
+     - 4.389 missed (stretch)
+     - 2.049
+     - 3.285
+   * - gain_flatness (stretch)
+     - <= 1.5 dB
+     - 1.174
+     - 0.7679
+     - 1.194
+     - 1.066
+     - 1.421
+   * - wake_settled
+     - <= 0.1 dB
+     - 3.15e-05
+     - 0.0001096
+     - 9.297e-05
+     - 0.002045
+     - 0.003914
+   * - wake_settled_before_edge
+     - <= 0.1 dB
+     - 1.338e-05
+     - 8.629e-05
+     - 6.682e-05
+     - 0.002268
+     - 0.004439
+   * - supply_step
+     - <= 1 dB
+     - 0.7835
+     - 0.9071
+     - 0.8164
+     - 0.7064
+     - 0.6198
+   * - wake_overshoot
+     - <= 1 dB
+     - 0.3388
+     - 0.1992
+     - 0.3254
+     - 0.3053
+     - 0.5308
+   * - wake_overshoot_before_edge
+     - <= 1 dB
+     - 0.3452
+     - 0.1941
+     - 0.3283
+     - 0.3142
+     - 0.5638
+   * - wake_up_before_edge
+     - <= 100 ns
+     - 18.84
+     - 22.3
+     - 20.85
+     - 21.99
+     - 21.82
+   * - function_before_edge
+     - >= 12 dB
+     - 14.49
+     - 15.68
+     - 13.47
+     - 17.86
+     - 15.97
+   * - loop_phase_margin
+     - >= 60 deg
+     - 90.75
+     - 89.42
+     - 93.39
+     - 86.54
+     - 89.32
+   * - loop_phase_margin_boost
+     - >= 60 deg
+     - 77.26
+     - 85.37
+     - 86.5
+     - 76.47
+     - 74.74
+   * - tone_iip3
+     - >= -12 dBm
+     - -7.6
+     - -8.17
+     - -7.744
+     - -9.089
+     - -8.624
+   * - two_tone_iip3
+     - >= -11 dBm
+     - -7.797
+     - -9.358
+     - -8.267
+     - -9.545
+     - -8.564
+   * - model_iip3_agreement
+     - <= 0.5 dB
+     - 0.06111
+     - 0.2661
+     - 0.06344
+     - 0.3327
+     - 0.01045
+
+Missed: noise_figure_typical at slow_bcs_rc_hot.
+
+The sp bench was then run with the ten fixed-seed samples at each crossing,
+``signoff sim signoff/extra/crossings.toml sp --corner
+fast_hot_low,slow_bcs_rc_cold,slow_bcs_rc_hot,fast_wcs_rc_cold,fast_wcs_rc_hot
+--samples 10``, outside CI. The table gives the lowest S21 across 12 to
+24 GHz without mismatch and the least and greatest over the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Without mismatch
+     - Least over ten samples
+     - Greatest over ten samples
+   * - fast_hot_low
+     - 13.35 dB
+     - 12.27 dB
+     - 14.23 dB
+   * - slow_bcs_rc_cold
+     - 14.96 dB
+     - 14.27 dB
+     - 15.50 dB
+   * - slow_bcs_rc_hot
+     - 12.32 dB
+     - 11.71 dB (sample 8)
+     - 12.91 dB
+   * - fast_wcs_rc_cold
+     - 17.06 dB
+     - 16.22 dB
+     - 17.70 dB
+   * - fast_wcs_rc_hot
+     - 14.63 dB
+     - 13.63 dB
+     - 15.43 dB
+
+One sample of slow_bcs_rc_hot falls under 12 dB. It stands in
+signoff/pending (gain_at_crossings_over_mismatch) after the three attempts
+of design failures 11.8 (finding B6).

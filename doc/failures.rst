@@ -623,3 +623,14 @@ extraction unless another run is named.
    and 310 pH lowered it to 11.68 and 11.18 dB; L_C1 of 360, 370 and 390 pH
    raised it to 11.99, 12.03 and 12.07 dB but put the flatness at slow at
    1.52, 1.67 and 1.98 dB against 1.5 dB. It stays open in signoff/pending.
+
+11.9 The core's layout fault failed to build beside the other blocks
+   In the CI run at 21e5f3a the planted missing_base_via fault of
+   signoff/core.toml failed in its build with FileNotFoundError on
+   /tmp/bondpad_code_pre.py. The kit's PCell library writes each
+   preprocessed module to one fixed name in the temporary folder and deletes
+   it after import, and make check builds the configurations side by side,
+   so one layout script deleted the file that another was importing.
+   layout/draw.py now sets a temporary folder of its own for each script
+   before it imports the library; signoff/core.toml then passed with its
+   fault caught by LVS.

@@ -55,49 +55,47 @@ its limit, its value at tt, its worst corner, its source and the corners it
 was run at, the model's parameters by corner and the main curves. It is
 written by `make datasheet` from the last sign-off run and names that run.
 The table below summarises it. Each figure comes from the CI run, the
-sign-off run of .ci/run on a fresh clone of 75679ca, in which
-`signoff run signoff/bigbandlna.toml` and `signoff run signoff/core.toml`
-both ended with SIGNOFF PASS. That run's last step, `make datasheet`,
-stopped on the wake bench's new phase lines, which measure/plots.py did not
-read yet; the datasheet was then made from the run's own results. The
-single-ended circuit has not changed since, and the sign-off runs of .ci/run
-on fresh clones of c7140aa and 9988aac, which also signed off the
-differential version (section 6), gave every figure of the single-ended
-datasheet again; the committed datasheet is made from the run at 9988aac.
+sign-off run of .ci/run on a fresh clone of 21e5f3a, in which
+`signoff run signoff/bigbandlna.toml` (36 of 36 rows, 3 faults caught) and
+`signoff run signoff/bigbandlna_diff.toml` ended with SIGNOFF PASS, as did
+the configurations of the bias, booster, power switch and level shifter.
+signoff/core.toml failed there on its planted fault's build, because two
+layout scripts started together deleted each other's copy of a kit file;
+the scripts now take a temporary folder each, and the circuit has not
+changed since. The committed datasheet is made from the later CI run that
+it names.
 
-Since those runs the bias, booster, power switch and level shifter have been
-drawn, and four netlist values have changed: L_C2 is 610 pH, the booster's
-XRpu 471 ohm, the header 86 fingers and the level shifter's latch loads
-0.55 um long. No sign-off run of the amplifier on those extractions has
-completed yet, so the figures below are still those of the runs named above.
-
-Every transistor figure is simulated with the core as drawn by
-layout/core.py and extracted by Magic (capacitance only, 471.4 fF of wiring),
-and every other block from its SPICE netlist. The corners are those of the
+Every transistor figure is simulated with all five drawn blocks (core,
+bias, booster, power switch and level shifters) as drawn by their scripts
+under layout/ and extracted by Magic with capacitance only; the coils and
+the kit's standard cells run from their netlists. Section 5 gives each
+block's size and wiring capacitance, and doc/design_review.rst section 7.2
+compares the rows with the four newer blocks extracted and from their
+netlists. The corners are those of the
 locked limits: tt (2.5 V, 27 C), slow (ss, worst-case passives and HBT,
 2.375 V, 85 C), slow_cold (the same at -40 C) and fast (ff, best-case
 passives and HBT, 2.625 V, -40 C).
 
 | Row | Limit | tt | Worst, at | Source |
 |---|---|---|---|---|
-| Gain, lowest S21 from 12 to 24 GHz | at least 12 dB | 14.57 dB | 13.51 dB, slow | extracted core |
-| Gain over ten mismatch samples | at least 12 dB | | 14.14 dB, tt sample 10 | extracted core |
-| Noise figure, highest from 12 to 24 GHz | at most 5 dB | 3.12 dB | 4.11 dB, slow | extracted core |
-| Input match, highest S11 from 12 to 24 GHz | at most -6 dB | -10.77 dB | -8.78 dB, fast | extracted core |
-| Wake-up to within 1 dB of settled gain | at most 100 ns | 23.14 ns | 29.95 ns, slow | extracted core |
-| Power-down current at 85 C | at most 2 uA | 0.066 uA | 0.279 uA, fast | extracted core |
-| Supply power | at most 40 mW | 21.65 mW | tt only | extracted core |
-| IIP3 at 18 GHz, two tones on the model | at least -12 dBm | -8.76 dBm | -10.00 dBm, slow_cold | model |
-| Model gain against S21 at 18 GHz | at most 0.7 dB | 0.002 dB | 0.003 dB, slow_cold | model against extracted core |
-| Stability, lowest K and B1 from 0.1 to 100 GHz | above 1 and 0 | 4.46, 0.0097 | 2.58, 0.0066, fast | extracted core |
-| Highest HBT collector-emitter voltage | at most 1.5 V | 1.40 V | 1.44 V, fast at -40 C | extracted core |
-| Stage currents after start-up | 2.4 to 3.6 mA, 3.6 to 5.4 mA | 3.03 to 3.07, 4.03 to 4.29 mA | 3.02 to 3.09, 3.96 to 4.35 mA | extracted core |
-| Settled gain of an 18 GHz tone after enable | at least 12 dB | 15.72 dB | 14.88 dB, slow | extracted core |
+| Gain, lowest S21 from 12 to 24 GHz | at least 12 dB | 14.71 dB | 13.59 dB, slow | extracted |
+| Gain over ten mismatch samples | at least 12 dB | | 13.90 dB, tt sample 8 | extracted |
+| Noise figure, highest from 12 to 24 GHz | at most 5 dB | 3.12 dB | 4.11 dB, slow | extracted |
+| Input match, highest S11 from 12 to 24 GHz | at most -6 dB | -10.78 dB | -8.75 dB, fast | extracted |
+| Wake-up to within 1 dB of settled gain | at most 100 ns | 21.32 ns | 27.35 ns, slow_cold | extracted |
+| Power-down current at 85 C | at most 2 uA | 0.067 uA | 0.279 uA, fast | extracted |
+| Supply power | at most 40 mW | 21.65 mW | tt only | extracted |
+| IIP3 at 18 GHz, two tones on the model | at least -12 dBm | -8.79 dBm | -10.02 dBm, slow_cold | model |
+| Model gain against S21 at 18 GHz | at most 0.7 dB | 0.002 dB | 0.003 dB, slow_cold | model against extracted |
+| Stability, lowest K and B1 from 0.1 to 100 GHz | above 1 and 0 | 4.44, 0.0097 | 2.57, 0.0066, fast | extracted |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.40 V | 1.49 V, fast at -40 C | extracted |
+| Stage currents after start-up | 2.4 to 3.6 mA, 3.6 to 5.4 mA | 3.03 to 3.07, 4.03 to 4.29 mA | 3.02 to 3.09, 3.96 to 4.35 mA | extracted |
+| Settled gain of an 18 GHz tone after enable | at least 12 dB | 15.73 dB | 14.88 dB, slow | extracted |
 | Timer bench failures | 0 | 0 | | RTL and model |
 | Timer slack at slow and fast, 5 % derate | at least 0 ns | | 0.277 ns, 0.138 ns | routed timer |
 | Timer routing violations | 0 | 0 | | routed timer |
-| Noise figure at tt (stretch) | at most 4 dB | 3.12 dB | | extracted core |
-| Gain flatness (stretch) | at most 1.5 dB | 1.23 dB | 1.41 dB, slow | extracted core |
+| Noise figure at tt (stretch) | at most 4 dB | 3.12 dB | | extracted |
+| Gain flatness (stretch) | at most 1.5 dB | 1.07 dB | 1.33 dB, slow | extracted |
 
 The IIP3 row is judged on the model, so the project holds the transistors
 to it as well. The model bench runs two tones at 17.75 and 18.25 GHz on the
@@ -106,41 +104,44 @@ project compare them. Their figures, in the next table, are from the CI run.
 
 | Row | Limit | tt | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
-| two_tone_iip3, two tones on the transistors | at least -11 dBm | -8.97 dBm | -9.12 dBm | -10.38 dBm | -8.59 dBm | extracted core |
-| iip3, two tones on the model | at least -12 dBm | -8.76 dBm | -8.89 dBm | -10.00 dBm | -8.37 dBm | model |
-| model_iip3_agreement | at most 0.5 dB | 0.20 dB | 0.23 dB | 0.38 dB | 0.23 dB | model against extracted core |
-| tone_iip3, one tone on the transistors | at least -12 dBm | -8.42 dBm | -8.76 dBm | -9.28 dBm | -7.95 dBm | extracted core |
+| two_tone_iip3, two tones on the transistors | at least -11 dBm | -8.99 dBm | -9.15 dBm | -10.41 dBm | -8.62 dBm | extracted |
+| iip3, two tones on the model | at least -12 dBm | -8.79 dBm | -8.95 dBm | -10.02 dBm | -8.40 dBm | model |
+| model_iip3_agreement | at most 0.5 dB | 0.20 dB | 0.20 dB | 0.39 dB | 0.22 dB | model against extracted |
+| tone_iip3, one tone on the transistors | at least -12 dBm | -8.44 dBm | -8.79 dBm | -9.30 dBm | -7.96 dBm | extracted |
 
 The rows added with them hold the margins a design review looks at next,
 each at every corner in CI.
 
 | Row | Limit | tt | Worst, at | Source |
 |---|---|---|---|---|
-| supply_step, gain move after 50 mV vdd steps while receiving | at most 1 dB | 0.75 dB | 0.88 dB, fast | extracted core |
-| wake_overshoot, gain above settled after entering the 1 dB band | at most 1 dB | 0.42 dB | 0.42 dB, tt | extracted core |
+| supply_step, gain move after 50 mV vdd steps while receiving | at most 1 dB | 0.76 dB | 0.88 dB, fast | extracted |
+| wake_overshoot, gain above settled after entering the 1 dB band | at most 1 dB | 0.33 dB | 0.34 dB, slow (en before a clk edge) | extracted |
 
-The project's other rows are the stagger peaks (23.44 GHz and 11.35 GHz at
+The project's other rows are the stagger peaks (23.44 GHz and 10.96 GHz at
 tt, within 20 to 28 and 10 to 15 GHz at every corner), the bias loop's
-phase margin (78.5 degrees at least, boost high at fast), the settled gain
+phase margin (76.0 degrees at least, boost high at fast), the settled gain
 drift, the clock gate's enable margins on the routed timer (1.61 ns before
 clk falls and 0.31 ns after it rises, the worse of slow and fast) and, in
 signoff/core.toml, S21 of the core alone (16.39 dB at slow). The datasheet
 lists them with the others. At the five crossings of the specification's
-ranges (`make crossings` on the circuit of 75679ca, doc/design_review.rst
-section 5.1) every binding row and every row above holds; the least gain
-is 12.26 dB (slow_bcs_rc_hot) and the least two-tone IIP3 -9.52 dBm
-(fast_wcs_rc_cold), and the flatness, a stretch row, reads 1.58 dB at
-fast_wcs_rc_hot.
+ranges (`make crossings` with every drawn block extracted, doc/design_review.rst
+section 7.3) every binding row and every row above holds; the least gain
+is 12.32 dB (slow_bcs_rc_hot), the least two-tone IIP3 -9.55 dBm
+(fast_wcs_rc_cold), the highest collector-emitter voltage 1.486 V
+(fast_wcs_rc at -40 C) and the flatness, a stretch row, 1.42 dB at
+fast_wcs_rc_hot. Over ten mismatch samples at each crossing the lowest S21
+is 11.71 dB in one sample at slow_bcs_rc_hot, which stands open in
+signoff/pending.
 
 The wake-up does not depend on where en falls in the clock period. `make
-wake-phases` on the circuit of the CI run ran the wake bench with en at
+wake-phases` on the circuit of 75679ca, with only the core drawn, ran the wake bench with en at
 eight phases from 0.2 to 4.8 ns after a clk edge, at slow_cold and fast
 (doc/records/wake_phases.csv): every run completed, with wake-up between
 29.71 and 29.72 ns at slow_cold and between 20.85 and 20.86 ns at fast, and
 an overshoot of at most 0.35 dB.
 
 signoff prints the amplifier's rows as met "on the schematic" although each
-run simulates the extracted core, which each run's cells.spice names; this
+run simulates the extracted blocks, which each run's cells.spice names; this
 stands as a tool row in signoff/pending, and the datasheet takes the source
 from cells.spice. The noise figure is an estimate from .noise with a
 noiseless 50 ohm source and load, referred to 290 K.
@@ -283,20 +284,44 @@ gate itself and prints both margins. The flow's GDS stays under build/.
 
 ## 5 Layout
 
-The core (Q1 to Q4, feedback, coupling, DC-block, base feed and decoupling
-parts) is drawn by one klayout.db script, layout/core.py, from the kit's
-PCells. It is 298 by 231 um (68788 um2, from `signoff run signoff/core.toml`
-in the CI run). The parallel HBTs of each stage sit side by side with their
+Every analog block of the single-ended amplifier but the coils is drawn by a
+short klayout.db script under layout/ from the kit's PCells, with the
+shapes, cuts and pins that the scripts share in layout/draw.py. Each block
+has its own configuration of kind analog (signoff/BLOCK.toml): no DRC error
+in the kit's KLayout deck, an LVS match by Magic and Netgen, a
+capacitance-only extraction and one row on the block alone. The table gives
+each block's size and the wiring capacitance of its extraction from the CI
+run, and its row.
+
+| Block | Size | Wiring | Row | Figure |
+|---|---|---|---|---|
+| core | 298.4 x 230.5 um | 471.4 fF | S21 at 18 GHz with its coils, at least 12 dB at slow | 16.39 dB |
+| bias | 195.6 x 175.6 um | 569.3 fF | reference and helper loop's phase margin, stage devices as npn loads, at least 60 deg at tt | 90.8 deg at worst (92.1 at tt) |
+| booster | 90.9 x 27.6 um | 125.1 fF | casc from the precharge alone against the generator, at most 30 mV at tt | 1.5 mV |
+| power_switch | 110.5 x 38.3 um | 948.2 fF | header drop at 14.5 mA, at most 60 mV at slow, bars' resistance extracted | 58.9 mV |
+| level_shifter | 13.5 x 14.4 um | 15.8 fF | delay into the boost shifter's load, at most 2 ns at slow_cold (1.08 V vddl) | 1.38 ns (1.75 ns at slow) |
+
+In the core the parallel HBTs of each stage sit side by side with their
 cascodes directly above, the collectors run on Metal3 strips to the coil
 ports, and the stage supply capacitors fill the middle over a continuous vss
-sheet, with the long stage supply resistors between them and the vdda bus at
-the top edge. The plot below is made by layout/plot_core.py.
+sheet. In the bias the reference sits beside the generator's copy in one
+orientation with end dummies, the twin and the copy's base resistors
+alternate segment by segment, and the generator's PMOS pair is
+interdigitated. The booster's precharge PMOS pair sits side by side, the
+level shifter's latch is mirrored about its centre with the kit's
+sg13g2_inv_1 placed as the kit's cell, and the power switch's source and
+drain bars are sized for the differential version's 15 mA at the kit's
+current-density limit. Magic writes each MOS finger as a device of its own,
+so `make extract` merges the parallel fingers of each array
+(layout/merge_fingers.py) before the amplifier simulates them. The plot
+below, made by layout/plot_layout.py from the GDS files, shows the blocks
+at one scale.
 
-![Core layout](doc/core_layout.png)
+![Layout of the drawn blocks](doc/layout.png)
 
-signoff/core.toml judges the drawn core alone: no DRC error in the kit's
-KLayout deck, an LVS match, a capacitance-only extraction and S21 at 18 GHz
-with its five coils. Every bench of the amplifier simulates that extraction.
+The differential version's core, its pair bias and its pair booster are
+not drawn yet; they run from their netlists, with the core's wire loads
+estimated from the single-ended core's extraction.
 
 ## 6 Differential version
 
@@ -357,43 +382,47 @@ corners of section 2, with its own project rows, because the locked rows are
 the single-ended amplifier's. Mixed-mode figures take the single-ended input
 against the 100 ohm differential output with the common mode terminated in
 25 ohm (scikit-rf's conversion in measure/sparams.py). Every figure in the
-next table is simulated on the schematic, with estimated wire loads in
-core_diff taken from the drawn single-ended core's extraction, in the
-sign-off run of .ci/run on a fresh clone of 9988aac (the CI run of this
-section).
+next table is from the CI run of section 2 (21e5f3a), with the bias,
+booster, power switch and level shifters extracted and core_diff, bias_pair
+and booster_pair simulated from their netlists, core_diff with estimated
+wire loads taken from the drawn single-ended core's extraction.
 
 | Row | Limit | tt | Worst, at |
 |---|---|---|---|
-| Differential gain S_ds21, lowest from 12 to 24 GHz | at least 12 dB | 13.69 dB | 12.50 dB, slow |
-| S_ds21 over ten mismatch samples at tt | at least 12 dB | | 13.06 dB, sample 10 |
-| Amplitude imbalance, 12 to 24 GHz | at most 1 dB | 0.35 dB | 0.49 dB, slow (0.52 dB, tt sample 6) |
+| Differential gain S_ds21, lowest from 12 to 24 GHz | at least 12 dB | 13.69 dB | 12.51 dB, slow |
+| S_ds21 over ten mismatch samples at tt | at least 12 dB | | 13.21 dB, sample 8 |
+| Amplitude imbalance, 12 to 24 GHz | at most 1 dB | 0.35 dB | 0.49 dB, slow (0.81 dB, tt sample 3) |
 | Phase imbalance, 12 to 24 GHz | at most 10 deg | 2.8 deg | 5.1 deg, slow |
 | Noise figure to the differential output | at most 5 dB | 2.89 dB | 3.74 dB, slow |
 | S11, 12 to 24 GHz | at most -6 dB | -9.89 dB | -7.92 dB, fast |
 | K and B1 of the mixed-mode two-port, 0.1 to 100 GHz | above 1 and 0 | 4.22, 0.0037 | 2.64, 0.0029, fast |
 | K and B1 of rfin to rfoutp, rfoutn loaded | above 1 and 0 | 5.33, 0.0119 | 3.53, 0.0085, fast |
-| K and B1 of rfin to rfoutn, rfoutp loaded | above 1 and 0 | 24.3, 0.0133 | 16.7, 0.0095, fast |
-| Two-tone IIP3 at 18 GHz on the differential output | at least -12 dBm | -4.56 dBm | -5.44 dBm, slow_cold |
-| Wake-up, timer co-simulated | at most 100 ns | 25.0 ns | 35.9 ns, slow |
+| K and B1 of rfin to rfoutn, rfoutp loaded | above 1 and 0 | 24.3, 0.0133 | 16.7, 0.0094, fast |
+| Two-tone IIP3 at 18 GHz on the differential output | at least -12 dBm | -4.55 dBm | -5.44 dBm, slow_cold |
+| Wake-up, timer co-simulated | at most 100 ns | 24.0 ns | 33.4 ns, slow |
 | Settled gain at 18 GHz after enable | at least 12 dB | 14.43 dB | 13.79 dB, slow |
-| Power-down current at 85 C | at most 2 uA | 0.066 uA | 0.280 uA, fast |
+| Power-down current at 85 C | at most 2 uA | 0.067 uA | 0.279 uA, fast |
 | Supply power | at most 40 mW | 34.0 mW | tt only |
-| Highest collector-emitter voltage, start-up and wake | at most 1.5 V | 1.36 V | 1.44 V, fast (Q1, wake) |
+| Highest collector-emitter voltage, start-up and wake | at most 1.5 V | 1.38 V | 1.48 V, fast (wake) |
 | Input-stage current after start-up | 2.4 to 3.6 mA | 3.03 to 3.07 mA | 3.02 to 3.09 mA |
-| Each balun side's current after start-up | 3.6 to 5.4 mA | 4.30 to 4.53 mA | 4.28 to 4.57 mA |
-| Output match S22 and S33, 12 to 24 GHz | printed | -3.60, -1.89 dB | -2.92, -1.64 dB, slow |
+| Each balun side's current after start-up | 3.6 to 5.4 mA | 4.30 to 4.54 mA | 4.29 to 4.57 mA |
+| Output match S22 and S33, 12 to 24 GHz | printed | -3.61, -1.89 dB | -2.92, -1.64 dB, slow |
 
 The project's other rows hold the loop margins of both reference and helper
 loops (the pair's with its booster on at least 63.1 degrees, at fast), the
-wake-up overshoot (0.26 dB at most) and the settled transient gain against
-the .ac gain (0.061 dB at most). The tail's impedance is 422 and 92 ohm at
+wake-up overshoot (0.21 dB at most) and the settled transient gain against
+the .ac gain (0.063 dB at most). The tail's impedance is 422 and 92 ohm at
 12 and 24 GHz at tt, 551 and 83 ohm at slow, where the capacitor is largest.
-At slow Q3 keeps 0.85 V and Q4 0.96 V of collector-emitter voltage, and the
-header drops 56 mV.
+Q3 keeps 0.93 V of collector-emitter voltage at tt and 0.85 V at slow, Q4
+1.13 V and 0.96 V, and the extracted header drops 37 mV at tt and 52 mV at
+slow. The imbalance at the band edges over the corners, the samples and
+L_T of 1.15 and 1.45 nH is tabulated in doc/design_review.rst section 7.1;
+1.3 nH gives the least worst-corner imbalance of the three.
 
-The CI run at 9988aac took 19 min 44 s on an 8-core machine with the three
-configurations side by side; `signoff run signoff/bigbandlna_diff.toml`
-took 542 s of it. The differential configuration runs only what its output
+The CI run at 21e5f3a took 15 min 13 s on an 8-core machine with the seven
+configurations side by side; the rows of
+`signoff run signoff/bigbandlna_diff.toml` took 809 s of it, and those of
+signoff/bigbandlna.toml 674 s. The differential configuration runs only what its output
 stage changes: sp with ten samples, nf, two tones, power, power-down,
 start-up, loop and one 150 ns wake per corner.
 
@@ -423,7 +452,8 @@ targets.
 | `make stagger`, `stress`, `pd`, `power`, `startup`, `loop`, `supply_step` | the other benches |
 | `make timer-test` | the timer's Icarus testbench and its co-simulation with the model |
 | `make flow` | the timer's place and route and its timing, in build/flow |
-| `make layout`, `drc`, `lvs`, `pex`, `plot` | the core's GDS, its checks, its extraction and its plot |
+| `make layout`, `extract`, `plot` | every drawn block's GDS, its extraction with merged fingers, and the layout plots |
+| `make drc`, `lvs`, `pex` | the core's checks and its extraction |
 | `make crossings` | the shortest benches at the crossings of the specification's ranges, outside CI |
 | `make selfheat` | the operating point with and without the helper's self-heating, outside CI |
 | `make model-records` | the model across the band and in compression, outside CI |
@@ -445,30 +475,33 @@ there. CI runs `make check`, then `make datasheet`.
 The project needs the `signoff` command of this machine, which judges every
 row of the locked limits (signoff/bigbandlna.limits.toml) at every corner,
 the differential version's own rows at the same corners
-(signoff/bigbandlna_diff.toml) and the drawn core's checks
-(signoff/core.toml). Only a run whose last line is
+(signoff/bigbandlna_diff.toml) and the checks of every drawn block
+(signoff/core.toml, bias.toml, booster.toml, power_switch.toml and
+level_shifter.toml). Only a run whose last line is
 SIGNOFF PASS is signed off. A row of the specification that is not met
 stands in signoff/pending and turns the verdict to SIGNOFF OPEN. The list
 also holds the project's own open items (a stretch row missed at a crossing
 and the tool's wording), which gate nothing, and CI prints it.
 
-Four planted faults, patches under tests/faults/ that signoff applies to a
-copy of the project, must each be caught by the row they name. The figures
-below are those of the patched copies in the sign-off run of .ci/run on a
-fresh clone of 75679ca (the CI run).
+Five planted faults, patches under tests/faults/ that signoff applies to a
+copy of the project, must each be caught by the check they name. The figures
+below are those of the patched copies in the CI run of section 2 (21e5f3a),
+where every block but the core's fault (section 2) was caught as listed;
+the core's fault was caught by LVS in `signoff run signoff/core.toml` after
+its layout scripts took a temporary folder each.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| twin_left_out | the reference's base resistor fed from bline instead of the twin | startup_stage2 (3.32 mA at slow, 85 C, extracted core) |
-| output_coil_digit | L_E2 typed as 85 pH instead of 185 pH | iip3 on the model (-13.87 dBm at fast, -13.57 dBm at slow_cold, -11.90 dBm at slow) |
+| twin_left_out | the reference's base resistor fed from bline instead of the twin, in circuit/bias.sp and layout/bias.py | startup_stage2 (3.32 mA at slow, 85 C, extracted) |
+| output_coil_digit | L_E2 typed as 85 pH instead of 185 pH | iip3 on the model (-13.88 dBm at fast, 3 of 4 corners under -12 dBm) |
 | done_one_cycle_early | done compared with the count after its increment | timer_bench (16 failures, RTL and model) |
 | missing_base_via | the Via2 from the output stage's base bus to the Q3 bases left out in layout/core.py | LVS in signoff/core.toml (no match) |
+| twin_segments_short | the twin resistor drawn with fewer segments than its netlist in layout/bias.py | LVS in signoff/bias.toml (XRtb 130.26 um long against 163.37 um) |
 
 The differential version has one planted fault of its own,
 tests/faults/balun_base_cap_left_out.patch, which leaves out the n side's
 AC-ground capacitor in core_diff.sp. Its row gain catches it: S_ds21 falls
-to 10.25 dB at slow (the sign-off run of .ci/run on a fresh clone of
-9988aac, schematic).
+to 10.25 dB at slow (the CI run, extracted blocks, schematic core_diff).
 
 The test command is `make check`, which CI runs through .ci/run.
 
