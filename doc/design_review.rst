@@ -1284,7 +1284,9 @@ rows, 3 faults caught) and ``signoff run signoff/bigbandlna_diff.toml`` (29
 of 29 rows, its fault caught) ended with SIGNOFF PASS with all five drawn
 blocks extracted; signoff/core.toml failed there on its fault's build
 (finding B1). Block figures are from each block's own configuration in the
-same run.
+same run. The next CI run, on a fresh clone of aba6b9b after the fix of B1,
+ended with SIGNOFF PASS on all seven configurations and gave the same
+figures.
 
 .. list-table::
    :header-rows: 1

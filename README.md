@@ -55,15 +55,12 @@ its limit, its value at tt, its worst corner, its source and the corners it
 was run at, the model's parameters by corner and the main curves. It is
 written by `make datasheet` from the last sign-off run and names that run.
 The table below summarises it. Each figure comes from the CI run, the
-sign-off run of .ci/run on a fresh clone of 21e5f3a, in which
-`signoff run signoff/bigbandlna.toml` (36 of 36 rows, 3 faults caught) and
-`signoff run signoff/bigbandlna_diff.toml` ended with SIGNOFF PASS, as did
-the configurations of the bias, booster, power switch and level shifter.
-signoff/core.toml failed there on its planted fault's build, because two
-layout scripts started together deleted each other's copy of a kit file;
-the scripts now take a temporary folder each, and the circuit has not
-changed since. The committed datasheet is made from the later CI run that
-it names.
+sign-off run of .ci/run on a fresh clone of aba6b9b (15 min 53 s on this
+8-core machine), in which every configuration ended with SIGNOFF PASS:
+signoff/bigbandlna.toml (36 of 36 rows, 3 faults caught),
+signoff/bigbandlna_diff.toml (29 of 29 rows, its fault caught) and the
+configurations of the core, bias, booster, power switch and level shifter.
+The run at 21e5f3a before it gave every amplifier figure to the same digits.
 
 Every transistor figure is simulated with all five drawn blocks (core,
 bias, booster, power switch and level shifters) as drawn by their scripts
@@ -382,7 +379,7 @@ corners of section 2, with its own project rows, because the locked rows are
 the single-ended amplifier's. Mixed-mode figures take the single-ended input
 against the 100 ohm differential output with the common mode terminated in
 25 ohm (scikit-rf's conversion in measure/sparams.py). Every figure in the
-next table is from the CI run of section 2 (21e5f3a), with the bias,
+next table is from the CI run of section 2 (aba6b9b), with the bias,
 booster, power switch and level shifters extracted and core_diff, bias_pair
 and booster_pair simulated from their netlists, core_diff with estimated
 wire loads taken from the drawn single-ended core's extraction.
@@ -419,10 +416,10 @@ slow. The imbalance at the band edges over the corners, the samples and
 L_T of 1.15 and 1.45 nH is tabulated in doc/design_review.rst section 7.1;
 1.3 nH gives the least worst-corner imbalance of the three.
 
-The CI run at 21e5f3a took 15 min 13 s on an 8-core machine with the seven
+The CI run at aba6b9b took 15 min 53 s on an 8-core machine with the seven
 configurations side by side; the rows of
-`signoff run signoff/bigbandlna_diff.toml` took 809 s of it, and those of
-signoff/bigbandlna.toml 674 s. The differential configuration runs only what its output
+`signoff run signoff/bigbandlna_diff.toml` took 839 s of it, and those of
+signoff/bigbandlna.toml 708 s. The differential configuration runs only what its output
 stage changes: sp with ten samples, nf, two tones, power, power-down,
 start-up, loop and one 150 ns wake per corner.
 
@@ -485,10 +482,7 @@ and the tool's wording), which gate nothing, and CI prints it.
 
 Five planted faults, patches under tests/faults/ that signoff applies to a
 copy of the project, must each be caught by the check they name. The figures
-below are those of the patched copies in the CI run of section 2 (21e5f3a),
-where every block but the core's fault (section 2) was caught as listed;
-the core's fault was caught by LVS in `signoff run signoff/core.toml` after
-its layout scripts took a temporary folder each.
+below are those of the patched copies in the CI run of section 2 (aba6b9b).
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -501,7 +495,8 @@ its layout scripts took a temporary folder each.
 The differential version has one planted fault of its own,
 tests/faults/balun_base_cap_left_out.patch, which leaves out the n side's
 AC-ground capacitor in core_diff.sp. Its row gain catches it: S_ds21 falls
-to 10.25 dB at slow (the CI run, extracted blocks, schematic core_diff).
+to 10.25 dB at slow (the CI run of section 2, extracted blocks, schematic
+core_diff).
 
 The test command is `make check`, which CI runs through .ci/run.
 

@@ -18,7 +18,7 @@ The diagram shows the blocks of the top-level netlist, with the control path abo
  iref ------------------------------------> bias -----------> filt1, filt2, casc
                                                                     |
  rfin -> L_B 420 pH -> core stage 1 (Q1, Q2) ------> core stage 2 (Q3, Q4) -> rfout
-                     L_E1 80 pH, L_C1 350 pH       L_E2 185 pH, L_C2 580 pH
+                     L_E1 80 pH, L_C1 350 pH       L_E2 185 pH, L_C2 610 pH
 ```
 
 ## 3 Pins
@@ -55,38 +55,42 @@ Every row of the specification is given in the next table, with its value at tt 
 
 | Row | Parameter | Limit | tt | Worst, at | Source | Run at | Status |
 |---|---|---|---|---|---|---|---|
-| `gain` | lowest S21 across 12 to 24 GHz, 50 ohm source, 50 ohm \|\| 50 fF load | at least 12 dB | 14.57 dB | 13.51 dB, slow | extracted core | tt, slow, slow_cold, fast | met |
-| `noise_figure` | highest noise figure across 12 to 24 GHz, from .noise, source at 290 K | at most 5 dB | 3.119 dB | 4.111 dB, slow | extracted core | tt, slow, slow_cold, fast | met |
-| `input_match` | highest S11 across 12 to 24 GHz | at most -6 dB | -10.77 dB | -8.777 dB, fast | extracted core | tt, slow, slow_cold, fast | met |
-| `wake_up` | enable to the last time the gain of a -40 dBm 18 GHz tone is outside 1 dB of its final value, timer co-simulated | at most 100 ns | 23.14 ns | 29.95 ns, slow | extracted core | tt, slow, slow_cold, fast | met |
-| `power_down_current` | vdd and vddl current with en low, the receiver's gated reference included, from a transient, at 85 C | at most 2 uA | 0.06642 uA | 0.2794 uA, fast temp=85 | extracted core | tt, slow, slow_cold, fast, each at temp=85 | met |
-| `supply_power` | vdd and vddl power with the reference included, enabled and settled, from a transient | at most 40 mW | 21.65 mW | tt only | extracted core | tt | met |
-| `iip3` | input third-order intercept at 18 GHz, two tones on the behavioural model fitted at that corner | at least -12 dBm | -8.764 dBm | -10 dBm, slow_cold | model | tt, slow, slow_cold, fast | met |
-| `stability_k` | lowest Rollett K from 0.1 to 100 GHz; must stay above 1 | at least 1 | 4.457 | 2.578, fast | extracted core | tt, slow, slow_cold, fast | met |
-| `stability_b` | lowest B1 = 1 + \|S11\|^2 - \|S22\|^2 - \|det S\|^2 from 0.1 to 100 GHz; must stay above 0 | at least 0 | 0.0097 | 0.0066, fast | extracted core | tt, slow, slow_cold, fast | met |
-| `vce_max` | highest collector-emitter voltage of any HBT through power-down, enable, boost and settled operation | at most 1.5 V | 1.398 V (temp=-40) | 1.443 V, fast temp=-40 | extracted core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `startup_stage1` | input-stage current after a supply ramp with en high; near 3 mA | 2.4 to 3.6 mA | 3.067 mA (temp=85) | 3.087 mA, fast temp=85 (upper limit) | extracted core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `startup_stage2` | output-stage current after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.031 mA (temp=-40) | 3.962 mA, fast temp=-40 (lower limit) | extracted core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `function_typical` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 15.72 dB | tt only | extracted core | tt | met |
-| `function` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 15.72 dB | 14.88 dB, slow | extracted core | tt, slow, slow_cold, fast | met |
-| `gain_mismatch` | lowest S21 across 12 to 24 GHz over ten fixed-seed mismatch samples | at least 12 dB | 14.14 dB (sample 10) | 14.14 dB, tt sample 10 | extracted core | tt, 10 mismatch samples | met |
-| `model_agreement` | model gain at 18 GHz against the transistors' S21 at 18 GHz, absolute | at most 0.7 dB | 0.002137 dB | 0.003338 dB, slow_cold | model against extracted core | tt, slow, slow_cold, fast | met |
+| `gain` | lowest S21 across 12 to 24 GHz, 50 ohm source, 50 ohm \|\| 50 fF load | at least 12 dB | 14.71 dB | 13.59 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `noise_figure` | highest noise figure across 12 to 24 GHz, from .noise, source at 290 K | at most 5 dB | 3.119 dB | 4.111 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `input_match` | highest S11 across 12 to 24 GHz | at most -6 dB | -10.78 dB | -8.754 dB, fast | extracted | tt, slow, slow_cold, fast | met |
+| `wake_up` | enable to the last time the gain of a -40 dBm 18 GHz tone is outside 1 dB of its final value, timer co-simulated | at most 100 ns | 21.32 ns | 27.34 ns, slow_cold | extracted | tt, slow, slow_cold, fast | met |
+| `power_down_current` | vdd and vddl current with en low, the receiver's gated reference included, from a transient, at 85 C | at most 2 uA | 0.06676 uA | 0.2791 uA, fast temp=85 | extracted | tt, slow, slow_cold, fast, each at temp=85 | met |
+| `supply_power` | vdd and vddl power with the reference included, enabled and settled, from a transient | at most 40 mW | 21.65 mW | tt only | extracted | tt | met |
+| `iip3` | input third-order intercept at 18 GHz, two tones on the behavioural model fitted at that corner | at least -12 dBm | -8.792 dBm | -10.02 dBm, slow_cold | model | tt, slow, slow_cold, fast | met |
+| `stability_k` | lowest Rollett K from 0.1 to 100 GHz; must stay above 1 | at least 1 | 4.44 | 2.569, fast | extracted | tt, slow, slow_cold, fast | met |
+| `stability_b` | lowest B1 = 1 + \|S11\|^2 - \|S22\|^2 - \|det S\|^2 from 0.1 to 100 GHz; must stay above 0 | at least 0 | 0.0097 | 0.0066, fast | extracted | tt, slow, slow_cold, fast | met |
+| `vce_max` | highest collector-emitter voltage of any HBT through power-down, enable, boost and settled operation | at most 1.5 V | 1.399 V (temp=-40) | 1.49 V, fast temp=-40 | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `startup_stage1` | input-stage current after a supply ramp with en high; near 3 mA | 2.4 to 3.6 mA | 3.067 mA (temp=85) | 3.087 mA, fast temp=85 (upper limit) | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `startup_stage2` | output-stage current after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.03 mA (temp=-40) | 3.962 mA, fast temp=-40 (lower limit) | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `function_typical` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 15.73 dB | tt only | extracted | tt | met |
+| `function` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 15.73 dB | 14.88 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `gain_mismatch` | lowest S21 across 12 to 24 GHz over ten fixed-seed mismatch samples | at least 12 dB | 13.9 dB (sample 8) | 13.9 dB, tt sample 8 | extracted | tt, 10 mismatch samples | met |
+| `model_agreement` | model gain at 18 GHz against the transistors' S21 at 18 GHz, absolute | at most 0.7 dB | 0.001683 dB | 0.002775 dB, slow_cold | model against extracted | tt, slow, slow_cold, fast | met |
 | `timer_bench` | self-checking bench failures plus unknown outputs after reset in Icarus | at most 0 | 0 | tt only | logic simulation | tt | met |
 | `timer_slack_slow` | worst setup or hold slack of the routed timer at the slow corner | at least 0 ns | 0.277 ns | tt only | routed layout | tt | met |
 | `timer_slack_fast` | worst setup or hold slack of the routed timer at the fast corner | at least 0 ns | 0.1383 ns | tt only | routed layout | tt | met |
 | `timer_route` | detailed-route DRC violations of the timer | at most 0 | 0 | tt only | routed layout | tt | met |
-| `noise_figure_typical` | highest noise figure across 12 to 24 GHz at typical (stretch) | at most 4 dB | 3.119 dB | tt only | extracted core | tt | met |
-| `gain_flatness` | highest minus lowest S21 across 12 to 24 GHz (stretch) | at most 1.5 dB | 1.225 dB | 1.411 dB, slow | extracted core | tt, slow, slow_cold, fast | met |
-| `stagger_peak1` | input-stage peak, loaded by the output stage, near the top of the band | 20 to 28 GHz | 23.44 GHz | 22.39 GHz, slow (lower limit) | extracted core | tt, slow, slow_cold, fast | met |
-| `stagger_peak2` | output-stage peak, loaded by the mixer input, near the bottom of the band | 10 to 15 GHz | 11.35 GHz | 10.72 GHz, fast (lower limit) | extracted core | tt, slow, slow_cold, fast | met |
-| `wake_settled` | settled gain from 200 to 250 ns against 250 to 300 ns after enable, both en phases | at most 0.1 dB | 6.489e-05 dB | 0.001187 dB, slow | extracted core | tt, slow, slow_cold, fast | met |
-| `supply_step` | largest move of the gain of a -40 dBm 18 GHz tone from its settled value after vdd steps up and back down by 50 mV with 100 ps edges | at most 1 dB | 0.7547 dB | 0.877 dB, fast | extracted core | tt, slow, slow_cold, fast | met |
-| `wake_overshoot` | largest gain above the settled value after the envelope first comes within 1 dB of it, both en phases | at most 1 dB | 0.4185 dB | 0.4185 dB, tt | extracted core | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin` | phase margin of the reference and helper loop, boost low | at least 60 deg | 89.57 deg | 87.82 deg, fast | extracted core | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin_boost` | phase margin of the reference and helper loop with the booster on | at least 60 deg | 82.95 deg | 78.52 deg, fast | extracted core | tt, slow, slow_cold, fast | met |
-| `tone_iip3` | IIP3 at 18 GHz from a1 and a3 fitted to one tone at -42, -37 and -32 dBm on the transistors | at least -12 dBm | -8.422 dBm | -9.284 dBm, slow_cold | extracted core | tt, slow, slow_cold, fast | met |
-| `two_tone_iip3` | IIP3 at 18 GHz from two -35 dBm tones at 17.75 and 18.25 GHz and their IM3 products on the transistors | at least -11 dBm | -8.966 dBm | -10.38 dBm, slow_cold | extracted core | tt, slow, slow_cold, fast | met |
-| `model_iip3_agreement` | model's two-tone IIP3 against the transistors' two-tone IIP3 at 18 GHz, the model fitted without the two-tone run | at most 0.5 dB | 0.2027 dB | 0.3753 dB, slow_cold | model against extracted core | tt, slow, slow_cold, fast | met |
+| `noise_figure_typical` | highest noise figure across 12 to 24 GHz at typical (stretch) | at most 4 dB | 3.119 dB | tt only | extracted | tt | met |
+| `gain_flatness` | highest minus lowest S21 across 12 to 24 GHz (stretch) | at most 1.5 dB | 1.073 dB | 1.329 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `stagger_peak1` | input-stage peak, loaded by the output stage, near the top of the band | 20 to 28 GHz | 23.44 GHz | 22.39 GHz, slow (lower limit) | extracted | tt, slow, slow_cold, fast | met |
+| `stagger_peak2` | output-stage peak, loaded by the mixer input, near the bottom of the band | 10 to 15 GHz | 10.96 GHz | 10.35 GHz, fast (lower limit) | extracted | tt, slow, slow_cold, fast | met |
+| `wake_settled` | settled gain from 200 to 250 ns against 250 to 300 ns after enable, en 0.2 ns after a clk edge | at most 0.1 dB | 0.0002325 dB | 0.001103 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `wake_settled_before_edge` | settled gain from 200 to 250 ns against 250 to 300 ns after enable, en 0.2 ns before a clk edge | at most 0.1 dB | 0.0001554 dB | 0.001145 dB, slow_cold ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
+| `supply_step` | largest move of the gain of a -40 dBm 18 GHz tone from its settled value after vdd steps up and back down by 50 mV with 100 ps edges | at most 1 dB | 0.7624 dB | 0.8755 dB, fast | extracted | tt, slow, slow_cold, fast | met |
+| `wake_overshoot` | largest gain above the settled value after the envelope first comes within 1 dB of it, en 0.2 ns after a clk edge | at most 1 dB | 0.3176 dB | 0.3305 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `wake_overshoot_before_edge` | largest gain above the settled value after the envelope first comes within 1 dB of it, en 0.2 ns before a clk edge | at most 1 dB | 0.3278 dB | 0.3443 dB, slow ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
+| `wake_up_before_edge` | enable to the last time the gain of a -40 dBm 18 GHz tone is outside 1 dB of its final value, timer co-simulated, en 0.2 ns before a clk edge | at most 100 ns | 21.32 ns | 27.35 ns, slow_cold ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
+| `function_before_edge` | settled transient gain of an 18 GHz tone through the whole circuit after enable, en 0.2 ns before a clk edge | at least 12 dB | 15.73 dB | 14.88 dB, slow ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
+| `loop_phase_margin` | phase margin of the reference and helper loop, boost low | at least 60 deg | 89.6 deg | 87.8 deg, fast | extracted | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_boost` | phase margin of the reference and helper loop with the booster on | at least 60 deg | 80.79 deg | 75.96 deg, fast | extracted | tt, slow, slow_cold, fast | met |
+| `tone_iip3` | IIP3 at 18 GHz from a1 and a3 fitted to one tone at -42, -37 and -32 dBm on the transistors | at least -12 dBm | -8.44 dBm | -9.295 dBm, slow_cold | extracted | tt, slow, slow_cold, fast | met |
+| `two_tone_iip3` | IIP3 at 18 GHz from two -35 dBm tones at 17.75 and 18.25 GHz and their IM3 products on the transistors | at least -11 dBm | -8.993 dBm | -10.41 dBm, slow_cold | extracted | tt, slow, slow_cold, fast | met |
+| `model_iip3_agreement` | model's two-tone IIP3 against the transistors' two-tone IIP3 at 18 GHz, the model fitted without the two-tone run | at most 0.5 dB | 0.2004 dB | 0.3908 dB, slow_cold | model against extracted | tt, slow, slow_cold, fast | met |
 | `timer_gate_setup` | clock gate enable from done settled before clk falls at the gate, summed on the routed timer | at least 0 ns | 1.609 ns | tt only | routed layout | tt | met |
 | `timer_gate_hold` | clock gate enable from done changing after clk rises at the gate, summed on the routed timer | at least 0 ns | 0.3126 ns | tt only | routed layout | tt | met |
 
@@ -96,22 +100,22 @@ The behavioural model's parameters at each corner of its run are given in the ne
 
 | Parameter | Unit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| a1 | V/V | 12.4 | 11.25 | 14.58 | 13.38 |
-| a3 | 1/V^2 | -836.7 | -813 | -1296 | -762.6 |
-| a3_quadrature | 1/V^2 | -473.2 | -503.2 | -904.6 | -308.8 |
-| a_envelope | 1/V^2 | -642.9 | -635.9 | -736.4 | -747.9 |
-| a_envelope_quadrature | 1/V^2 | -341.7 | -397.9 | -631 | -250.5 |
+| a1 | V/V | 12.41 | 11.25 | 14.59 | 13.4 |
+| a3 | 1/V^2 | -840.4 | -828.5 | -1300 | -763.5 |
+| a3_quadrature | 1/V^2 | -471.9 | -511.7 | -901.9 | -300.7 |
+| a_envelope | 1/V^2 | -647.3 | -611.1 | -738.6 | -755.6 |
+| a_envelope_quadrature | 1/V^2 | -353.7 | -393.9 | -645 | -269.9 |
 | tau_envelope_ns | ns | 0.2884 | 0.417 | 0.3468 | 0.1818 |
-| a_drift | 1/V^2 | 540.6 | 317.7 | 565.8 | 789.1 |
-| a_drift_quadrature | 1/V^2 | 151.9 | 153.9 | 254 | 36.28 |
-| tau_drift_ns | ns | 3.991 | 2.518 | 3.557 | 4.477 |
+| a_drift | 1/V^2 | 545.5 | 317 | 569.1 | 796.7 |
+| a_drift_quadrature | 1/V^2 | 155 | 154.8 | 258.7 | 37.92 |
+| tau_drift_ns | ns | 3.991 | 2.825 | 3.557 | 4.477 |
 | nf_db | dB | 2.667 | 3.413 | 2.148 | 1.964 |
-| tau_boost_ns | ns | 18.97 | 24.62 | 25.3 | 19.53 |
-| tau_settle_ns | ns | 0.34 | 0.42 | 0.32 | 0.18 |
+| tau_boost_ns | ns | 18.7 | 22.18 | 24.86 | 17.41 |
+| tau_settle_ns | ns | 0.3 | 0.56 | 0.24 | 0.18 |
 | t_boost_ns | ns | 55 | 54.99 | 54.99 | 55.01 |
-| gain_db | dB | 15.76 | 14.92 | 17.17 | 16.42 |
-| iip3_dbm | dBm | -8.764 | -8.891 | -10 | -8.369 |
-| wake_ns | ns | 42.13 | 54.67 | 55.05 | 43.38 |
+| gain_db | dB | 15.77 | 14.92 | 17.17 | 16.43 |
+| iip3_dbm | dBm | -8.792 | -8.947 | -10.02 | -8.398 |
+| wake_ns | ns | 41.54 | 49.25 | 55.02 | 38.66 |
 
 ## 7 Plots
 
@@ -192,35 +196,35 @@ Every row of the differential version's specification is given in the next table
 
 | Row | Parameter | Limit | tt | Worst, at | Source | Run at | Status |
 |---|---|---|---|---|---|---|---|
-| `gain` | lowest mixed-mode gain S_ds21 across 12 to 24 GHz, single-ended 50 ohm input to the 100 ohm differential output, each output 50 ohm \|\| 50 fF | at least 12 dB | 13.69 dB | 12.5 dB, slow | schematic | tt, slow, slow_cold, fast | met |
-| `gain_mismatch` | lowest S_ds21 across 12 to 24 GHz over ten fixed-seed mismatch samples | at least 12 dB | 13.06 dB (sample 10) | tt only | schematic | tt, 10 mismatch samples | met |
-| `amplitude_imbalance` | largest abs(20 log10 abs(S21 / S31)) across 12 to 24 GHz | at most 1 dB | 0.3465 dB | 0.4897 dB, slow | schematic | tt, slow, slow_cold, fast | met |
-| `amplitude_imbalance_mismatch` | largest amplitude imbalance across 12 to 24 GHz over ten fixed-seed mismatch samples | at most 1 dB | 0.5241 dB (sample 6) | tt only | schematic | tt, 10 mismatch samples | met |
-| `phase_imbalance` | largest abs(arg(S21 / S31) - 180 deg) across 12 to 24 GHz | at most 10 deg | 2.817 deg | 5.093 deg, slow | schematic | tt, slow, slow_cold, fast | met |
-| `input_match` | highest S11 across 12 to 24 GHz | at most -6 dB | -9.889 dB | -7.923 dB, fast | schematic | tt, slow, slow_cold, fast | met |
-| `stability_k` | lowest Rollett K from 0.1 to 100 GHz of the mixed-mode two-port, common mode terminated; must stay above 1 | at least 1 | 4.22 | 2.64, fast | schematic | tt, slow, slow_cold, fast | met |
-| `stability_b` | lowest B1 from 0.1 to 100 GHz of the mixed-mode two-port, common mode terminated; must stay above 0 | at least 0 | 0.0037 | 0.0029, fast | schematic | tt, slow, slow_cold, fast | met |
-| `stability_k_p` | lowest K from 0.1 to 100 GHz from rfin to rfoutp, rfoutn loaded | at least 1 | 5.329 | 3.526, fast | schematic | tt, slow, slow_cold, fast | met |
-| `stability_b_p` | lowest B1 from 0.1 to 100 GHz from rfin to rfoutp, rfoutn loaded | at least 0 | 0.0119 | 0.0085, fast | schematic | tt, slow, slow_cold, fast | met |
-| `stability_k_n` | lowest K from 0.1 to 100 GHz from rfin to rfoutn, rfoutp loaded | at least 1 | 24.33 | 16.72, fast | schematic | tt, slow, slow_cold, fast | met |
-| `stability_b_n` | lowest B1 from 0.1 to 100 GHz from rfin to rfoutn, rfoutp loaded | at least 0 | 0.0133 | 0.0095, fast | schematic | tt, slow, slow_cold, fast | met |
-| `noise_figure` | highest noise figure across 12 to 24 GHz to the differential output, from .noise, source at 290 K | at most 5 dB | 2.892 dB | 3.738 dB, slow | schematic | tt, slow, slow_cold, fast | met |
-| `iip3` | input third-order intercept from two -35 dBm tones at 17.75 and 18.25 GHz and their IM3 products at the differential output | at least -12 dBm | -4.559 dBm | -5.441 dBm, slow_cold | schematic | tt, slow, slow_cold, fast | met |
-| `power_down_current` | vdd and vddl current with en low, the receiver's gated reference and the timer's cells included, from a transient, at 85 C | at most 2 uA | 0.06636 uA | 0.2797 uA, fast temp=85 | schematic | tt, slow, slow_cold, fast, each at temp=85 | met |
-| `supply_power` | vdd and vddl power with the reference included, enabled and settled, from a transient | at most 40 mW | 33.99 mW | tt only | schematic | tt | met |
-| `startup_stage1` | input-stage current after a supply ramp with en high; near 3 mA | 2.4 to 3.6 mA | 3.066 mA (temp=85) | 3.085 mA, fast temp=85 (upper limit) | schematic | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `startup_stage2p` | current of the balun's p side after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.3 mA (temp=-40) | 4.284 mA, slow temp=-40 (lower limit) | schematic | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `startup_stage2n` | current of the balun's n side after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.3 mA (temp=-40) | 4.284 mA, slow temp=-40 (lower limit) | schematic | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `vce_max_startup` | highest collector-emitter voltage of any HBT through a supply ramp with en high and the settled bias | at most 1.5 V | 1.319 V (temp=-40) | 1.413 V, fast temp=-40 | schematic | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `loop_phase_margin` | phase margin of the reference and helper loop, boost low | at least 60 deg | 89.54 deg | 87.79 deg, fast | schematic | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin_boost` | phase margin of the reference and helper loop with the booster on | at least 60 deg | 82.52 deg | 78.25 deg, fast | schematic | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin_pair` | phase margin of the pair's reference and helper loop, boost low | at least 60 deg | 92.15 deg | 91.79 deg, fast | schematic | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin_pair_boost` | phase margin of the pair's reference and helper loop with the pair's booster on | at least 60 deg | 68.98 deg | 63.11 deg, fast | schematic | tt, slow, slow_cold, fast | met |
-| `wake_up` | en to the middle of the last four-cycle window outside 1 dB of the settled small-signal gain at 18 GHz, -40 dBm, en 0.2 ns after a clk edge, timer co-simulated | at most 100 ns | 25.04 ns | 35.86 ns, slow | schematic | tt, slow, slow_cold, fast | met |
-| `function` | mean transducer gain of the 18 GHz tone from 140 to 150 ns after the start, 50 ohm source to the 100 ohm differential load | at least 12 dB | 14.43 dB | 13.79 dB, slow | schematic | tt, slow, slow_cold, fast | met |
-| `vce_max_wake` | highest collector-emitter voltage of every HBT through power-down, wake-up and settling, at each corner's own temperature (85 C at slow, -40 C at slow_cold and fast) | at most 1.5 V | 1.356 V | 1.444 V, fast | schematic | tt, slow, slow_cold, fast | met |
-| `wake_overshoot` | largest envelope gain above the small-signal gain once within 1 dB of it | at most 1 dB | 0.1438 dB | 0.2634 dB, fast | schematic | tt, slow, slow_cold, fast | met |
-| `wake_settled` | abs(mean gain from 140 to 150 ns minus the small-signal gain at 18 GHz with en high and boost low) | at most 0.5 dB | 0.03647 dB | 0.06075 dB, slow | schematic | tt, slow, slow_cold, fast | met |
+| `gain` | lowest mixed-mode gain S_ds21 across 12 to 24 GHz, single-ended 50 ohm input to the 100 ohm differential output, each output 50 ohm \|\| 50 fF | at least 12 dB | 13.69 dB | 12.51 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `gain_mismatch` | lowest S_ds21 across 12 to 24 GHz over ten fixed-seed mismatch samples | at least 12 dB | 13.21 dB (sample 8) | tt only | extracted blocks, schematic core | tt, 10 mismatch samples | met |
+| `amplitude_imbalance` | largest abs(20 log10 abs(S21 / S31)) across 12 to 24 GHz | at most 1 dB | 0.3462 dB | 0.4891 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `amplitude_imbalance_mismatch` | largest amplitude imbalance across 12 to 24 GHz over ten fixed-seed mismatch samples | at most 1 dB | 0.813 dB (sample 3) | tt only | extracted blocks, schematic core | tt, 10 mismatch samples | met |
+| `phase_imbalance` | largest abs(arg(S21 / S31) - 180 deg) across 12 to 24 GHz | at most 10 deg | 2.815 deg | 5.091 deg, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `input_match` | highest S11 across 12 to 24 GHz | at most -6 dB | -9.889 dB | -7.923 dB, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `stability_k` | lowest Rollett K from 0.1 to 100 GHz of the mixed-mode two-port, common mode terminated; must stay above 1 | at least 1 | 4.218 | 2.64, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `stability_b` | lowest B1 from 0.1 to 100 GHz of the mixed-mode two-port, common mode terminated; must stay above 0 | at least 0 | 0.0037 | 0.0029, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `stability_k_p` | lowest K from 0.1 to 100 GHz from rfin to rfoutp, rfoutn loaded | at least 1 | 5.329 | 3.527, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `stability_b_p` | lowest B1 from 0.1 to 100 GHz from rfin to rfoutp, rfoutn loaded | at least 0 | 0.0119 | 0.0085, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `stability_k_n` | lowest K from 0.1 to 100 GHz from rfin to rfoutn, rfoutp loaded | at least 1 | 24.31 | 16.72, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `stability_b_n` | lowest B1 from 0.1 to 100 GHz from rfin to rfoutn, rfoutp loaded | at least 0 | 0.0133 | 0.0094, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `noise_figure` | highest noise figure across 12 to 24 GHz to the differential output, from .noise, source at 290 K | at most 5 dB | 2.892 dB | 3.738 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `iip3` | input third-order intercept from two -35 dBm tones at 17.75 and 18.25 GHz and their IM3 products at the differential output | at least -12 dBm | -4.552 dBm | -5.436 dBm, slow_cold | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `power_down_current` | vdd and vddl current with en low, the receiver's gated reference and the timer's cells included, from a transient, at 85 C | at most 2 uA | 0.06675 uA | 0.279 uA, fast temp=85 | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=85 | met |
+| `supply_power` | vdd and vddl power with the reference included, enabled and settled, from a transient | at most 40 mW | 34.01 mW | tt only | extracted blocks, schematic core | tt | met |
+| `startup_stage1` | input-stage current after a supply ramp with en high; near 3 mA | 2.4 to 3.6 mA | 3.066 mA (temp=85) | 3.085 mA, fast temp=85 (upper limit) | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `startup_stage2p` | current of the balun's p side after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.302 mA (temp=-40) | 4.287 mA, slow temp=-40 (lower limit) | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `startup_stage2n` | current of the balun's n side after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.302 mA (temp=-40) | 4.287 mA, slow temp=-40 (lower limit) | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `vce_max_startup` | highest collector-emitter voltage of any HBT through a supply ramp with en high and the settled bias | at most 1.5 V | 1.32 V (temp=-40) | 1.414 V, fast temp=-40 | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `loop_phase_margin` | phase margin of the reference and helper loop, boost low | at least 60 deg | 89.57 deg | 87.74 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_boost` | phase margin of the reference and helper loop with the booster on | at least 60 deg | 80.17 deg | 75.54 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_pair` | phase margin of the pair's reference and helper loop, boost low | at least 60 deg | 92.29 deg | 91.95 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_pair_boost` | phase margin of the pair's reference and helper loop with the pair's booster on | at least 60 deg | 69.04 deg | 63.12 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `wake_up` | en to the middle of the last four-cycle window outside 1 dB of the settled small-signal gain at 18 GHz, -40 dBm, en 0.2 ns after a clk edge, timer co-simulated | at most 100 ns | 23.97 ns | 33.37 ns, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `function` | mean transducer gain of the 18 GHz tone from 140 to 150 ns after the start, 50 ohm source to the 100 ohm differential load | at least 12 dB | 14.43 dB | 13.79 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `vce_max_wake` | highest collector-emitter voltage of every HBT through power-down, wake-up and settling, at each corner's own temperature (85 C at slow, -40 C at slow_cold and fast) | at most 1.5 V | 1.383 V | 1.484 V, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `wake_overshoot` | largest envelope gain above the small-signal gain once within 1 dB of it | at most 1 dB | 0.09431 dB | 0.2083 dB, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `wake_settled` | abs(mean gain from 140 to 150 ns minus the small-signal gain at 18 GHz with en high and boost low) | at most 0.5 dB | 0.03738 dB | 0.06259 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
 
 ### 8.4 Tail impedance
 
@@ -239,4 +243,4 @@ S21 and S31 to the two outputs, the mixed-mode gain S_ds21 and S11 at every corn
 
 ![Differential S-parameters](sparams_diff.png)
 
-Figures are from the run `the sign-off run of .ci/run on a fresh clone of 9988aac`, whose sign-off verdict was PASS, and those of the differential version from the run `the sign-off run of .ci/run on a fresh clone of 9988aac`, whose sign-off verdict was PASS.
+Figures are from the run `the sign-off run of .ci/run on a fresh clone of aba6b9b`, whose sign-off verdict was PASS, and those of the differential version from the run `the sign-off run of .ci/run on a fresh clone of aba6b9b`, whose sign-off verdict was PASS.
