@@ -10,24 +10,29 @@ TEMP    ?=
 JOBS    ?= $(shell nproc)
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
-BENCHES := stagger sp nf wake stress pd power startup loop tone supply_step model two_tone
+BENCHES := stagger sp nf wake stress pd power startup loop tone supply_step model two_tone mode_change
+GAINS    := high low
+GAIN     ?= high
 
 # Each variant has its own configuration and benches; the differential
 # version runs only what its output stage changes.
 CONFIG_single  := signoff/bigbandlna.toml
 CONFIG_diff    := signoff/bigbandlna_diff.toml
-BENCHES_single := stagger sp nf wake stress pd power startup loop tone supply_step model
+BENCHES_single := stagger sp nf wake stress pd power startup loop tone supply_step model two_tone mode_change
 BENCHES_diff   := sp nf two_tone wake pd power startup loop
+# The RF benches take GAIN=low: sp then runs the sp_low bench, which gives the
+# low-gain figures and the step, and the others hold gain_lo high.
+GAIN_BENCHES   := sp nf tone two_tone supply_step power
 CONFIG         := $(CONFIG_$(VARIANT))
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS     := build/layout/core.gds
-BLOCKS  := core bias booster power_switch level_shifter
+BLOCKS  := core bias booster power_switch level_shifter gain_switch
 MERGED  := $(filter-out core,$(BLOCKS))
 OSDI    := build/model/bigbandlna.osdi
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv cosim cells osdi extract timer-test test check signoff corner variant $(BENCHES) crossings selfheat model-records wake-phases flow layout drc lvs pex plot datasheet clean
+.PHONY: all build venv cosim cells osdi extract timer-test test check signoff corner variant gain $(BENCHES) crossings selfheat model-records wake-phases flow layout drc lvs pex plot datasheet clean
 
 all: build
 
@@ -65,15 +70,22 @@ corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2 ;; esac
 
+gain:
+	@case " $(GAINS) " in *" $(GAIN) "*) ;; \
+	  *) echo "unknown gain '$(GAIN)'; the gains are: $(GAINS)" >&2; exit 2 ;; esac
+	@case "$(GAIN) $(GAIN_BENCHES) " in high*|*" $(MAKECMDGOALS) "*) ;; \
+	  *) echo "GAIN=low is for the benches $(GAIN_BENCHES)" >&2; exit 2 ;; esac
+
 variant:
 	@case " $(VARIANTS) " in *" $(VARIANT) "*) ;; \
 	  *) echo "unknown variant '$(VARIANT)'; the variants are: $(VARIANTS)" >&2; exit 2 ;; esac
 
-$(BENCHES): corner variant
+$(BENCHES): corner variant gain
 	@case " $(BENCHES_$(VARIANT)) " in *" $@ "*) ;; \
 	  *) echo "the $(VARIANT) variant has no bench '$@'; its benches are: $(BENCHES_$(VARIANT))" >&2; exit 2 ;; esac
 	$(MAKE) build
-	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) -j $(JOBS) --out build/sim/$(VARIANT)/$@
+	signoff sim $(CONFIG) $(if $(filter low,$(GAIN)),$(if $(filter sp,$@),sp_low,$@ --at gain_lo_on=1),$@) \
+	  --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) -j $(JOBS) --out build/sim/$(VARIANT)/$(GAIN)/$@
 
 # ---- records outside CI -------------------------------------------------------
 # The records configuration sits below signoff/, so the sign-off loop skips it.
@@ -168,6 +180,7 @@ EXTRACT_FLAGS_bias          := -D merged=
 EXTRACT_FLAGS_booster       := -D merged=
 EXTRACT_FLAGS_level_shifter := -D merged=
 EXTRACT_FLAGS_power_switch  := -D parasitics=c
+EXTRACT_FLAGS_gain_switch   := -D merged=
 
 extract: layout venv
 	@set -e; $(foreach block,$(MERGED), \

@@ -26,7 +26,7 @@ Ren     vdda      en_hv     10k
 Renb    en_hv_b   0         10k
 Chold   bline     0         {hold}
 
-Xdut    vdda  0  iref  en_hv  en_hv_b  bline  filt1  filt2  twin  casc  pgate  bias
+Xdut    vdda  0  iref  en_hv  en_hv_b  bline  filt1  filt2  twin  casc  pgate  half  bias
 
 * input stage, 20 units
 XRB1    filt1     b1        0         rppd      w=1u  l=7.5u

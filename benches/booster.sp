@@ -19,8 +19,9 @@ Renb    en_hv_b   0         1k
 * filters and on casc_gen, so the bias line and casc carry their own loads.
 Iref    vdd_src   iref      150u
 Rref    vdd_src   iref      100meg
-Xbias   vdda  0  iref  en_hv  en_hv_b  bline  filt1  filt2  twin  casc_gen  pgate  bias
-Xcore_g lb_g  e1_g  c1_g  s1_g  e2_g  c2_g  s2_g  out_g  filt1  filt2  casc_gen  vdda  0  core
+Xbias   vdda  0  iref  en_hv  en_hv_b  bline  filt1  filt2  twin  casc_gen  pgate  half  bias
+* casc_lo on half, as in high gain
+Xcore_g lb_g  e1_g  c1_g  s1_g  e2_g  c2_g  s2_g  out_g  filt1  filt2  casc_gen  half  vdda  0  core
 XLB_g   in_g      lb_g      coil      l=420p
 XLE1_g  e1_g      0         coil      l=80p
 XLC1_g  c1_g      s1_g      coil      l=350p
@@ -45,7 +46,7 @@ Ef2     filt2_c   0         filt2     0         1
 Rf2     filt2_c   filt2_p   10
 Etw     twin_c    0         twin      0         1
 Rtw     twin_c    twin_p    10
-Xcore_p lb_p  e1_p  c1_p  s1_p  e2_p  c2_p  s2_p  out_p  filt1_p  filt2_p  casc_pre  vdda  0  core
+Xcore_p lb_p  e1_p  c1_p  s1_p  e2_p  c2_p  s2_p  out_p  filt1_p  filt2_p  casc_pre  half  vdda  0  core
 XLB_p   in_p      lb_p      coil      l=420p
 XLE1_p  e1_p      0         coil      l=80p
 XLC1_p  c1_p      s1_p      coil      l=350p

@@ -6,7 +6,7 @@
 .include ../circuit/coil.sp
 .include ../circuit/core.sp
 
-Xdut    lb  e1  c1  s1  e2  c2  s2  rfout  bias1  bias2  casc  vdda  0  core
+Xdut    lb  e1  c1  s1  e2  c2  s2  rfout  bias1  bias2  casc  casc_lo  vdda  0  core
 
 *---- coils ------------------------------------------------------------------------
 XLB     rfin      lb        coil      l=250p
@@ -23,6 +23,14 @@ Rdd     vdd_src   vdd_r     0.1
 Ldd     vdd_r     vdda      1n
 Vcasc   casc_src  0         {vdd/2 + 0.85}
 Rcasc   casc_src  casc      1k
+
+*---- steering cascode held off (high gain) --------------------------------------------
+* In the amplifier casc_lo sits at the bias block's half, within about 10 mV
+* of m1. Here it follows m1's DC level through a slow filter, so the steering
+* cascode has no forward and no reverse base bias at every corner.
+Blo     lo_src    0         V = v(xdut.m1)
+Rlo     lo_src    casc_lo   10k
+Clo     casc_lo   0         1u
 
 *---- stage bias ----------------------------------------------------------------------
 * A slow servo on each base holds its emitter coil at the stage current, so
@@ -43,7 +51,8 @@ Cload   rfout     0         50f
 op
 let istage1_ma = i(Vsense1)*1e3
 let istage2_ma = i(Vsense2)*1e3
-print istage1_ma istage2_ma
+let vbe_steer_mv = (v(casc_lo) - v(xdut.m1))*1e3
+print istage1_ma istage2_ma vbe_steer_mv
 sp lin 3 17.9e9 18.1e9
 let s21_db = db(S_2_1[1])
 print s21_db

@@ -13,7 +13,7 @@ Rsrc    rfin      0         50
 Cload   rfout     0         50f
 Rload   rfout     0         50
 
-Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna
 
 * The loop closes inside the bias block, so it is opened by the impedance
 * at the iref pin (Blackman's formula). Holding the bias line at AC ground

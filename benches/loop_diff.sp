@@ -17,7 +17,7 @@ Rloadp  rfoutp    0         50
 Cloadn  rfoutn    0         50f
 Rloadn  rfoutn    0         50
 
-Xdut    rfin  rfoutp  rfoutn  vdd  vddl  0  iref  en  boost  bigbandlna_diff
+Xdut    rfin  rfoutp  rfoutn  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna_diff
 
 *---- loop openings ------------------------------------------------------------
 * Each loop closes inside its bias block, so it is opened by the impedance at

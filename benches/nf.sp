@@ -6,7 +6,7 @@
 .include ../circuit/bigbandlna.sp
 .include static.sp
 
-Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna
 
 *---- noiseless source and load ------------------------------------------------------
 * The source and load resistors are noiseless, so the input-referred noise is

@@ -6,7 +6,7 @@
 .include ../circuit/bigbandlna_diff.sp
 .include static.sp
 
-Xdut    rfin  rfoutp  rfoutn  vdd  vddl  0  iref  en  boost  bigbandlna_diff
+Xdut    rfin  rfoutp  rfoutn  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna_diff
 
 *---- noiseless source and loads -----------------------------------------------------
 * The source and load resistors are noiseless, so the input-referred noise is

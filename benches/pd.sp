@@ -9,7 +9,7 @@
 
 .param tclk = 5n
 
-Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna
 Xtimer  clk   en     boost  vddl  0  booster_timer
 
 *---- en low, reference off, clock running -------------------------------------------

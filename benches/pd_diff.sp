@@ -9,7 +9,7 @@
 
 .param tclk = 5n
 
-Xdut    rfin  rfoutp  rfoutn  vdd  vddl  0  iref  en  boost  bigbandlna_diff
+Xdut    rfin  rfoutp  rfoutn  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna_diff
 Xtimer  clk   en     boost  vddl  0  booster_timer
 
 *---- en low, reference off, clock running -------------------------------------------

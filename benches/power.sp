@@ -6,7 +6,7 @@
 .include ../circuit/bigbandlna.sp
 .include static.sp
 
-Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna
 
 Rsrc    rfin      0         50
 Cload   rfout     0         50f

@@ -8,7 +8,7 @@
 .include ../circuit/bigbandlna.sp
 .include static.sp
 
-Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna
 
 *---- ports --------------------------------------------------------------------
 Rsrc    rfin      0         50

@@ -6,7 +6,7 @@
 .include ../circuit/bigbandlna.sp
 .include static.sp
 
-Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna
 
 *---- ports --------------------------------------------------------------------------
 Vp1     rfin      0         dc 0 ac 1 portnum 1 z0 50

@@ -6,7 +6,7 @@
 .include ../circuit/bigbandlna_diff.sp
 .include static.sp
 
-Xdut    rfin  rfoutp  rfoutn  vdd  vddl  0  iref  en  boost  bigbandlna_diff
+Xdut    rfin  rfoutp  rfoutn  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna_diff
 
 *---- ports --------------------------------------------------------------------------
 Vp1     rfin      0         dc 0 ac 1 portnum 1 z0 50

@@ -6,7 +6,7 @@
 .include ../circuit/bigbandlna.sp
 .include static.sp
 
-Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna
 
 Vsrc    src       0         dc 0 ac 1
 Rsrc    src       rfin      50

@@ -5,7 +5,7 @@
 
 .include ../circuit/bigbandlna.sp
 
-Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna
 
 *---- supplies, ramped from 0 in 1 us ------------------------------------------
 Vdd     vdd_src   0         pwl(0 0 1u {vdd})
@@ -21,6 +21,11 @@ Ven     en_src    0         pwl(0 0 1u {vddl})
 Ren     en_src    en        50
 Vbst    boost_src 0         0
 Rbst    boost_src boost     50
+
+*---- gain mode ----------------------------------------------------------------------
+.param gain_lo_on = 0
+Vgl     gain_src  0         {gain_lo_on*vddl}
+Rgl     gain_src  gain_lo   50
 
 *---- receiver reference -------------------------------------------------------
 * The receiver's bias generator hangs from vdd and comes up with it.

@@ -5,7 +5,7 @@
 
 .include ../circuit/bigbandlna_diff.sp
 
-Xdut    rfin  rfoutp  rfoutn  vdd  vddl  0  iref  en  boost  bigbandlna_diff
+Xdut    rfin  rfoutp  rfoutn  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna_diff
 
 *---- supplies, ramped from 0 in 1 us ------------------------------------------
 Vdd     vdd_src   0         pwl(0 0 1u {vdd})
@@ -65,7 +65,7 @@ let vce_qd2r  = v(xdut.xbias.hcol)   - v(xdut.vdda)
 let vce_qh    = v(xdut.xbias.hcol)   - v(xdut.bline)
 let vce_qcm   = v(xdut.xbias.cmc)    - v(xdut.xbias.cme)
 let vce_qd3   = v(xdut.pgate)        - v(xdut.xbias.cmc)
-let vce_qr    = v(xdut.casc)         - v(xdut.xbias.half)
+let vce_qr    = v(xdut.casc)         - v(xdut.half)
 let vce_qd1p  = v(xdut.xbiasp.irefp) - v(xdut.xbiasp.refc)
 let vce_qrefp = v(xdut.xbiasp.refc)  - v(xdut.xbiasp.refe)
 let vce_qd2p  = v(xdut.vdda)         - v(xdut.xbiasp.hcol)

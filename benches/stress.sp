@@ -1,13 +1,13 @@
 * stress.sp  Collector-emitter overstress through power-down, wake and ramps
 *===============================================================================
-* stress.sp  Highest HBT collector-emitter voltage in every mode
+* stress.sp  Highest HBT collector-emitter and reverse base-emitter voltage in every mode
 *===============================================================================
 
 .include ../circuit/bigbandlna.sp
 
 .param tclk = 5n
 
-Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna
 
 *---- supplies with ramps ------------------------------------------------------------
 * vdd falls and rises over 1 us each, once with en high (5.0 to 7.0 us) and
@@ -40,6 +40,16 @@ Bref    vdd       iref      i = 150u*v(ref_on)*tanh(max(v(vdd)-v(iref), 0)/0.2)
 Rref    vdd       iref      100meg
 Cref    vdd       iref      0.2p
 
+*---- gain mode ------------------------------------------------------------------------
+* High gain through the first enable, low gain from 1.2 us through power-down,
+* the second enable and its boost, high again at 4.5 us, low from 4.8 us
+* through the ramps with en high, and high from 7.0 us through the ramps
+* with en low. gain_lo swings to vddl with the logic.
+Vglp    gain_pat  0         pwl(0 0 1200n 0 1200.1n 1 4500n 1 4500.1n 0
++                               4800n 0 4800.1n 1 7000n 1 7000.1n 0)
+Bgl     gain_src  0         v = v(vddl_src)*v(gain_pat)
+Rgl     gain_src  gain_lo   50
+
 *---- booster timer ----------------------------------------------------------------
 aadc    [clk en]  [clk_d en_d]  adc
 atimer  [clk_d en_d]  [boost_d]  timer
@@ -68,20 +78,50 @@ let vce_qh    = v(xdut.xbias.hcol)   - v(xdut.bline)
 let vce_qd2r  = v(xdut.xbias.hcol)   - v(xdut.vdda)
 let vce_qcm   = v(xdut.xbias.cmc)    - v(xdut.xbias.cme)
 let vce_qd3   = v(xdut.pgate)        - v(xdut.xbias.cmc)
-let vce_qr    = v(xdut.casc)         - v(xdut.xbias.half)
+let vce_qr    = v(xdut.casc)         - v(xdut.half)
 let vce_qp1   = v(xdut.xboost.pd0)   - v(xdut.xboost.pd1)
 let vce_qp2   = v(xdut.xboost.pd1)
+let vce_q2s   = v(xdut.s1)           - v(xdut.xcore.m1)
+let vce_qg    = v(xdut.casc_lo)      - v(xdut.xgain.half_buf)
+
+*---- reverse base-emitter voltage of every npn13G2 ----------------------------------
+* Emitter minus base; a diode-connected device reads the negative of its
+* collector-emitter voltage.
+let vbr_q1    = v(xdut.e1)           - v(xdut.xcore.b1)
+let vbr_q2    = v(xdut.xcore.m1)     - v(xdut.xcore.cb1)
+let vbr_q2s   = v(xdut.xcore.m1)     - v(xdut.xcore.cbs)
+let vbr_q3    = v(xdut.e2)           - v(xdut.xcore.b2)
+let vbr_q4    = v(xdut.xcore.m2)     - v(xdut.xcore.cb2)
+let vbr_qd1   = -vce_qd1
+let vbr_qref  = v(xdut.xbias.refe)   - v(xdut.xbias.refb)
+let vbr_qd2   = -vce_qd2
+let vbr_qh    = v(xdut.bline)        - v(iref)
+let vbr_qd2r  = -vce_qd2r
+let vbr_qcm   = v(xdut.xbias.cme)    - v(xdut.xbias.cmb)
+let vbr_qd3   = -vce_qd3
+let vbr_qr    = -vce_qr
+let vbr_qp1   = -vce_qp1
+let vbr_qp2   = -vce_qp2
+let vbr_qg    = -vce_qg
 
 let vce_max_v = 0
 set vce_device = none
-foreach device q1 q2 q3 q4 qd1 qref qd2 qd2r qh qcm qd3 qr qp1 qp2
+let vbe_rev_max_v = 0
+set vbr_device = none
+foreach device q1 q2 q2s q3 q4 qd1 qref qd2 qd2r qh qcm qd3 qr qp1 qp2 qg
   meas tran peak_$device max vce_$device
   if peak_$device > vce_max_v
     let vce_max_v = peak_$device
     set vce_device = $device
   end
+  meas tran reverse_$device max vbr_$device
+  if reverse_$device > vbe_rev_max_v
+    let vbe_rev_max_v = reverse_$device
+    set vbr_device = $device
+  end
 end
 echo "highest collector-emitter voltage on $vce_device"
-print vce_max_v
+echo "highest reverse base-emitter voltage on $vbr_device"
+print vce_max_v vbe_rev_max_v
 .endc
 .end

@@ -16,7 +16,7 @@
 .param tstop = 220n
 .param lsup  = 1n
 
-Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna
 
 *---- supplies -------------------------------------------------------------------
 * The bench supply of the fixture, with vdd stepped up and back down.
@@ -39,6 +39,11 @@ Ven     en_src    0         {vddl}
 Ren     en_src    en        50
 Vbst    boost_src 0         0
 Rbst    boost_src boost     50
+
+*---- gain mode ----------------------------------------------------------------------
+.param gain_lo_on = 0
+Vgl     gain_src  0         {gain_lo_on*vddl}
+Rgl     gain_src  gain_lo   50
 
 *---- tone and load ----------------------------------------------------------------
 Vrf     rf_src    0         sin(0 {vemf} {fin})

@@ -11,7 +11,7 @@
 .param pin   = -42                                ; dBm available from 50 ohm
 .param vemf  = {sqrt(8*50*1e-3*10**(pin/10))}     ; source EMF, peak
 
-Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna
 
 *---- tone and load ----------------------------------------------------------------
 Vrf     rf_src    0         sin(0 {vemf} {fin})

@@ -14,7 +14,7 @@
 .param vfrom  = {sqrt(8*50*1e-3*10**(pfrom/10))}
 .param vto    = {sqrt(8*50*1e-3*10**(pto/10))}
 
-Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna
 
 *---- tone, its step and load --------------------------------------------------------
 Vrf     rf_src    rf_mid    sin(0 {vfrom} {fin})

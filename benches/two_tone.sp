@@ -12,7 +12,7 @@
 .param pin   = -35                                ; dBm available per tone
 .param vemf  = {sqrt(8*50*1e-3*10**(pin/10))}     ; source EMF per tone, peak
 
-Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna
 
 *---- tones and load ---------------------------------------------------------------
 Vlow    rf_src    rf_mid    sin(0 {vemf} {flow})

@@ -12,7 +12,7 @@
 .param pin   = -35                                ; dBm available per tone
 .param vemf  = {sqrt(8*50*1e-3*10**(pin/10))}     ; source EMF per tone, peak
 
-Xdut    rfin  rfoutp  rfoutn  vdd  vddl  0  iref  en  boost  bigbandlna_diff
+Xdut    rfin  rfoutp  rfoutn  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna_diff
 
 *---- tones and loads --------------------------------------------------------------
 Vlow    rf_src    rf_mid    sin(0 {vemf} {flow})

@@ -14,7 +14,7 @@
 .param ten     = 5.2n                             ; 0.2 ns after a clk edge
 .param settled = 0                                ; 1 for the small-signal run
 
-Xdut    rfin  rfoutp  rfoutn  vdd  vddl  0  iref  en  boost  bigbandlna_diff
+Xdut    rfin  rfoutp  rfoutn  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna_diff
 
 *---- clock, enable and reference --------------------------------------------------
 Vclk    clk_src   0         pulse(0 {vddl} 0 100p 100p {tclk/2-100p} {tclk})
@@ -60,7 +60,7 @@ save v(rfoutp) v(rfoutn) v(rf_src) v(en) v(boost)
 +    v(xdut.e1) v(xdut.c1) v(xdut.e2p) v(xdut.e2n) v(xdut.c2p) v(xdut.c2n)
 +    v(xdut.xcore.m1) v(xdut.xcore.m2p) v(xdut.xcore.m2n)
 +    v(xdut.xbias.refc) v(xdut.xbias.refe) v(xdut.xbias.hcol) v(xdut.xbias.cmc)
-+    v(xdut.xbias.cme) v(xdut.xbias.half)
++    v(xdut.xbias.cme) v(xdut.half)
 +    v(xdut.xbiasp.irefp) v(xdut.xbiasp.refc) v(xdut.xbiasp.refe) v(xdut.xbiasp.hcol)
 +    v(xdut.xboost.pd0) v(xdut.xboost.pd1)
 let per     = 20
@@ -123,7 +123,7 @@ let vce_qd2r  = v(xdut.xbias.hcol)    - v(xdut.vdda)
 let vce_qh    = v(xdut.xbias.hcol)    - v(xdut.bline)
 let vce_qcm   = v(xdut.xbias.cmc)     - v(xdut.xbias.cme)
 let vce_qd3   = v(xdut.pgate)         - v(xdut.xbias.cmc)
-let vce_qr    = v(xdut.casc)          - v(xdut.xbias.half)
+let vce_qr    = v(xdut.casc)          - v(xdut.half)
 let vce_qd1p  = v(xdut.xbiasp.irefp)  - v(xdut.xbiasp.refc)
 let vce_qrefp = v(xdut.xbiasp.refc)   - v(xdut.xbiasp.refe)
 let vce_qd2p  = v(xdut.vdda)          - v(xdut.xbiasp.hcol)

@@ -13,7 +13,7 @@
 .param tclk  = 5n
 .param ten   = 5.2n                               ; swept with --at ten=
 
-Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  bigbandlna
+Xdut    rfin  rfout  vdd  vddl  0  iref  en  boost  gain_lo  bigbandlna
 
 *---- clock, enable and reference --------------------------------------------------
 Vclk    clk_src   0         pulse(0 {vddl} 0 100p 100p {tclk/2-100p} {tclk})

@@ -5,7 +5,7 @@
 * Junction areas and perimeters of every sg13_hv device come from the kit's
 * subcircuit, which computes them from w and ng when as is left at zero.
 
-.subckt bias vdda vss iref en_hv en_hv_b bline filt1 filt2 twin casc pgate
+.subckt bias vdda vss iref en_hv en_hv_b bline filt1 filt2 twin casc pgate half
 
 *---- reference leg ------------------------------------------------------------
 * The helper's base sits on the iref pin, one V_BE above the reference's

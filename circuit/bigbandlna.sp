@@ -8,21 +8,24 @@
 .include booster.sp
 .include power_switch.sp
 .include level_shifter.sp
+.include gain_switch.sp
 
-.subckt bigbandlna rfin rfout vdd vddl vss iref en boost
+.subckt bigbandlna rfin rfout vdd vddl vss iref en boost gain_lo
 
 *---- control -------------------------------------------------------------------
 Xls_en     vdd vddl vss en        en_hv    en_hv_b    level_shifter
 Xbuf       boost_buf boost vddl vss sg13g2_buf_2
 Xls_boost  vdd vddl vss boost_buf boost_hv boost_hv_b level_shifter
+Xls_gain   vdd vddl vss gain_lo   lo_hv    lo_hv_b    level_shifter
 Xsw        vdd vdda vss en_hv en_hv_b power_switch
 
 *---- bias and booster ----------------------------------------------------------
-Xbias      vdda vss iref en_hv en_hv_b bline filt1 filt2 twin casc pgate bias
+Xbias      vdda vss iref en_hv en_hv_b bline filt1 filt2 twin casc pgate half bias
+Xgain      vdda vss pgate half lo_hv lo_hv_b casc_lo gain_switch
 Xboost     vdda vss boost_hv boost_hv_b bline filt1 filt2 twin casc booster
 
 *---- signal path ---------------------------------------------------------------
-Xcore      lb e1 c1 s1 e2 c2 s2 rfout filt1 filt2 casc vdda vss core
+Xcore      lb e1 c1 s1 e2 c2 s2 rfout filt1 filt2 casc casc_lo vdda vss core
 * L_B resonates the input's series capacitance near the band's low end,
 * where the match was poorest. L_C1 holds the input stage's peak above
 * 22 GHz, clear of the interstage wiring's load, so the mid-band gain, and

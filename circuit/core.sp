@@ -2,7 +2,7 @@
 * core.sp  Stagger-tuned cascode stages of the amplifier
 *===============================================================================
 
-.subckt core lb e1 c1 s1 e2 c2 s2 rfout bias1 bias2 casc vdda vss
+.subckt core lb e1 c1 s1 e2 c2 s2 rfout bias1 bias2 casc casc_lo vdda vss
 
 *---- input stage ----------------------------------------------------------------
 XCin   lb    b1    cap_cmim  w=28u l=28u          ; 1.2 pF, input DC block
@@ -11,6 +11,16 @@ XQ1a   m1    b1    e1   vss  npn13G2  Nx=10       ; 1.5 mA each, 3 mA stage
 XQ1b   m1    b1    e1   vss  npn13G2  Nx=10
 XQ2a   c1    cb1   m1   vss  npn13G2  Nx=10       ; cascode
 XQ2b   c1    cb1   m1   vss  npn13G2  Nx=10
+* In low gain the steering cascode takes 6 of every 8 parts of the stage
+* current into s1, about 12 dB less. Fewer than six devices cannot make an
+* 8 dB step. In high gain its bases sit at m1's level, where it is off with
+* no forward and almost no reverse bias and costs m1 about 22 fF a device.
+XQ2sa  s1    cbs   m1   vss  npn13G2  Nx=10       ; steering cascode
+XQ2sb  s1    cbs   m1   vss  npn13G2  Nx=10
+XQ2sc  s1    cbs   m1   vss  npn13G2  Nx=10
+XQ2sd  s1    cbs   m1   vss  npn13G2  Nx=10
+XQ2se  s1    cbs   m1   vss  npn13G2  Nx=10
+XQ2sf  s1    cbs   m1   vss  npn13G2  Nx=10
 XRf1   c1    f1    vss  rppd  w=2u l=3.5u         ; 490 ohm shunt feedback
 * Cf1 is small because a stage-1 current step moves c1 through Rs1, and
 * Cf1 feeds that back to b1, whose only DC path is R_B1: at 1 pF the wake-up
@@ -41,6 +51,11 @@ XCout  c2    rfout cap_cmim  w=36u l=36u          ; 2 pF output DC block
 XRcb1  casc  cb1   vss  rppd  w=1u l=0.5u         ; 200 ohm, isolates the stages
 XCcb1s cb1   s1    cap_cmim  w=32.6u l=32.6u      ; 1.6 pF
 XCcb1g cb1   vss   cap_cmim  w=16.3u l=16.3u      ; 0.4 pF
+* The steering base feed is a third of Rcb1, so at three times the base
+* current its drop matches Q2's and the stage splits 6:2.
+XRcbs  casc_lo cbs vss  rppd  w=3u l=0.5u         ; 67 ohm
+XCcbss cbs   s1    cap_cmim  w=32.6u l=32.6u      ; 1.6 pF
+XCcbsg cbs   vss   cap_cmim  w=16.3u l=16.3u      ; 0.4 pF
 XRcb2  casc  cb2   vss  rppd  w=1u l=0.5u
 XCcb2s cb2   s2    cap_cmim  w=32.6u l=32.6u
 XCcb2g cb2   vss   cap_cmim  w=16.3u l=16.3u

@@ -1806,3 +1806,116 @@ fast_hot_low,slow_bcs_rc_cold,slow_bcs_rc_hot,fast_wcs_rc_cold,fast_wcs_rc_hot
 One sample of slow_bcs_rc_hot falls under 12 dB. It stands in
 signoff/pending (gain_at_crossings_over_mismatch) after the three attempts
 of design failures 11.8 (finding B6).
+
+8 Findings on the low-gain mode
+===============================
+
+The plan's low-gain mode was reviewed by hand before it was built (G1 to G4),
+and building it raised the findings L1 to L6. Each is listed in the form of
+section 1. The run here is ``make signoff`` on the working tree that became
+the low-gain commit, with every drawn block extracted (the core and bias
+redrawn, the gain switch drawn) and core_diff from its netlist; section 8.1
+tabulates its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - G1
+     - casc_lo switched from casc would dip casc, cb1 and cb2 by about
+       0.29 V for about 12 ns at each change, lifting Q2 and Q4 over 1.5 V
+       at fast and jumping the output stage's bias while receiving.
+     - serious
+     - casc_lo has its own source in circuit/gain_switch.sp, a copy of the
+       generator's PMOS gate into a replica diode, on in low gain only; it
+       never touches casc. casc and cb2 move 12 to 14 mV through both
+       changes (table 8.1).
+     - mode_change (row mode_change_bias_move) at every corner;
+       signoff/gain_switch.toml prints casc_move.
+   * - G2
+     - One to three steering devices cannot make the 8 dB step.
+     - serious
+     - Six npn13G2 of Nx = 10. With the copy at the generator's full
+       current the step was 10.7 to 11.6 dB but the low-gain S21 fell to
+       0.3 dB at slow, so the copy runs at three quarters of it (finding L3).
+       The off devices cost the high-gain rows (table 8.1).
+     - sp_low (rows gain_step, gain_low) and sp, nf at every corner.
+   * - G3
+     - The division is exponential in the base difference, so a drop in
+       casc_lo's driver or a supply step that lifts cb1 but not casc_lo
+       moves the step.
+     - serious
+     - The steering devices have a scaled copy of Q2's base network (a
+       third of R_cb1, the same 1.6 and 0.4 pF split to s1 and vss).
+       The supply step in low gain still moves the gain by more than 1 dB,
+       because half_buf follows half through the follower and not at once
+       (finding L4). Over ten samples the step spreads with a sigma of
+       about 1.2 dB at tt (finding L5).
+     - supply_step in low gain (row supply_step_low) at every corner;
+       sp_low with ten samples (row gain_step_mismatch).
+   * - G4
+     - No off level fitted the ports, and a microamp divider would leave the
+       steering devices about 1 V reverse at every enable.
+     - serious
+     - The bias block brings half out. In high gain casc_lo is held at half
+       through a transmission gate and 24 kohm, interlocked
+       break-before-make with the copy (gaps of 1.5 to 4.4 ns in
+       signoff/gain_switch.toml's bench). The reverse base-emitter voltage
+       of every HBT is a row.
+     - stress (rows vce_max, vbe_reverse_max) in both modes, through
+       enable and both changes.
+   * - L1
+     - The plan returns the copy's replica to half, whose 690 ohm would turn
+       its 150 uA into about 100 mV on half and on casc.
+     - serious
+     - The replica returns into half_buf, a one-stage follower of half
+       inside the gain switch, which draws no current from half (design
+       failures 12.1, 12.2).
+     - mode_change (row mode_change_bias_move); signoff/gain_switch.toml.
+   * - L2
+     - At enable the steering devices' bases are lifted through 1.6 pF to
+       s1 and held only by 24 kohm, while Q1 is still off, so m1 is pulled up
+       with them: Q1 reached 1.55 V at fast in the differential wake bench.
+     - serious
+     - Open. A stronger hold would put more of casc_lo's charge into half
+       at the change to high gain (finding G1). The fix planned is a
+       short hold pulse at each vdda ramp inside the gain switch.
+     - wake of signoff/bigbandlna_diff.toml (row vce_max_wake) and stress
+       of signoff/bigbandlna.toml (row vce_max); signoff/pending.
+   * - L3
+     - With the copy at the generator's current the low-gain S21 was 0.3 dB
+       at 12 GHz at slow, where the step is largest, against 2 dB.
+     - serious
+     - The copy and the follower's tail run at three quarters of the
+       generator's current, so casc_lo sits kT/q ln(4/3) under casc and the
+       ratio of 2.25 holds over temperature (design failures 12.3).
+     - sp_low (rows gain_step, gain_low) at every corner.
+   * - L4
+     - Low-gain IIP3 is set by the input stage in both modes, about
+       -9.4 dBm at tt, where the plan expected the output stage to set it.
+     - serious
+     - Open after one recorded attempt (design failures 12.4); it stands in
+       signoff/pending.
+     - two_tone in low gain (row two_tone_iip3_low).
+   * - L5
+     - The follower's pair and the replica against the bias block's XQr
+       put a random offset of about 6 mV sigma on casc_lo, about 1.2 dB
+       of step.
+     - minor
+     - Printed; the rows judge the corners without mismatch.
+     - sp_low with ten samples (row gain_step_mismatch).
+   * - L6
+     - The steering devices' off capacitance and their 45 fF of m1 wiring
+       cost the high-gain noise figure more than the plan's 0.2 dB.
+     - serious
+     - None yet; the rows hold with little margin at slow (table 8.1).
+       Q2s was drawn as a block above the input with a 20 um riser on m1,
+       because a row beside Q2 would have moved every part right of the
+       input stage; it also takes the lower part of the corner kept for
+       L_C1, whose fit is not checked, since the coils are not drawn.
+     - nf and sp at every corner.

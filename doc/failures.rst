@@ -634,3 +634,46 @@ extraction unless another run is named.
    layout/draw.py now sets a temporary folder of its own for each script
    before it imports the library; signoff/core.toml then passed with its
    fault caught by LVS.
+
+12 Low-gain mode
+================
+
+Runs in this section are ``signoff sim`` of the named bench on the schematic
+in scratch copies of the working tree, unless another run is named.
+
+12.1 The replica's current would lift half and casc
+   The plan returns the casc_lo copy's replica diode to half. Through the
+   divider's 690 ohm its 150 uA would lift half, and casc with it, by about
+   100 mV, against the 30 mV that casc may move through a mode change. The
+   replica returns into half_buf, a follower of half inside gain_switch that
+   draws no current from half.
+
+12.2 A two-stage follower let casc_lo overshoot to 2.4 V
+   With a Miller-compensated two-stage follower the sink's gate had to slew
+   about 1.1 V when low gain began, and the replica's current lifted
+   half_buf meanwhile: casc_lo rose to 2.37 V, the steering devices took the
+   whole stage current with m1 at 1.59 V, and the gain took 103 ns to come
+   within 1 dB of its low-gain value (mode_change at tt). The follower is one
+   stage now, a PMOS pair into a 1:6 NMOS mirror whose output is the sink,
+   and a capacitive divider on half in the ratio of its resistors keeps the
+   pair's gate charge off half.
+
+12.3 Low-gain S21 of 0.3 dB at slow
+   With the copy at the generator's current the six steering devices took
+   three parts to Q2's one: the step at 18 GHz was 10.7 to 11.6 dB, and the
+   low-gain S21 fell to 0.33 dB at 12 GHz at slow (sp_low at the four
+   corners), where the step is largest. The copy runs at three quarters of
+   the generator's current, so casc_lo sits kT/q ln(4/3) under casc and the
+   ratio, 2.25, holds over temperature: 2.76 dB at slow and a step of
+   8.54 dB at fast with the first follower.
+
+12.4 Low-gain IIP3 of -9.4 dBm
+   Two tones in low gain gave -9.46, -9.36 and -9.49 dBm at -35, -30 and
+   -40 dBm per tone at tt, within 0.2 dB of the high-gain figure, because
+   the division between Q2 and the steering devices is linear and the input
+   stage sets the IIP3 in both modes. The plan's -5 dBm assumed the output
+   stage set it. Attempt 1: L_E1 of 120 pH instead of 80 pH raised it to
+   -8.17 dBm at tt and -9.18 dBm at slow_cold (-30 dBm tones). The row
+   stands open in signoff/pending; a 4 dB rise asks for a larger input-stage
+   current or more degeneration with a new match, which costs the high-gain
+   rows.

@@ -43,8 +43,8 @@ NETS = [("vss", 1.2), ("vdda", 1.2), ("iref", 0.6), ("en_hv", 0.6), ("en_hv_b", 
         ("bline", 0.6), ("twin", 0.6), ("casc", 0.6), ("pgate", 0.6), ("refc", 0.6),
         ("refb", 0.6), ("refe", 0.6), ("hcol", 0.6), ("cmb1", 0.6), ("cmb", 0.6),
         ("cmc", 0.6), ("cme", 0.6), ("half", 0.6)]
-PORTS = ["vdda", "iref", "en_hv", "en_hv_b", "bline", "twin", "casc", "pgate"]
-PROBED = ["hcol", "refc", "refe", "cmc", "cme", "half"]
+PORTS = ["vdda", "iref", "en_hv", "en_hv_b", "bline", "twin", "casc", "pgate", "half"]
+PROBED = ["hcol", "refc", "refe", "cmc", "cme"]
 TRACK, SPAN = {}, {}
 level = 2.0
 for net, width in NETS:

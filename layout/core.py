@@ -23,7 +23,8 @@ PITCH_Y   = 7.1                                # cascode above its RF device
 COLLECTOR_STRIP = (1.5, 2.7)                   # Metal3 over the cascode collectors
 
 drawing = Drawing("core")
-rect, wire, cuts, stack, pin = drawing.rect, drawing.wire, drawing.cuts, drawing.stack, drawing.pin
+rect, wire, cuts, stack, pin, label = (drawing.rect, drawing.wire, drawing.cuts,
+                                       drawing.stack, drawing.pin, drawing.label)
 device, mim, onto, resistor = drawing.device, drawing.mim, drawing.onto, drawing.resistor
 
 
@@ -84,8 +85,10 @@ def stage(x0, count, y1, bus_y):
 
 #---- floor plan ---------------------------------------------------------------
 # The signal path runs left to right along the bottom. The supply capacitors
-# stand above the interstage between the s1 and s2 pins, which leaves the two
-# upper corners to the collector coils. Coordinates are um from the lower left.
+# stand above the interstage between the s1 and s2 pins. The steering cascode
+# and its base capacitors fill the lowest 50 um of the upper left corner, and
+# the rest of both upper corners is left to the collector coils. Coordinates
+# are um from the lower left.
 Y1, BUS = 9.0, 2.6
 WIDTH = 298.8
 
@@ -149,6 +152,85 @@ wire(1, low[0], C_STRIP[1] - 0.4, low[2], low[3])
 stack(1, 5, 88.8, high[1], 90.8, high[3] + 0.6)
 wire(5, 88.8, high[1], 90.8, 36.0)
 
+#---- steering cascode Q2s above the input -----------------------------------------
+# Two rows of three, the lower row mirrored, so the rows share one cbs strip
+# between their emitters and the collectors face out to the s1 strips. m1
+# climbs on Metal4 from Q2a's emitter, over the c1 strip.
+# The mirrored row's pSD reaches 3.33 um up, so the rows overlap by 0.01 um.
+QX, QA = 14.0, 36.0
+QB = QA + 6.65
+qxs = [QX + k * PITCH_X for k in range(3)]
+q_right = qxs[-1] + EMITTER[2]
+
+for x in qxs:
+    device("npn13G2", x, QA, mirror=True, Nx=10)
+    device("npn13G2", x, QB, Nx=10)
+
+    # emitters joined across the base strips
+    for finger in FINGERS[::2]:
+        wire(2, x + finger - 0.3, QA, x + finger + 0.3, QB)
+
+    # collectors out to the s1 strips, below and above
+    for tap in (1.85, 6.475, 10.175, 14.8):
+        wire(2, x + tap - 0.45, QA - 2.2, x + tap + 0.45, QA - 1.06)
+        cuts(1, x + tap - 0.45, QA - 1.42, x + tap + 0.45, QA - 1.06)
+        cuts(2, x + tap - 0.45, QA - 2.2, x + tap + 0.45, QA - 1.5)
+        wire(2, x + tap - 0.45, QB + 1.06, x + tap + 0.45, QB + 2.2)
+        cuts(1, x + tap - 0.45, QB + 1.06, x + tap + 0.45, QB + 1.42)
+        cuts(2, x + tap - 0.45, QB + 1.5, x + tap + 0.45, QB + 2.2)
+
+# m1: both emitter rows joined across the gaps
+wire(2, QX + EMITTER[0], QA - EMITTER[3], q_right, QA - EMITTER[1])
+wire(2, QX + EMITTER[0], QB + EMITTER[1], q_right, QB + EMITTER[3])
+
+# cbs: both base strips, widened and joined at the left end
+wire(1, QX - 2.6, QA + 1.02, q_right + 0.05, QA + 1.76)
+wire(1, QX - 2.6, QB - 1.76, q_right + 0.05, QB - 1.02)
+wire(1, QX - 2.6, QA + 1.02, QX - 1.6, QB + 3.0)
+label(1, "cbs", QX - 2.1, QA + 3.3)
+
+# s1 strips joined at the right end and taken to RL1's top on Metal5
+wire(3, QX + 1.0, QA - 2.7, q_right + 2.2, QA - 1.5)
+wire(3, QX + 1.0, QB + 1.5, q_right + 2.2, QB + 2.7)
+wire(3, q_right + 0.6, QA - 2.7, q_right + 2.2, QB + 2.7)
+stack(3, 5, q_right + 0.6, QA + 1.0, q_right + 2.2, QA + 5.0)
+wire(5, q_right + 0.6, QA + 1.0, 89.2, QA + 5.0)
+
+# m1 from Q2a's emitter up to the lower row
+stack(2, 4, 69.5, Y2 + EMITTER[1], 71.5, Y2 + EMITTER[3])
+wire(4, 69.5, Y2 + EMITTER[1], 71.5, QA + 0.785)
+stack(2, 4, 69.5, QA - 0.77, 71.5, QA + 0.785)
+label(2, "m1", 70.5, Y2)
+
+# substrate ties at both ends, on a vss line from the input stage's left tie
+height = QB + 3.78 - (QA - 3.78)
+for x in (QX - 4.75, qxs[-1] + 20.6):
+    device("ptap1", x, QA - 3.78, w="1u", l=f"{grid(height)}u")
+    wire(1, x, QA - 4.8, x + 1.0, QA - 3.78 + height)
+wire(1, QX - 4.75, QA - 4.8, qxs[-1] + 21.6, QA - 4.0)
+wire(1, 61.25, 19.0, 62.25, QA - 4.0)
+
+# Rcbs from the casc_lo pin at the left edge
+low, high = resistor("rppd", 3.0, QB + 5.85, 3, 0.5)
+wire(1, low[0], QB + 4.35, QX + 0.4, low[3])
+stack(1, 7, QX - 2.6, QB + 3.0, QX + 0.4, QB + 5.35)
+wire(1, high[0], high[1], high[2], QB + 8.3)
+stack(1, 3, 0.4, QB + 7.1, high[2], QB + 8.3)
+pin(3, "casc_lo", 0.4, QB + 7.1, 1.6, QB + 8.3)
+
+# Ccbsg and Ccbss above the rows, cbs across their lower edges
+CBS = QB + 6.0
+ccbss = mim(51.2, CBS, 32.6)
+ccbsg = mim(33.1, CBS, 16.3)
+wire(7, QX - 2.6, QB + 3.0, ccbss[2], CBS + 2.5)
+onto(ccbsg, y2=CBS + 2.5)
+onto(ccbss, y2=CBS + 2.5)
+
+# bottom plates: Ccbss on s1, Ccbsg on vss between the first two devices
+wire(5, q_right + 0.6, QA + 1.0, ccbss[2] + 0.6, CBS)
+stack(1, 5, qxs[0] + 18.5, QA - 4.8, qxs[0] + 20.5, QA - 4.0)
+wire(5, qxs[0] + 18.5, QA - 4.8, qxs[0] + 20.5, CBS)
+
 #---- interstage: Cc and Cf2 on one bottom plate, b2 ------------------------------
 # 1 um between the MIMs keeps their top plates 1.8 um apart
 cc = mim(123.1, 2.0, 26)
@@ -202,6 +284,7 @@ wire(1, right1, base_low, 109.3, Y2 - 1.02)
 cuts(1, 108.5, base_low, 109.3, Y2 - 1.02)
 wire(2, 108.5, base_low, 113.5, Y2 - 1.02)
 wire(2, 112.5, base_low, 113.5, 21.3)
+label(2, "cb1", 113.0, 20.0)
 stack(1, 7, 112.0, 21.3, 116.0, 24.3)
 wire(7, 112.0, 21.3, 116.0, 38.0)
 low, high = resistor("rppd", 117.5, 25.0, 1, 0.5)
@@ -211,6 +294,7 @@ wire(1, high[0], high[1], high[2], 32.5)
 gap = 186.5 + PITCH_X / 2 + MIDDLE
 cuts(1, gap - 0.4, base_low, gap + 0.4, Y2 - 1.02)
 wire(2, gap - 0.5, base_low, gap + 0.5, 21.3)
+label(2, "cb2", gap, 20.0)
 stack(1, 7, gap - 2.0, 21.3, gap + 2.0, 24.3)
 wire(7, gap - 2.0, 21.3, gap + 2.0, 38.0)
 low, high = resistor("rppd", gap + 2.8, 25.0, 1, 0.5)

@@ -10,7 +10,7 @@ import zlib
 import klayout.db as db
 import klayout.lay as lay
 
-BLOCKS = ["core", "bias", "booster", "power_switch", "level_shifter"]
+BLOCKS = ["core", "bias", "booster", "power_switch", "level_shifter", "gain_switch"]
 FOLDER = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/layout.png"
 WIDTH, HEIGHT = 1600, 560

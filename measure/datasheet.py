@@ -30,7 +30,7 @@ DIFF_NETLIST = "circuit/bigbandlna_diff.sp"
 DIFF_TOP     = "bigbandlna_diff"
 
 EXTRACTED      = re.compile(r"^\* (\w+), extracted by ")
-BLOCKS         = {"bias", "booster", "power_switch", "level_shifter"}
+BLOCKS         = {"bias", "booster", "power_switch", "level_shifter", "gain_switch"}
 
 # The model bench's figures that come from, or against, its transistor runs
 MODEL_AGAINST     = {"model.gain_error_db", "model.iip3_gap_db"}
@@ -51,6 +51,7 @@ PINS = [
     ("iref",  "input",  "vdd",  "Reference current from the receiver's bias generator, which follows en"),
     ("en",    "input",  "vddl", "Enable, high for receive. Low powers the amplifier down and clamps vdda to vss"),
     ("boost", "input",  "vddl", "Booster pulse from the booster timer, high for 50 to 55 ns after en rises"),
+    ("gain_lo", "input", "vddl", "Low-gain mode, high for about 9 dB less gain; may change while receiving"),
 ]
 
 # The differential version shares every pin but the output.
@@ -61,28 +62,31 @@ DIFF_PINS = [
                                "(50 ohm in parallel with 50 fF), DC-blocked on chip"),
     ("rfoutn", "output", "RF", "Output of the balun's common-base side, in antiphase with rfoutp "
                                "(50 ohm in parallel with 50 fF), DC-blocked on chip"),
-    *[SHARED_PINS[pin] for pin in ("vdd", "vddl", "vss", "iref", "en", "boost")],
+    *[SHARED_PINS[pin] for pin in ("vdd", "vddl", "vss", "iref", "en", "boost", "gain_lo")],
 ]
 
 #---- block diagram ------------------------------------------------------------
 # The coil values are filled in from the netlist, and every block of the
 # netlist must be named here.
-DIAGRAM_BLOCKS = {"level_shifter", "sg13g2_buf_2", "power_switch", "bias", "booster", "core", "coil"}
+DIAGRAM_BLOCKS = {"level_shifter", "sg13g2_buf_2", "power_switch", "bias", "booster", "core", "coil",
+                  "gain_switch"}
 DIAGRAM_COILS  = ["XLB", "XLE1", "XLC1", "XLE2", "XLC2"]
 DIAGRAM = """\
  en --------------> level_shifter -------> power_switch ----> vdda
  boost -> sg13g2_buf_2 -> level_shifter -> booster
- iref ------------------------------------> bias -----------> filt1, filt2, casc
+ gain_lo ---------> level_shifter -------> gain_switch -----> casc_lo
+ iref ------------------------------------> bias -----------> filt1, filt2, casc, half
                                                                     |
  rfin -> L_B {XLB:<6} -> core stage 1 (Q1, Q2) ------> core stage 2 (Q3, Q4) -> rfout
                      {first:<30}{second}"""
 
 DIFF_DIAGRAM_BLOCKS = {"level_shifter", "sg13g2_buf_2", "power_switch", "bias", "bias_pair", "booster",
-                       "booster_pair", "core_diff", "coil"}
+                       "booster_pair", "core_diff", "coil", "gain_switch"}
 DIFF_DIAGRAM_COILS  = ["XLB", "XLE1", "XLC1", "XLE2p", "XLE2n", "XLT", "XLC2p", "XLC2n"]
 DIFF_DIAGRAM = """\
  en --------------> level_shifter -------> power_switch ----> vdda
  boost -> sg13g2_buf_2 -> level_shifter -> booster, booster_pair
+ gain_lo ---------> level_shifter -------> gain_switch -----> casc_lo
  iref ------------------------------------> bias -----------> filt1, casc
                                             | pgate
                                             v

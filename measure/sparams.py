@@ -16,6 +16,12 @@ The balun bench has three 50 ohm ports (rfin, rfoutp, rfoutn) and writes
 Run as `python3 -m measure.sparams --three-port FILE --touchstone OUT.s3p`.
 The S-parameters are written to OUT.s3p and the figures are computed from
 that file as scikit-rf reads it back.
+
+The low-gain benches simulate both modes and give the high-gain file with
+--high (a two-port Touchstone file, or with --three-port a wrdata file and
+--high-touchstone OUT.s3p). The figures are those of the low-gain file, and
+gain_step_db is the high-gain minus the low-gain transmission at 18 GHz
+(S21, or S_ds21 of the balun).
 """
 
 import argparse
@@ -33,6 +39,8 @@ BAND_MAX       = 24e9
 STABILITY_MIN  = 0.1e9     # Hz, K and B1
 STABILITY_MAX  = 100e9
 REFERENCE_OHMS = 50.0
+
+STEP_FREQUENCY = 18e9      # Hz, gain step between the modes
 
 #---- balun output -------------------------------------------------------------
 DIFFERENTIAL_OHMS = 100.0    # mixed-mode references
@@ -260,6 +268,29 @@ def balun_figures(raw, touchstone):
     }
 
 
+#---- gain step ----------------------------------------------------------------
+def at_step_frequency(frequency, transmission_db, path):
+    """Transmission in dB at 18 GHz, on the straight line between points."""
+    check_sweep(frequency, STEP_FREQUENCY, STEP_FREQUENCY, path)
+    return float(np.interp(STEP_FREQUENCY, frequency, transmission_db))
+
+
+def two_port_s21_db(path):
+    frequency, s = read_touchstone(path)
+    return at_step_frequency(frequency, db20(s[:, 1, 0]), path)
+
+
+def balun_ds21_db(touchstone):
+    network = read_network(touchstone, 3)
+    return at_step_frequency(network.f, db20(mixed_mode(network)[:, 1, 0]), touchstone)
+
+
+def with_step(values, high_db, low_db):
+    values = dict(values)
+    values["gain_step_db"] = high_db - low_db
+    return values
+
+
 #---- command line -------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.sparams",
@@ -269,17 +300,36 @@ def main(argv=None):
                         help="wrdata file of the balun bench's three-port")
     parser.add_argument("--touchstone", metavar="OUT",
                         help="three-port Touchstone file written from RAW (.s3p)")
+    parser.add_argument("--high", metavar="HIGH",
+                        help="the same bench's high-gain file; FILE or RAW is then the low-gain one")
+    parser.add_argument("--high-touchstone", metavar="OUT",
+                        help="three-port Touchstone file written from the high-gain RAW (.s3p)")
     arguments = parser.parse_args(argv)
 
     if arguments.three_port is None:
         if arguments.file is None or arguments.touchstone is not None:
             parser.error("give either FILE or --three-port RAW --touchstone OUT")
-        return print_figures("measure.sparams", lambda: figures(arguments.file))
+        if arguments.high_touchstone is not None:
+            parser.error("--high-touchstone goes with --three-port")
+        if arguments.high is None:
+            return print_figures("measure.sparams", lambda: figures(arguments.file))
+        return print_figures("measure.sparams", lambda: with_step(
+            figures(arguments.file), two_port_s21_db(arguments.high), two_port_s21_db(arguments.file)))
 
     if arguments.file is not None or arguments.touchstone is None:
         parser.error("give either FILE or --three-port RAW --touchstone OUT")
-    return print_figures("measure.sparams", lambda: balun_figures(
-        arguments.three_port, arguments.touchstone))
+    if (arguments.high is None) != (arguments.high_touchstone is None):
+        parser.error("give --high RAW and --high-touchstone OUT together")
+    if arguments.high is None:
+        return print_figures("measure.sparams", lambda: balun_figures(
+            arguments.three_port, arguments.touchstone))
+
+    def low_and_step():
+        # The high-gain file is written and checked like the low-gain one.
+        balun_figures(arguments.high, arguments.high_touchstone)
+        low = balun_figures(arguments.three_port, arguments.touchstone)
+        return with_step(low, balun_ds21_db(arguments.high_touchstone), balun_ds21_db(arguments.touchstone))
+    return print_figures("measure.sparams", low_and_step)
 
 
 if __name__ == "__main__":

@@ -43,3 +43,22 @@ def test_bench_outside_the_variant_stops_with_its_benches():
 def test_known_variant_passes_the_check():
     done = run_make("variant", "VARIANT=diff")
     assert done.returncode == 0, done.stderr
+
+
+def test_unknown_gain_stops_with_the_list():
+    done = run_make("sp", "GAIN=nokit")
+    assert done.returncode != 0
+    assert "unknown gain 'nokit'; the gains are: high low" in done.stderr
+
+
+def test_low_gain_only_for_the_rf_benches():
+    done = run_make("wake", "GAIN=low")
+    assert done.returncode != 0
+    assert "GAIN=low is for the benches" in done.stderr
+
+
+def test_low_gain_sp_runs_the_low_gain_bench():
+    done = run_make("-n", "sp", "GAIN=low", "CORNER=slow", "VARIANT=diff")
+    assert done.returncode == 0, done.stderr
+    assert "signoff sim signoff/bigbandlna_diff.toml sp_low" in done.stdout
+    assert "--out build/sim/diff/low/sp" in done.stdout

@@ -576,3 +576,43 @@ def test_balun_options_refused(arguments):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+#---- gain step between the modes -------------------------------------------------
+def test_gain_step_at_18_ghz(tmp_path):
+    # 16 dB high gain, 5 dB low gain at 18 GHz; the step is read between points
+    frequency = np.array([0.1, 12, 17, 19, 24, 100]) * 1e9
+    high_db = np.array([10, 15, 16, 16, 14, 0], dtype=float)
+    low_db = np.array([0, 4, 4, 6, 3, -10], dtype=float)
+    files = []
+    for name, gain_db in (("high", high_db), ("low", low_db)):
+        s = np.zeros((frequency.size, 2, 2), dtype=complex)
+        s[:, 1, 0] = 10 ** (gain_db / 20)
+        s[:, 0, 0] = 0.2
+        s[:, 0, 1] = 0.01
+        files.append(write_s2p(tmp_path / f"{name}.s2p", frequency, s))
+    result = subprocess.run([sys.executable, "-m", "measure.sparams", str(files[1]), "--high", str(files[0])],
+                            cwd=ROOT, capture_output=True, text=True)
+    values = printed(result)
+    assert values["gain_step_db"] == pytest.approx(16 - 5, abs=1e-4)
+    assert values["s21_min_db"] == pytest.approx(3, abs=1e-4)
+
+
+def test_balun_gain_step_at_18_ghz(tmp_path):
+    frequency = SWEEP
+    high = write_three_port(tmp_path / "high.txt", frequency, balun(4.0))
+    low = write_three_port(tmp_path / "low.txt", frequency, balun(1.0))
+    result = subprocess.run([sys.executable, "-m", "measure.sparams", "--three-port", str(low),
+                             "--touchstone", str(tmp_path / "low.s3p"), "--high", str(high),
+                             "--high-touchstone", str(tmp_path / "high.s3p")],
+                            cwd=ROOT, capture_output=True, text=True)
+    values = printed(result)
+    assert values["gain_step_db"] == pytest.approx(db(4.0), abs=1e-3)
+
+
+def test_gain_step_needs_both_balun_files(tmp_path):
+    low = write_three_port(tmp_path / "low.txt", SWEEP, balun(1.0))
+    result = subprocess.run([sys.executable, "-m", "measure.sparams", "--three-port", str(low),
+                             "--touchstone", str(tmp_path / "low.s3p"), "--high", str(low)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
