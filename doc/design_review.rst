@@ -1383,10 +1383,14 @@ figures.
        fast at -40 C) when the four blocks were extracted, 10 mV under the
        1.5 V row.
      - serious
-     - None yet; the row holds. The rise comes with the wiring of the bias
-       and booster on casc. It is the row with the least margin, and the
-       low-gain mode's steering cascode, which sits on the same node m1,
-       must be judged against it.
+     - None yet; the row holds. The peak comes about 15 ns after each
+       enable, as Q1 turns on while s1 is still unloaded. The wiring on the
+       generator copy's base (cmb) delays casc by about 2 ns, 25 mV of the
+       rise, and the extracted power switch 5 mV (single-block runs in a
+       scratch copy at 698b99b). Raising the settled casc and the booster's
+       precharge by about 45 mV (XRh2 8.8 um, XRpd 2.45 um) gave 1.443 V on
+       Q2 in that copy, with the helper then at 1.462 V; it is not applied
+       yet.
      - stress (row vce_max) at every corner at -40 and 85 C in CI.
    * - B5
      - Over the ten mismatch samples the lowest S21 spreads with a sigma of
@@ -1814,7 +1818,7 @@ The plan's low-gain mode was reviewed by hand before it was built (G1 to G4),
 and building it raised the findings L1 to L6. Each is listed in the form of
 section 1. The run here is ``make signoff`` on the working tree that became
 the low-gain commit, with every drawn block extracted (the core and bias
-redrawn, the gain switch drawn) and core_diff from its netlist; section 8.1
+redrawn, the gain switch drawn) and core_diff from its netlist; README section 7
 tabulates its figures.
 
 .. list-table::
@@ -1834,7 +1838,7 @@ tabulates its figures.
      - casc_lo has its own source in circuit/gain_switch.sp, a copy of the
        generator's PMOS gate into a replica diode, on in low gain only; it
        never touches casc. casc and cb2 move 12 to 14 mV through both
-       changes (table 8.1).
+       changes (README section 7).
      - mode_change (row mode_change_bias_move) at every corner;
        signoff/gain_switch.toml prints casc_move.
    * - G2
@@ -1843,7 +1847,7 @@ tabulates its figures.
      - Six npn13G2 of Nx = 10. With the copy at the generator's full
        current the step was 10.7 to 11.6 dB but the low-gain S21 fell to
        0.3 dB at slow, so the copy runs at three quarters of it (finding L3).
-       The off devices cost the high-gain rows (table 8.1).
+       The off devices cost the high-gain rows (README section 7).
      - sp_low (rows gain_step, gain_low) and sp, nf at every corner.
    * - G3
      - The division is exponential in the base difference, so a drop in
@@ -1913,7 +1917,7 @@ tabulates its figures.
      - The steering devices' off capacitance and their 45 fF of m1 wiring
        cost the high-gain noise figure more than the plan's 0.2 dB.
      - serious
-     - None yet; the rows hold with little margin at slow (table 8.1).
+     - None yet; the rows hold with little margin at slow (README section 7).
        Q2s was drawn as a block above the input with a 20 um riser on m1,
        because a row beside Q2 would have moved every part right of the
        input stage; it also takes the lower part of the corner kept for

@@ -431,7 +431,81 @@ The n output is matched worse than the p output, because the balance trim
 loads it less. The stress bench, the timer and the model stay with the
 single-ended configuration, whose control path is the same.
 
-## 7 Use
+## 7 Low-gain mode
+
+A receive path near a strong transmitter needs less gain. Both versions take
+a 1.2 V pin, gain_lo, that cuts the gain by steering most of the input
+stage's signal current away from its load, while the input match, the stage
+currents and the bias stay as they are. gain_lo reaches the new block
+gain_switch (circuit/gain_switch.sp) through a third level shifter, and it
+may change while the amplifier receives.
+
+Six npn13G2 of Nx = 10, the steering cascode Q2s, share the input stage's
+node m1 with the cascode Q2 (two devices) and return their collectors to
+s1. Their bases have a scaled copy of Q2's base network: a third of R_cb1,
+and 1.6 pF to s1 and 0.4 pF to vss. In high gain the gain switch holds
+casc_lo at half, which the bias block now brings out and which sits within
+a few mV of m1, through a transmission gate and 24 kohm, so Q2s is off. In
+low gain a copy of the cascode-base generator's PMOS at three quarters of
+its current drives a replica diode, so casc_lo sits kT/q ln(4/3) under casc
+and the stage's current divides 2.25 to 1 over temperature. The replica
+returns into half_buf, a one-stage follower of half, because its current
+through half's 690 ohm would lift half and casc. The copy and the hold are
+interlocked break-before-make. The gain switch draws no current in high gain
+and about 0.23 mA in low gain.
+
+| Pin | Level | Function |
+|---|---|---|
+| gain_lo | 1.2 V logic (vddl) | high for low gain; held low in every bench of the high-gain rows |
+
+The low-gain rows are project rows of both configurations, each at every
+corner unless named. The table gives them, and the high-gain figures that
+Q2s moves, from `make signoff` on the working tree committed as d45ffaf, every drawn block extracted (the differential core from
+its netlist).
+
+| Row | Limit | tt | Worst, at | Met |
+|---|---|---|---|---|
+| Gain step at 18 GHz, high minus low | at least 8 dB | 8.79 dB | 8.50 dB, fast | yes |
+| Gain step over ten mismatch samples | printed | | 7.37 to 10.00 dB | |
+| Low-gain S21, lowest from 12 to 24 GHz | at least 2 dB | 4.94 dB | 3.76 dB, slow | yes |
+| Low-gain S11 | at most -6 dB | -8.65 dB | -8.74 dB, slow | yes |
+| Low-gain K and B1 | above 1 and 0 | 12.5, 0.0097 | 7.67, 0.0066, fast | yes |
+| Low-gain two-tone IIP3 | at least -5 dBm | -9.63 dBm | -10.91 dBm, slow_cold | no |
+| Low-gain noise figure | at most 10 dB | 8.44 dB | 10.10 dB, slow | no |
+| Mode change to within 1 dB of the new gain | at most 50 ns | 30.2 ns | 37.3 ns, slow | yes |
+| casc and cb2 through the mode changes | at most 30 mV | 13.1 mV | 14.8 mV, fast | yes |
+| Supply step in low gain | at most 1 dB | 1.17 dB | 1.79 dB, fast | no |
+| Highest reverse base-emitter voltage, any HBT | at most 0.5 V | 0.98 V | 0.99 V, slow at -40 C | no |
+| Supply power in low gain | at most 40 mW | 22.10 mW | tt only | yes |
+| Differential: gain step, S_ds21 | at least 8 dB | 8.80 dB | 8.43 dB, fast | yes |
+| Differential: low-gain S_ds21 | at least 2 dB | 3.62 dB | 2.54 dB, slow | yes |
+| Differential: low-gain S11 | at most -6 dB | -7.76 dB | -7.82 dB, slow | yes |
+| High gain: lowest S21 | at least 12 dB | 14.57 dB (14.71) | 13.40 dB, slow (13.59) | yes |
+| High gain: noise figure | at most 5 dB | 3.54 dB (3.12) | 4.96 dB, slow (4.11) | yes |
+| High gain: collector-emitter voltage | at most 1.5 V | 1.47 V (1.40) | 1.496 V, fast at -40 C (1.49) | yes |
+
+The high-gain rows give in brackets the CI run at aba6b9b before the mode,
+so the cost of Q2s's off state is 0.14 dB of S21 at tt and 0.19 dB at slow,
+and 0.42 dB of noise figure at tt and 0.85 dB at slow, more than the plan's
+0.2 dB (doc/design_review.rst finding L6). The gain flatness, a stretch row,
+reads 1.57 dB at slow_cold against 1.5 dB. `make sp GAIN=low` (and nf,
+tone, two_tone, supply_step and power with GAIN=low) runs a bench in low
+gain with either VARIANT.
+
+Four rows of the low-gain mode are not met and stand in signoff/pending.
+The input stage sets the two-tone IIP3 in both modes, so it stays near the
+high-gain figure instead of rising by the step (doc/design_review.rst
+finding L4). The reverse base-emitter row covers every HBT and is exceeded
+by devices of the bias block that predate the mode, while the new devices
+stay under 0.35 and 0.38 V. The noise figure in low gain exceeds
+10 dB at slow by 0.1 dB, and the supply step in low gain moves the gain by
+up to 1.79 dB, because half_buf follows half through the follower rather
+than at once. In the differential version the steering devices' bases,
+lifted through their capacitors at enable, pull m1 up while Q1 is still off,
+so Q1 reaches 1.55 V in its wake bench (finding L2). Each stands in
+signoff/pending with its figure.
+
+## 8 Use
 
 The benches are plain ngspice decks under benches/, run through signoff at one
 corner by make. Set-up (the Python environment, the timer's co-simulation
@@ -467,7 +541,7 @@ outside make stops on a missing scikit-rf. Run `make venv` once, then
 `PATH=$PWD/.venv/bin:$PATH signoff sim ...`. `make datasheet` runs `make signoff` first when no sign-off run is
 there. CI runs `make check`, then `make datasheet`.
 
-## 8 Sign-off
+## 9 Sign-off
 
 The project needs the `signoff` command of this machine, which judges every
 row of the locked limits (signoff/bigbandlna.limits.toml) at every corner,
@@ -500,7 +574,7 @@ core_diff).
 
 The test command is `make check`, which CI runs through .ci/run.
 
-## 9 Tools
+## 10 Tools
 
 ngspice 45, Verilator, Icarus Verilog, Yosys, OpenVAF and the `signoff`
 command must be on PATH, the kit must be under PDK_ROOT (ihp-sg13g2), and
