@@ -287,16 +287,19 @@ shapes, cuts and pins that the scripts share in layout/draw.py. Each block
 has its own configuration of kind analog (signoff/BLOCK.toml): no DRC error
 in the kit's KLayout deck, an LVS match by Magic and Netgen, a
 capacitance-only extraction and one row on the block alone. The table gives
-each block's size and the wiring capacitance of its extraction from the CI
-run, and its row.
+each block's size and the wiring capacitance of its extraction, and its row,
+from the block's own `signoff run` with the low-gain mode (the core with the
+steering cascode); before the mode the core had 471.4 fF of wiring and
+16.39 dB at slow in the CI run at aba6b9b.
 
 | Block | Size | Wiring | Row | Figure |
 |---|---|---|---|---|
-| core | 298.4 x 230.5 um | 471.4 fF | S21 at 18 GHz with its coils, at least 12 dB at slow | 16.39 dB |
+| core | 298.4 x 230.5 um | 579.1 fF | S21 at 18 GHz with its coils, at least 12 dB at slow | 16.23 dB |
 | bias | 195.6 x 175.6 um | 569.3 fF | reference and helper loop's phase margin, stage devices as npn loads, at least 60 deg at tt | 90.8 deg at worst (92.1 at tt) |
 | booster | 90.9 x 27.6 um | 125.1 fF | casc from the precharge alone against the generator, at most 30 mV at tt | 1.5 mV |
 | power_switch | 110.5 x 38.3 um | 948.2 fF | header drop at 14.5 mA, at most 60 mV at slow, bars' resistance extracted | 58.9 mV |
 | level_shifter | 13.5 x 14.4 um | 15.8 fF | delay into the boost shifter's load, at most 2 ns at slow_cold (1.08 V vddl) | 1.38 ns (1.75 ns at slow) |
+| gain_switch | 328.7 x 71.5 um | 513.0 fF | gain_lo rising to casc_lo within 5 mV of its low-gain level, at most 40 ns | 38.1 ns at slow (28.7 ns at tt) |
 
 In the core the parallel HBTs of each stage sit side by side with their
 cascodes directly above, the collectors run on Metal3 strips to the coil
@@ -452,7 +455,7 @@ and the stage's current divides 2.25 to 1 over temperature. The replica
 returns into half_buf, a one-stage follower of half, because its current
 through half's 690 ohm would lift half and casc. The copy and the hold are
 interlocked break-before-make. The gain switch draws no current in high gain
-and about 0.23 mA in low gain.
+and about 0.18 mA in low gain (its own bench at tt).
 
 | Pin | Level | Function |
 |---|---|---|
