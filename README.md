@@ -295,7 +295,7 @@ steering cascode); before the mode the core had 471.4 fF of wiring and
 | Block | Size | Wiring | Row | Figure |
 |---|---|---|---|---|
 | core | 298.4 x 230.5 um | 579.1 fF | S21 at 18 GHz with its coils, at least 12 dB at slow | 16.23 dB |
-| bias | 195.6 x 175.6 um | 569.3 fF | reference and helper loop's phase margin, stage devices as npn loads, at least 60 deg at tt | 90.8 deg at worst (92.1 at tt) |
+| bias | 195.6 x 175.6 um | 571.7 fF | reference and helper loop's phase margin, stage devices as npn loads, at least 60 deg at tt | 90.8 deg at worst (92.1 at tt) |
 | booster | 90.9 x 27.6 um | 125.1 fF | casc from the precharge alone against the generator, at most 30 mV at tt | 1.5 mV |
 | power_switch | 110.5 x 38.3 um | 948.2 fF | header drop at 14.5 mA, at most 60 mV at slow, bars' resistance extracted | 58.9 mV |
 | level_shifter | 13.5 x 14.4 um | 15.8 fF | delay into the boost shifter's load, at most 2 ns at slow_cold (1.08 V vddl) | 1.38 ns (1.75 ns at slow) |
