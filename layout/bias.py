@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import METAL, Drawing, db, grid  # noqa: E402
+from draw import METAL, Drawing, db, grid, port_tracks  # noqa: E402
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/bias.gds"
 
@@ -320,24 +320,6 @@ SPAN["vss"] = [1.0, WIDTH - 1.0]
 SPAN["en_hv"] = [X_CLAMP - 4.0, X_CLAMP - 2.0]
 
 #---- tracks and port pins ---------------------------------------------------------
-# Each port leaves at the bottom edge on a Metal2 stub, placed in the first
-# column from the left end of its track that no lower stem crosses.
-for net, (low, high) in TRACK.items():
-    start, end = SPAN[net]
-    if start > end:
-        sys.exit(f"bias: net {net} has no stem")
-    if net in PORTS:
-        width = 1.6 if net == "vdda" else 0.8
-        x = start
-        while any(x1 - 0.5 < x + width and x - 0.5 < x2 and bottom < high for x1, x2, bottom in STEMS):
-            x += 0.1
-        wire(2, x, 0.0, x + width, high)
-        cuts(2, x, low, x + width, high)
-        pin(2, net, x, 0.0, x + width, 1.4)
-        STEMS.append((x, x + width, 0.0))
-        end = max(end, x + width)
-    wire(3, start, low, end, high)
-    if net in PROBED:
-        label(3, net, (start + end) / 2, (low + high) / 2)
+port_tracks(drawing, "bias", TRACK, SPAN, PORTS, PROBED, STEMS)
 
 drawing.write(OUT)

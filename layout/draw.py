@@ -126,3 +126,29 @@ class Drawing:
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.layout.write(path)
+
+
+#---- tracks and port pins -------------------------------------------------------
+def port_tracks(drawing, block, tracks, spans, ports, probed, stems):
+    """Metal3 tracks over the channel, with each port on a Metal2 stub.
+
+    Each port leaves at the bottom edge, placed in the first column from the
+    left end of its track that no lower stem crosses.
+    """
+    for net, (low, high) in tracks.items():
+        start, end = spans[net]
+        if start > end:
+            sys.exit(f"{block}: net {net} has no stem")
+        if net in ports:
+            width = 1.6 if net == "vdda" else 0.8
+            x = start
+            while any(x1 - 0.5 < x + width and x - 0.5 < x2 and bottom < high for x1, x2, bottom in stems):
+                x += 0.1
+            drawing.wire(2, x, 0.0, x + width, high)
+            drawing.cuts(2, x, low, x + width, high)
+            drawing.pin(2, net, x, 0.0, x + width, 1.4)
+            stems.append((x, x + width, 0.0))
+            end = max(end, x + width)
+        drawing.wire(3, start, low, end, high)
+        if net in probed:
+            drawing.label(3, net, (start + end) / 2, (low + high) / 2)
