@@ -51,16 +51,6 @@ Cload   rfout     0         50f
 .csparam fin={fin} tup={tup} tdown={tdown} tedge={tedge} tstop={tstop}
 
 *---- gain envelope ----------------------------------------------------------------
-* The envelope is that of the wake bench: output and source EMF on a uniform
-* grid of 20 points a cycle, mixed with cos and sin, summed over sliding
-* windows of four whole cycles. The stage currents (emitter coil currents) are
-* averaged over the same windows, which removes the tone from them.
-* The settled gain and currents are the means from 10 ns to the up step.
-* excursion_db is the largest distance of the gain from the settled gain over
-* every window that ends after the up step begins. Windows that hold part of
-* an edge are left out, because the step itself reaches rfout through Cout and
-* its 18 GHz content reads as gain there, not as a change of the amplifier.
-*---- gain envelope ----------------------------------------------------------------
 * The envelope is that of the supply-step bench: 20 points a cycle, mixed
 * with cos and sin and summed over sliding windows of four whole cycles. The
 * high gain settles before tup and the low gain before tdown; the gain at the

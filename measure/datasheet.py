@@ -37,7 +37,7 @@ MODEL_AGAINST     = {"model.gain_error_db", "model.iip3_gap_db"}
 MODEL_TRANSISTORS = {"model.two_tone_iip3_dbm"}
 TABLE_COLUMNS  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 MODEL_COLUMNS  = ["name", "value", "unit"]
-STATUS_WORDS   = ("not measured", "missed", "met")
+STATUS_WORDS   = ("not measured", "measured", "missed", "met")
 
 #---- pins ---------------------------------------------------------------------
 PINS = [
@@ -129,6 +129,37 @@ DIFF_PLOTS = [
      "imbalance between the outputs across the band, against their limits."),
 ]
 
+MODE_PLOTS = [
+    ("sparams_modes.png", "S21 in both gain modes",
+     "S21 in high gain (solid) and low gain (dashed) at every corner, from the sp_low bench, with the band "
+     "shaded and the gain limit of each mode."),
+]
+
+DIFF_MODE_PLOTS = [
+    ("sparams_modes_diff.png", "Differential S_ds21 in both gain modes",
+     "S_ds21 in high gain (solid) and low gain (dashed) at every corner, from the differential sp_low "
+     "bench, with the band shaded and the gain limit of each mode."),
+]
+
+#---- gain modes ---------------------------------------------------------------
+# Rows that the specification sets in both modes, as (parameter, high, low).
+MODE_PAIRS = [
+    ("Lowest S21, 12 to 24 GHz",          "gain",         "gain_low"),
+    ("Highest S11, 12 to 24 GHz",         "input_match",  "input_match_low"),
+    ("Lowest Rollett K, 0.1 to 100 GHz",  "stability_k",  "stability_k_low"),
+    ("Lowest B1, 0.1 to 100 GHz",         "stability_b",  "stability_b_low"),
+    ("Highest noise figure, 12 to 24 GHz", "noise_figure", "noise_figure_low"),
+    ("Gain move after 50 mV vdd steps",   "supply_step",  "supply_step_low"),
+    ("Supply power",                      "supply_power", "supply_power_low"),
+]
+
+DIFF_MODE_PAIRS = [
+    ("Lowest S_ds21, 12 to 24 GHz",       "gain",         "gain_low"),
+    ("Highest S11, 12 to 24 GHz",         "input_match",  "input_match_low"),
+    ("Lowest Rollett K, 0.1 to 100 GHz",  "stability_k",  "stability_k_low"),
+    ("Lowest B1, 0.1 to 100 GHz",         "stability_b",  "stability_b_low"),
+]
+
 TAIL_LINE = re.compile(r"^z_tail_(12|24)_ohm\s*=\s*(\S+)$")
 
 
@@ -159,8 +190,8 @@ def read_configuration(config, seen=None):
         name = spec.get("name")
         if not isinstance(name, str) or not isinstance(spec.get("figure"), str) or "." not in spec["figure"]:
             raise MeasurementError(f"{path}: a [[spec]] row without a name or a bench.figure")
-        if spec.get("min") is None and spec.get("max") is None:
-            raise MeasurementError(f"{path}: row {name} has neither min nor max")
+        if spec.get("min") is None and spec.get("max") is None and not spec.get("stretch"):
+            raise MeasurementError(f"{path}: row {name} has neither min nor max and is not a stretch row")
         result["rows"].append(spec)
     return result
 
@@ -179,11 +210,13 @@ def limit_text(row):
         parts.append(f"at least {row['min']:g}")
     if row.get("max") is not None:
         parts.append(f"at most {row['max']:g}")
-    return ", ".join(parts)
+    return ", ".join(parts) or "no limit"
 
 
 def limit_cell(row):
     low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        return "no limit"
     text = f"{low:g} to {high:g}" if low is not None and high is not None else limit_text(row)
     return f"{text} {row.get('unit', '')}".rstrip()
 
@@ -496,7 +529,10 @@ def characteristics(run, configuration, entries):
             continue
 
         typical = [(where, value) for where, value in found if corner_of(where)[0] == "tt"]
-        if typical:
+        if typical and row.get("min") is None and row.get("max") is None:
+            values = [value for _, value in typical]
+            cells["typical"] = f"{number(min(values))} to {with_unit(max(values), unit)}"
+        elif typical:
             where, value, _ = worst_entry(row, typical)
             extra = corner_of(where)[1]
             cells["typical"] = with_unit(value, unit) + (f" ({extra})" if len(typical) > 1 and extra else "")
@@ -505,6 +541,9 @@ def characteristics(run, configuration, entries):
 
         if row.get("corners") == ["tt"]:
             cells["worst"] = "tt only"
+        elif row.get("min") is None and row.get("max") is None:
+            values = [value for _, value in found]
+            cells["worst"] = f"{number(min(values))} to {with_unit(max(values), unit)}"
         else:
             where, value, side = worst_entry(row, found)
             cells["worst"] = f"{with_unit(value, unit)}, {where}" + (f" ({side})" if side else "")
@@ -610,6 +649,31 @@ def characteristics_table(rows):
           row["source"], row["corners"], row["status"]] for row in rows])
 
 
+def modes_table(rows, pairs):
+    """Rows of both gain modes side by side, from the cells of characteristics().
+
+    A pair is given where the configuration has its high-gain row, and its
+    low-gain row must then be there too.
+    """
+    cells = {row["name"]: row for row in rows}
+    pairs = [pair for pair in pairs if pair[1] in cells]
+    missing = [low for _, _, low in pairs if low not in cells]
+    if missing:
+        raise MeasurementError(f"the configuration has no low-gain rows {', '.join(missing)}")
+    return markdown_table(
+        ["Parameter", "High gain, limit", "High gain, tt", "High gain, worst, at",
+         "Low gain, limit", "Low gain, tt", "Low gain, worst, at"],
+        [[parameter, *[cells[name][key] for name in (high, low) for key in ("limit", "typical", "worst")]]
+         for parameter, high, low in pairs])
+
+
+def plot_lines(plots):
+    lines = []
+    for name, title, sentence in plots:
+        lines += [sentence, "", f"![{title}]({name})", ""]
+    return lines
+
+
 def missing_plots(out_folder, plots):
     missing = [name for name, _, _ in plots if not (pathlib.Path(out_folder) / name).is_file()]
     if missing:
@@ -629,7 +693,7 @@ def differential_section(section, differential, corners, out_folder):
     rows = characteristics(run, configuration, entries)
     diagram = differential_block_diagram(differential["netlist"])
     tail = tail_impedance(run, [corner["name"] for corner in configuration["corners"]])
-    missing_plots(out_folder, DIFF_PLOTS)
+    missing_plots(out_folder, DIFF_PLOTS + DIFF_MODE_PLOTS)
 
     lines = [f"## {section} Differential version",
              "",
@@ -687,9 +751,16 @@ def differential_section(section, differential, corners, out_folder):
     lines += markdown_table(["Corner", "12 GHz, ohm", "24 GHz, ohm"],
                             [[corner, number(low), number(high)] for corner, low, high in tail])
 
-    lines += ["", f"### {section}.5 Plots", ""]
-    for name, title, sentence in DIFF_PLOTS:
-        lines += [sentence, "", f"![{title}]({name})", ""]
+    lines += ["",
+              f"### {section}.5 Low-gain mode",
+              "",
+              "The differential version shares the input stage, and with it the steering cascode and the "
+              "gain_switch block, so gain_lo works as in section 7. The next table gives the rows that "
+              "the specification sets in both modes, side by side.",
+              ""]
+    lines += modes_table(rows, DIFF_MODE_PAIRS)
+    lines += ["", f"### {section}.6 Plots", ""]
+    lines += plot_lines(DIFF_PLOTS + DIFF_MODE_PLOTS)
     return lines, verdict
 
 
@@ -705,7 +776,7 @@ def datasheet(run, run_text, configuration, netlist, out_folder, differential=No
     wheres, parameters = model_parameters(run, configuration, entries)
     diagram = block_diagram(netlist)
     wake_limit = find_row(configuration, "wake_up")["max"]
-    missing_plots(out_folder, PLOTS)
+    missing_plots(out_folder, PLOTS + MODE_PLOTS)
 
     lines = ["*Generated by measure/datasheet.py from a sign-off run. Not edited by hand.*",
              "",
@@ -770,15 +841,34 @@ def datasheet(run, run_text, configuration, netlist, out_folder, differential=No
     else:
         lines += ["The behavioural model was not measured in this run, so it has no parameters here."]
 
-    lines += ["", "## 7 Plots", ""]
-    for name, title, sentence in PLOTS:
-        lines += [sentence, "", f"![{title}]({name})", ""]
+    lines += ["",
+              "## 7 Low-gain mode",
+              "",
+              "gain_lo high selects the low-gain mode, for a receive path near a strong transmitter or "
+              "on a short link. A steering cascode of six npn13G2 (Q2s) shares the input stage's node m1 "
+              "with the cascode Q2 and returns its part of the signal current to the stage's decoupled "
+              "supply, so the input match, the stage currents and the bias stay as in high gain. In low "
+              "gain the gain_switch block drives the steering bases from a copy of the cascode-base "
+              "generator into a replica diode, about 7 mV under Q2's base, and in high gain it holds them "
+              "at half, where the steering devices are off. gain_lo may change while the amplifier "
+              "receives.",
+              "",
+              "The next table gives the rows that the specification sets in both modes, side by side. The "
+              "gain step, the mode change, the low-gain two-tone IIP3 and the reverse base-emitter voltage "
+              "are rows of section 5 alone.",
+              ""]
+    lines += modes_table(rows, MODE_PAIRS)
+    lines += [""]
+    lines += plot_lines(MODE_PLOTS)
+
+    lines += ["## 8 Plots", ""]
+    lines += plot_lines(PLOTS)
 
     if differential is None:
         lines += [f"Figures are from the run `{run_text}`, whose sign-off verdict was {verdict}."]
         return "\n".join(lines) + "\n"
 
-    section_lines, diff_verdict = differential_section(8, differential, configuration["corners"], out_folder)
+    section_lines, diff_verdict = differential_section(9, differential, configuration["corners"], out_folder)
     lines += section_lines
     lines += [f"Figures are from the run `{run_text}`, whose sign-off verdict was {verdict}, and those "
               f"of the differential version from the run `{differential['run_text']}`, whose sign-off "

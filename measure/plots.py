@@ -86,6 +86,34 @@ def stability_curves(data):
     return curves
 
 
+def mode_data(run, corners, stem, ports):
+    """Frequency and S-matrices of the sp_low bench in (high, low) gain at each corner."""
+    data = {}
+    for corner in corners:
+        folder = pathlib.Path(run) / "spec" / "sp_low" / corner
+        pair = []
+        for mode in ("high", "low"):
+            path = folder / f"{stem}_{mode}.s{ports}p"
+            network = read_network(path, ports)
+            check_sweep(network.f, VIEW_MIN, VIEW_MAX, path)
+            pair.append((network.f.copy(), network.s.copy() if ports == 2 else mixed_mode(network)))
+        data[corner] = pair
+    return data
+
+
+def mode_curves(data):
+    """Forward gain in dB in high and low gain over the view, by corner."""
+    curves = {}
+    for corner, pair in data.items():
+        curve = {}
+        for mode, (frequency, s) in zip(("high", "low"), pair):
+            view = (frequency >= VIEW_MIN) & (frequency <= VIEW_MAX)
+            curve["ghz"] = frequency[view] / 1e9
+            curve[mode] = db20(s[view, 1, 0])
+        curves[corner] = curve
+    return curves
+
+
 def balun_data(run, corners):
     """Frequency, S-matrices and mixed-mode S-matrices of the differential sp bench at each corner."""
     data = {}
@@ -302,6 +330,29 @@ def draw_sparams(curves, configuration, path):
     return save(figure, path, "spec/sp/*/bigbandlna.s2p")
 
 
+def draw_modes(curves, configuration, path, label, source):
+    high = find_row(configuration, "gain")["min"]
+    low = find_row(configuration, "gain_low")["min"]
+    figure, axes = plt.subplots(figsize=SIZE)
+    for index, (corner, curve) in enumerate(curves.items()):
+        axes.plot(curve["ghz"], curve["high"], color=colour(index), label=corner)
+        axes.plot(curve["ghz"], curve["low"], color=colour(index), linestyle=(0, (4, 2)))
+    band_span(axes)
+    axes.grid(True, color="0.85", linewidth=0.6)
+    limit_line(axes, high, f"high gain at least {high:g} dB")
+    limit_line(axes, low, f"low gain at least {low:g} dB")
+    axes.set_ylabel(f"{label}, dB")
+    axes.set_xlabel("Frequency, GHz")
+    axes.set_xlim(VIEW_MIN / 1e9, VIEW_MAX / 1e9)
+    corners = axes.legend(loc="lower center", ncol=len(curves), fontsize=8)
+    axes.add_artist(corners)
+    modes = [Line2D([], [], color="0.3", label="high gain"),
+             Line2D([], [], color="0.3", linestyle=(0, (4, 2)), label="low gain")]
+    axes.legend(handles=modes, loc="lower right", fontsize=8)
+    figure.tight_layout()
+    return save(figure, path, source)
+
+
 BALUN_STYLES = [("sds21_db", "S_ds21", "solid", 1.6),
                 ("s21_db", "S21", (0, (4, 2)), 0.9),
                 ("s31_db", "S31", (0, (1, 1.5)), 0.9),
@@ -473,12 +524,24 @@ def plot_iip3_band(run, records, configuration, path):
     return draw_iip3_band(data, configuration, path)
 
 
+def plot_modes(run, records, configuration, path):
+    data = mode_data(run, corner_names(configuration), "bigbandlna", 2)
+    return draw_modes(mode_curves(data), configuration, path, "S21", "spec/sp_low/*/bigbandlna_*.s2p")
+
+
+def plot_modes_diff(run, records, configuration, path):
+    data = mode_data(run, corner_names(configuration), "bigbandlna_diff", 3)
+    return draw_modes(mode_curves(data), configuration, path, "S_ds21",
+                      "spec/sp_low/*/bigbandlna_diff_*.s3p")
+
+
 def plot_balun(run, records, configuration, path):
     return draw_balun(balun_curves(balun_data(run, corner_names(configuration))), configuration, path)
 
 
 PLOTS = {
     "sparams":           plot_sparams,
+    "sparams_modes":     plot_modes,
     "stability":         plot_stability,
     "noise_figure":      plot_noise,
     "wake":              plot_wake,
@@ -488,6 +551,7 @@ PLOTS = {
 
 DIFF_PLOTS = {
     "sparams_diff":      plot_balun,
+    "sparams_modes_diff": plot_modes_diff,
 }
 
 

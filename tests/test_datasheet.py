@@ -14,7 +14,7 @@ from pathlib import Path
 import pytest
 
 from measure import MeasurementError
-from measure.datasheet import (DIFF_PLOTS, PLOTS, bench_source, block_diagram, differential_block_diagram,
+from measure.datasheet import (DIFF_MODE_PLOTS, DIFF_PLOTS, MODE_PLOTS, PLOTS, bench_source, block_diagram, differential_block_diagram,
                                read_model_parameters, worst_entry)
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -26,10 +26,11 @@ CONFIG = CASES / "datasheet_config.toml"
 # from values.csv, which says "schematic" everywhere.
 FOLDERS = {
     "sp":      {"tt": True, "hot": True, "tt_sample_1": True, "tt_sample_2": True, "tt_sample_3": True},
-    "nf":      {"tt": True, "hot": False},
+    "sp_low":  {"tt": True, "hot": True, "tt_sample_1": True, "tt_sample_2": True, "tt_sample_3": True},
+    "nf":      {"tt": True, "hot": False, "tt_gain_lo_on_1": True, "hot_gain_lo_on_1": True},
     "wake":    {"tt": True, "hot": True},
     "startup": {"tt_temp_-40": True, "tt_temp_85": True, "hot_temp_-40": True, "hot_temp_85": True},
-    "power":   {"tt": True},
+    "power":   {"tt": True, "tt_gain_lo_on_1": True},
     "model":   {"tt": True, "hot": True},
     "timer":   {"tt": False},
 }
@@ -63,7 +64,7 @@ def run(tmp_path):
 def out(tmp_path):
     folder = tmp_path / "doc"
     folder.mkdir()
-    for name, _, _ in PLOTS:
+    for name, _, _ in PLOTS + MODE_PLOTS:
         (folder / name).write_bytes(b"")
     return folder / "datasheet.md"
 
@@ -133,7 +134,9 @@ def test_every_row_of_the_configuration_in_its_order(sheet):
     rows = list(characteristics(sheet))
     assert rows == ["gain", "input_match", "noise_figure", "wake_up", "startup_stage1", "supply_power",
                     "iip3", "model_agreement", "gain_mismatch", "stability_k", "stability_b",
-                    "noise_figure_typical", "timer_bench", "timer_route", "gain_flatness"]
+                    "noise_figure_typical", "timer_bench", "timer_route", "gain_flatness", "gain_low",
+                    "input_match_low", "stability_k_low", "stability_b_low", "noise_figure_low",
+                    "supply_power_low", "gain_step_mismatch"]
 
 
 @pytest.mark.parametrize("name, typical, worst", [
@@ -218,6 +221,57 @@ def test_status_and_unmeasured_row(sheet):
         ("not measured", "not measured", "none", "not measured")
 
 
+def test_printed_row_gives_its_spread(sheet):
+    row = characteristics(sheet)["gain_step_mismatch"]
+    assert (row["Limit"], row["tt"], row["Worst, at"], row["Run at"]) == \
+        ("no limit", "8.25 to 9.5 dB", "tt only", "tt, 3 mismatch samples")
+    assert row["Status"] == "measured"
+
+
+#---- low-gain mode ------------------------------------------------------------
+def modes(text, body):
+    return {row["Parameter"]: row for row in table(body)}
+
+
+def test_both_modes_side_by_side(sheet):
+    rows = modes(sheet, section(sheet, 7))
+    assert list(rows) == ["Lowest S21, 12 to 24 GHz", "Highest S11, 12 to 24 GHz",
+                          "Lowest Rollett K, 0.1 to 100 GHz", "Lowest B1, 0.1 to 100 GHz",
+                          "Highest noise figure, 12 to 24 GHz", "Supply power"]
+    gain = rows["Lowest S21, 12 to 24 GHz"]
+    assert (gain["High gain, limit"], gain["Low gain, limit"]) == ("at least 12 dB", "at least 2 dB")
+    assert (gain["High gain, tt"], gain["High gain, worst, at"]) == ("15 dB", "13.5 dB, hot")
+    assert (gain["Low gain, tt"], gain["Low gain, worst, at"]) == ("5 dB", "3.75 dB, hot")
+    noise = rows["Highest noise figure, 12 to 24 GHz"]
+    assert (noise["Low gain, tt"], noise["Low gain, worst, at"]) == ("8.5 dB", "9.75 dB, hot gain_lo_on=1")
+    for name, _, _ in MODE_PLOTS:
+        assert f"]({name})" in section(sheet, 7)
+
+
+def test_low_gain_row_missing_refused(run, out, tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG.read_text().replace('name   = "input_match_low"', 'name   = "match_low"'))
+    for path in (run / "spec" / "values.csv",):
+        path.write_text(path.read_text().replace("input_match_low,", "match_low,"))
+    done = generate(run, out, config=config)
+    assert done.returncode == 1
+    assert "no low-gain rows input_match_low" in done.stderr and not out.exists()
+
+
+def test_missing_mode_plot_refused(run, out):
+    (out.parent / "sparams_modes.png").unlink()
+    done = generate(run, out)
+    assert done.returncode == 1 and "sparams_modes.png" in done.stderr
+
+
+def test_differential_modes_side_by_side(diff_sheet):
+    rows = modes(diff_sheet, subsection(diff_sheet, "9.5"))
+    assert list(rows) == ["Lowest S_ds21, 12 to 24 GHz", "Highest S11, 12 to 24 GHz",
+                          "Lowest Rollett K, 0.1 to 100 GHz", "Lowest B1, 0.1 to 100 GHz"]
+    gain = rows["Lowest S_ds21, 12 to 24 GHz"]
+    assert (gain["Low gain, tt"], gain["Low gain, worst, at"]) == ("3.5 dB", "2.5 dB, hot")
+
+
 #---- other sections -----------------------------------------------------------
 def test_model_parameters_by_corner(sheet):
     rows = table(section(sheet, 6))
@@ -243,7 +297,7 @@ def test_pins_block_diagram_plots_and_run(sheet):
     assert pins == ["rfin", "rfout", "vdd", "vddl", "vss", "iref", "en", "boost", "gain_lo"]
     assert "L_E2 185 pH" in section(sheet, 2)
     for name, _, _ in PLOTS:
-        assert f"]({name})" in section(sheet, 7)
+        assert f"]({name})" in section(sheet, 8)
     assert sheet.rstrip().endswith("`make signoff at abc1234`, whose sign-off verdict was OPEN.")
 
 
@@ -371,6 +425,7 @@ DIFF_CONFIG = CASES / "datasheet_diff_config.toml"
 # cells.spice even though values.csv says "schematic" on every line.
 DIFF_FOLDERS = {
     "sp":      {"tt": False, "hot": False, "tt_sample_1": False, "tt_sample_2": False, "tt_sample_3": False},
+    "sp_low":  {"tt": False, "hot": False},
     "nf":      {"tt": False, "hot": True},
     "startup": {"tt_temp_-40": False, "tt_temp_85": False, "hot_temp_-40": False, "hot_temp_85": False},
     "power":   {"tt": False},
@@ -406,7 +461,7 @@ def diff_run(tmp_path):
 
 @pytest.fixture
 def diff_out(out):
-    for name, _, _ in DIFF_PLOTS:
+    for name, _, _ in DIFF_PLOTS + DIFF_MODE_PLOTS:
         (out.parent / name).write_bytes(b"")
     return out
 
@@ -422,7 +477,7 @@ def subsection(text, number):
 
 
 def diff_characteristics(text):
-    return {row["Row"].strip("`"): row for row in table(subsection(text, "8.3"))}
+    return {row["Row"].strip("`"): row for row in table(subsection(text, "9.3"))}
 
 
 @pytest.fixture
@@ -435,7 +490,8 @@ def diff_sheet(run, diff_run, diff_out):
 def test_differential_rows_in_configuration_order(diff_sheet):
     assert list(diff_characteristics(diff_sheet)) == [
         "gain", "gain_mismatch", "amplitude_imbalance", "phase_imbalance", "input_match", "stability_k",
-        "stability_b", "noise_figure", "startup_stage2p", "supply_power", "wake_up", "wake_settled"]
+        "stability_b", "noise_figure", "startup_stage2p", "supply_power", "wake_up", "wake_settled",
+        "gain_low", "input_match_low", "stability_k_low", "stability_b_low"]
 
 
 # tt is the better of the two in gain, phase imbalance, K and wake-up, and the
@@ -491,7 +547,7 @@ def test_differential_columns_and_status(diff_sheet):
 
 
 def test_tail_impedance_by_corner(diff_sheet):
-    rows = table(subsection(diff_sheet, "8.4"))
+    rows = table(subsection(diff_sheet, "9.4"))
     assert rows == [{"Corner": "tt", "12 GHz, ohm": "422.2", "24 GHz, ohm": "92.29"},
                     {"Corner": "hot", "12 GHz, ohm": "551.7", "24 GHz, ohm": "82.57"}]
 
@@ -516,16 +572,17 @@ def test_log_without_tail_impedance_refused(run, diff_run, diff_out, case):
 
 
 def test_differential_section_layout(diff_sheet):
-    body = section(diff_sheet, 8)
+    body = section(diff_sheet, 9)
     assert body.startswith("Differential version\n")
     assert "rfoutp and rfoutn each drive 50 ohm in parallel with 50 fF" in body
     assert "specified at the corners of section 4" in body
-    assert [row["Pin"] for row in table(subsection(diff_sheet, "8.2"))] == [
+    assert [row["Pin"] for row in table(subsection(diff_sheet, "9.2"))] == [
         "rfin", "rfoutp", "rfoutn", "vdd", "vddl", "vss", "iref", "en", "boost", "gain_lo"]
-    assert "L_T 1.3 nH" in subsection(diff_sheet, "8.1")
-    for name, _, _ in DIFF_PLOTS:
-        assert f"]({name})" in subsection(diff_sheet, "8.5")
-    assert diff_sheet.index("## 7 Plots") < diff_sheet.index("## 8 Differential version")
+    assert "L_T 1.3 nH" in subsection(diff_sheet, "9.1")
+    for name, _, _ in DIFF_PLOTS + DIFF_MODE_PLOTS:
+        assert f"]({name})" in subsection(diff_sheet, "9.6")
+    assert diff_sheet.index("## 7 Low-gain mode") < diff_sheet.index("## 8 Plots") \
+        < diff_sheet.index("## 9 Differential version")
 
 
 def test_closing_line_names_both_runs(diff_sheet):
@@ -535,7 +592,7 @@ def test_closing_line_names_both_runs(diff_sheet):
 
 
 def test_no_differential_section_without_its_run(sheet):
-    assert "\n## 8 " not in sheet and "Differential" not in sheet
+    assert "\n## 9 " not in sheet and "Differential" not in sheet
 
 
 def test_other_corners_get_their_own_table(run, diff_run, diff_out, tmp_path):
@@ -543,7 +600,7 @@ def test_other_corners_get_their_own_table(run, diff_run, diff_out, tmp_path):
     config.write_text(DIFF_CONFIG.read_text().replace("temp    = 85", "temp    = 125"))
     done = generate_both(run, diff_run, diff_out, config=config)
     assert done.returncode == 0, done.stderr
-    body = section(diff_out.read_text(), 8).split("\n### ")[0]
+    body = section(diff_out.read_text(), 9).split("\n### ")[0]
     rows = {row["Corner"]: row for row in table(body)}
     assert rows["hot"]["Temperature"] == "125"
 

@@ -18,7 +18,7 @@ from PIL import Image
 from measure import MeasurementError
 from measure.datasheet import read_configuration
 from measure.plots import (COMPRESSION_COLUMNS, DIFF_PLOTS, IIP3_BAND_COLUMNS, PLOTS, balun_curves, balun_data,
-                           noise_data, read_envelope, read_records, sparams_curves, sparams_data,
+                           mode_curves, mode_data, noise_data, read_envelope, read_records, sparams_curves, sparams_data,
                            stability_curves, wake_data)
 from measure.sparams import write_s3p
 
@@ -34,6 +34,9 @@ MATRICES = {
     "hot": {"s11": 0.2j, "s21": -5.0, "s12": 0.02, "s22": 0.25},
 }
 SWEEP = np.geomspace(0.1e9, 100e9, 61)
+
+# Low gain scales S21 alone, by 0.25 (12.04 dB).
+LOW_GAIN = 0.25
 
 # Input noise of the source resistance alone (3.01 dB) and of three times it (6.02 dB)
 NOISE = {"tt": 1.0, "hot": 3.0}
@@ -79,6 +82,10 @@ def make_run(folder):
         inoise = math.sqrt(NOISE[corner] * 4 * KT0 * 50)
         (folder / "spec" / "nf" / corner / "nf_noise.txt").write_text(
             "".join(f" {f:.10e}  {inoise:.10e} \n" for f in NOISE_SWEEP))
+        modes = folder / "spec" / "sp_low" / corner
+        modes.mkdir(parents=True)
+        write_s2p(modes / "bigbandlna_high.s2p", **matrix)
+        write_s2p(modes / "bigbandlna_low.s2p", **{**matrix, "s21": matrix["s21"] * LOW_GAIN})
     for name, log, start, settled in (("tt", LOG_AFTER, 5.0, 16.9), ("tt_ten_4.8n", LOG_BEFORE, 4.6, 16.95)):
         wake = folder / "spec" / "wake" / name
         wake.mkdir(parents=True)
@@ -134,6 +141,15 @@ def test_sparams_curves_in_the_view(run):
         assert np.allclose(curve["s22_db"], db(matrix["s22"]), atol=1e-6)
     assert curves["tt"]["s21_db"][0] == pytest.approx(20.0)
     assert curves["hot"]["s22_db"][0] == pytest.approx(-12.0412, abs=1e-4)
+
+
+def test_mode_curves_of_both_gains(run):
+    curves = mode_curves(mode_data(run, ["tt", "hot"], "bigbandlna", 2))
+    for corner, matrix in MATRICES.items():
+        high = 20 * math.log10(abs(matrix["s21"]))
+        assert np.allclose(curves[corner]["high"], high)
+        assert np.allclose(curves[corner]["low"], high + 20 * math.log10(LOW_GAIN))
+        assert curves[corner]["ghz"][0] >= 5 and curves[corner]["ghz"][-1] <= 35
 
 
 def test_stability_curves_over_the_whole_range(run):
@@ -209,6 +225,7 @@ def test_other_data_give_another_file(run, records, tmp_path):
 #---- refused input ------------------------------------------------------------
 MISSING = {
     "sparams":           "spec/sp/hot/bigbandlna.s2p",
+    "sparams_modes":     "spec/sp_low/hot/bigbandlna_low.s2p",
     "stability":         "spec/sp/tt/bigbandlna.s2p",
     "noise_figure":      "spec/nf/hot/nf_noise.txt",
     "wake":              "spec/wake/tt_ten_4.8n/wake_envelope.txt",
@@ -330,6 +347,13 @@ def make_diff_run(folder):
         (folder / "spec" / "sp" / corner).mkdir(parents=True)
         write_s3p(folder / "spec" / "sp" / corner / "bigbandlna_diff.s3p", SWEEP,
                   np.array([balun_matrix(corner, frequency) for frequency in SWEEP]))
+        modes = folder / "spec" / "sp_low" / corner
+        modes.mkdir(parents=True)
+        high = np.array([balun_matrix(corner, frequency) for frequency in SWEEP])
+        low = high.copy()
+        low[:, 1:, 0] *= LOW_GAIN
+        write_s3p(modes / "bigbandlna_diff_high.s3p", SWEEP, high)
+        write_s3p(modes / "bigbandlna_diff_low.s3p", SWEEP, low)
     (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ngain,tt,14.5,dB,schematic\n")
     return folder
 
@@ -400,6 +424,19 @@ def test_missing_s3p_named(run, diff_run, records, tmp_path):
     assert done.returncode == 1
     assert "spec/sp/hot/bigbandlna_diff.s3p: no such file" in done.stderr
     assert not (tmp_path / "out" / "sparams_diff.png").exists()
+
+
+def test_differential_mode_curves_of_both_gains(diff_run):
+    curves = mode_curves(mode_data(diff_run, ["tt", "hot"], "bigbandlna_diff", 3))
+    for corner in BALUN:
+        assert np.allclose(curves[corner]["low"], curves[corner]["high"] + 20 * math.log10(LOW_GAIN))
+
+
+def test_missing_differential_mode_file_named(run, diff_run, records, tmp_path):
+    (diff_run / "spec" / "sp_low" / "tt" / "bigbandlna_diff_high.s3p").unlink()
+    done = draw_both(run, diff_run, records, tmp_path / "out", "--only", "sparams_modes_diff")
+    assert done.returncode == 1
+    assert "spec/sp_low/tt/bigbandlna_diff_high.s3p" in done.stderr
 
 
 def test_s3p_of_two_ports_refused(diff_run):

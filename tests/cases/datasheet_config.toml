@@ -128,3 +128,55 @@ max     = 1.5
 unit    = "dB"
 stretch = true
 about   = "highest minus lowest S21"
+
+[[spec]]
+name   = "gain_low"
+figure = "sp_low.s21_min_db"
+min    = 2
+unit   = "dB"
+about  = "lowest low-gain S21 across 12 to 24 GHz"
+
+[[spec]]
+name   = "input_match_low"
+figure = "sp_low.s11_max_db"
+max    = -6
+unit   = "dB"
+about  = "highest low-gain S11 across 12 to 24 GHz"
+
+[[spec]]
+name   = "stability_k_low"
+figure = "sp_low.k_min"
+min    = 1
+about  = "lowest low-gain Rollett K"
+
+[[spec]]
+name   = "stability_b_low"
+figure = "sp_low.b_min"
+min    = 0
+about  = "lowest low-gain B1"
+
+[[spec]]
+name   = "noise_figure_low"
+figure = "nf.nf_max_db"
+max    = 10
+unit   = "dB"
+at     = {gain_lo_on = "1"}
+about  = "highest low-gain noise figure across 12 to 24 GHz"
+
+[[spec]]
+name    = "supply_power_low"
+figure  = "power.pdc_mw"
+max     = 40
+unit    = "mW"
+corners = ["tt"]
+at      = {gain_lo_on = "1"}
+about   = "supply power in low gain"
+
+[[spec]]
+name    = "gain_step_mismatch"
+figure  = "sp_low.gain_step_db"
+stretch = true
+unit    = "dB"
+samples = 3
+corners = ["tt"]
+about   = "gain step over mismatch samples, printed only"

@@ -105,3 +105,29 @@ figure = "wake.settled_db"
 max    = 0.1
 unit   = "dB"
 about  = "settled gain drift after enable"
+
+[[spec]]
+name   = "gain_low"
+figure = "sp_low.s_ds21_min_db"
+min    = 2
+unit   = "dB"
+about  = "lowest low-gain S_ds21 across 12 to 24 GHz"
+
+[[spec]]
+name   = "input_match_low"
+figure = "sp_low.s11_max_db"
+max    = -6
+unit   = "dB"
+about  = "highest low-gain S11 across 12 to 24 GHz"
+
+[[spec]]
+name   = "stability_k_low"
+figure = "sp_low.k_min"
+min    = 1
+about  = "lowest low-gain Rollett K of the mixed-mode two-port"
+
+[[spec]]
+name   = "stability_b_low"
+figure = "sp_low.b_min"
+min    = 0
+about  = "lowest low-gain B1 of the mixed-mode two-port"

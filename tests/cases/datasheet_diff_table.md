@@ -12,3 +12,7 @@
 | supply power | at most 40 | 22.5 | mW | tt | 22.5 | 22.5 | met on the schematic |
 | enable to settled differential gain | at most 100 | 47.25 | ns | hot | 40.5 | 47.25 | met on the schematic |
 | settled gain drift after enable | at most 0.1 |  | dB |  |  |  | not measured |
+| lowest low-gain S_ds21 across 12 to 24 GHz | at least 2 | 2.5 | dB | hot | 2.5 | 3.5 | met on the schematic |
+| highest low-gain S11 across 12 to 24 GHz | at most -6 | -8.25 | dB | tt | -9 | -8.25 | met on the schematic |
+| lowest low-gain Rollett K of the mixed-mode two-port | at least 1 | 3.75 |  | hot | 3.75 | 4.5 | met on the schematic |
+| lowest low-gain B1 of the mixed-mode two-port | at least 0 | 0.005 |  | tt | 0.005 | 0.007 | met on the schematic |

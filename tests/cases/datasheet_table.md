@@ -15,3 +15,10 @@
 | timer bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | detailed-route violations | at most 0 |  |  |  |  |  | not measured |
 | highest minus lowest S21 | at most 1.5 | 1.9 | dB | tt | 1.4 | 1.9 | missed on the schematic (stretch) |
+| lowest low-gain S21 across 12 to 24 GHz | at least 2 | 3.75 | dB | hot | 3.75 | 5 | met on the schematic |
+| highest low-gain S11 across 12 to 24 GHz | at most -6 | -8.5 | dB | tt | -8.75 | -8.5 | met on the schematic |
+| lowest low-gain Rollett K | at least 1 | 6.5 |  | tt | 6.5 | 9.25 | met on the schematic |
+| lowest low-gain B1 | at least 0 | 0.0061 |  | tt | 0.0061 | 0.0092 | met on the schematic |
+| highest low-gain noise figure across 12 to 24 GHz | at most 10 | 9.75 | dB | hot gain_lo_on=1 | 8.5 | 9.75 | met on the schematic |
+| supply power in low gain | at most 40 | 22 | mW | tt gain_lo_on=1 | 22 | 22 | met on the schematic |
+| gain step over mismatch samples, printed only | no limit | 8.25 | dB | tt sample 1 | 8.25 | 9.5 | measured on the schematic (stretch) |
