@@ -42,7 +42,7 @@ Vc2     col       c2        0
 XQ3a    c2        b2        e2        0         npn13G2   Nx=10
 XQ3b    c2        b2        e2        0         npn13G2   Nx=10
 XQ3c    c2        b2        e2        0         npn13G2   Nx=10
-XLE2    e2        e2_sense  coil      l=185p
+XLE2    e2        e2_sense  coil      l=195p
 Vse2    e2_sense  0         0
 
 * cascode bases

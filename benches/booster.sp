@@ -22,11 +22,11 @@ Rref    vdd_src   iref      100meg
 Xbias   vdda  0  iref  en_hv  en_hv_b  bline  filt1  filt2  twin  casc_gen  pgate  half  bias
 * casc_lo on half, as in high gain
 Xcore_g lb_g  e1_g  c1_g  s1_g  e2_g  c2_g  s2_g  out_g  filt1  filt2  casc_gen  half  vdda  0  core
-XLB_g   in_g      lb_g      coil      l=420p
+XLB_g   in_g      lb_g      coil      l=380p
 XLE1_g  e1_g      0         coil      l=80p
 XLC1_g  c1_g      s1_g      coil      l=350p
-XLE2_g  e2_g      0         coil      l=185p
-XLC2_g  c2_g      s2_g      coil      l=610p
+XLE2_g  e2_g      0         coil      l=195p
+XLC2_g  c2_g      s2_g      coil      l=630p
 Rin_g   in_g      0         50
 Rout_g  out_g     0         50
 
@@ -47,11 +47,11 @@ Rf2     filt2_c   filt2_p   10
 Etw     twin_c    0         twin      0         1
 Rtw     twin_c    twin_p    10
 Xcore_p lb_p  e1_p  c1_p  s1_p  e2_p  c2_p  s2_p  out_p  filt1_p  filt2_p  casc_pre  half  vdda  0  core
-XLB_p   in_p      lb_p      coil      l=420p
+XLB_p   in_p      lb_p      coil      l=380p
 XLE1_p  e1_p      0         coil      l=80p
 XLC1_p  c1_p      s1_p      coil      l=350p
-XLE2_p  e2_p      0         coil      l=185p
-XLC2_p  c2_p      s2_p      coil      l=610p
+XLE2_p  e2_p      0         coil      l=195p
+XLC2_p  c2_p      s2_p      coil      l=630p
 Rin_p   in_p      0         50
 Rout_p  out_p     0         50
 

@@ -61,7 +61,7 @@ let vce_q4n   = v(xdut.c2n)          - v(xdut.xcore.m2n)
 let vce_qd1   = v(iref)              - v(xdut.xbias.refc)
 let vce_qref  = v(xdut.xbias.refc)   - v(xdut.xbias.refe)
 let vce_qd2   = v(xdut.vdda)         - v(xdut.xbias.hcol)
-let vce_qd2r  = v(xdut.xbias.hcol)   - v(xdut.vdda)
+let vce_qd2r  = v(xdut.vdda)         - v(xdut.xbias.hcol)
 let vce_qh    = v(xdut.xbias.hcol)   - v(xdut.bline)
 let vce_qcm   = v(xdut.xbias.cmc)    - v(xdut.xbias.cme)
 let vce_qd3   = v(xdut.pgate)        - v(xdut.xbias.cmc)
@@ -69,7 +69,7 @@ let vce_qr    = v(xdut.casc)         - v(xdut.half)
 let vce_qd1p  = v(xdut.xbiasp.irefp) - v(xdut.xbiasp.refc)
 let vce_qrefp = v(xdut.xbiasp.refc)  - v(xdut.xbiasp.refe)
 let vce_qd2p  = v(xdut.vdda)         - v(xdut.xbiasp.hcol)
-let vce_qd2rp = v(xdut.xbiasp.hcol)  - v(xdut.vdda)
+let vce_qd2rp = v(xdut.vdda)         - v(xdut.xbiasp.hcol)
 let vce_qhp   = v(xdut.xbiasp.hcol)  - v(xdut.blinep)
 let vce_qp1   = v(xdut.xboost.pd0)   - v(xdut.xboost.pd1)
 let vce_qp2   = v(xdut.xboost.pd1)

@@ -5,6 +5,10 @@
 
 .include ../circuit/bigbandlna.sp
 
+* KLU cuts the run time of this transient on the extracted blocks by about a
+* fifth, with the same figures; the deck runs no .noise, which KLU breaks.
+.options klu
+
 *---- bench parameters -----------------------------------------------------------
 .param fin   = 18G
 .param pin   = -40                                ; dBm available from 50 ohm

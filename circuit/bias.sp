@@ -29,8 +29,10 @@ XCbyp   bline  refb   cap_cmim     w=7u   l=7u                ; 75 fF
 *---- helper -------------------------------------------------------------------
 XQd2    vdda   vdda   hcol   vss   npn13G2  Nx=2              ; holds the helper at one V_BE
 * While vdda ramps with iref already on, the helper saturates and its
-* collector would float above vdda. XQd2r returns that current to vdda, and
-* the pull-down holds the node in power-down and gives the saturated
+* collector would float above vdda. XQd2r returns that current to vdda
+* through its collector junction. Its base and emitter are tied, because as
+* a diode-connected npn it stood one V_BE reverse in operation. The
+* pull-down holds the node in power-down and gives the saturated
 * helper's collector a path of about 40 uA while vdda is below two V_BE;
 * with 280 kohm the wake transient stalled there at slow_cold. Self-heating
 * is off in the helper of the schematic: the loop sets bline, so its
@@ -38,7 +40,7 @@ XQd2    vdda   vdda   hcol   vss   npn13G2  Nx=2              ; holds the helper
 * with it on). The extraction keeps no selft, so the drawn helper runs with
 * the kit's default, self-heating on, and make selfheat compares the two on
 * the schematic.
-XQd2r   hcol   hcol   vdda   vss   npn13G2  Nx=1              ; reverse diode, off in operation
+XQd2r   vdda   hcol   hcol   vss   npn13G2  Nx=1              ; collector diode, off in operation
 XRhc    hcol   vss    vss    rppd  w=1u   l=37.755u  b=3      ; 40 kohm, 42 uA in operation
 XQh     hcol   iref   bline  vss   npn13G2  Nx=2  selft=0     ; mA peaks while the filters charge
 XRbl    bline  vss    vss    rppd  w=1u   l=30.865u           ; 8 kohm, 100 uA bleed, on the 5 nm grid
@@ -62,6 +64,13 @@ XRcm2   cmb1   cmb    vss    rppd  w=1u   l=14.375u  b=9
 XQcm    cmc    cmb    cme    vss   npn13G2  Nx=1              ; 150 uA copy of the reference
 XRcme   cme    vss    vss    rsil  w=2u   l=2.18u
 XQd3    pgate  pgate  cmc    vss   npn13G2  Nx=1              ; holds the copy near one V_BE
+* Whenever vdda falls, the gate capacitance of the mirrors carries pgate
+* along after they have turned off, and pgate ended up to 0.66 V under cmc
+* at -40 C. XRd3 returns it to cmc. It takes 21 uA from XQd3 in operation
+* and leaves the mirror's current as it was. A clamp of pgate to vss in
+* power-down overdrove the mirrors while vdda fell and left casc_lo
+* charged for the next enable.
+XRd3    pgate  cmc    vss    rppd  w=1u   l=37.755u  b=3      ; 40 kohm
 XRcmb   cmc    vss    vss    rppd  w=1u   l=18.88u   b=4      ; 25.6 kohm, holds cmc down while vdda ramps and the copy is off
 XMp1    pgate  pgate  vdda   vdda  sg13_hv_pmos  w=120u l=1u  ng=12   ; low V_SG, copy keeps 0.5 V at slow_cold
 XMp2    casc   pgate  vdda   vdda  sg13_hv_pmos  w=120u l=1u  ng=12
@@ -78,7 +87,10 @@ XRh2    half   vss    vss    rppd  w=2u   l=8.2u              ; 1.10 kohm
 
 *---- power-down clamps --------------------------------------------------------
 * bline is left to its bleed, because a clamp would pull it down before vdda
-* collapses and put nearly all of vdda across the helper.
-XMci    iref   en_hv_b  vss  vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1
+* collapses and put nearly all of vdda across the helper. iref is clamped to
+* bline and not to vss, so the helper's base follows its emitter while the
+* filters discharge. Clamped to vss, the helper stood 0.77 V reverse when en
+* fell during boost.
+XMci    iref   en_hv_b  bline  vss  sg13_hv_nmos  w=1u  l=0.45u  ng=1
 
 .ends bias

@@ -32,7 +32,7 @@ XCbyp   blinep refb   cap_cmim     w=7u   l=7u                ; 75 fF
 
 *---- helper -----------------------------------------------------------------------
 XQd2    vdda   vdda   hcol   vss   npn13G2  Nx=2              ; holds the helper at one V_BE
-XQd2r   hcol   hcol   vdda   vss   npn13G2  Nx=1              ; reverse diode, off in operation
+XQd2r   vdda   hcol   hcol   vss   npn13G2  Nx=1              ; collector diode, as in the bias block
 XRhc    hcol   vss    vss    rppd  w=1u   l=37.755u  b=3      ; 40 kohm
 XQh     hcol   irefp  blinep vss   npn13G2  Nx=2  selft=0
 XRbl    blinep vss    vss    rppd  w=1u   l=30.866u           ; 8 kohm, 100 uA bleed
@@ -45,7 +45,8 @@ XCFa    filtp  vss    cap_cmim     w=100u l=100u              ; 15 pF
 XCFb    filtp  vss    cap_cmim     w=100u l=100u
 
 *---- power-down clamp ---------------------------------------------------------------
-XMci    irefp  en_hv_b  vss  vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1
+* To blinep, as in the bias block, so the helper's base follows its emitter.
+XMci    irefp  en_hv_b  blinep  vss  sg13_hv_nmos  w=1u  l=0.45u  ng=1
 
 *---- wire loads ---------------------------------------------------------------------
 Cw1     blinep vss    20f                                     ; bias line to the pair

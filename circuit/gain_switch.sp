@@ -68,4 +68,14 @@ XMhn    casc_lo   hold      hold_mid  vss   sg13_hv_nmos  w=2u    l=0.45u  ng=1
 XMhp    hold_mid  hold_off  casc_lo   vdda  sg13_hv_pmos  w=2u    l=0.4u   ng=1
 XRh     hold_mid  half      vss       rppd  w=1u    l=22.6u  b=3               ; 24 kohm
 
+*---- enable kick --------------------------------------------------------------
+* While vdda ramps, s1 lifts cbs through the core's 1.6 pF far faster than
+* the hold can take it down, and the steering devices pull m1 up while Q1 is
+* still off. A high-pass of vdda shorts casc_lo to half for about 20 ns
+* after each fast ramp, in either mode. A slow supply ramp lifts cbs too
+* little to need it and gives no pulse.
+XCkick  vdda      kick      cap_cmim  w=26u   l=26u                            ; 1 pF, 40 ns with XRkick
+XRkick  kick      vss       vss       rppd  w=1u    l=37.755u  b=3             ; 40 kohm
+XMkick  casc_lo   kick      half      vss   sg13_hv_nmos  w=20u   l=0.45u  ng=4  ; cbs within 0.3 V of half at fast
+
 .ends gain_switch

@@ -677,3 +677,93 @@ in scratch copies of the working tree, unless another run is named.
    stands open in signoff/pending; a 4 dB rise asks for a larger input-stage
    current or more degeneration with a new match, which costs the high-gain
    rows.
+
+12.5 Low-gain noise figure of 10.10 dB at slow
+   The low-gain noise figure peaks at 24 GHz, where the partition noise of
+   Q2's share of the stage current carries about 40 % of the output noise
+   (.noise by device at slow, low gain, on the schematic). Attempt 1: L_B
+   of 390, 380, 370 and 360 pH instead of 420 pH move the match up and give
+   9.98, 9.94, 9.90 and 9.87 dB at slow. Attempt 2: the copy XMc alone at
+   87 um instead of 90 um moved the step by 1.4 to 1.7 dB through the follower's
+   offset (7.09 dB at fast), because the follower's tail is sized against
+   the copy. Attempt 3: XMc and the tail XMt scaled together (87 and
+   28.13 um) gave 9.40 dB at slow on the schematic, 0.14 dB under the
+   baseline, with a step of 8.49 dB at fast. L_B is now 380 pH: 9.94 dB at
+   slow and 8.31 dB at tt, and the high-gain figure at slow falls from 4.96
+   to 4.82 dB. The smaller L_B cost 0.14 dB of the high-gain two-tone IIP3
+   at slow_cold (-11.09 dBm against -11 dBm), which L_E2 of 195 pH instead
+   of 185 pH wins back (-10.85 dBm), and L_C2 of 630 pH instead of 610 pH
+   lifts 12 GHz again. Runs were signoff sim of sp, sp_low, nf, two_tone,
+   model and stagger with every drawn block extracted.
+
+12.6 Low-gain IIP3 out of reach of the input stage
+   By hand, Q1's pair at 3 mA (gm 0.108 S, C_pi 75 fF) with the emitter
+   coil's real part of 116 ohm at 18 GHz puts the input intercept near
+   -10.5 dBm; the bench gives -9.6 dBm at tt. Attempt 2: L_E1 of 120 and
+   160 pH, with L_B from 420 down to 260 pH, gave -8.65 to -7.48 dBm at tt,
+   at the cost of the high-gain noise figure at slow (up to 5.37 dB) or the
+   gain at slow (11.65 to 11.83 dB). Attempt 3: Q1 of Nx = 11 and 12 per
+   device gave -9.23 and -9.02 dBm at tt on the schematic (-9.43 dBm
+   before), and Nx = 12 takes the input stage over the 3.6 mA start-up
+   limit. Attempt 4: R_f1 of about 400 ohm gave -9.15 dBm, with S11 at fast
+   at -6.83 dB. Degeneration trades IIP3 for gain dB for dB and the stage
+   current helps by 0.7 dB for 20 %, so the margins of the high-gain rows
+   allow about -8 dBm at best. -5 dBm needs a change that acts in low gain
+   only, such as emitter degeneration switched in with the steering
+   devices, and the row stays open in signoff/pending.
+
+12.7 Flatness of 1.57 dB at slow_cold with the steering cascode
+   The stretch row gain_flatness reads 1.57 dB at slow_cold since the
+   steering devices were added. L_C2 of 630 pH alone brings it to 1.47 dB,
+   but the L_B of 380 pH that the low-gain noise figure needs lowers
+   12 GHz again, and with both the row reads 1.72 dB (L_C1 of 340 and
+   360 pH, L_E2 of 200 pH: 1.56 to 1.78 dB). The binding noise-figure row
+   comes first, so the stretch row stays open in signoff/pending.
+
+12.8 Reverse base-emitter voltage in the bias block
+   The stress bench put the helper's reverse diode XQd2r 0.86 to 0.99 V
+   reverse in operation, the helper XQh 0.64 to 0.77 V when en fell during
+   boost, and XQd3 0.37 to 0.66 V (stress at every corner at -40 and 85 C,
+   schematic). XQd2r, a diode-connected npn from the helper's collector to
+   vdda, stood one V_BE reverse by design; the iref clamp pulled the
+   helper's base to vss within a few ns while the filters held bline up;
+   and whenever vdda fell, the mirrors' gate capacitance carried pgate
+   along after they had turned off, so pgate ended under cmc. Attempt 1
+   made XQd2r a collector diode, with base and emitter on the helper's
+   collector, clamped iref to bline, and clamped pgate to vss in
+   power-down: XQd3 still reached 0.54 V at slow, -40 C in the supply ramp
+   with en high, and the operating point failed at fast, 85 C. Attempt 2
+   added 40 kohm from pgate to cmc: the row was met at 0.43 V, but the
+   pgate clamp overdrove the mirrors while vdda fell and left casc_lo at
+   +0.07 V for the next enable, so Q1 rose from 1.456 to 1.551 V at fast,
+   85 C (extracted blocks). Attempt 3 leaves the pgate clamp out: the bias
+   block's HBTs stay at 0.27 V reverse or less, the row reads 0.43 V at
+   fast, -40 C (the booster's XQp1), and Q1 is as before (stress at every
+   corner on the schematic, at fast extracted; signoff/bias.toml passes
+   with the loop's phase margin at 90.7 degrees worst). bias_pair of the
+   differential version takes the same collector diode and clamp.
+
+12.9 Enable lifted the steering bases and Q1 reached 1.56 V
+   While vdda ramped, s1 lifted cbs through the core's 1.6 pF, and the
+   24 kohm hold could not take the charge away in time, so the steering
+   devices pulled m1 up while Q1 was still off. Q1 reached 1.560 V at fast
+   in the differential wake bench and 1.580 V at -40 C in the single-ended
+   stress bench (schematic). An ideal 300 ohm hold gave 1.27 V, which
+   confirmed the cause. A high-pass of vdda (1 pF and 40 kohm) now turns on
+   a 20 um NMOS from casc_lo to half for about 20 ns after each fast ramp:
+   Q1 peaks at 1.25 V in the differential wake bench at fast, Q2s stays
+   0.13 V reverse, and the gain switch's own row holds (38.9 ns at slow).
+
+12.10 Capacitance on half_buf for the low-gain supply step
+   At fast half_buf first lags half by about 8 mV after the up step (gain
+   +0.7 dB), then overshoots by up to 7 mV (-1.2 dB), from the copy's extra
+   current while pgate lags vdda. Attempt 2 (after the divider on half,
+   12.2): 1.5 pF from vdda to half_buf and 2.5 pF to vss gave 0.58 dB at
+   fast for the up step, but casc_lo took 54.7 ns to settle at slow when low
+   gain began. Attempt 3: 1.5 pF from half to half_buf gave 0.56 dB, with
+   39.1 ns of settling and casc moving 17 mV in the mode change. Attempt 4:
+   3 pF from half to half_buf met the row on the schematic (0.64 dB at tt,
+   0.73 dB at fast) and failed the gain switch's own row (50.1 ns at slow,
+   39.5 ns at tt). Any capacitance on half_buf slows the follower when low
+   gain begins, so none was kept, and the row stays open in
+   signoff/pending.

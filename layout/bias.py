@@ -161,7 +161,7 @@ filt2_top = resistor("rppd", 109.5, Y_DEVICE, ["bline", None], w="1u", l="4.9u")
 X_CLAMP = 113.0
 cell = device("nmosHV", X_CLAMP, Y_DEVICE, w="1u", l="0.45u", ng=1)
 source, drain = sorted(metal1(cell, X_CLAMP, Y_DEVICE))
-bottom_terminal((source[0] - 0.3, source[1], source[2], source[3]), "vss")
+bottom_terminal((source[0] - 0.3, source[1], source[2], source[3]), "bline")
 bottom_terminal((drain[0], drain[1], drain[2] + 0.3, drain[3]), "iref")
 rect(GATPOLY, X_CLAMP + 0.34, Y_DEVICE + 1.0, X_CLAMP + 0.79, Y_DEVICE + 2.0)
 rect(GATPOLY, X_CLAMP + 0.14, Y_DEVICE + 1.6, X_CLAMP + 0.99, Y_DEVICE + 2.2)
@@ -170,14 +170,17 @@ gate = (X_CLAMP + 0.09, Y_DEVICE + 1.55, X_CLAMP + 1.04, Y_DEVICE + 2.25)
 wire(1, *gate)
 top_terminal(gate, "en_hv_b")
 
+#---- return of pgate to cmc ---------------------------------------------------
+resistor("rppd", X_CLAMP + 4.0, Y_DEVICE, ["pgate", "cmc"], w="1u", l="37.755u", b=3)
+
 #---- npn row ------------------------------------------------------------------
 # Q_ref and Q_cm stand side by side with a dummy at each end. Every npn keeps
 # the core's orientation.
 ROW = [("vss", "vss", "vss", 1), ("refc", "refb", "refe", 1), ("cmc", "cmb", "cme", 1),
        ("vss", "vss", "vss", 1), ("iref", "iref", "refc", 1), ("pgate", "pgate", "cmc", 1),
        ("casc", "casc", "half", 1), ("hcol", "iref", "bline", 2), ("vdda", "vdda", "hcol", 2),
-       ("hcol", "hcol", "vdda", 1)]
-X_NPN = 121.0
+       ("vdda", "hcol", "hcol", 1)]
+X_NPN = 127.5
 x = X_NPN
 for collector, base, emitter, nx in ROW:
     edge = npn(x, Y_NPN, collector, base, emitter, nx)
@@ -194,7 +197,7 @@ WIDTH = edge + 2.1
 # dummies. All gates are pgate and all sources vdda, so only the drains
 # differ: pgate on Metal2, casc on Metal3, vdda on Metal1 above them.
 PITCH = 4.3
-X_PMOS = 130.5
+X_PMOS = 137.0
 ORDER = "DABABABABABABD"
 BAR = (Y_PMOS - 1.0, Y_PMOS - 0.6)
 DRAIN = (Y_PMOS + 10.3, Y_PMOS + 11.0)

@@ -24,9 +24,9 @@ NETS = [("vss", 1.2), ("vdda", 1.2), ("pgate", 0.6), ("half", 0.6), ("lo_hv", 0.
         ("lo_hv_b", 0.6), ("casc_lo", 0.6), ("half_buf", 0.6), ("copy_off", 0.6),
         ("hold_off", 0.6), ("hold_b", 0.6), ("hold", 0.6), ("nand_a", 0.6),
         ("nand_b", 0.6), ("copy_drain", 0.6), ("tail_feed", 0.6), ("tail", 0.6),
-        ("sink_gate", 0.6), ("spill", 0.6), ("hold_mid", 0.6)]
+        ("sink_gate", 0.6), ("spill", 0.6), ("hold_mid", 0.6), ("kick", 0.6)]
 PORTS = ["vdda", "pgate", "half", "lo_hv", "lo_hv_b", "casc_lo"]
-PROBED = ["half_buf", "copy_off", "hold_off", "hold", "tail", "sink_gate"]
+PROBED = ["half_buf", "copy_off", "hold_off", "hold", "tail", "sink_gate", "kick"]
 TRACK, SPAN = {}, {}
 level = 2.0
 for net, width in NETS:
@@ -178,8 +178,8 @@ def well(row, net, x):
 
 #---- floor plan -----------------------------------------------------------------
 # One row over the channel, from the left: resistors and the replica, the
-# NMOS devices, the PMOS devices on vdda, the input pair in its own well and
-# the capacitors on half. Coordinates are um from the lower left.
+# NMOS devices, the PMOS devices on vdda, the input pair in its own well, the
+# capacitors on half and the kick's. Coordinates are um from the lower left.
 GAP = 1.2
 x = 1.0
 
@@ -187,6 +187,7 @@ x = 1.0
 ptap(x, 6.0)
 x = resistor(x + 2.5, Y + 0.5, ["casc_lo", "half_buf"], w="1u", l="37.755u", b=9) + 2.0
 x = resistor(x, Y + 0.5, ["hold_mid", "half"], w="1u", l="22.6u", b=3) + 2.0
+x = resistor(x, Y + 0.5, ["kick", "vss"], w="1u", l="37.755u", b=3) + 2.0
 ptap(x, 7.11)
 x = npn(x + 4.75, Y + 3.5, "casc_lo", "casc_lo", "half_buf") + 1.4
 ptap(x, 8.0)
@@ -201,7 +202,8 @@ N_ROW = [(["spill", "vss"], "spill", 8, 1, 1), (["vss", "half_buf"], "sink_gate"
          (["sink_gate", "vss"], "copy_off", 1, 0.45, 1), (["copy_off", "nand_a"], "lo_hv", 1, 2, 1),
          (["nand_a", "vss"], "hold_off", 1, 2, 1), (["hold_b", "nand_b"], "lo_hv_b", 1, 0.45, 1), TIE,
          (["nand_b", "vss"], "copy_off", 1, 0.45, 1), (["hold", "vss"], "hold_b", 1, 0.45, 1),
-         (["hold_off", "vss"], "hold", 1, 0.45, 1), (["casc_lo", "hold_mid"], "hold", 2, 0.45, 1), TIE]
+         (["hold_off", "vss"], "hold", 1, 0.45, 1), (["casc_lo", "hold_mid"], "hold", 2, 0.45, 1), TIE,
+         (["casc_lo", "half"], "kick", 5, 0.45, 4), TIE]
 N_LEFT = x
 for item in N_ROW:
     if item is TIE:
@@ -232,7 +234,10 @@ x = well([TIE, D, A, B, B, A, TIE, A, B, B, A, D, TIE], "tail", x) + 2.0
 
 #---- capacitive divider on half -----------------------------------------------------------
 x = capacitor(x, Y + 1.0, 31.6, "vdda", "half") + 2.0
-x = capacitor(x, Y + 1.0, 40.8, "half", "vss") + 1.0
+x = capacitor(x, Y + 1.0, 40.8, "half", "vss") + 2.0
+
+#---- enable kick ---------------------------------------------------------------------
+x = capacitor(x, Y + 1.0, 26.0, "vdda", "kick") + 1.0
 WIDTH = grid(x + 1.0)
 
 #---- vss rail ---------------------------------------------------------------------
