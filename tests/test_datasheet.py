@@ -324,7 +324,7 @@ def test_no_model_run_says_so(run, out):
 #---- netlist ------------------------------------------------------------------
 def test_block_diagram_of_the_netlist():
     diagram = block_diagram(ROOT / "circuit" / "bigbandlna.sp")
-    assert "L_B 420 pH" in diagram and "L_C2 610 pH" in diagram
+    assert "L_B 380 pH" in diagram and "L_C2 630 pH" in diagram
 
 
 def test_netlist_with_another_block_refused(tmp_path):
