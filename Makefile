@@ -240,7 +240,15 @@ signoff: build
 	for config in $(CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
 	exit $$status
 
-check: test signoff
+# The tests run beside the sign-off, which keeps every core busy anyway, and
+# their log is printed after it.
+check: venv
+	@mkdir -p build
+	@$(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests; tested=$$?; cat build/test.log; \
+	[ $$tested -eq 0 ] || echo "make check: the tests failed" >&2; \
+	[ $$status -eq 0 ] && [ $$tested -eq 0 ]
 
 clean:
 	rm -rf build

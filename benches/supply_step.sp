@@ -5,9 +5,7 @@
 
 .include ../circuit/bigbandlna.sp
 
-* KLU cuts the run time of this transient on the extracted blocks by about a
-* fifth, with the same figures; the deck runs no .noise, which KLU breaks.
-.options klu
+* No KLU here: with it the operating point failed at slow_cold in low gain.
 
 *---- bench parameters -----------------------------------------------------------
 .param fin   = 18G
