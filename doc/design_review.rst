@@ -1815,11 +1815,11 @@ of design failures 11.8 (finding B6).
 ===============================
 
 The plan's low-gain mode was reviewed by hand before it was built (G1 to G4),
-and building it raised the findings L1 to L6. Each is listed in the form of
-section 1. The run here is ``make signoff`` on the working tree that became
-the low-gain commit, with every drawn block extracted (the core and bias
-redrawn, the gain switch drawn) and core_diff from its netlist; README section 7
-tabulates its figures.
+and building it raised the findings L1 to L10. Each is listed in the form of
+section 1. The run here is the CI run at b094f1e (README section 2), with
+every drawn block extracted (the core and bias redrawn, the gain switch
+drawn) and core_diff from its netlist; README section 7 tabulates its
+figures. Runs named as schematic are ``signoff sim`` in scratch copies.
 
 .. list-table::
    :header-rows: 1
@@ -1857,9 +1857,11 @@ tabulates its figures.
      - The steering devices have a scaled copy of Q2's base network (a
        third of R_cb1, the same 1.6 and 0.4 pF split to s1 and vss).
        The supply step in low gain still moves the gain by more than 1 dB,
-       because half_buf follows half through the follower and not at once
-       (finding L4). Over ten samples the step spreads with a sigma of
-       about 1.2 dB at tt (finding L5).
+       because half_buf lags and then overshoots half through the follower;
+       four recorded attempts, the last of which met the row but slowed the
+       gain switch's own settling past 40 ns (design failures 12.2, 12.10),
+       so the row stands open in signoff/pending. Over ten samples the step
+       spans 6.72 to 10.59 dB at tt (finding L5).
      - supply_step in low gain (row supply_step_low) at every corner;
        sp_low with ten samples (row gain_step_mismatch).
    * - G4
@@ -1870,7 +1872,7 @@ tabulates its figures.
        through a transmission gate and 24 kohm, interlocked
        break-before-make with the copy (gaps of 1.5 to 4.4 ns in
        signoff/gain_switch.toml's bench). The reverse base-emitter voltage
-       of every HBT is a row.
+       of every HBT is a row, met at 0.38 V at worst (finding L7).
      - stress (rows vce_max, vbe_reverse_max) in both modes, through
        enable and both changes.
    * - L1
@@ -1886,11 +1888,14 @@ tabulates its figures.
        s1 and held only by 24 kohm, while Q1 is still off, so m1 is pulled up
        with them: Q1 reached 1.55 V at fast in the differential wake bench.
      - serious
-     - Open. A stronger hold would put more of casc_lo's charge into half
-       at the change to high gain (finding G1). The fix planned is a
-       short hold pulse at each vdda ramp inside the gain switch.
+     - A stronger hold would put more of casc_lo's charge into half at the
+       change to high gain (finding G1), so a 1 pF, 40 kohm high-pass of
+       vdda turns on a 20 um NMOS from casc_lo to half for about 20 ns after
+       each fast ramp (design failures 12.9). Q1 peaks at 1.25 V in the
+       differential wake bench at fast on the schematic; in the CI run the
+       row reads 1.49 V at worst, set by another device.
      - wake of signoff/bigbandlna_diff.toml (row vce_max_wake) and stress
-       of signoff/bigbandlna.toml (row vce_max); signoff/pending.
+       of signoff/bigbandlna.toml (row vce_max) at every corner.
    * - L3
      - With the copy at the generator's current the low-gain S21 was 0.3 dB
        at 12 GHz at slow, where the step is largest, against 2 dB.
@@ -1903,8 +1908,10 @@ tabulates its figures.
      - Low-gain IIP3 is set by the input stage in both modes, about
        -9.4 dBm at tt, where the plan expected the output stage to set it.
      - serious
-     - Open after one recorded attempt (design failures 12.4); it stands in
-       signoff/pending.
+     - Open after four recorded attempts (design failures 12.4, 12.6): the
+       margins of the high-gain rows allow about -8 dBm, and -5 dBm needs
+       degeneration switched in with the steering devices. It stands in
+       signoff/pending at -9.61 dBm at tt and -10.88 dBm at slow_cold.
      - two_tone in low gain (row two_tone_iip3_low).
    * - L5
      - The follower's pair and the replica against the bias block's XQr
@@ -1917,9 +1924,67 @@ tabulates its figures.
      - The steering devices' off capacitance and their 45 fF of m1 wiring
        cost the high-gain noise figure more than the plan's 0.2 dB.
      - serious
-     - None yet; the rows hold with little margin at slow (README section 7).
+     - L_B of 380 pH instead of 420 pH moves the match up and brings the
+       high-gain noise figure at slow from 4.96 to 4.82 dB (finding L8).
        Q2s was drawn as a block above the input with a 20 um riser on m1,
        because a row beside Q2 would have moved every part right of the
        input stage; it also takes the lower part of the corner kept for
        L_C1, whose fit is not checked, since the coils are not drawn.
      - nf and sp at every corner.
+   * - L7
+     - The reverse base-emitter row covers every HBT, and the bias block's
+       devices exceeded it: the helper's reverse diode XQd2r stood 0.86 to
+       0.99 V reverse in operation by design, the helper 0.64 to 0.77 V
+       when en fell during boost, and XQd3 up to 0.66 V when vdda fell.
+     - serious
+     - XQd2r is a collector diode with base and emitter on the helper's
+       collector, the iref clamp goes to bline instead of vss, and 40 kohm
+       returns pgate to cmc. A clamp of pgate to vss was tried and left out,
+       because it charged casc_lo for the next enable and lifted Q1 to
+       1.55 V (design failures 12.8). The row reads 0.38 V at worst
+       (the booster's XQp1 at fast, -40 C); bias_pair takes the same
+       collector diode and clamp.
+     - stress (row vbe_reverse_max) at every corner at -40 and 85 C;
+       signoff/bias.toml.
+   * - L8
+     - The low-gain noise figure read 10.10 dB at slow against 10 dB: it
+       peaks at 24 GHz, where the partition noise of Q2's share of the
+       stage current carries about 40 % of the output noise.
+     - serious
+     - L_B of 380 pH, with L_E2 of 195 pH to hold the high-gain two-tone
+       IIP3 at slow_cold and L_C2 of 630 pH to lift 12 GHz (design
+       failures 12.5): 9.94 dB at slow. The stretch row gain_flatness reads
+       1.72 dB at slow_cold with these coils and stays open (design
+       failures 12.7).
+     - nf in low gain (row noise_figure_low), sp and model at every corner.
+   * - L9
+     - With the low-gain benches the CI run took 1895 s on this 8-core
+       machine, over its 30 minutes; and the differential configuration,
+       run at a lower priority beside the loaded single-ended one, hit the
+       30-minute time-out of its wake and power-down runs when other
+       simulations shared the machine.
+     - serious
+     - The transient benches of the single-ended version and pd_diff use
+       KLU (about a fifth faster, with the same figures), except
+       supply_step, whose operating point failed with it at slow_cold in
+       low gain, and wake_diff, whose operating point failed at fast; the
+       power-down benches average 40 clock cycles from 0.2 to 0.4 us
+       (within 1 % of the 100 cycles from 0.5 to 1 us at three corners);
+       the rows on the longest transients come first in each
+       configuration, because signoff starts the runs in row order; and the
+       tests run beside the sign-off. The CI run at b094f1e took
+       28 min 51 s; after it the coil fault was aimed at the one-tone bench
+       instead of the model bench, which took about 100 s at the end of
+       that run.
+     - .ci/run on a fresh clone with an empty HOME.
+   * - L10
+     - The gain step over the ten mismatch samples at tt spans 6.72 to
+       10.59 dB, and three samples fall under the 8 dB of the corners'
+       row. Before the enable kick and the bias block's clamps it spanned
+       7.37 to 10.00 dB with four under 8 dB; the draws change with the
+       device list, so the two sets are not compared sample by sample.
+     - minor
+     - Printed; the step's spread comes from the offset of casc_lo against
+       casc (finding L5), which the follower's pair and the replica set. A
+       trim or a larger replica would narrow it; none is made.
+     - sp_low with ten samples (row gain_step_mismatch).

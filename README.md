@@ -55,44 +55,45 @@ its limit, its value at tt, its worst corner, its source and the corners it
 was run at, the model's parameters by corner and the main curves. It is
 written by `make datasheet` from the last sign-off run and names that run.
 The table below summarises it. Each figure comes from the CI run, the
-sign-off run of .ci/run on a fresh clone of aba6b9b (15 min 53 s on this
-8-core machine), in which every configuration ended with SIGNOFF PASS:
-signoff/bigbandlna.toml (36 of 36 rows, 3 faults caught),
-signoff/bigbandlna_diff.toml (29 of 29 rows, its fault caught) and the
-configurations of the core, bias, booster, power switch and level shifter.
-The run at 21e5f3a before it gave every amplifier figure to the same digits.
+sign-off run of .ci/run on a fresh clone of b094f1e (28 min 51 s on this
+8-core machine), in which every configuration but one ended with SIGNOFF
+PASS: signoff/bigbandlna.toml ended SIGNOFF OPEN (46 of 48 spec items passed, 4
+faults caught), the two open rows being those of the low-gain mode in
+signoff/pending (section 7), and signoff/bigbandlna_diff.toml (34 of 34
+rows, its fault caught) and the configurations of the core, bias, booster,
+power switch, level shifter and gain switch passed.
 
-Every transistor figure is simulated with all five drawn blocks (core,
-bias, booster, power switch and level shifters) as drawn by their scripts
-under layout/ and extracted by Magic with capacitance only; the coils and
-the kit's standard cells run from their netlists. Section 5 gives each
-block's size and wiring capacitance, and doc/design_review.rst section 7.2
-compares the rows with the four newer blocks extracted and from their
-netlists. The corners are those of the
+Every transistor figure is simulated with all six drawn blocks (core,
+bias, booster, power switch, level shifters and gain switch) as drawn by
+their scripts under layout/ and extracted by Magic with capacitance only;
+the coils and the kit's standard cells run from their netlists. Section 5
+gives each block's size and wiring capacitance, and doc/design_review.rst
+section 7.2 compares the rows with the four blocks drawn before the gain
+switch extracted and from their netlists. The corners are those of the
 locked limits: tt (2.5 V, 27 C), slow (ss, worst-case passives and HBT,
 2.375 V, 85 C), slow_cold (the same at -40 C) and fast (ff, best-case
 passives and HBT, 2.625 V, -40 C).
 
 | Row | Limit | tt | Worst, at | Source |
 |---|---|---|---|---|
-| Gain, lowest S21 from 12 to 24 GHz | at least 12 dB | 14.71 dB | 13.59 dB, slow | extracted |
-| Gain over ten mismatch samples | at least 12 dB | | 13.90 dB, tt sample 8 | extracted |
-| Noise figure, highest from 12 to 24 GHz | at most 5 dB | 3.12 dB | 4.11 dB, slow | extracted |
-| Input match, highest S11 from 12 to 24 GHz | at most -6 dB | -10.78 dB | -8.75 dB, fast | extracted |
-| Wake-up to within 1 dB of settled gain | at most 100 ns | 21.32 ns | 27.35 ns, slow_cold | extracted |
-| Power-down current at 85 C | at most 2 uA | 0.067 uA | 0.279 uA, fast | extracted |
-| Supply power | at most 40 mW | 21.65 mW | tt only | extracted |
-| IIP3 at 18 GHz, two tones on the model | at least -12 dBm | -8.79 dBm | -10.02 dBm, slow_cold | model |
-| Model gain against S21 at 18 GHz | at most 0.7 dB | 0.002 dB | 0.003 dB, slow_cold | model against extracted |
-| Stability, lowest K and B1 from 0.1 to 100 GHz | above 1 and 0 | 4.44, 0.0097 | 2.57, 0.0066, fast | extracted |
-| Highest HBT collector-emitter voltage | at most 1.5 V | 1.40 V | 1.49 V, fast at -40 C | extracted |
-| Stage currents after start-up | 2.4 to 3.6 mA, 3.6 to 5.4 mA | 3.03 to 3.07, 4.03 to 4.29 mA | 3.02 to 3.09, 3.96 to 4.35 mA | extracted |
-| Settled gain of an 18 GHz tone after enable | at least 12 dB | 15.73 dB | 14.88 dB, slow | extracted |
+| Gain, lowest S21 from 12 to 24 GHz | at least 12 dB | 14.30 dB | 13.14 dB, slow | extracted |
+| Gain over ten mismatch samples | at least 12 dB | | 13.92 dB, tt sample 6 | extracted |
+| Noise figure, highest from 12 to 24 GHz | at most 5 dB | 3.43 dB | 4.82 dB, slow | extracted |
+| Input match, highest S11 from 12 to 24 GHz | at most -6 dB | -11.13 dB | -9.45 dB, fast | extracted |
+| Wake-up to within 1 dB of settled gain | at most 100 ns | 21.34 ns | 27.39 ns, slow_cold | extracted |
+| Power-down current at 85 C | at most 2 uA | 0.069 uA | 0.282 uA, fast | extracted |
+| Supply power | at most 40 mW | 21.58 mW | tt only | extracted |
+| IIP3 at 18 GHz, two tones on the model | at least -12 dBm | -9.24 dBm | -10.53 dBm, slow_cold | model |
+| Model gain against S21 at 18 GHz | at most 0.7 dB | 0.004 dB | 0.006 dB, slow_cold | model against extracted |
+| Stability, lowest K and B1 from 0.1 to 100 GHz | above 1 and 0 | 3.70, 0.0098 | 2.00, 0.0067, fast | extracted |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.40 V | 1.495 V, fast at -40 C | extracted |
+| Stage currents after start-up | 2.4 to 3.6 mA, 3.6 to 5.4 mA | 3.03 to 3.07, 4.00 to 4.26 mA | 3.02 to 3.09, 3.92 to 4.33 mA | extracted |
+| Settled gain of an 18 GHz tone after enable | at least 12 dB | 15.50 dB | 14.54 dB, slow | extracted |
 | Timer bench failures | 0 | 0 | | RTL and model |
 | Timer slack at slow and fast, 5 % derate | at least 0 ns | | 0.277 ns, 0.138 ns | routed timer |
 | Timer routing violations | 0 | 0 | | routed timer |
-| Noise figure at tt (stretch) | at most 4 dB | 3.12 dB | | extracted |
-| Gain flatness (stretch) | at most 1.5 dB | 1.07 dB | 1.33 dB, slow | extracted |
+| Noise figure at tt (stretch) | at most 4 dB | 3.43 dB | | extracted |
+| Gain flatness (stretch) | at most 1.5 dB | 1.53 dB | 1.72 dB, slow_cold | extracted |
 
 The IIP3 row is judged on the model, so the project holds the transistors
 to it as well. The model bench runs two tones at 17.75 and 18.25 GHz on the
@@ -101,34 +102,39 @@ project compare them. Their figures, in the next table, are from the CI run.
 
 | Row | Limit | tt | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
-| two_tone_iip3, two tones on the transistors | at least -11 dBm | -8.99 dBm | -9.15 dBm | -10.41 dBm | -8.62 dBm | extracted |
-| iip3, two tones on the model | at least -12 dBm | -8.79 dBm | -8.95 dBm | -10.02 dBm | -8.40 dBm | model |
-| model_iip3_agreement | at most 0.5 dB | 0.20 dB | 0.20 dB | 0.39 dB | 0.22 dB | model against extracted |
-| tone_iip3, one tone on the transistors | at least -12 dBm | -8.44 dBm | -8.79 dBm | -9.30 dBm | -7.96 dBm | extracted |
+| two_tone_iip3, two tones on the transistors | at least -11 dBm | -9.39 dBm | -9.40 dBm | -10.85 dBm | -9.03 dBm | extracted |
+| iip3, two tones on the model | at least -12 dBm | -9.24 dBm | -9.31 dBm | -10.53 dBm | -8.79 dBm | model |
+| model_iip3_agreement | at most 0.5 dB | 0.15 dB | 0.09 dB | 0.32 dB | 0.24 dB | model against extracted |
+| tone_iip3, one tone on the transistors | at least -12 dBm | -8.75 dBm | -9.09 dBm | -9.62 dBm | -8.19 dBm | extracted |
 
 The rows added with them hold the margins a design review looks at next,
 each at every corner in CI.
 
 | Row | Limit | tt | Worst, at | Source |
 |---|---|---|---|---|
-| supply_step, gain move after 50 mV vdd steps while receiving | at most 1 dB | 0.76 dB | 0.88 dB, fast | extracted |
-| wake_overshoot, gain above settled after entering the 1 dB band | at most 1 dB | 0.33 dB | 0.34 dB, slow (en before a clk edge) | extracted |
+| supply_step, gain move after 50 mV vdd steps while receiving | at most 1 dB | 0.81 dB | 0.91 dB, fast | extracted |
+| wake_overshoot, gain above settled after entering the 1 dB band | at most 1 dB | 0.28 dB | 0.32 dB, slow (en before a clk edge) | extracted |
 
-The project's other rows are the stagger peaks (23.44 GHz and 10.96 GHz at
-tt, within 20 to 28 and 10 to 15 GHz at every corner), the bias loop's
-phase margin (76.0 degrees at least, boost high at fast), the settled gain
-drift, the clock gate's enable margins on the routed timer (1.61 ns before
-clk falls and 0.31 ns after it rises, the worse of slow and fast) and, in
-signoff/core.toml, S21 of the core alone (16.39 dB at slow). The datasheet
-lists them with the others. At the five crossings of the specification's
-ranges (`make crossings` with every drawn block extracted, doc/design_review.rst
-section 7.3) every binding row and every row above holds; the least gain
-is 12.32 dB (slow_bcs_rc_hot), the least two-tone IIP3 -9.55 dBm
+The project's other rows are the stagger peaks (22.91 GHz and 10.72 GHz at
+tt, within 20 to 28 and 10 to 15 GHz at every corner, the output stage's
+peak at 10.12 GHz at fast), the bias loop's phase margin (75.8 degrees at
+least, boost high at fast), the settled gain drift, the clock gate's enable
+margins on the routed timer (1.61 ns before clk falls and 0.31 ns after it
+rises, the worse of slow and fast) and, in signoff/core.toml, S21 of the
+core alone (16.23 dB at slow). The datasheet lists them with the others.
+
+The five crossings of the specification's ranges were last run (`make
+crossings` with every drawn block extracted, doc/design_review.rst section
+7.3) on the circuit before the low-gain mode, and they have not been rerun
+since. There every binding row and every row above held; the least gain was
+12.32 dB (slow_bcs_rc_hot), the least two-tone IIP3 -9.55 dBm
 (fast_wcs_rc_cold), the highest collector-emitter voltage 1.486 V
 (fast_wcs_rc at -40 C) and the flatness, a stretch row, 1.42 dB at
 fast_wcs_rc_hot. Over ten mismatch samples at each crossing the lowest S21
-is 11.71 dB in one sample at slow_bcs_rc_hot, which stands open in
-signoff/pending.
+was 11.71 dB in one sample at slow_bcs_rc_hot, which stands open in
+signoff/pending. The steering cascode and the coils of the low-gain mode
+lower the gain at slow by about 0.45 dB, so that crossing is expected to
+fall further.
 
 The wake-up does not depend on where en falls in the clock period. `make
 wake-phases` on the circuit of 75679ca, with only the core drawn, ran the wake bench with en at
@@ -288,18 +294,18 @@ has its own configuration of kind analog (signoff/BLOCK.toml): no DRC error
 in the kit's KLayout deck, an LVS match by Magic and Netgen, a
 capacitance-only extraction and one row on the block alone. The table gives
 each block's size and the wiring capacitance of its extraction, and its row,
-from the block's own `signoff run` with the low-gain mode (the core with the
-steering cascode); before the mode the core had 471.4 fF of wiring and
-16.39 dB at slow in the CI run at aba6b9b.
+from the block's own `signoff run` in the CI run at b094f1e (the core with
+the steering cascode); before the low-gain mode the core had 471.4 fF of
+wiring and 16.39 dB at slow in the CI run at aba6b9b.
 
 | Block | Size | Wiring | Row | Figure |
 |---|---|---|---|---|
 | core | 298.4 x 230.5 um | 579.1 fF | S21 at 18 GHz with its coils, at least 12 dB at slow | 16.23 dB |
-| bias | 195.6 x 175.6 um | 571.7 fF | reference and helper loop's phase margin, stage devices as npn loads, at least 60 deg at tt | 90.8 deg at worst (92.1 at tt) |
+| bias | 202.1 x 175.6 um | 600.7 fF | reference and helper loop's phase margin, stage devices as npn loads, at least 60 deg at tt | 90.7 deg at worst (92.0 at tt) |
 | booster | 90.9 x 27.6 um | 125.1 fF | casc from the precharge alone against the generator, at most 30 mV at tt | 1.5 mV |
 | power_switch | 110.5 x 38.3 um | 948.2 fF | header drop at 14.5 mA, at most 60 mV at slow, bars' resistance extracted | 58.9 mV |
 | level_shifter | 13.5 x 14.4 um | 15.8 fF | delay into the boost shifter's load, at most 2 ns at slow_cold (1.08 V vddl) | 1.38 ns (1.75 ns at slow) |
-| gain_switch | 328.7 x 71.5 um | 513.0 fF | gain_lo rising to casc_lo within 5 mV of its low-gain level, at most 40 ns | 38.1 ns at slow (28.7 ns at tt) |
+| gain_switch | 377.5 x 72.7 um | 624.6 fF | gain_lo rising to casc_lo within 5 mV of its low-gain level, at most 40 ns | 38.9 ns at slow (29.4 ns at tt) |
 
 In the core the parallel HBTs of each stage sit side by side with their
 cascodes directly above, the collectors run on Metal3 strips to the coil
@@ -419,10 +425,11 @@ slow. The imbalance at the band edges over the corners, the samples and
 L_T of 1.15 and 1.45 nH is tabulated in doc/design_review.rst section 7.1;
 1.3 nH gives the least worst-corner imbalance of the three.
 
-The CI run at aba6b9b took 15 min 53 s on an 8-core machine with the seven
+The CI run at b094f1e took 28 min 51 s on an 8-core machine with the eight
 configurations side by side; the rows of
-`signoff run signoff/bigbandlna_diff.toml` took 839 s of it, and those of
-signoff/bigbandlna.toml 708 s. The differential configuration runs only what its output
+`signoff run signoff/bigbandlna_diff.toml`, which runs at a lower priority
+and takes the cores that the single-ended configuration leaves, took
+1652 s of it, and those of signoff/bigbandlna.toml 1480 s. The differential configuration runs only what its output
 stage changes: sp with ten samples, nf, two tones, power, power-down,
 start-up, loop and one 150 ns wake per corner.
 
@@ -439,7 +446,7 @@ single-ended configuration, whose control path is the same.
 A receive path near a strong transmitter needs less gain. Both versions take
 a 1.2 V pin, gain_lo, that cuts the gain by steering most of the input
 stage's signal current away from its load, while the input match, the stage
-currents and the bias stay as they are. gain_lo reaches the new block
+currents and the bias stay as they are. gain_lo reaches the block
 gain_switch (circuit/gain_switch.sp) through a third level shifter, and it
 may change while the amplifier receives.
 
@@ -447,66 +454,76 @@ Six npn13G2 of Nx = 10, the steering cascode Q2s, share the input stage's
 node m1 with the cascode Q2 (two devices) and return their collectors to
 s1. Their bases have a scaled copy of Q2's base network: a third of R_cb1,
 and 1.6 pF to s1 and 0.4 pF to vss. In high gain the gain switch holds
-casc_lo at half, which the bias block now brings out and which sits within
-a few mV of m1, through a transmission gate and 24 kohm, so Q2s is off. In
+casc_lo at half, which the bias block brings out and which sits within a
+few mV of m1, through a transmission gate and 24 kohm, so Q2s is off. In
 low gain a copy of the cascode-base generator's PMOS at three quarters of
 its current drives a replica diode, so casc_lo sits kT/q ln(4/3) under casc
 and the stage's current divides 2.25 to 1 over temperature. The replica
 returns into half_buf, a one-stage follower of half, because its current
 through half's 690 ohm would lift half and casc. The copy and the hold are
-interlocked break-before-make. The gain switch draws no current in high gain
-and about 0.18 mA in low gain (its own bench at tt).
+interlocked break-before-make. At each fast vdda ramp a 1 pF, 40 kohm
+high-pass of vdda turns on a 20 um NMOS from casc_lo to half for about
+20 ns, because s1 lifts the steering bases through their 1.6 pF while Q1
+is still off. The gain switch draws no current in high gain and about
+0.18 mA in low gain (its own bench at tt).
 
 | Pin | Level | Function |
 |---|---|---|
 | gain_lo | 1.2 V logic (vddl) | high for low gain; held low in every bench of the high-gain rows |
 
 The low-gain rows are project rows of both configurations, each at every
-corner unless named. The table gives them, and the high-gain figures that
-Q2s moves, from `make signoff` on the working tree committed as d45ffaf, every drawn block extracted (the differential core from
-its netlist).
+corner unless named. The table gives them from the CI run at b094f1e
+(section 2), every drawn block extracted and the differential core from its
+netlist. The datasheet gives both modes side by side with an S21 plot of
+both.
 
 | Row | Limit | tt | Worst, at | Met |
 |---|---|---|---|---|
-| Gain step at 18 GHz, high minus low | at least 8 dB | 8.79 dB | 8.50 dB, fast | yes |
-| Gain step over ten mismatch samples | printed | | 7.37 to 10.00 dB | |
-| Low-gain S21, lowest from 12 to 24 GHz | at least 2 dB | 4.94 dB | 3.76 dB, slow | yes |
-| Low-gain S11 | at most -6 dB | -8.65 dB | -8.74 dB, slow | yes |
-| Low-gain K and B1 | above 1 and 0 | 12.5, 0.0097 | 7.67, 0.0066, fast | yes |
-| Low-gain two-tone IIP3 | at least -5 dBm | -9.63 dBm | -10.91 dBm, slow_cold | no |
-| Low-gain noise figure | at most 10 dB | 8.44 dB | 10.10 dB, slow | no |
-| Mode change to within 1 dB of the new gain | at most 50 ns | 30.2 ns | 37.3 ns, slow | yes |
-| casc and cb2 through the mode changes | at most 30 mV | 13.1 mV | 14.8 mV, fast | yes |
-| Supply step in low gain | at most 1 dB | 1.17 dB | 1.79 dB, fast | no |
-| Highest reverse base-emitter voltage, any HBT | at most 0.5 V | 0.98 V | 0.99 V, slow at -40 C | no |
-| Supply power in low gain | at most 40 mW | 22.10 mW | tt only | yes |
+| Gain step at 18 GHz, high minus low | at least 8 dB | 8.82 dB | 8.56 dB, fast | yes |
+| Gain step over ten mismatch samples | printed | | 6.72 to 10.59 dB | |
+| Low-gain S21, lowest from 12 to 24 GHz | at least 2 dB | 4.63 dB | 3.73 dB, slow | yes |
+| Low-gain S11 | at most -6 dB | -8.05 dB | -8.05 dB, tt | yes |
+| Low-gain K and B1 | above 1 and 0 | 12.3, 0.0098 | 7.71, 0.0067, fast | yes |
+| Low-gain two-tone IIP3 | at least -5 dBm | -9.61 dBm | -10.88 dBm, slow_cold | no |
+| Low-gain noise figure | at most 10 dB | 8.31 dB | 9.94 dB, slow | yes |
+| Mode change to within 1 dB of the new gain | at most 50 ns | 30.8 ns | 38.2 ns, slow | yes |
+| casc and cb2 through the mode changes | at most 30 mV | 13.0 mV | 14.8 mV, fast | yes |
+| Supply step in low gain | at most 1 dB | 1.16 dB | 1.77 dB, fast | no |
+| Highest reverse base-emitter voltage, any HBT | at most 0.5 V | 0.34 V | 0.38 V, fast at -40 C | yes |
+| Supply power in low gain | at most 40 mW | 22.04 mW | tt only | yes |
 | Differential: gain step, S_ds21 | at least 8 dB | 8.80 dB | 8.43 dB, fast | yes |
 | Differential: low-gain S_ds21 | at least 2 dB | 3.62 dB | 2.54 dB, slow | yes |
-| Differential: low-gain S11 | at most -6 dB | -7.76 dB | -7.82 dB, slow | yes |
-| High gain: lowest S21 | at least 12 dB | 14.57 dB (14.71) | 13.40 dB, slow (13.59) | yes |
-| High gain: noise figure | at most 5 dB | 3.54 dB (3.12) | 4.96 dB, slow (4.11) | yes |
-| High gain: collector-emitter voltage | at most 1.5 V | 1.47 V (1.40) | 1.496 V, fast at -40 C (1.49) | yes |
+| Differential: low-gain S11 | at most -6 dB | -7.76 dB | -7.76 dB, tt | yes |
+| Differential: collector-emitter voltage in the wake bench | at most 1.5 V | 1.39 V | 1.49 V, fast | yes |
+| High gain: lowest S21 | at least 12 dB | 14.30 dB (14.71) | 13.14 dB, slow (13.59) | yes |
+| High gain: noise figure | at most 5 dB | 3.43 dB (3.12) | 4.82 dB, slow (4.11) | yes |
+| High gain: collector-emitter voltage | at most 1.5 V | 1.40 V (1.40) | 1.495 V, fast at -40 C (1.49) | yes |
 
-The high-gain rows give in brackets the CI run at aba6b9b before the mode,
-so the cost of Q2s's off state is 0.14 dB of S21 at tt and 0.19 dB at slow,
-and 0.42 dB of noise figure at tt and 0.85 dB at slow, more than the plan's
-0.2 dB (doc/design_review.rst finding L6). The gain flatness, a stretch row,
-reads 1.57 dB at slow_cold against 1.5 dB. `make sp GAIN=low` (and nf,
-tone, two_tone, supply_step and power with GAIN=low) runs a bench in low
-gain with either VARIANT.
+The high-gain rows give in brackets the CI run at aba6b9b before the mode.
+The steering devices' off capacitance at m1 cost 0.14 dB of S21 at tt and
+0.19 dB at slow, and 0.42 dB of noise figure at tt and 0.85 dB at slow, more
+than the plan's 0.2 dB (doc/design_review.rst finding L6). L_B then went
+from 420 to 380 pH, which moves the match up and brings the noise figure at
+24 GHz down in both modes, with L_E2 from 185 to 195 pH to win back the
+high-gain two-tone IIP3 at slow_cold and L_C2 from 610 to 630 pH to lift
+12 GHz (design failures 12.5): the figures above are with these coils. The
+gain flatness, a stretch row, reads 1.72 dB at slow_cold against 1.5 dB.
+`make sp GAIN=low` (and nf, tone, two_tone, supply_step and power with
+GAIN=low) runs a bench in low gain with either VARIANT. The plot, from the
+datasheet, gives S21 in both modes at every corner from the CI run.
 
-Four rows of the low-gain mode are not met and stand in signoff/pending.
-The input stage sets the two-tone IIP3 in both modes, so it stays near the
-high-gain figure instead of rising by the step (doc/design_review.rst
-finding L4). The reverse base-emitter row covers every HBT and is exceeded
-by devices of the bias block that predate the mode, while the new devices
-stay under 0.35 and 0.38 V. The noise figure in low gain exceeds
-10 dB at slow by 0.1 dB, and the supply step in low gain moves the gain by
-up to 1.79 dB, because half_buf follows half through the follower rather
-than at once. In the differential version the steering devices' bases,
-lifted through their capacitors at enable, pull m1 up while Q1 is still off,
-so Q1 reaches 1.55 V in its wake bench (finding L2). Each stands in
-signoff/pending with its figure.
+![S21 in both gain modes](doc/sparams_modes.png)
+
+Two rows of the low-gain mode are not met and stand in signoff/pending with
+their attempts. The input stage sets the two-tone IIP3 in both modes, so it
+stays near the high-gain figure instead of rising by the step; the margins
+of the high-gain rows allow about -8 dBm, and -5 dBm needs degeneration
+switched in with the steering devices (doc/design_review.rst finding L4,
+design failures 12.4 and 12.6). The supply step in low gain moves the gain
+by more than 1 dB, because half_buf follows half through the follower
+rather than at once, and every capacitance on half_buf that met the row
+slowed the gain switch's own settling past its 40 ns (design failures 12.2
+and 12.10).
 
 ## 8 Use
 
@@ -533,7 +550,7 @@ targets.
 | `make model-records` | the model across the band and in compression, outside CI |
 | `make wake-phases` | the wake bench at eight en phases across one clock period at slow_cold and fast, outside CI |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off runs of both versions |
-| `make check` | the tests of measure/, then `signoff run` on every configuration |
+| `make check` | the tests of measure/ beside `signoff run` on every configuration |
 
 CORNER is one of tt, slow, slow_cold and fast, and VARIANT is single (the
 default) or diff. An unknown name of either stops with the list. The diff
@@ -550,21 +567,22 @@ The project needs the `signoff` command of this machine, which judges every
 row of the locked limits (signoff/bigbandlna.limits.toml) at every corner,
 the differential version's own rows at the same corners
 (signoff/bigbandlna_diff.toml) and the checks of every drawn block
-(signoff/core.toml, bias.toml, booster.toml, power_switch.toml and
-level_shifter.toml). Only a run whose last line is
+(signoff/core.toml, bias.toml, booster.toml, power_switch.toml,
+level_shifter.toml and gain_switch.toml). Only a run whose last line is
 SIGNOFF PASS is signed off. A row of the specification that is not met
 stands in signoff/pending and turns the verdict to SIGNOFF OPEN. The list
-also holds the project's own open items (a stretch row missed at a crossing
-and the tool's wording), which gate nothing, and CI prints it.
+also holds the project's own open items (stretch rows missed, open review
+findings and the tool's wording), which gate nothing, and CI prints it.
 
-Five planted faults, patches under tests/faults/ that signoff applies to a
+Six planted faults, patches under tests/faults/ that signoff applies to a
 copy of the project, must each be caught by the check they name. The figures
-below are those of the patched copies in the CI run of section 2 (aba6b9b).
+below are those of the patched copies in the CI run of section 2 (b094f1e).
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| twin_left_out | the reference's base resistor fed from bline instead of the twin, in circuit/bias.sp and layout/bias.py | startup_stage2 (3.32 mA at slow, 85 C, extracted) |
-| output_coil_digit | L_E2 typed as 85 pH instead of 185 pH | iip3 on the model (-13.88 dBm at fast, 3 of 4 corners under -12 dBm) |
+| twin_left_out | the reference's base resistor fed from bline instead of the twin, in circuit/bias.sp and layout/bias.py | startup_stage2 (3.31 mA at slow, 85 C, extracted) |
+| output_coil_digit | L_E2 typed as 95 pH instead of 195 pH | tone_iip3 on the transistors (-13.28 dBm at slow_cold and every corner under -12 dBm in `signoff sim` of tone on a patched copy of b094f1e; the model's iip3, which the CI run judged, fell to -13.53 dBm at fast) |
+| casc_lo_on_casc | the core's casc_lo port wired to casc in the top level | gain (0.99 dB at slow, every corner under 12 dB, extracted) |
 | done_one_cycle_early | done compared with the count after its increment | timer_bench (16 failures, RTL and model) |
 | missing_base_via | the Via2 from the output stage's base bus to the Q3 bases left out in layout/core.py | LVS in signoff/core.toml (no match) |
 | twin_segments_short | the twin resistor drawn with fewer segments than its netlist in layout/bias.py | LVS in signoff/bias.toml (XRtb 130.26 um long against 163.37 um) |
@@ -572,7 +590,7 @@ below are those of the patched copies in the CI run of section 2 (aba6b9b).
 The differential version has one planted fault of its own,
 tests/faults/balun_base_cap_left_out.patch, which leaves out the n side's
 AC-ground capacitor in core_diff.sp. Its row gain catches it: S_ds21 falls
-to 10.25 dB at slow (the CI run of section 2, extracted blocks, schematic
+to 10.01 dB at slow (the CI run of section 2, extracted blocks, schematic
 core_diff).
 
 The test command is `make check`, which CI runs through .ci/run.

@@ -15,10 +15,11 @@ The diagram shows the blocks of the top-level netlist, with the control path abo
 ```
  en --------------> level_shifter -------> power_switch ----> vdda
  boost -> sg13g2_buf_2 -> level_shifter -> booster
- iref ------------------------------------> bias -----------> filt1, filt2, casc
+ gain_lo ---------> level_shifter -------> gain_switch -----> casc_lo
+ iref ------------------------------------> bias -----------> filt1, filt2, casc, half
                                                                     |
- rfin -> L_B 420 pH -> core stage 1 (Q1, Q2) ------> core stage 2 (Q3, Q4) -> rfout
-                     L_E1 80 pH, L_C1 350 pH       L_E2 185 pH, L_C2 610 pH
+ rfin -> L_B 380 pH -> core stage 1 (Q1, Q2) ------> core stage 2 (Q3, Q4) -> rfout
+                     L_E1 80 pH, L_C1 350 pH       L_E2 195 pH, L_C2 630 pH
 ```
 
 ## 3 Pins
@@ -35,6 +36,7 @@ The pins of the amplifier are listed in the next table.
 | iref | input | vdd | Reference current from the receiver's bias generator, which follows en |
 | en | input | vddl | Enable, high for receive. Low powers the amplifier down and clamps vdda to vss |
 | boost | input | vddl | Booster pulse from the booster timer, high for 50 to 55 ns after en rises |
+| gain_lo | input | vddl | Low-gain mode, high for about 9 dB less gain; may change while receiving |
 
 ## 4 Operating conditions
 
@@ -55,42 +57,55 @@ Every row of the specification is given in the next table, with its value at tt 
 
 | Row | Parameter | Limit | tt | Worst, at | Source | Run at | Status |
 |---|---|---|---|---|---|---|---|
-| `gain` | lowest S21 across 12 to 24 GHz, 50 ohm source, 50 ohm \|\| 50 fF load | at least 12 dB | 14.71 dB | 13.59 dB, slow | extracted | tt, slow, slow_cold, fast | met |
-| `noise_figure` | highest noise figure across 12 to 24 GHz, from .noise, source at 290 K | at most 5 dB | 3.119 dB | 4.111 dB, slow | extracted | tt, slow, slow_cold, fast | met |
-| `input_match` | highest S11 across 12 to 24 GHz | at most -6 dB | -10.78 dB | -8.754 dB, fast | extracted | tt, slow, slow_cold, fast | met |
-| `wake_up` | enable to the last time the gain of a -40 dBm 18 GHz tone is outside 1 dB of its final value, timer co-simulated | at most 100 ns | 21.32 ns | 27.34 ns, slow_cold | extracted | tt, slow, slow_cold, fast | met |
-| `power_down_current` | vdd and vddl current with en low, the receiver's gated reference included, from a transient, at 85 C | at most 2 uA | 0.06676 uA | 0.2791 uA, fast temp=85 | extracted | tt, slow, slow_cold, fast, each at temp=85 | met |
-| `supply_power` | vdd and vddl power with the reference included, enabled and settled, from a transient | at most 40 mW | 21.65 mW | tt only | extracted | tt | met |
-| `iip3` | input third-order intercept at 18 GHz, two tones on the behavioural model fitted at that corner | at least -12 dBm | -8.792 dBm | -10.02 dBm, slow_cold | model | tt, slow, slow_cold, fast | met |
-| `stability_k` | lowest Rollett K from 0.1 to 100 GHz; must stay above 1 | at least 1 | 4.44 | 2.569, fast | extracted | tt, slow, slow_cold, fast | met |
-| `stability_b` | lowest B1 = 1 + \|S11\|^2 - \|S22\|^2 - \|det S\|^2 from 0.1 to 100 GHz; must stay above 0 | at least 0 | 0.0097 | 0.0066, fast | extracted | tt, slow, slow_cold, fast | met |
-| `vce_max` | highest collector-emitter voltage of any HBT through power-down, enable, boost and settled operation | at most 1.5 V | 1.399 V (temp=-40) | 1.49 V, fast temp=-40 | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `gain` | lowest S21 across 12 to 24 GHz, 50 ohm source, 50 ohm \|\| 50 fF load | at least 12 dB | 14.3 dB | 13.14 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `noise_figure` | highest noise figure across 12 to 24 GHz, from .noise, source at 290 K | at most 5 dB | 3.427 dB | 4.822 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `input_match` | highest S11 across 12 to 24 GHz | at most -6 dB | -11.13 dB | -9.447 dB, fast | extracted | tt, slow, slow_cold, fast | met |
+| `wake_up` | enable to the last time the gain of a -40 dBm 18 GHz tone is outside 1 dB of its final value, timer co-simulated | at most 100 ns | 21.34 ns | 27.39 ns, slow_cold | extracted | tt, slow, slow_cold, fast | met |
+| `power_down_current` | vdd and vddl current with en low, the receiver's gated reference included, from a transient, at 85 C | at most 2 uA | 0.06884 uA | 0.282 uA, fast temp=85 | extracted | tt, slow, slow_cold, fast, each at temp=85 | met |
+| `supply_power` | vdd and vddl power with the reference included, enabled and settled, from a transient | at most 40 mW | 21.58 mW | tt only | extracted | tt | met |
+| `iip3` | input third-order intercept at 18 GHz, two tones on the behavioural model fitted at that corner | at least -12 dBm | -9.241 dBm | -10.53 dBm, slow_cold | model | tt, slow, slow_cold, fast | met |
+| `stability_k` | lowest Rollett K from 0.1 to 100 GHz; must stay above 1 | at least 1 | 3.704 | 2.003, fast | extracted | tt, slow, slow_cold, fast | met |
+| `stability_b` | lowest B1 = 1 + \|S11\|^2 - \|S22\|^2 - \|det S\|^2 from 0.1 to 100 GHz; must stay above 0 | at least 0 | 0.0098 | 0.0067, fast | extracted | tt, slow, slow_cold, fast | met |
+| `vce_max` | highest collector-emitter voltage of any HBT through power-down, enable, boost and settled operation | at most 1.5 V | 1.402 V (temp=-40) | 1.495 V, fast temp=-40 | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
 | `startup_stage1` | input-stage current after a supply ramp with en high; near 3 mA | 2.4 to 3.6 mA | 3.067 mA (temp=85) | 3.087 mA, fast temp=85 (upper limit) | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `startup_stage2` | output-stage current after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.03 mA (temp=-40) | 3.962 mA, fast temp=-40 (lower limit) | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `function_typical` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 15.73 dB | tt only | extracted | tt | met |
-| `function` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 15.73 dB | 14.88 dB, slow | extracted | tt, slow, slow_cold, fast | met |
-| `gain_mismatch` | lowest S21 across 12 to 24 GHz over ten fixed-seed mismatch samples | at least 12 dB | 13.9 dB (sample 8) | 13.9 dB, tt sample 8 | extracted | tt, 10 mismatch samples | met |
-| `model_agreement` | model gain at 18 GHz against the transistors' S21 at 18 GHz, absolute | at most 0.7 dB | 0.001683 dB | 0.002775 dB, slow_cold | model against extracted | tt, slow, slow_cold, fast | met |
+| `startup_stage2` | output-stage current after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 3.998 mA (temp=-40) | 3.925 mA, fast temp=-40 (lower limit) | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `function_typical` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 15.5 dB | tt only | extracted | tt | met |
+| `function` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 15.5 dB | 14.54 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `gain_mismatch` | lowest S21 across 12 to 24 GHz over ten fixed-seed mismatch samples | at least 12 dB | 13.92 dB (sample 6) | 13.92 dB, tt sample 6 | extracted | tt, 10 mismatch samples | met |
+| `model_agreement` | model gain at 18 GHz against the transistors' S21 at 18 GHz, absolute | at most 0.7 dB | 0.00443 dB | 0.005929 dB, slow_cold | model against extracted | tt, slow, slow_cold, fast | met |
 | `timer_bench` | self-checking bench failures plus unknown outputs after reset in Icarus | at most 0 | 0 | tt only | logic simulation | tt | met |
 | `timer_slack_slow` | worst setup or hold slack of the routed timer at the slow corner | at least 0 ns | 0.277 ns | tt only | routed layout | tt | met |
 | `timer_slack_fast` | worst setup or hold slack of the routed timer at the fast corner | at least 0 ns | 0.1383 ns | tt only | routed layout | tt | met |
 | `timer_route` | detailed-route DRC violations of the timer | at most 0 | 0 | tt only | routed layout | tt | met |
-| `noise_figure_typical` | highest noise figure across 12 to 24 GHz at typical (stretch) | at most 4 dB | 3.119 dB | tt only | extracted | tt | met |
-| `gain_flatness` | highest minus lowest S21 across 12 to 24 GHz (stretch) | at most 1.5 dB | 1.073 dB | 1.329 dB, slow | extracted | tt, slow, slow_cold, fast | met |
-| `stagger_peak1` | input-stage peak, loaded by the output stage, near the top of the band | 20 to 28 GHz | 23.44 GHz | 22.39 GHz, slow (lower limit) | extracted | tt, slow, slow_cold, fast | met |
-| `stagger_peak2` | output-stage peak, loaded by the mixer input, near the bottom of the band | 10 to 15 GHz | 10.96 GHz | 10.35 GHz, fast (lower limit) | extracted | tt, slow, slow_cold, fast | met |
-| `wake_settled` | settled gain from 200 to 250 ns against 250 to 300 ns after enable, en 0.2 ns after a clk edge | at most 0.1 dB | 0.0002325 dB | 0.001103 dB, slow | extracted | tt, slow, slow_cold, fast | met |
-| `wake_settled_before_edge` | settled gain from 200 to 250 ns against 250 to 300 ns after enable, en 0.2 ns before a clk edge | at most 0.1 dB | 0.0001554 dB | 0.001145 dB, slow_cold ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
-| `supply_step` | largest move of the gain of a -40 dBm 18 GHz tone from its settled value after vdd steps up and back down by 50 mV with 100 ps edges | at most 1 dB | 0.7624 dB | 0.8755 dB, fast | extracted | tt, slow, slow_cold, fast | met |
-| `wake_overshoot` | largest gain above the settled value after the envelope first comes within 1 dB of it, en 0.2 ns after a clk edge | at most 1 dB | 0.3176 dB | 0.3305 dB, slow | extracted | tt, slow, slow_cold, fast | met |
-| `wake_overshoot_before_edge` | largest gain above the settled value after the envelope first comes within 1 dB of it, en 0.2 ns before a clk edge | at most 1 dB | 0.3278 dB | 0.3443 dB, slow ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
-| `wake_up_before_edge` | enable to the last time the gain of a -40 dBm 18 GHz tone is outside 1 dB of its final value, timer co-simulated, en 0.2 ns before a clk edge | at most 100 ns | 21.32 ns | 27.35 ns, slow_cold ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
-| `function_before_edge` | settled transient gain of an 18 GHz tone through the whole circuit after enable, en 0.2 ns before a clk edge | at least 12 dB | 15.73 dB | 14.88 dB, slow ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
-| `loop_phase_margin` | phase margin of the reference and helper loop, boost low | at least 60 deg | 89.6 deg | 87.8 deg, fast | extracted | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin_boost` | phase margin of the reference and helper loop with the booster on | at least 60 deg | 80.79 deg | 75.96 deg, fast | extracted | tt, slow, slow_cold, fast | met |
-| `tone_iip3` | IIP3 at 18 GHz from a1 and a3 fitted to one tone at -42, -37 and -32 dBm on the transistors | at least -12 dBm | -8.44 dBm | -9.295 dBm, slow_cold | extracted | tt, slow, slow_cold, fast | met |
-| `two_tone_iip3` | IIP3 at 18 GHz from two -35 dBm tones at 17.75 and 18.25 GHz and their IM3 products on the transistors | at least -11 dBm | -8.993 dBm | -10.41 dBm, slow_cold | extracted | tt, slow, slow_cold, fast | met |
-| `model_iip3_agreement` | model's two-tone IIP3 against the transistors' two-tone IIP3 at 18 GHz, the model fitted without the two-tone run | at most 0.5 dB | 0.2004 dB | 0.3908 dB, slow_cold | model against extracted | tt, slow, slow_cold, fast | met |
+| `noise_figure_typical` | highest noise figure across 12 to 24 GHz at typical (stretch) | at most 4 dB | 3.427 dB | tt only | extracted | tt | met |
+| `gain_flatness` | highest minus lowest S21 across 12 to 24 GHz (stretch) | at most 1.5 dB | 1.526 dB | 1.718 dB, slow_cold | extracted | tt, slow, slow_cold, fast | missed |
+| `wake_up_before_edge` | enable to the last time the gain of a -40 dBm 18 GHz tone is outside 1 dB of its final value, timer co-simulated, en 0.2 ns before a clk edge | at most 100 ns | 21.35 ns | 27.4 ns, slow_cold ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
+| `wake_settled_before_edge` | settled gain from 200 to 250 ns against 250 to 300 ns after enable, en 0.2 ns before a clk edge | at most 0.1 dB | 6.912e-05 dB | 0.001125 dB, slow ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
+| `wake_overshoot_before_edge` | largest gain above the settled value after the envelope first comes within 1 dB of it, en 0.2 ns before a clk edge | at most 1 dB | 0.2957 dB | 0.3213 dB, slow ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
+| `function_before_edge` | settled transient gain of an 18 GHz tone through the whole circuit after enable, en 0.2 ns before a clk edge | at least 12 dB | 15.5 dB | 14.54 dB, slow ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
+| `supply_step` | largest move of the gain of a -40 dBm 18 GHz tone from its settled value after vdd steps up and back down by 50 mV with 100 ps edges | at most 1 dB | 0.8087 dB | 0.9071 dB, fast | extracted | tt, slow, slow_cold, fast | met |
+| `mode_change` | gain_lo up and down while a -40 dBm 18 GHz tone is received, the later time to within 1 dB of the new settled gain | at most 50 ns | 30.83 ns | 38.19 ns, slow | extracted | tt, slow, slow_cold, fast | met |
+| `mode_change_bias_move` | largest move of casc or of the output stage's cascode base through both mode changes | at most 30 mV | 13.05 mV | 14.77 mV, fast | extracted | tt, slow, slow_cold, fast | met |
+| `supply_step_low` | largest move of the low-gain gain of a -40 dBm 18 GHz tone after vdd steps up and back down by 50 mV with 100 ps edges | at most 1 dB | 1.161 dB | 1.767 dB, fast gain_lo_on=1 | extracted | tt, slow, slow_cold, fast, each at gain_lo_on=1 | missed |
+| `two_tone_iip3_low` | low-gain IIP3 at 18 GHz from two -25 dBm tones at 17.75 and 18.25 GHz on the transistors | at least -5 dBm | -9.611 dBm | -10.88 dBm, slow_cold gain_lo_on=1 pin=-25 | extracted | tt, slow, slow_cold, fast, each at gain_lo_on=1 pin=-25 | missed |
+| `gain_step` | high-gain minus low-gain S21 at 18 GHz | at least 8 dB | 8.821 dB | 8.56 dB, fast | extracted | tt, slow, slow_cold, fast | met |
+| `gain_step_mismatch` | the gain step at 18 GHz over ten fixed-seed mismatch samples, printed only (stretch) | no limit | 6.719 to 10.59 dB | tt only | extracted | tt, 10 mismatch samples | measured |
+| `gain_low` | lowest low-gain S21 across 12 to 24 GHz | at least 2 dB | 4.628 dB | 3.725 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `input_match_low` | highest low-gain S11 across 12 to 24 GHz | at most -6 dB | -8.045 dB | -8.045 dB, tt | extracted | tt, slow, slow_cold, fast | met |
+| `stability_k_low` | lowest low-gain Rollett K from 0.1 to 100 GHz; must stay above 1 | at least 1 | 12.33 | 7.712, fast | extracted | tt, slow, slow_cold, fast | met |
+| `stability_b_low` | lowest low-gain B1 from 0.1 to 100 GHz; must stay above 0 | at least 0 | 0.0098 | 0.0067, fast | extracted | tt, slow, slow_cold, fast | met |
+| `noise_figure_low` | highest low-gain noise figure across 12 to 24 GHz, from .noise, source at 290 K | at most 10 dB | 8.312 dB | 9.936 dB, slow gain_lo_on=1 | extracted | tt, slow, slow_cold, fast, each at gain_lo_on=1 | met |
+| `vbe_reverse_max` | highest reverse base-emitter voltage of any HBT through power-down, enable, boost, both gain modes and the mode changes | at most 0.5 V | 0.3379 V (temp=-40) | 0.3751 V, fast temp=-40 | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `supply_power_low` | vdd and vddl power in low gain with the reference included, enabled and settled, from a transient | at most 40 mW | 22.04 mW | tt only | extracted | tt, each at gain_lo_on=1 | met |
+| `stagger_peak1` | input-stage peak, loaded by the output stage, near the top of the band | 20 to 28 GHz | 22.91 GHz | 21.63 GHz, slow (lower limit) | extracted | tt, slow, slow_cold, fast | met |
+| `stagger_peak2` | output-stage peak, loaded by the mixer input, near the bottom of the band | 10 to 15 GHz | 10.72 GHz | 10.12 GHz, fast (lower limit) | extracted | tt, slow, slow_cold, fast | met |
+| `wake_settled` | settled gain from 200 to 250 ns against 250 to 300 ns after enable, en 0.2 ns after a clk edge | at most 0.1 dB | 0.0001535 dB | 0.001377 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `wake_overshoot` | largest gain above the settled value after the envelope first comes within 1 dB of it, en 0.2 ns after a clk edge | at most 1 dB | 0.2809 dB | 0.3064 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin` | phase margin of the reference and helper loop, boost low | at least 60 deg | 89.46 deg | 87.65 deg, fast | extracted | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_boost` | phase margin of the reference and helper loop with the booster on | at least 60 deg | 80.68 deg | 75.83 deg, fast | extracted | tt, slow, slow_cold, fast | met |
+| `tone_iip3` | IIP3 at 18 GHz from a1 and a3 fitted to one tone at -42, -37 and -32 dBm on the transistors | at least -12 dBm | -8.75 dBm | -9.621 dBm, slow_cold | extracted | tt, slow, slow_cold, fast | met |
+| `two_tone_iip3` | IIP3 at 18 GHz from two -35 dBm tones at 17.75 and 18.25 GHz and their IM3 products on the transistors | at least -11 dBm | -9.389 dBm | -10.85 dBm, slow_cold | extracted | tt, slow, slow_cold, fast | met |
+| `model_iip3_agreement` | model's two-tone IIP3 against the transistors' two-tone IIP3 at 18 GHz, the model fitted without the two-tone run | at most 0.5 dB | 0.1477 dB | 0.3245 dB, slow_cold | model against extracted | tt, slow, slow_cold, fast | met |
 | `timer_gate_setup` | clock gate enable from done settled before clk falls at the gate, summed on the routed timer | at least 0 ns | 1.609 ns | tt only | routed layout | tt | met |
 | `timer_gate_hold` | clock gate enable from done changing after clk rises at the gate, summed on the routed timer | at least 0 ns | 0.3126 ns | tt only | routed layout | tt | met |
 
@@ -100,24 +115,44 @@ The behavioural model's parameters at each corner of its run are given in the ne
 
 | Parameter | Unit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| a1 | V/V | 12.41 | 11.25 | 14.59 | 13.4 |
-| a3 | 1/V^2 | -840.4 | -828.5 | -1300 | -763.5 |
-| a3_quadrature | 1/V^2 | -471.9 | -511.7 | -901.9 | -300.7 |
-| a_envelope | 1/V^2 | -647.3 | -611.1 | -738.6 | -755.6 |
-| a_envelope_quadrature | 1/V^2 | -353.7 | -393.9 | -645 | -269.9 |
-| tau_envelope_ns | ns | 0.2884 | 0.417 | 0.3468 | 0.1818 |
-| a_drift | 1/V^2 | 545.5 | 317 | 569.1 | 796.7 |
-| a_drift_quadrature | 1/V^2 | 155 | 154.8 | 258.7 | 37.92 |
+| a1 | V/V | 12.07 | 10.82 | 14.33 | 13.1 |
+| a3 | 1/V^2 | -985.1 | -921.5 | -1489 | -923 |
+| a3_quadrature | 1/V^2 | -571.9 | -522.1 | -1122 | -478.9 |
+| a_envelope | 1/V^2 | -510.5 | -526.9 | -604.5 | -563.7 |
+| a_envelope_quadrature | 1/V^2 | -299.9 | -375.1 | -554.8 | -178.5 |
+| tau_envelope_ns | ns | 0.3162 | 0.4573 | 0.3803 | 0.1818 |
+| a_drift | 1/V^2 | 548.9 | 318.1 | 576.1 | 784.2 |
+| a_drift_quadrature | 1/V^2 | 246.6 | 193.8 | 352.3 | 175.8 |
 | tau_drift_ns | ns | 3.991 | 2.825 | 3.557 | 4.477 |
-| nf_db | dB | 2.667 | 3.413 | 2.148 | 1.964 |
-| tau_boost_ns | ns | 18.7 | 22.18 | 24.86 | 17.41 |
-| tau_settle_ns | ns | 0.3 | 0.56 | 0.24 | 0.18 |
+| nf_db | dB | 2.846 | 3.826 | 2.334 | 2.005 |
+| tau_boost_ns | ns | 18.35 | 22.01 | 24.28 | 16.78 |
+| tau_settle_ns | ns | 0.44 | 2.34 | 0.32 | 0.2 |
 | t_boost_ns | ns | 55 | 54.99 | 54.99 | 55.01 |
-| gain_db | dB | 15.77 | 14.92 | 17.17 | 16.43 |
-| iip3_dbm | dBm | -8.792 | -8.947 | -10.02 | -8.398 |
-| wake_ns | ns | 41.54 | 49.25 | 55.02 | 38.66 |
+| gain_db | dB | 15.53 | 14.58 | 17.02 | 16.24 |
+| iip3_dbm | dBm | -9.241 | -9.307 | -10.53 | -8.79 |
+| wake_ns | ns | 40.75 | 48.87 | 53.91 | 37.27 |
 
-## 7 Plots
+## 7 Low-gain mode
+
+gain_lo high selects the low-gain mode, for a receive path near a strong transmitter or on a short link. A steering cascode of six npn13G2 (Q2s) shares the input stage's node m1 with the cascode Q2 and returns its part of the signal current to the stage's decoupled supply, so the input match, the stage currents and the bias stay as in high gain. In low gain the gain_switch block drives the steering bases from a copy of the cascode-base generator into a replica diode, about 7 mV under Q2's base, and in high gain it holds them at half, where the steering devices are off. gain_lo may change while the amplifier receives.
+
+The next table gives the rows that the specification sets in both modes, side by side. The gain step, the mode change, the low-gain two-tone IIP3 and the reverse base-emitter voltage are rows of section 5 alone.
+
+| Parameter | High gain, limit | High gain, tt | High gain, worst, at | Low gain, limit | Low gain, tt | Low gain, worst, at |
+|---|---|---|---|---|---|---|
+| Lowest S21, 12 to 24 GHz | at least 12 dB | 14.3 dB | 13.14 dB, slow | at least 2 dB | 4.628 dB | 3.725 dB, slow |
+| Highest S11, 12 to 24 GHz | at most -6 dB | -11.13 dB | -9.447 dB, fast | at most -6 dB | -8.045 dB | -8.045 dB, tt |
+| Lowest Rollett K, 0.1 to 100 GHz | at least 1 | 3.704 | 2.003, fast | at least 1 | 12.33 | 7.712, fast |
+| Lowest B1, 0.1 to 100 GHz | at least 0 | 0.0098 | 0.0067, fast | at least 0 | 0.0098 | 0.0067, fast |
+| Highest noise figure, 12 to 24 GHz | at most 5 dB | 3.427 dB | 4.822 dB, slow | at most 10 dB | 8.312 dB | 9.936 dB, slow gain_lo_on=1 |
+| Gain move after 50 mV vdd steps | at most 1 dB | 0.8087 dB | 0.9071 dB, fast | at most 1 dB | 1.161 dB | 1.767 dB, fast gain_lo_on=1 |
+| Supply power | at most 40 mW | 21.58 mW | tt only | at most 40 mW | 22.04 mW | tt only |
+
+S21 in high gain (solid) and low gain (dashed) at every corner, from the sp_low bench, with the band shaded and the gain limit of each mode.
+
+![S21 in both gain modes](sparams_modes.png)
+
+## 8 Plots
 
 S21, S11 and S22 at every corner, with the band shaded and the limits of gain and input match.
 
@@ -147,19 +182,20 @@ The drawn core, whose extraction every transistor bench simulates.
 
 ![Core layout](core_layout.png)
 
-## 8 Differential version
+## 9 Differential version
 
 bigbandlna_diff is the differential version of the amplifier, for a mixer with a differential input. It keeps the input stage, bias, booster, power switch, level shifters and booster timer of bigbandlna, and an active balun replaces the output stage. The balun's p side, the cascode Q3p and Q4p, is driven from the input stage. The n side, the cascode Q3n and Q4n, has its bases at AC ground. The emitters of both sides are joined through L_E2p and L_E2n at a tail node, which returns to vss through L_T, so the signal current of the p side drives the emitter of the n side and leaves its collector in antiphase. The outputs rfoutp and rfoutn each drive 50 ohm in parallel with 50 fF, a differential load of 100 ohm. The pair has a reference leg of its own (bias_pair), fed from the current generator of the shared bias, so no pin is added. Its booster (booster_pair) shorts the pair's noise filter during the boost pulse, as the shared booster does for the input stage.
 
 The differential version is specified at the corners of section 4.
 
-### 8.1 Block diagram
+### 9.1 Block diagram
 
 The diagram shows the blocks of the differential top-level netlist in the same way as section 2.
 
 ```
  en --------------> level_shifter -------> power_switch ----> vdda
  boost -> sg13g2_buf_2 -> level_shifter -> booster, booster_pair
+ gain_lo ---------> level_shifter -------> gain_switch -----> casc_lo
  iref ------------------------------------> bias -----------> filt1, casc
                                             | pgate
                                             v
@@ -174,7 +210,7 @@ The diagram shows the blocks of the differential top-level netlist in the same w
                                                      L_E2n 185 pH, L_C2n 1.1 nH
 ```
 
-### 8.2 Pins
+### 9.2 Pins
 
 The pins of the differential version are listed in the next table.
 
@@ -189,44 +225,50 @@ The pins of the differential version are listed in the next table.
 | iref | input | vdd | Reference current from the receiver's bias generator, which follows en |
 | en | input | vddl | Enable, high for receive. Low powers the amplifier down and clamps vdda to vss |
 | boost | input | vddl | Booster pulse from the booster timer, high for 50 to 55 ns after en rises |
+| gain_lo | input | vddl | Low-gain mode, high for about 9 dB less gain; may change while receiving |
 
-### 8.3 Electrical characteristics
+### 9.3 Electrical characteristics
 
 Every row of the differential version's specification is given in the next table, with the columns of section 5.
 
 | Row | Parameter | Limit | tt | Worst, at | Source | Run at | Status |
 |---|---|---|---|---|---|---|---|
-| `gain` | lowest mixed-mode gain S_ds21 across 12 to 24 GHz, single-ended 50 ohm input to the 100 ohm differential output, each output 50 ohm \|\| 50 fF | at least 12 dB | 13.69 dB | 12.51 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `gain_mismatch` | lowest S_ds21 across 12 to 24 GHz over ten fixed-seed mismatch samples | at least 12 dB | 13.21 dB (sample 8) | tt only | extracted blocks, schematic core | tt, 10 mismatch samples | met |
-| `amplitude_imbalance` | largest abs(20 log10 abs(S21 / S31)) across 12 to 24 GHz | at most 1 dB | 0.3462 dB | 0.4891 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `amplitude_imbalance_mismatch` | largest amplitude imbalance across 12 to 24 GHz over ten fixed-seed mismatch samples | at most 1 dB | 0.813 dB (sample 3) | tt only | extracted blocks, schematic core | tt, 10 mismatch samples | met |
-| `phase_imbalance` | largest abs(arg(S21 / S31) - 180 deg) across 12 to 24 GHz | at most 10 deg | 2.815 deg | 5.091 deg, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `input_match` | highest S11 across 12 to 24 GHz | at most -6 dB | -9.889 dB | -7.923 dB, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `stability_k` | lowest Rollett K from 0.1 to 100 GHz of the mixed-mode two-port, common mode terminated; must stay above 1 | at least 1 | 4.218 | 2.64, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `wake_up` | en to the middle of the last four-cycle window outside 1 dB of the settled small-signal gain at 18 GHz, -40 dBm, en 0.2 ns after a clk edge, timer co-simulated | at most 100 ns | 24.92 ns | 34.79 ns, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `function` | mean transducer gain of the 18 GHz tone from 140 to 150 ns after the start, 50 ohm source to the 100 ohm differential load | at least 12 dB | 14.41 dB | 13.67 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `vce_max_wake` | highest collector-emitter voltage of every HBT through power-down, wake-up and settling, at each corner's own temperature (85 C at slow, -40 C at slow_cold and fast) | at most 1.5 V | 1.385 V | 1.486 V, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `wake_overshoot` | largest envelope gain above the small-signal gain once within 1 dB of it | at most 1 dB | 0.05963 dB | 0.1609 dB, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `wake_settled` | abs(mean gain from 140 to 150 ns minus the small-signal gain at 18 GHz with en high and boost low) | at most 0.5 dB | 0.02961 dB | 0.06031 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `gain` | lowest mixed-mode gain S_ds21 across 12 to 24 GHz, single-ended 50 ohm input to the 100 ohm differential output, each output 50 ohm \|\| 50 fF | at least 12 dB | 13.56 dB | 12.26 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `gain_mismatch` | lowest S_ds21 across 12 to 24 GHz over ten fixed-seed mismatch samples | at least 12 dB | 13.2 dB (sample 7) | tt only | extracted blocks, schematic core | tt, 10 mismatch samples | met |
+| `amplitude_imbalance` | largest abs(20 log10 abs(S21 / S31)) across 12 to 24 GHz | at most 1 dB | 0.3458 dB | 0.4891 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `amplitude_imbalance_mismatch` | largest amplitude imbalance across 12 to 24 GHz over ten fixed-seed mismatch samples | at most 1 dB | 0.772 dB (sample 4) | tt only | extracted blocks, schematic core | tt, 10 mismatch samples | met |
+| `phase_imbalance` | largest abs(arg(S21 / S31) - 180 deg) across 12 to 24 GHz | at most 10 deg | 2.814 deg | 5.088 deg, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `input_match` | highest S11 across 12 to 24 GHz | at most -6 dB | -10.23 dB | -7.186 dB, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `stability_k` | lowest Rollett K from 0.1 to 100 GHz of the mixed-mode two-port, common mode terminated; must stay above 1 | at least 1 | 3.387 | 1.917, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
 | `stability_b` | lowest B1 from 0.1 to 100 GHz of the mixed-mode two-port, common mode terminated; must stay above 0 | at least 0 | 0.0037 | 0.0029, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `stability_k_p` | lowest K from 0.1 to 100 GHz from rfin to rfoutp, rfoutn loaded | at least 1 | 5.329 | 3.527, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `stability_k_p` | lowest K from 0.1 to 100 GHz from rfin to rfoutp, rfoutn loaded | at least 1 | 4.335 | 2.622, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
 | `stability_b_p` | lowest B1 from 0.1 to 100 GHz from rfin to rfoutp, rfoutn loaded | at least 0 | 0.0119 | 0.0085, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `stability_k_n` | lowest K from 0.1 to 100 GHz from rfin to rfoutn, rfoutp loaded | at least 1 | 24.31 | 16.72, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `stability_b_n` | lowest B1 from 0.1 to 100 GHz from rfin to rfoutn, rfoutp loaded | at least 0 | 0.0133 | 0.0094, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `noise_figure` | highest noise figure across 12 to 24 GHz to the differential output, from .noise, source at 290 K | at most 5 dB | 2.892 dB | 3.738 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `iip3` | input third-order intercept from two -35 dBm tones at 17.75 and 18.25 GHz and their IM3 products at the differential output | at least -12 dBm | -4.552 dBm | -5.436 dBm, slow_cold | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `power_down_current` | vdd and vddl current with en low, the receiver's gated reference and the timer's cells included, from a transient, at 85 C | at most 2 uA | 0.06675 uA | 0.279 uA, fast temp=85 | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=85 | met |
-| `supply_power` | vdd and vddl power with the reference included, enabled and settled, from a transient | at most 40 mW | 34.01 mW | tt only | extracted blocks, schematic core | tt | met |
+| `stability_k_n` | lowest K from 0.1 to 100 GHz from rfin to rfoutn, rfoutp loaded | at least 1 | 19.94 | 12.36, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `stability_b_n` | lowest B1 from 0.1 to 100 GHz from rfin to rfoutn, rfoutp loaded | at least 0 | 0.0133 | 0.0095, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `noise_figure` | highest noise figure across 12 to 24 GHz to the differential output, from .noise, source at 290 K | at most 5 dB | 3.261 dB | 4.532 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `iip3` | input third-order intercept from two -35 dBm tones at 17.75 and 18.25 GHz and their IM3 products at the differential output | at least -12 dBm | -5.077 dBm | -6.192 dBm, slow_cold | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `power_down_current` | vdd and vddl current with en low, the receiver's gated reference and the timer's cells included, from a transient, at 85 C | at most 2 uA | 0.06879 uA | 0.282 uA, fast temp=85 | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=85 | met |
+| `supply_power` | vdd and vddl power with the reference included, enabled and settled, from a transient | at most 40 mW | 34.03 mW | tt only | extracted blocks, schematic core | tt | met |
 | `startup_stage1` | input-stage current after a supply ramp with en high; near 3 mA | 2.4 to 3.6 mA | 3.066 mA (temp=85) | 3.085 mA, fast temp=85 (upper limit) | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `startup_stage2p` | current of the balun's p side after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.302 mA (temp=-40) | 4.287 mA, slow temp=-40 (lower limit) | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `startup_stage2n` | current of the balun's n side after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.302 mA (temp=-40) | 4.287 mA, slow temp=-40 (lower limit) | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `startup_stage2p` | current of the balun's p side after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.306 mA (temp=-40) | 4.291 mA, slow temp=-40 (lower limit) | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `startup_stage2n` | current of the balun's n side after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.306 mA (temp=-40) | 4.291 mA, slow temp=-40 (lower limit) | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
 | `vce_max_startup` | highest collector-emitter voltage of any HBT through a supply ramp with en high and the settled bias | at most 1.5 V | 1.32 V (temp=-40) | 1.414 V, fast temp=-40 | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `loop_phase_margin` | phase margin of the reference and helper loop, boost low | at least 60 deg | 89.57 deg | 87.74 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin_boost` | phase margin of the reference and helper loop with the booster on | at least 60 deg | 80.17 deg | 75.54 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin_pair` | phase margin of the pair's reference and helper loop, boost low | at least 60 deg | 92.29 deg | 91.95 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin_pair_boost` | phase margin of the pair's reference and helper loop with the pair's booster on | at least 60 deg | 69.04 deg | 63.12 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `wake_up` | en to the middle of the last four-cycle window outside 1 dB of the settled small-signal gain at 18 GHz, -40 dBm, en 0.2 ns after a clk edge, timer co-simulated | at most 100 ns | 23.97 ns | 33.37 ns, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `function` | mean transducer gain of the 18 GHz tone from 140 to 150 ns after the start, 50 ohm source to the 100 ohm differential load | at least 12 dB | 14.43 dB | 13.79 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `vce_max_wake` | highest collector-emitter voltage of every HBT through power-down, wake-up and settling, at each corner's own temperature (85 C at slow, -40 C at slow_cold and fast) | at most 1.5 V | 1.383 V | 1.484 V, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `wake_overshoot` | largest envelope gain above the small-signal gain once within 1 dB of it | at most 1 dB | 0.09431 dB | 0.2083 dB, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `wake_settled` | abs(mean gain from 140 to 150 ns minus the small-signal gain at 18 GHz with en high and boost low) | at most 0.5 dB | 0.03738 dB | 0.06259 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin` | phase margin of the reference and helper loop, boost low | at least 60 deg | 89.44 deg | 87.6 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_boost` | phase margin of the reference and helper loop with the booster on | at least 60 deg | 80.06 deg | 75.4 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_pair` | phase margin of the pair's reference and helper loop, boost low | at least 60 deg | 92.2 deg | 91.83 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_pair_boost` | phase margin of the pair's reference and helper loop with the pair's booster on | at least 60 deg | 69.17 deg | 63.26 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `gain_step` | high-gain minus low-gain S_ds21 at 18 GHz | at least 8 dB | 8.803 dB | 8.428 dB, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `gain_low` | lowest low-gain S_ds21 across 12 to 24 GHz | at least 2 dB | 3.619 dB | 2.544 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `input_match_low` | highest low-gain S11 across 12 to 24 GHz | at most -6 dB | -7.763 dB | -7.763 dB, tt | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `stability_k_low` | lowest low-gain Rollett K of the mixed-mode two-port from 0.1 to 100 GHz; must stay above 1 | at least 1 | 12.59 | 8.681, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `stability_b_low` | lowest low-gain B1 of the mixed-mode two-port from 0.1 to 100 GHz; must stay above 0 | at least 0 | 0.0037 | 0.0029, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
 
-### 8.4 Tail impedance
+### 9.4 Tail impedance
 
 The impedance of the tail node, its voltage over the summed current of L_E2p and L_E2n, is given in the next table at both band edges. The sp bench prints it at every corner. The higher it is against the emitter impedance of the n side, the closer the two sides' signal currents are to equal and opposite.
 
@@ -237,10 +279,25 @@ The impedance of the tail node, its voltage over the summed current of L_E2p and
 | slow_cold | 550.9 | 82.62 |
 | fast | 338.2 | 104.6 |
 
-### 8.5 Plots
+### 9.5 Low-gain mode
+
+The differential version shares the input stage, and with it the steering cascode and the gain_switch block, so gain_lo works as in section 7. The next table gives the rows that the specification sets in both modes, side by side.
+
+| Parameter | High gain, limit | High gain, tt | High gain, worst, at | Low gain, limit | Low gain, tt | Low gain, worst, at |
+|---|---|---|---|---|---|---|
+| Lowest S_ds21, 12 to 24 GHz | at least 12 dB | 13.56 dB | 12.26 dB, slow | at least 2 dB | 3.619 dB | 2.544 dB, slow |
+| Highest S11, 12 to 24 GHz | at most -6 dB | -10.23 dB | -7.186 dB, fast | at most -6 dB | -7.763 dB | -7.763 dB, tt |
+| Lowest Rollett K, 0.1 to 100 GHz | at least 1 | 3.387 | 1.917, fast | at least 1 | 12.59 | 8.681, fast |
+| Lowest B1, 0.1 to 100 GHz | at least 0 | 0.0037 | 0.0029, fast | at least 0 | 0.0037 | 0.0029, fast |
+
+### 9.6 Plots
 
 S21 and S31 to the two outputs, the mixed-mode gain S_ds21 and S11 at every corner, with the band shaded and the limits of gain and input match. The lower panel gives the amplitude and phase imbalance between the outputs across the band, against their limits.
 
 ![Differential S-parameters](sparams_diff.png)
 
-Figures are from the run `the sign-off run of .ci/run on a fresh clone of aba6b9b`, whose sign-off verdict was PASS, and those of the differential version from the run `the sign-off run of .ci/run on a fresh clone of aba6b9b`, whose sign-off verdict was PASS.
+S_ds21 in high gain (solid) and low gain (dashed) at every corner, from the differential sp_low bench, with the band shaded and the gain limit of each mode.
+
+![Differential S_ds21 in both gain modes](sparams_modes_diff.png)
+
+Figures are from the run `the sign-off run of .ci/run on a fresh clone of b094f1e`, whose sign-off verdict was OPEN, and those of the differential version from the run `the sign-off run of .ci/run on a fresh clone of b094f1e`, whose sign-off verdict was PASS.
