@@ -1975,7 +1975,7 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
        tests run beside the sign-off. The CI run at b094f1e took
        28 min 51 s; after it the coil fault was aimed at the one-tone bench
        instead of the model bench, which took about 100 s at the end of
-       that run.
+       that run, and the CI run at 331e820 took 28 min 15 s.
      - .ci/run on a fresh clone with an empty HOME.
    * - L10
      - The gain step over the ten mismatch samples at tt spans 6.72 to

@@ -426,7 +426,8 @@ L_T of 1.15 and 1.45 nH is tabulated in doc/design_review.rst section 7.1;
 1.3 nH gives the least worst-corner imbalance of the three.
 
 The CI run at b094f1e took 28 min 51 s on an 8-core machine with the eight
-configurations side by side; the rows of
+configurations side by side, and the run at 331e820, with the coil fault
+aimed at the one-tone bench, 28 min 15 s; the rows of
 `signoff run signoff/bigbandlna_diff.toml`, which runs at a lower priority
 and takes the cores that the single-ended configuration leaves, took
 1652 s of it, and those of signoff/bigbandlna.toml 1480 s. The differential configuration runs only what its output
@@ -581,7 +582,7 @@ below are those of the patched copies in the CI run of section 2 (b094f1e).
 | Fault | Slip | Caught by |
 |---|---|---|
 | twin_left_out | the reference's base resistor fed from bline instead of the twin, in circuit/bias.sp and layout/bias.py | startup_stage2 (3.31 mA at slow, 85 C, extracted) |
-| output_coil_digit | L_E2 typed as 95 pH instead of 195 pH | tone_iip3 on the transistors (-13.28 dBm at slow_cold and every corner under -12 dBm in `signoff sim` of tone on a patched copy of b094f1e; the model's iip3, which the CI run judged, fell to -13.53 dBm at fast) |
+| output_coil_digit | L_E2 typed as 95 pH instead of 195 pH | tone_iip3 on the transistors (-13.28 dBm at slow_cold, every corner under -12 dBm, in the CI run at 331e820, which changed only this fault's target and the documents; in the run at b094f1e the model's iip3 caught it at -13.53 dBm at fast) |
 | casc_lo_on_casc | the core's casc_lo port wired to casc in the top level | gain (0.99 dB at slow, every corner under 12 dB, extracted) |
 | done_one_cycle_early | done compared with the count after its increment | timer_bench (16 failures, RTL and model) |
 | missing_base_via | the Via2 from the output stage's base bus to the Q3 bases left out in layout/core.py | LVS in signoff/core.toml (no match) |
