@@ -5,8 +5,8 @@
 
 .include ../circuit/bigbandlna.sp
 
-* KLU cuts the run time of this transient on the extracted blocks by about a
-* fifth, with the same figures; the deck runs no .noise, which KLU breaks.
+* KLU cuts the run time of this transient on the extracted blocks by a tenth
+* to a fifth, with the same figures; the deck runs no .noise, which KLU breaks.
 .options klu
 
 *---- bench parameters -----------------------------------------------------------

@@ -5,8 +5,8 @@
 
 .include ../circuit/bigbandlna_diff.sp
 
-* KLU cuts the run time of this transient on the extracted blocks by about a
-* fifth, with the same figures; the deck runs no .noise, which KLU breaks.
+* KLU cuts the run time of this transient on the extracted blocks by a tenth
+* to a fifth, with the same figures; the deck runs no .noise, which KLU breaks.
 .options klu
 .include fixture.sp
 .include $ROOT/build/timer/booster_timer_cells.sp
@@ -19,9 +19,8 @@ Xtimer  clk   en     boost  vddl  0  booster_timer
 *---- en low, reference off, clock running -------------------------------------------
 * The timer is included as its synthesised standard cells on vddl, because a
 * cell that still sees the clock draws supply current in power-down. The
-* current is averaged over the 40 clock cycles from 0.2 to 0.4 us. At tt,
-* fast and slow_cold (85 C) the averages over 0.2 to 0.3 us and 0.3 to
-* 0.5 us were within 1 % of that over 0.5 to 1 us.
+* current is averaged over the 40 clock cycles from 0.2 to 0.4 us, as in
+* pd.sp, where the shorter windows were checked against 0.5 to 1 us.
 Ven     en_src    0         0
 Ren     en_src    en        50
 Vref    ref_on    0         0

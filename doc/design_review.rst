@@ -1892,8 +1892,9 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
        change to high gain (finding G1), so a 1 pF, 40 kohm high-pass of
        vdda turns on a 20 um NMOS from casc_lo to half for about 20 ns after
        each fast ramp (design failures 12.9). Q1 peaks at 1.25 V in the
-       differential wake bench at fast on the schematic; in the CI run the
-       row reads 1.49 V at worst, set by another device.
+       differential wake bench at fast on the schematic; in the CI run at
+       1be41f3 it peaks at 1.27 V there, and the row reads 1.49 V, set by
+       Q2.
      - wake of signoff/bigbandlna_diff.toml (row vce_max_wake) and stress
        of signoff/bigbandlna.toml (row vce_max) at every corner.
    * - L3
@@ -1965,7 +1966,7 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
        simulations shared the machine.
      - serious
      - The transient benches of the single-ended version and pd_diff use
-       KLU (about a fifth faster, with the same figures), except
+       KLU (a tenth to a fifth faster, with the same figures), except
        supply_step, whose operating point failed with it at slow_cold in
        low gain, and wake_diff, whose operating point failed at fast; the
        power-down benches average 40 clock cycles from 0.2 to 0.4 us
