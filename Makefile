@@ -98,13 +98,15 @@ CROSSING_CASES   ?= fast_hot_low,slow_bcs_rc_cold,slow_bcs_rc_hot,fast_wcs_rc_co
 CROSSING_BENCHES ?= sp nf tone startup loop pd stress wake supply_step model
 CROSSINGS_RUN    := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CASES) --samples 0
 
+# signoff sim ends with a failing status when a row is missed; the table is
+# written all the same, names the misses, and the target then fails with it.
 crossings: build
-	$(CROSSINGS_RUN) -j $(JOBS) --out build/sim/crossings
-	mkdir -p build/records
+	status=0; $(CROSSINGS_RUN) -j $(JOBS) --out build/sim/crossings || status=$$?; \
+	mkdir -p build/records && \
 	$(PYTHON) -m measure.crossings build/sim/crossings/spec/values.csv --config $(CROSSINGS) \
-	  --cases $(CROSSING_CASES) --run "$(CROSSINGS_RUN)" > build/records/crossings.rst.part
-	mv build/records/crossings.rst.part build/records/crossings.rst
-	cat build/records/crossings.rst
+	  --cases $(CROSSING_CASES) --run "$(CROSSINGS_RUN)" > build/records/crossings.rst.part && \
+	mv build/records/crossings.rst.part build/records/crossings.rst && \
+	cat build/records/crossings.rst && exit $$status
 
 # The bias helper's self-heating: the operating point of the whole circuit as
 # drawn (selft=0 on XQh) and with selft=1 on XQh, in a copy of the project

@@ -42,16 +42,16 @@ Vq2     s1        c1        0
 XQ2a    c1        cb1       m1        0         npn13G2   Nx=10
 XQ2b    c1        cb1       m1        0         npn13G2   Nx=10
 Vq2s    s1        c1s       0
-XQ2sa   c1s       cbs       m1        0         npn13G2   Nx=10
-XQ2sb   c1s       cbs       m1        0         npn13G2   Nx=10
-XQ2sc   c1s       cbs       m1        0         npn13G2   Nx=10
-XQ2sd   c1s       cbs       m1        0         npn13G2   Nx=10
-XQ2se   c1s       cbs       m1        0         npn13G2   Nx=10
-XQ2sf   c1s       cbs       m1        0         npn13G2   Nx=10
+XQ2sa   c1s       cbs       m1        0         npn13G2   Nx=6
+XQ2sb   c1s       cbs       m1        0         npn13G2   Nx=6
+XQ2sc   c1s       cbs       m1        0         npn13G2   Nx=6
+XQ2sd   c1s       cbs       m1        0         npn13G2   Nx=6
+XQ2se   c1s       cbs       m1        0         npn13G2   Nx=6
+XQ2sf   c1s       cbs       m1        0         npn13G2   Nx=6
 XRcb1   casc      cb1       0         rppd      w=1u  l=0.5u
 XCcb1s  cb1       s1        cap_cmim  w=32.6u   l=32.6u
 XCcb1g  cb1       0         cap_cmim  w=16.3u   l=16.3u
-XRcbs   casc_lo   cbs       0         rppd      w=3u  l=0.5u
+XRcbs   casc_lo   cbs       0         rppd      w=1u  l=3.6u
 XCcbss  cbs       s1        cap_cmim  w=32.6u   l=32.6u
 XCcbsg  cbs       0         cap_cmim  w=16.3u   l=16.3u
 XRs1    vdda      s1        0         rsil      w=4u  l=25u
@@ -73,9 +73,9 @@ XCs2a   s2        0         cap_cmim  w=58u     l=58u
 XCs2b   s2        0         cap_cmim  w=58u     l=58u
 
 *---- gain_lo through its level shifter ----------------------------------------------
-* casc_lo's level is casc less kT/q ln(4/3), because the copy runs at three
-* quarters of the generator's current.
-Bcopy   copy_offset 0       v = 8.617333e-5*(temper + 273.15)*ln(4/3)
+* casc_lo's level is casc plus kT/q ln(130/120), because the copy runs at
+* 1.08 times the generator's current.
+Bcopy   copy_offset 0       v = -8.617333e-5*(temper + 273.15)*ln(130/120)
 
 Vgain   gain_src  0         pwl(0 0 {t_lo} 0 {t_lo+100p} {vddl} {t_hi} {vddl} {t_hi+100p} 0)
 Rgain   gain_src  gain_a    50

@@ -11,22 +11,25 @@ XQ1a   m1    b1    e1   vss  npn13G2  Nx=10       ; 1.5 mA each, 3 mA stage
 XQ1b   m1    b1    e1   vss  npn13G2  Nx=10
 XQ2a   c1    cb1   m1   vss  npn13G2  Nx=10       ; cascode
 XQ2b   c1    cb1   m1   vss  npn13G2  Nx=10
-* In low gain the steering cascode takes 6 of every 8 parts of the stage
-* current into s1, about 12 dB less. Fewer than six devices cannot make an
-* 8 dB step. In high gain its bases sit at m1's level, where it is off with
-* no forward and almost no reverse bias and costs m1 about 22 fF a device.
-XQ2sa  s1    cbs   m1   vss  npn13G2  Nx=10       ; steering cascode
-XQ2sb  s1    cbs   m1   vss  npn13G2  Nx=10
-XQ2sc  s1    cbs   m1   vss  npn13G2  Nx=10
-XQ2sd  s1    cbs   m1   vss  npn13G2  Nx=10
-XQ2se  s1    cbs   m1   vss  npn13G2  Nx=10
-XQ2sf  s1    cbs   m1   vss  npn13G2  Nx=10
+* In low gain the steering cascode takes about 2.1 mA of the stage's 3 mA
+* into s1 (2.2 to 1 against Q2 at tt). In high gain its bases sit at m1's
+* level, where it is off with no forward and almost no reverse bias, and its
+* junctions load m1: through them m1 shunts Q2's own noise to ground at the
+* top of the band. At Nx = 10 the six devices cost 0.7 dB of noise figure at
+* slow; at Nx = 6 they cost 0.4 dB, and the gain switch's copy sets casc_lo
+* a few mV over casc so that the smaller area still takes the same share.
+XQ2sa  s1    cbs   m1   vss  npn13G2  Nx=6        ; steering cascode
+XQ2sb  s1    cbs   m1   vss  npn13G2  Nx=6
+XQ2sc  s1    cbs   m1   vss  npn13G2  Nx=6
+XQ2sd  s1    cbs   m1   vss  npn13G2  Nx=6
+XQ2se  s1    cbs   m1   vss  npn13G2  Nx=6
+XQ2sf  s1    cbs   m1   vss  npn13G2  Nx=6
 XRf1   c1    f1    vss  rppd  w=2u l=3.5u         ; 490 ohm shunt feedback
 * Cf1 is small because a stage-1 current step moves c1 through Rs1, and
 * Cf1 feeds that back to b1, whose only DC path is R_B1: at 1 pF the wake-up
 * took 36 ns at slow_cold. 0.35 pF is 38 ohm at 12 GHz beside R_f1.
 XCf1   f1    b1    cap_cmim  w=15u l=15u          ; 0.35 pF feedback DC block
-XRL1   c1    s1    vss  rppd  w=2u l=2.1u         ; 300 ohm, sets the peak's Q
+XRL1   c1    s1    vss  rppd  w=2u l=1.93u        ; 285 ohm, sets the peak's Q
 
 *---- interstage -----------------------------------------------------------------
 XCc    c1    b2    cap_cmim  w=26u l=26u          ; 1 pF coupling
@@ -41,7 +44,7 @@ XQ4b   c2    cb2   m2   vss  npn13G2  Nx=10
 XQ4c   c2    cb2   m2   vss  npn13G2  Nx=10
 XRf2   c2    f2    vss  rppd  w=2u l=2.8u         ; 400 ohm shunt feedback
 XCf2   f2    b2    cap_cmim  w=26u l=26u          ; 1 pF feedback DC block
-XRL2   c2    s2    vss  rppd  w=2u l=2u           ; 295 ohm, sets the peak's Q
+XRL2   c2    s2    vss  rppd  w=2u l=2.47u        ; 355 ohm, sets the peak's Q
 XCout  c2    rfout cap_cmim  w=36u l=36u          ; 2 pF output DC block
 
 *---- cascode bases ----------------------------------------------------------------
@@ -51,9 +54,11 @@ XCout  c2    rfout cap_cmim  w=36u l=36u          ; 2 pF output DC block
 XRcb1  casc  cb1   vss  rppd  w=1u l=0.5u         ; 200 ohm, isolates the stages
 XCcb1s cb1   s1    cap_cmim  w=32.6u l=32.6u      ; 1.6 pF
 XCcb1g cb1   vss   cap_cmim  w=16.3u l=16.3u      ; 0.4 pF
-* The steering base feed is a third of Rcb1, so at three times the base
-* current its drop matches Q2's and the stage splits 6:2.
-XRcbs  casc_lo cbs vss  rppd  w=3u l=0.5u         ; 67 ohm
+* The steering base feed is 1 kohm, five times Rcb1. With the 2 pF at cbs it
+* filters the copy's current step on casc_lo when vdd steps in low gain;
+* its drop of a few mV at the steering devices' base current is trimmed
+* out by the copy's current (circuit/gain_switch.sp).
+XRcbs  casc_lo cbs vss  rppd  w=1u l=3.6u         ; 1 kohm
 XCcbss cbs   s1    cap_cmim  w=32.6u l=32.6u      ; 1.6 pF
 XCcbsg cbs   vss   cap_cmim  w=16.3u l=16.3u      ; 0.4 pF
 XRcb2  casc  cb2   vss  rppd  w=1u l=0.5u

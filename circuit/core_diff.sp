@@ -12,12 +12,12 @@ XQ1a   m1    b1    e1   vss  npn13G2  Nx=10       ; 1.5 mA each, 3 mA stage
 XQ1b   m1    b1    e1   vss  npn13G2  Nx=10
 XQ2a   c1    cb1   m1   vss  npn13G2  Nx=10       ; cascode
 XQ2b   c1    cb1   m1   vss  npn13G2  Nx=10
-XQ2sa  s1    cbs   m1   vss  npn13G2  Nx=10       ; steering cascode, as in the single-ended core
-XQ2sb  s1    cbs   m1   vss  npn13G2  Nx=10
-XQ2sc  s1    cbs   m1   vss  npn13G2  Nx=10
-XQ2sd  s1    cbs   m1   vss  npn13G2  Nx=10
-XQ2se  s1    cbs   m1   vss  npn13G2  Nx=10
-XQ2sf  s1    cbs   m1   vss  npn13G2  Nx=10
+XQ2sa  s1    cbs   m1   vss  npn13G2  Nx=6        ; steering cascode, as in the single-ended core
+XQ2sb  s1    cbs   m1   vss  npn13G2  Nx=6
+XQ2sc  s1    cbs   m1   vss  npn13G2  Nx=6
+XQ2sd  s1    cbs   m1   vss  npn13G2  Nx=6
+XQ2se  s1    cbs   m1   vss  npn13G2  Nx=6
+XQ2sf  s1    cbs   m1   vss  npn13G2  Nx=6
 XRf1   c1    f1    vss  rppd  w=2u l=3.5u         ; 490 ohm shunt feedback
 XCf1   f1    b1    cap_cmim  w=15u l=15u          ; 0.35 pF, as in the single-ended core
 XRL1   c1    s1    vss  rppd  w=2u l=2.1u         ; 300 ohm, sets the peak's Q
@@ -67,7 +67,7 @@ XCt    tail  vss   cap_cmim  w=7.5u l=7.5u        ; 85 fF, 420 and 90 ohm at 12 
 XRcb1  casc  cb1   vss  rppd  w=1u l=0.5u         ; 200 ohm, isolates the stages
 XCcb1s cb1   s1    cap_cmim  w=32.6u l=32.6u      ; 1.6 pF
 XCcb1g cb1   vss   cap_cmim  w=16.3u l=16.3u      ; 0.4 pF
-XRcbs  casc_lo cbs vss  rppd  w=3u l=0.5u         ; 67 ohm, a third of Rcb1
+XRcbs  casc_lo cbs vss  rppd  w=1u l=3.6u         ; 1 kohm, as in the single-ended core
 XCcbss cbs   s1    cap_cmim  w=32.6u l=32.6u      ; 1.6 pF
 XCcbsg cbs   vss   cap_cmim  w=16.3u l=16.3u      ; 0.4 pF
 XRcb2  casc  cb2   vss  rppd  w=1u l=0.5u         ; both sides' cascodes
@@ -102,10 +102,12 @@ Cwt    tail  vss   20f
 Cwm2p  m2p   c2p   8f
 Cwm2n  m2n   c2n   8f
 * The steering cascode's, from the single-ended core redrawn with it: all of
-* cbs, and only the part of m1 that Q2s and its riser added.
+* cbs, and only the part of m1 that Q2s and its riser added. Those to cbs
+* and s1 are from the drawing with Q2s of Nx = 6; m1's part to vss is from
+* the earlier drawing with Nx = 10.
 Cwcbs  cbs   vss   23f
 Cwcbss cbs   s1    5f
-Cwm1b  m1    cbs   14f
-Cwm1s  m1    s1    16f
+Cwm1b  m1    cbs   10f
+Cwm1s  m1    s1    11f
 Cwm1   m1    vss   14f
 .ends core_diff

@@ -25,13 +25,15 @@ XMo1    hold_off  hold      vdda      vdda  sg13_hv_pmos  w=0.5u  l=2u     ng=1 
 XMo2    hold_off  hold      vss       vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1
 
 *---- low gain: copy of the cascode-base generator -----------------------------
-* The copy runs at three quarters of XMp2's current into a replica like XQr,
-* so casc_lo sits kT/q ln(4/3), about 7.5 mV at 27 C, under casc and the six
-* steering devices take 2.25 parts to Q2's one. With the full current the
-* step was 11.6 dB at slow and the low-gain S21 0.3 dB at 12 GHz; the ratio
-* tracks temperature, so the step holds 8 dB at fast as well. The switch sits
-* in the drain, where its drop costs only the copy's output resistance.
-XMc     copy_drain pgate    vdda      vdda  sg13_hv_pmos  w=90u   l=1u     ng=9
+* The copy runs at 1.08 times XMp2's current into a replica like XQr, so
+* casc_lo sits a few mV over casc, and the six steering devices, 36
+* emitters against Q2's 20, take about 2.2 parts to Q2's one behind the
+* core's 1 kohm base feed. With the copy at the generator's current and
+* devices of Nx = 10 the step was 11.6 dB at slow and the low-gain S21
+* 0.3 dB at 12 GHz; the ratio tracks temperature, so the step holds 8 dB
+* at fast as well. The switch sits in the drain, where its drop costs only
+* the copy's output resistance.
+XMc     copy_drain pgate    vdda      vdda  sg13_hv_pmos  w=130u  l=1u     ng=13
 XMcs    casc_lo   copy_off  copy_drain vdda sg13_hv_pmos  w=10u   l=0.4u   ng=2
 XQr     casc_lo   casc_lo   half_buf  vss   npn13G2  Nx=1
 XRk     casc_lo   half_buf  vss       rppd  w=1u    l=37.755u  b=9             ; 100 kohm, as in the bias block
@@ -44,7 +46,7 @@ XRk     casc_lo   half_buf  vss       rppd  w=1u    l=37.755u  b=9             ;
 * carries a sixth of the sink's current. The tail is 3 % under a third of the
 * copy, because the sink takes the copy's current less the base current of
 * the steering devices. The offset then stays within 2.2 mV at every corner.
-XMt     tail_feed pgate     vdda      vdda  sg13_hv_pmos  w=29.1u l=1u     ng=3
+XMt     tail_feed pgate     vdda      vdda  sg13_hv_pmos  w=42.025u l=1u   ng=5
 XMts    tail      copy_off  tail_feed vdda  sg13_hv_pmos  w=4u    l=0.4u   ng=1
 XMin1   sink_gate half      tail      tail  sg13_hv_pmos  w=40u   l=1u     ng=4
 XMin2   spill     half_buf  tail      tail  sg13_hv_pmos  w=40u   l=1u     ng=4

@@ -1551,18 +1551,22 @@ netlists, and those two rows are not a like-for-like comparison.
 7.3 Crossings, and ten samples at each
 --------------------------------------
 
-The five crossings of section 3.4 were run again with every drawn block
-extracted, at the commit after the CI run, whose circuit is the same. Every
-binding row and every project row holds at each crossing; the one miss is
-the stretch row noise_figure_typical (4 dB at tt only), which the slow
-crossing's noise figure of 4.39 dB exceeds, under the 5 dB of noise_figure.
-The gain flatness reads 1.42 dB at fast_wcs_rc_hot, inside its 1.5 dB
-(finding B7). The table below is the output of ``make crossings``
-(measure/crossings.py), unedited.
+The five crossings of section 3.4 were run again on the circuit with the
+low-gain mode, after design failures 11.10 and 11.11, with every drawn
+block extracted. The configuration keeps the gain and the noise figure at
+slow_bcs_rc_hot as rows of their own (gain_slow_bcs_rc_hot,
+noise_figure_slow_bcs_rc_hot), with the specification's limits: 12.35 dB
+and 4.74 dB. Every binding row holds at each crossing. The misses are the
+low-gain supply step, open at the corners too (signoff/pending,
+supply_step_low), at four crossings with 1.42 dB at worst, and the stretch
+row gain_flatness, 1.70 dB at fast_wcs_rc_hot (signoff/pending,
+gain_flatness_at_crossing). The table below is the output of ``make
+crossings`` (measure/crossings.py), unedited.
 
 Rows at the crossings, from ``signoff sim signoff/extra/crossings.toml sp nf tone startup loop pd stress wake supply_step model --corner fast_hot_low,slow_bcs_rc_cold,slow_bcs_rc_hot,fast_wcs_rc_cold,fast_wcs_rc_hot --samples 0``.
 Each cell is the row's worst figure at that case; a temperature is
-named where the row runs at several.
+named where the row runs at several, and "-" marks a case that is
+not one of the row's corners.
 
 .. list-table::
    :header-rows: 1
@@ -1576,208 +1580,231 @@ named where the row runs at several.
      - fast_wcs_rc_hot
    * - gain
      - >= 12 dB
-     - 13.35
-     - 14.95
-     - 12.32
-     - 17.05
-     - 14.63
+     - 13.34
+     - 15.02
+     - 12.35
+     - 17.12
+     - 14.58
    * - noise_figure
      - <= 5 dB
-     - 3.589
-     - 2.757
-     - 4.389
-     - 2.049
-     - 3.285
+     - 3.696
+     - 2.901
+     - 4.739
+     - 2.067
+     - 3.407
    * - input_match
      - <= -6 dB
-     - -10.45
-     - -10.21
-     - -10.25
-     - -9.337
-     - -10.03
+     - -10.14
+     - -11.73
+     - -10.58
+     - -9.983
+     - -9.701
    * - wake_up
      - <= 100 ns
-     - 18.84
-     - 22.29
-     - 20.86
-     - 22
-     - 21.83
+     - 18.78
+     - 21.84
+     - 21.03
+     - 21.77
+     - 21.9
    * - power_down_current
      - <= 2 uA
-     - 0.2346
-     - 0.03064
-     - 0.03064
-     - 0.2789
-     - 0.2789
+     - 0.2353
+     - 0.02954
+     - 0.02954
+     - 0.2821
+     - 0.2821
    * - iip3
      - >= -12 dBm
-     - -7.858
-     - -9.092
-     - -8.203
-     - -9.213
-     - -8.553
+     - -8.26
+     - -9.62
+     - -8.586
+     - -9.686
+     - -8.852
    * - stability_k
      - >= 1
-     - 4.726
-     - 4.101
-     - 7.356
-     - 2.322
-     - 4.4
+     - 3.849
+     - 3.302
+     - 6.216
+     - 1.761
+     - 3.535
    * - stability_b
      - >= 0
-     - 0.0086
+     - 0.0087
      - 0.007
      - 0.0091
-     - 0.0098
+     - 0.0099
      - 0.0128
    * - vce_max
      - <= 1.5 V
-     - 1.393 (-40 C)
-     - 1.47 (-40 C)
-     - 1.47 (-40 C)
-     - 1.486 (-40 C)
-     - 1.486 (-40 C)
+     - 1.33 (-40 C)
+     - 1.314 (-40 C)
+     - 1.314 (-40 C)
+     - 1.49 (-40 C)
+     - 1.49 (-40 C)
    * - startup_stage1
      - >= 2.4 and <= 3.6 mA
-     - 3.066 (85 C)
-     - 3.03 (85 C)
-     - 3.03 (85 C)
-     - 3.117 (85 C)
-     - 3.117 (85 C)
+     - 3.074 (85 C)
+     - 3.035 (85 C)
+     - 3.035 (85 C)
+     - 3.125 (85 C)
+     - 3.125 (85 C)
    * - startup_stage2
      - >= 3.6 and <= 5.4 mA
-     - 3.934 (-40 C)
-     - 4.053 (-40 C)
-     - 4.053 (-40 C)
-     - 4.017 (-40 C)
-     - 4.017 (-40 C)
-   * - function_typical
-     - >= 12 dB
-     - 14.49
-     - 15.68
-     - 13.47
-     - 17.86
-     - 15.97
+     - 3.915 (-40 C)
+     - 4.038 (-40 C)
+     - 4.038 (-40 C)
+     - 3.998 (-40 C)
+     - 3.998 (-40 C)
    * - function
      - >= 12 dB
-     - 14.49
-     - 15.68
-     - 13.47
-     - 17.86
-     - 15.97
+     - 14.61
+     - 15.93
+     - 13.57
+     - 18.07
+     - 16.07
    * - model_agreement
      - <= 0.7 dB
-     - 0.001216
-     - 0.0008403
-     - 0.0006857
-     - 0.001658
-     - 0.002648
-   * - noise_figure_typical (stretch)
-     - <= 4 dB
-     - 3.589
-     - 2.757
-     - 4.389 missed (stretch)
-     - 2.049
-     - 3.285
+     - 0.002708
+     - 0.002757
+     - 0.002063
+     - 0.003089
+     - 0.004218
    * - gain_flatness (stretch)
      - <= 1.5 dB
-     - 1.174
-     - 0.7679
-     - 1.194
-     - 1.066
-     - 1.421
-   * - wake_settled
-     - <= 0.1 dB
-     - 3.15e-05
-     - 0.0001096
-     - 9.297e-05
-     - 0.002045
-     - 0.003914
-   * - wake_settled_before_edge
-     - <= 0.1 dB
-     - 1.338e-05
-     - 8.629e-05
-     - 6.682e-05
-     - 0.002268
-     - 0.004439
-   * - supply_step
-     - <= 1 dB
-     - 0.7835
-     - 0.9071
-     - 0.8164
-     - 0.7064
-     - 0.6198
-   * - wake_overshoot
-     - <= 1 dB
-     - 0.3388
-     - 0.1992
-     - 0.3254
-     - 0.3053
-     - 0.5308
-   * - wake_overshoot_before_edge
-     - <= 1 dB
-     - 0.3452
-     - 0.1941
-     - 0.3283
-     - 0.3142
-     - 0.5638
+     - 1.375
+     - 1.09
+     - 1.267
+     - 1.499
+     - 1.695 missed (stretch)
    * - wake_up_before_edge
      - <= 100 ns
-     - 18.84
-     - 22.3
-     - 20.85
-     - 21.99
-     - 21.82
+     - 18.77
+     - 21.84
+     - 21.02
+     - 21.77
+     - 21.9
+   * - wake_settled_before_edge
+     - <= 0.1 dB
+     - 1.668e-05
+     - 8.995e-05
+     - 0.0001182
+     - 0.002466
+     - 0.004399
+   * - wake_overshoot_before_edge
+     - <= 1 dB
+     - 0.31
+     - 0.1781
+     - 0.2993
+     - 0.2802
+     - 0.5233
    * - function_before_edge
      - >= 12 dB
-     - 14.49
-     - 15.68
-     - 13.47
-     - 17.86
-     - 15.97
+     - 14.61
+     - 15.93
+     - 13.57
+     - 18.07
+     - 16.07
+   * - supply_step
+     - <= 1 dB
+     - 0.8197
+     - 0.9437
+     - 0.8706
+     - 0.7196
+     - 0.6517
+   * - supply_step_low
+     - <= 1 dB
+     - 1.149 missed
+     - 1.418 missed
+     - 1.113 missed
+     - 1.192 missed
+     - 0.9636
+   * - noise_figure_low
+     - <= 10 dB
+     - 8.632
+     - 7.862
+     - 9.943
+     - 5.922
+     - 8.011
+   * - vbe_reverse_max
+     - <= 0.5 V
+     - 0.3236 (-40 C)
+     - 0.3105 (85 C)
+     - 0.3105 (85 C)
+     - 0.4075 (-40 C)
+     - 0.4075 (-40 C)
+   * - wake_settled
+     - <= 0.1 dB
+     - 3.019e-06
+     - 0.0001221
+     - 0.000151
+     - 0.002203
+     - 0.003783
+   * - wake_overshoot
+     - <= 1 dB
+     - 0.3005
+     - 0.1787
+     - 0.2944
+     - 0.2703
+     - 0.4883
    * - loop_phase_margin
      - >= 60 deg
-     - 90.75
-     - 89.42
-     - 93.39
-     - 86.54
-     - 89.32
+     - 90.59
+     - 89.26
+     - 93.23
+     - 86.4
+     - 89.18
    * - loop_phase_margin_boost
      - >= 60 deg
-     - 77.26
-     - 85.37
-     - 86.5
-     - 76.47
-     - 74.74
+     - 77.13
+     - 85.19
+     - 86.33
+     - 76.36
+     - 74.67
    * - tone_iip3
      - >= -12 dBm
-     - -7.6
-     - -8.17
-     - -7.744
-     - -9.089
-     - -8.624
+     - -7.942
+     - -8.595
+     - -8.101
+     - -9.4
+     - -8.929
    * - two_tone_iip3
      - >= -11 dBm
-     - -7.797
-     - -9.358
-     - -8.267
-     - -9.545
-     - -8.564
+     - -8.161
+     - -9.821
+     - -8.6
+     - -9.956
+     - -8.807
    * - model_iip3_agreement
      - <= 0.5 dB
-     - 0.06111
-     - 0.2661
-     - 0.06344
-     - 0.3327
-     - 0.01045
+     - 0.09935
+     - 0.2012
+     - 0.01456
+     - 0.2704
+     - 0.04587
+   * - gain_slow_bcs_rc_hot
+     - >= 12 dB
+     - -
+     - -
+     - 12.35
+     - -
+     - -
+   * - noise_figure_slow_bcs_rc_hot
+     - <= 5 dB
+     - -
+     - -
+     - 4.739
+     - -
+     - -
 
-Missed: noise_figure_typical at slow_bcs_rc_hot.
+Missed: gain_flatness at fast_wcs_rc_hot, supply_step_low at fast_hot_low, supply_step_low at slow_bcs_rc_cold, supply_step_low at slow_bcs_rc_hot, supply_step_low at fast_wcs_rc_cold.
+Left out, being rows of other corners only: function_typical, noise_figure_typical.
 
 The sp bench was then run with the ten fixed-seed samples at each crossing,
 ``signoff sim signoff/extra/crossings.toml sp --corner
 fast_hot_low,slow_bcs_rc_cold,slow_bcs_rc_hot,fast_wcs_rc_cold,fast_wcs_rc_hot
---samples 10``, outside CI. The table gives the lowest S21 across 12 to
-24 GHz without mismatch and the least and greatest over the samples.
+--samples 10``, outside CI, on the same circuit. The table gives the lowest
+S21 across 12 to 24 GHz without mismatch and the least and greatest over the
+samples.
 
 .. list-table::
    :header-rows: 1
@@ -1787,27 +1814,27 @@ fast_hot_low,slow_bcs_rc_cold,slow_bcs_rc_hot,fast_wcs_rc_cold,fast_wcs_rc_hot
      - Least over ten samples
      - Greatest over ten samples
    * - fast_hot_low
-     - 13.35 dB
-     - 12.27 dB
-     - 14.23 dB
+     - 13.34 dB
+     - 12.90 dB
+     - 13.94 dB
    * - slow_bcs_rc_cold
-     - 14.96 dB
-     - 14.27 dB
-     - 15.50 dB
+     - 15.02 dB
+     - 14.68 dB
+     - 15.34 dB
    * - slow_bcs_rc_hot
-     - 12.32 dB
-     - 11.71 dB (sample 8)
-     - 12.91 dB
+     - 12.35 dB
+     - 11.99 dB (sample 6)
+     - 12.76 dB
    * - fast_wcs_rc_cold
-     - 17.06 dB
-     - 16.22 dB
-     - 17.70 dB
+     - 17.12 dB
+     - 16.77 dB
+     - 17.53 dB
    * - fast_wcs_rc_hot
-     - 14.63 dB
-     - 13.63 dB
-     - 15.43 dB
+     - 14.58 dB
+     - 14.16 dB
+     - 15.14 dB
 
-One sample of slow_bcs_rc_hot falls under 12 dB. It stands in
+One sample of slow_bcs_rc_hot falls under 12 dB, by 0.01 dB. It stands in
 signoff/pending (gain_at_crossings_over_mismatch) after the three attempts
 of design failures 11.8 (finding B6).
 
@@ -1815,7 +1842,7 @@ of design failures 11.8 (finding B6).
 ===============================
 
 The plan's low-gain mode was reviewed by hand before it was built (G1 to G4),
-and building it raised the findings L1 to L10. Each is listed in the form of
+and building it raised the findings L1 to L11. Each is listed in the form of
 section 1. The run here is the CI run at b094f1e (README section 2), with
 every drawn block extracted (the core and bias redrawn, the gain switch
 drawn) and core_diff from its netlist; README section 7 tabulates its
@@ -1844,23 +1871,24 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
    * - G2
      - One to three steering devices cannot make the 8 dB step.
      - serious
-     - Six npn13G2 of Nx = 10. With the copy at the generator's full
-       current the step was 10.7 to 11.6 dB but the low-gain S21 fell to
-       0.3 dB at slow, so the copy runs at three quarters of it (finding L3).
-       The off devices cost the high-gain rows (README section 7).
+     - Six npn13G2 of Nx = 6 behind a 1 kohm base feed, with the copy at
+       1.08 times the generator's current (findings L3, L11). With devices
+       of Nx = 10 and the copy at the full current the step was 10.7 to
+       11.6 dB and the low-gain S21 0.3 dB at slow. The off devices cost the
+       high-gain rows (README section 7).
      - sp_low (rows gain_step, gain_low) and sp, nf at every corner.
    * - G3
      - The division is exponential in the base difference, so a drop in
        casc_lo's driver or a supply step that lifts cb1 but not casc_lo
        moves the step.
      - serious
-     - The steering devices have a scaled copy of Q2's base network (a
-       third of R_cb1, the same 1.6 and 0.4 pF split to s1 and vss).
-       The supply step in low gain still moves the gain by more than 1 dB,
-       because half_buf lags and then overshoots half through the follower;
-       four recorded attempts, the last of which met the row but slowed the
-       gain switch's own settling past 40 ns (design failures 12.2, 12.10),
-       so the row stands open in signoff/pending. Over ten samples the step
+     - The steering devices' base network has Q2's 1.6 and 0.4 pF split to
+       s1 and vss behind 1 kohm, which filters the copy's current step on
+       casc_lo (design failures 11.10). The supply step in low gain still
+       moves the gain by more than 1 dB at fast, because half_buf lags and
+       then overshoots half through the follower; five recorded attempts
+       (design failures 12.2, 12.10, 11.10), so the row stands open in
+       signoff/pending. Over ten samples the step
        spans 6.72 to 10.59 dB at tt (finding L5).
      - supply_step in low gain (row supply_step_low) at every corner;
        sp_low with ten samples (row gain_step_mismatch).
@@ -1901,9 +1929,10 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
      - With the copy at the generator's current the low-gain S21 was 0.3 dB
        at 12 GHz at slow, where the step is largest, against 2 dB.
      - serious
-     - The copy and the follower's tail run at three quarters of the
-       generator's current, so casc_lo sits kT/q ln(4/3) under casc and the
-       ratio of 2.25 holds over temperature (design failures 12.3).
+     - The copy's current sets casc_lo against casc by kT/q times its log,
+       so the ratio holds over temperature (design failures 12.3). With
+       steering devices of Nx = 6 and 1 kohm base feed the copy and the
+       follower's tail run at 1.08 times and a third of that.
      - sp_low (rows gain_step, gain_low) at every corner.
    * - L4
      - Low-gain IIP3 is set by the input stage in both modes, about
@@ -1925,8 +1954,8 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
      - The steering devices' off capacitance and their 45 fF of m1 wiring
        cost the high-gain noise figure more than the plan's 0.2 dB.
      - serious
-     - L_B of 380 pH instead of 420 pH moves the match up and brings the
-       high-gain noise figure at slow from 4.96 to 4.82 dB (finding L8).
+     - L_B of 390 pH instead of 420 pH moves the match up (finding L8), and
+       steering devices of Nx = 6 halve the junction load (finding L11).
        Q2s was drawn as a block above the input with a 20 um riser on m1,
        because a row beside Q2 would have moved every part right of the
        input stage; it also takes the lower part of the corner kept for
@@ -1952,11 +1981,10 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
        peaks at 24 GHz, where the partition noise of Q2's share of the
        stage current carries about 40 % of the output noise.
      - serious
-     - L_B of 380 pH, with L_E2 of 195 pH to hold the high-gain two-tone
-       IIP3 at slow_cold and L_C2 of 630 pH to lift 12 GHz (design
-       failures 12.5): 9.94 dB at slow. The stretch row gain_flatness reads
-       1.72 dB at slow_cold with these coils and stays open (design
-       failures 12.7).
+     - A smaller L_B (design failures 12.5), now L_B 390 pH, L_E1 75 pH,
+       L_E2 190 pH and L_C2 610 pH with R_L1 285 ohm and R_L2 355 ohm
+       (design failures 11.10), with the two-tone IIP3 at slow_cold and the
+       flatness held as rows.
      - nf in low gain (row noise_figure_low), sp and model at every corner.
    * - L9
      - With the low-gain benches the CI run took 1895 s on this 8-core
@@ -1989,3 +2017,10 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
        casc (finding L5), which the follower's pair and the replica set. A
        trim or a larger replica would narrow it; none is made.
      - sp_low with ten samples (row gain_step_mismatch).
+   * - L11
+     - At slow_bcs_rc_hot the noise figure read 5.06 dB and S21 11.93 dB;
+       the steering devices' junctions at m1 shunt Q2's noise.
+     - serious
+     - Nx = 6 and retuned coils (design failures 11.10): 4.74 and
+       12.35 dB.
+     - make crossings, its slow_bcs_rc_hot rows.

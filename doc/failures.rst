@@ -635,6 +635,69 @@ extraction unless another run is named.
    before it imports the library; signoff/core.toml then passed with its
    fault caught by LVS.
 
+11.10 Noise figure over 5 dB and gain under 12 dB at slow_bcs_rc_hot
+   With the low-gain mode the crossing slow_bcs_rc_hot (ss MOS, wcs HBT,
+   bcs resistors and capacitors, 2.375 V, 85 C) read 5.06 dB of noise figure
+   and 11.93 dB of lowest S21 (signoff sim of sp and nf in
+   signoff/extra/crossings.toml at 3702486, every drawn block extracted).
+   The resistor corner sets both: R_f1 alone at its worst-case value gave
+   12.30 dB and 4.93 dB. .noise by device at 24 GHz, where the noise
+   figure peaks, put 35 % of the amplifier's noise in the cascode Q2, 24 % in
+   Q1 and 12 % in R_f1, and with the steering devices left out the figure
+   read 4.35 dB: through the junctions of six devices of Nx = 10, m1 shunts
+   Q2's noise to ground at the top of the band. The attempts were run on
+   copies of the run folders of that signoff sim, with the named devices
+   edited in the extracted netlists.
+   Attempt 1: R_f1 of rsil, whose +3100 ppm/K raises it when hot. At 490 ohm
+   12.21 dB and 5.00 dB, with S11 at fast at -7.89 dB; at 540 ohm 12.40 dB
+   and 4.93 dB, but the flatness at slow_cold, a listed miss, rose from 1.72
+   to 1.84 dB and at slow from 1.49 to 1.79 dB. Left out.
+   Attempt 2: R_f1 of rppd at 540 and 580 ohm gave 12.13 and 12.27 dB and
+   4.99 and 4.94 dB, with the two-tone IIP3 at slow_cold at -11.18 and
+   -11.41 dBm against -11 dBm. Rsil in R_L2, and in R_L2 and R_f2, gave
+   12.14 and 12.33 dB but put the output stage's peak at fast at 9.77 and
+   9.66 GHz, under its 10 GHz bound. A coordinate search over the five
+   coils and the rppd feedback and load resistors, with the steering devices
+   as they were, left the noise figure at 5.02 dB or more whenever the
+   two-tone IIP3 at slow_cold held -11 dBm. Left out.
+   Attempt 3: steering devices of Nx = 6 (36 emitters against Q2's 20) gave
+   4.75 dB and 12.01 dB at the crossing; the gain switch's copy at
+   127.465 um (1.06 times the generator's current) restored the step, and
+   L_B 390 pH, L_E1 75 pH, L_E2 190 pH, L_C2 610 pH, R_L1 285 ohm and R_L2
+   355 ohm, from a coordinate search scored on the smallest margin of S21,
+   noise figure, two-tone IIP3, flatness, S11, K, stagger peaks, step and
+   low-gain noise figure over the four corners and five crossings, gave
+   12.35 dB and 4.74 dB. But the low-gain supply step, a listed miss, rose
+   from 1.77 to 2.20 dB at fast (signoff sim of supply_step in low gain): at
+   the same step it grows with the copy's current (1.72 dB with Nx = 10 and
+   90 um, 1.94 dB with Nx = 8 and 105 um), and a 90 ohm resistor under the
+   replica in place of the larger copy held it at 1.77 dB but let the step
+   fall to 7.68 dB at slow, because its drop does not scale with kT/q.
+   Left out as it stood.
+   Fix: attempt 3 with 1 kohm in place of the 67 ohm steering base feed
+   R_cbs. With the 2 pF at cbs it filters the copy's current step on
+   casc_lo, and the copy at 130 um (1.08 times) makes up its drop. The
+   low-gain supply step reads 1.66 dB at fast (signoff sim of supply_step at
+   the four corners, as drawn here; R_cbs of 400 ohm and 2 kohm had given
+   1.92 and 1.31 dB with the 127.465 um copy, 2 kohm taking the step at slow
+   to 7.30 dB). At the crossing the noise figure is 4.74 dB and the lowest
+   S21 12.35 dB, and the low-gain noise figure falls there from 10.31 to
+   9.94 dB (signoff sim of sp, nf and sp_low at every corner and crossing,
+   every drawn block extracted, as drawn here).
+
+11.11 Operating point in power-down with KLU at the crossings
+   With the circuit of 11.10 the first `make crossings` left the wake bench
+   at slow_bcs_rc_hot, the power-down bench at both fast_wcs_rc crossings
+   at 85 C and the stress bench at both slow_bcs_rc crossings at 85 C
+   without a figure: KLU's operating point in power-down failed its gmin
+   stepping, its source stepping and its transient start, while Sparse 1.3
+   converged. The benches had converged there on the circuit before 11.10,
+   so it is numerical, not the design's. Run as operating points alone on
+   the 45 decks of those three benches at the four corners and five
+   crossings, gmin stepped by 2 failed at 2 of 36 and by 3 at 1 of 45, and
+   by 5 at none; by 4 it failed at 3 of 6 tried.
+   Fix: the KLU benches step gmin by 5 (.options gminfactor=5).
+
 12 Low-gain mode
 ================
 

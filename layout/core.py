@@ -146,7 +146,7 @@ stack(1, 7, 57.9, high[1], 60.9, high[1] + 2.0)
 wire(7, cf1[2] - 1.0, high[1], 60.9, high[1] + 2.0)
 
 #---- stage 1 collector: RL1 and Cc -----------------------------------------------
-low, high = resistor("rppd", 88.8, 21.0, 2, 2.1)
+low, high = resistor("rppd", 88.8, 21.0, 2, 1.93)
 stack(1, 3, 88.8, C_STRIP[0] + 0.2, 90.8, C_STRIP[1] + 0.4)
 wire(1, low[0], C_STRIP[1] - 0.4, low[2], low[3])
 stack(1, 5, 88.8, high[1], 90.8, high[3] + 0.6)
@@ -157,21 +157,25 @@ wire(5, 88.8, high[1], 90.8, 36.0)
 # between their emitters and the collectors face out to the s1 strips. m1
 # climbs on Metal4 from Q2a's emitter, over the c1 strip.
 # The mirrored row's pSD reaches 3.33 um up, so the rows overlap by 0.01 um.
+# The devices have Nx = 6 and keep the pitch of the rows below, so the
+# gaps between them stay wider than the Nx = 10 devices left.
 QX, QA = 14.0, 36.0
 QB = QA + 6.65
+STEER_NX = 6
+STEER_RIGHT = EMITTER[2] - 1.85 * (10 - STEER_NX)     # right end of the emitter strip
 qxs = [QX + k * PITCH_X for k in range(3)]
-q_right = qxs[-1] + EMITTER[2]
+q_right = qxs[-1] + STEER_RIGHT
 
 for x in qxs:
-    device("npn13G2", x, QA, mirror=True, Nx=10)
-    device("npn13G2", x, QB, Nx=10)
+    device("npn13G2", x, QA, mirror=True, Nx=STEER_NX)
+    device("npn13G2", x, QB, Nx=STEER_NX)
 
     # emitters joined across the base strips
-    for finger in FINGERS[::2]:
+    for finger in FINGERS[:STEER_NX:2]:
         wire(2, x + finger - 0.3, QA, x + finger + 0.3, QB)
 
     # collectors out to the s1 strips, below and above
-    for tap in (1.85, 6.475, 10.175, 14.8):
+    for tap in (1.85, 5.55, 9.25):
         wire(2, x + tap - 0.45, QA - 2.2, x + tap + 0.45, QA - 1.06)
         cuts(1, x + tap - 0.45, QA - 1.42, x + tap + 0.45, QA - 1.06)
         cuts(2, x + tap - 0.45, QA - 2.2, x + tap + 0.45, QA - 1.5)
@@ -211,12 +215,11 @@ wire(1, QX - 4.75, QA - 4.8, qxs[-1] + 21.6, QA - 4.0)
 wire(1, 61.25, 19.0, 62.25, QA - 4.0)
 
 # Rcbs from the casc_lo pin at the left edge
-low, high = resistor("rppd", 3.0, QB + 5.85, 3, 0.5)
+low, high = resistor("rppd", 3.0, QB + 5.85, 1, 3.6)
 wire(1, low[0], QB + 4.35, QX + 0.4, low[3])
 stack(1, 7, QX - 2.6, QB + 3.0, QX + 0.4, QB + 5.35)
-wire(1, high[0], high[1], high[2], QB + 8.3)
-stack(1, 3, 0.4, QB + 7.1, high[2], QB + 8.3)
-pin(3, "casc_lo", 0.4, QB + 7.1, 1.6, QB + 8.3)
+stack(1, 3, 0.4, high[1], high[2], high[1] + 1.2)
+pin(3, "casc_lo", 0.4, high[1], 1.6, high[1] + 1.2)
 
 # Ccbsg and Ccbss above the rows, cbs across their lower edges
 CBS = QB + 6.0
@@ -260,7 +263,7 @@ stack(1, 7, 177.4, high[1], 180.4, high[1] + 2.0)
 wire(7, cf2[2] - 1.0, high[1], 180.4, high[1] + 2.0)
 
 #---- stage 2 collector: RL2, Cout, rfout --------------------------------------------
-low, high = resistor("rppd", 212.8, 21.0, 2, 2.0)
+low, high = resistor("rppd", 212.8, 21.0, 2, 2.47)
 stack(1, 3, 212.8, C_STRIP[0] + 0.2, 214.8, C_STRIP[1] + 0.4)
 wire(1, low[0], C_STRIP[1] - 0.4, low[2], low[3])
 stack(1, 5, 212.8, high[1], 214.8, high[3] + 0.6)

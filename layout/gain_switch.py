@@ -221,8 +221,8 @@ P_ROW = [TIE, (["vdda", "copy_off"], "lo_hv", 1, 0.4, 1), (["vdda", "copy_off"],
          (["vdda", "hold_b"], "lo_hv_b", 1, 0.4, 1), (["vdda", "hold_b"], "copy_off", 1, 0.4, 1),
          (["vdda", "hold"], "hold_b", 0.5, 2, 1), (["vdda", "hold_off"], "hold", 0.5, 2, 1), TIE,
          (["casc_lo", "hold_mid"], "hold_off", 2, 0.4, 1), (["tail_feed", "tail"], "copy_off", 4, 0.4, 1),
-         (["copy_drain", "casc_lo"], "copy_off", 5, 0.4, 2), (["vdda", "tail_feed"], "pgate", 9.7, 1, 3), TIE,
-         (["vdda", "copy_drain"], "pgate", 10, 1, 9), TIE]
+         (["copy_drain", "casc_lo"], "copy_off", 5, 0.4, 2), (["vdda", "tail_feed"], "pgate", 8.405, 1, 5), TIE,
+         (["vdda", "copy_drain"], "pgate", 10, 1, 13), TIE]
 x = well(P_ROW, "vdda", x) + 3.0
 
 # Four fingers of each side in A B B A, a tie, A B B A between two dummies, in a well

@@ -11,6 +11,11 @@ row's own limit, with the temperature where a row runs at several. A row
 outside its limit is marked "missed", a stretch row's miss "missed
 (stretch)". A case that gave a row no figure is an error, because a bench
 that did not run is not a pass.
+
+A row that names its corners is judged at those cases only: `signoff sim`
+runs every row at every case it is given, so a figure at another case is
+shown as "-" and never judged, and a row none of whose corners is among
+the cases is left out of the table and named below it.
 """
 
 import argparse
@@ -42,7 +47,8 @@ def read_rows(config, seen=None):
     for spec in data.get("spec", []):
         rows[spec["name"]] = {"min": spec.get("min"), "max": spec.get("max"),
                               "unit": spec.get("unit", ""),
-                              "stretch": bool(spec.get("stretch", False))}
+                              "stretch": bool(spec.get("stretch", False)),
+                              "corners": spec.get("corners")}
     return rows
 
 
@@ -67,7 +73,10 @@ def crossings_table(path, config, cases, run):
     values = read_cases(path)
     if not values:
         raise MeasurementError(f"{path}: no rows")
-    names = [row for row in limits if any(v[0] == row for v in values)]
+    present = [row for row in limits if any(v[0] == row for v in values)]
+    elsewhere = [row for row in present
+                 if limits[row]["corners"] is not None and not set(limits[row]["corners"]) & set(cases)]
+    names = [row for row in present if row not in elsewhere]
     unknown = {v[0] for v in values} - set(limits)
     if unknown:
         raise MeasurementError(f"{path}: rows not in {config}: {', '.join(sorted(unknown))}")
@@ -77,7 +86,8 @@ def crossings_table(path, config, cases, run):
 
     lines = [f"Rows at the crossings, from ``{run}``.",
              "Each cell is the row's worst figure at that case; a temperature is",
-             "named where the row runs at several.",
+             "named where the row runs at several, and \"-\" marks a case that is",
+             "not one of the row's corners.",
              "",
              ".. list-table::",
              "   :header-rows: 1",
@@ -95,6 +105,9 @@ def crossings_table(path, config, cases, run):
         lines += [f"   * - {row}{' (stretch)' if limit['stretch'] else ''}",
                   f"     - {' and '.join(bounds)} {limit['unit']}".rstrip()]
         for case in cases:
+            if limit["corners"] is not None and case not in limit["corners"]:
+                lines.append("     - -")
+                continue
             found = [(where, value) for name, c, where, value in values if name == row and c == case]
             if not found:
                 raise MeasurementError(f"{path}: {row} has no figure at {case}")
@@ -107,6 +120,8 @@ def crossings_table(path, config, cases, run):
                 misses.append(f"{row} at {case}")
             lines.append(f"     - {text}")
     lines += ["", "Missed: " + (", ".join(misses) if misses else "none") + "."]
+    if elsewhere:
+        lines += ["Left out, being rows of other corners only: " + ", ".join(elsewhere) + "."]
     return "\n".join(lines) + "\n"
 
 

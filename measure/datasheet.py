@@ -849,7 +849,7 @@ def datasheet(run, run_text, configuration, netlist, out_folder, differential=No
               "with the cascode Q2 and returns its part of the signal current to the stage's decoupled "
               "supply, so the input match, the stage currents and the bias stay as in high gain. In low "
               "gain the gain_switch block drives the steering bases from a copy of the cascode-base "
-              "generator into a replica diode, about 7 mV under Q2's base, and in high gain it holds them "
+              "generator into a replica diode, a few mV over Q2's base, and in high gain it holds them "
               "at half, where the steering devices are off. gain_lo may change while the amplifier "
               "receives.",
               "",

@@ -21,6 +21,20 @@ figure  = "sp.flatness_db"
 max     = 1.5
 unit    = "dB"
 stretch = true
+
+[[spec]]
+name    = "gain_cold"
+figure  = "sp.s21_min_db"
+min     = 12
+unit    = "dB"
+corners = ["cold"]
+
+[[spec]]
+name    = "noise_typical"
+figure  = "nf.nf_max_db"
+max     = 4
+unit    = "dB"
+corners = ["tt"]
 """
 
 LIMITS = """
@@ -65,9 +79,23 @@ def test_worst_figure_with_its_temperature_and_misses(config):
         "Limit", "hot", "cold",
         ">= 12 dB", "13.5", "11.9 missed",
         ">= 3.6 and <= 5.4 mA", "5.6 (85 C) missed", "4.1 (-40 C)",
-        "<= 1.5 dB", "1.4", "1.7 missed (stretch)"]
-    assert "Missed: gain at cold, startup_stage2 at hot, gain_flatness at cold." in done.stdout
+        "<= 1.5 dB", "1.4", "1.7 missed (stretch)",
+        ">= 12 dB", "-", "11.9 missed"]
+    assert "Missed: gain at cold, startup_stage2 at hot, gain_flatness at cold, gain_cold at cold." in done.stdout
+    assert "Left out, being rows of other corners only: noise_typical." in done.stdout
     assert "``make crossings``" in done.stdout
+
+
+def test_row_of_one_corner_needs_its_figure_there_only(tmp_path, config):
+    values = tmp_path / "values.csv"
+    lines = VALUES.read_text().splitlines()
+    values.write_text("\n".join(line for line in lines if not line.startswith("gain_cold,cold")) + "\n")
+    done = run(values, config)
+    assert done.returncode == 1
+    assert "gain_cold has no figure at cold" in done.stderr
+    values.write_text("\n".join(line for line in lines if not line.startswith("gain_cold,hot")) + "\n")
+    done = run(values, config)
+    assert done.returncode == 0, done.stderr
 
 
 def test_case_without_a_figure_fails(config):

@@ -123,18 +123,18 @@ margins on the routed timer (1.61 ns before clk falls and 0.31 ns after it
 rises, the worse of slow and fast) and, in signoff/core.toml, S21 of the
 core alone (16.23 dB at slow). The datasheet lists them with the others.
 
-The five crossings of the specification's ranges were last run (`make
-crossings` with every drawn block extracted, doc/design_review.rst section
-7.3) on the circuit before the low-gain mode, and they have not been rerun
-since. There every binding row and every row above held; the least gain was
-12.32 dB (slow_bcs_rc_hot), the least two-tone IIP3 -9.55 dBm
-(fast_wcs_rc_cold), the highest collector-emitter voltage 1.486 V
-(fast_wcs_rc at -40 C) and the flatness, a stretch row, 1.42 dB at
-fast_wcs_rc_hot. Over ten mismatch samples at each crossing the lowest S21
-was 11.71 dB in one sample at slow_bcs_rc_hot, which stands open in
-signoff/pending. The steering cascode and the coils of the low-gain mode
-lower the gain at slow by about 0.45 dB, so that crossing is expected to
-fall further.
+The five crossings of the specification's ranges were run on the circuit
+as it stands (`make crossings` with every drawn block extracted,
+doc/design_review.rst section 7.3), outside CI. Every binding row held at
+each; the least gain was 12.35 dB and the highest noise figure 4.74 dB,
+both at slow_bcs_rc_hot, which the crossings configuration keeps as rows of
+their own, the least two-tone IIP3 -9.96 dBm (fast_wcs_rc_cold) and the
+highest collector-emitter voltage 1.490 V (fast_wcs_rc at -40 C). The
+low-gain supply step misses at four crossings, as at the corners
+(section 7), and the flatness, a stretch row, reads 1.70 dB at
+fast_wcs_rc_hot; both stand in signoff/pending. Over ten mismatch samples
+at each crossing the lowest S21 was 11.99 dB in one sample at
+slow_bcs_rc_hot, which stands open in signoff/pending.
 
 The wake-up does not depend on where en falls in the clock period. `make
 wake-phases` on the circuit of 75679ca, with only the core drawn, ran the wake bench with en at
@@ -451,22 +451,23 @@ currents and the bias stay as they are. gain_lo reaches the block
 gain_switch (circuit/gain_switch.sp) through a third level shifter, and it
 may change while the amplifier receives.
 
-Six npn13G2 of Nx = 10, the steering cascode Q2s, share the input stage's
-node m1 with the cascode Q2 (two devices) and return their collectors to
-s1. Their bases have a scaled copy of Q2's base network: a third of R_cb1,
-and 1.6 pF to s1 and 0.4 pF to vss. In high gain the gain switch holds
-casc_lo at half, which the bias block brings out and which sits within a
-few mV of m1, through a transmission gate and 24 kohm, so Q2s is off. In
-low gain a copy of the cascode-base generator's PMOS at three quarters of
-its current drives a replica diode, so casc_lo sits kT/q ln(4/3) under casc
-and the stage's current divides 2.25 to 1 over temperature. The replica
+Six npn13G2 of Nx = 6, the steering cascode Q2s, share the input stage's
+node m1 with the cascode Q2 (two devices of Nx = 10) and return their
+collectors to s1. Their bases have Q2's decoupling, 1.6 pF to s1 and 0.4 pF
+to vss, behind 1 kohm, which filters casc_lo when vdd steps in low gain.
+In high gain the gain switch holds casc_lo at half, which the bias block
+brings out and which sits within a few mV of m1, through a transmission
+gate and 24 kohm, so Q2s is off. In low gain a copy of the cascode-base
+generator's PMOS at 1.08 times its current drives a replica diode, so
+casc_lo sits a few mV over casc and the stage's current divides about 2.2
+to 1 over temperature. The replica
 returns into half_buf, a one-stage follower of half, because its current
 through half's 690 ohm would lift half and casc. The copy and the hold are
 interlocked break-before-make. At each fast vdda ramp a 1 pF, 40 kohm
 high-pass of vdda turns on a 20 um NMOS from casc_lo to half for about
 20 ns, because s1 lifts the steering bases through their 1.6 pF while Q1
 is still off. The gain switch draws no current in high gain and about
-0.18 mA in low gain (its own bench at tt).
+0.25 mA in low gain (its own bench at tt).
 
 | Pin | Level | Function |
 |---|---|---|
@@ -501,14 +502,15 @@ both.
 | High gain: collector-emitter voltage | at most 1.5 V | 1.40 V (1.40) | 1.495 V, fast at -40 C (1.49) | yes |
 
 The high-gain rows give in brackets the CI run at aba6b9b before the mode.
-The steering devices' off capacitance at m1 cost 0.14 dB of S21 at tt and
-0.19 dB at slow, and 0.42 dB of noise figure at tt and 0.85 dB at slow, more
-than the plan's 0.2 dB (doc/design_review.rst finding L6). L_B then went
-from 420 to 380 pH, which moves the match up and brings the noise figure at
-24 GHz down in both modes, with L_E2 from 185 to 195 pH to win back the
-high-gain two-tone IIP3 at slow_cold and L_C2 from 610 to 630 pH to lift
-12 GHz (design failures 12.5): the figures above are with these coils. The
-gain flatness, a stretch row, reads 1.72 dB at slow_cold against 1.5 dB.
+The steering devices' junctions load m1, and through them m1 shunts Q2's
+own noise to ground at the top of the band, so they cost more noise figure
+than the plan's 0.2 dB (doc/design_review.rst findings L6 and L11). With
+devices of Nx = 6, L_B from 420 to 390 pH, which moves the match up and
+brings the noise figure at 24 GHz down in both modes, L_E1 from 80 to
+75 pH, L_E2 from 185 to 190 pH for the high-gain two-tone IIP3 at
+slow_cold, R_L1 of 285 ohm and R_L2 of 355 ohm (design failures 12.5 and
+11.10), the high-gain rows hold at the four corners and the binding rows
+at the five crossings (section 2).
 `make sp GAIN=low` (and nf, tone, two_tone, supply_step and power with
 GAIN=low) runs a bench in low gain with either VARIANT. The plot, from the
 datasheet, gives S21 in both modes at every corner from the CI run.
@@ -524,7 +526,8 @@ design failures 12.4 and 12.6). The supply step in low gain moves the gain
 by more than 1 dB, because half_buf follows half through the follower
 rather than at once, and every capacitance on half_buf that met the row
 slowed the gain switch's own settling past its 40 ns (design failures 12.2
-and 12.10).
+and 12.10); the 1 kohm steering base feed filters the copy's share of the
+step but leaves the row over 1 dB at fast (design failures 11.10).
 
 ## 8 Use
 
@@ -582,7 +585,7 @@ below are those of the patched copies in the CI run of section 2 (b094f1e).
 | Fault | Slip | Caught by |
 |---|---|---|
 | twin_left_out | the reference's base resistor fed from bline instead of the twin, in circuit/bias.sp and layout/bias.py | startup_stage2 (3.31 mA at slow, 85 C, extracted) |
-| output_coil_digit | L_E2 typed as 95 pH instead of 195 pH | tone_iip3 on the transistors (-13.28 dBm at slow_cold, every corner under -12 dBm, in the CI run at 331e820, which changed only this fault's target and the documents; in the run at b094f1e the model's iip3 caught it at -13.53 dBm at fast) |
+| output_coil_digit | L_E2 typed as 90 pH instead of 190 pH | tone_iip3 on the transistors (-13.51 dBm at slow_cold and -12.57 dBm at fast, signoff sim of tone on a patched copy at those two corners) |
 | casc_lo_on_casc | the core's casc_lo port wired to casc in the top level | gain (0.99 dB at slow, every corner under 12 dB, extracted) |
 | done_one_cycle_early | done compared with the count after its increment | timer_bench (16 failures, RTL and model) |
 | missing_base_via | the Via2 from the output stage's base bus to the Q3 bases left out in layout/core.py | LVS in signoff/core.toml (no match) |
