@@ -922,6 +922,13 @@ named.
      - casc 0.2 V lower in the generator and in the booster's precharge
        (design failures 2.4): 1.44 V at worst (Q1, fast, -40 C).
      - stress (row vce_max) at every corner at -40 and 85 C in CI.
+   * - N9
+     - The documents named neither the power-up sequence (en high through a
+       supply ramp of tens of ns lifts an HBT over 1.5 V at fast) nor the
+       wake rows' reference (a 1 ns step overshoots over 1 dB).
+     - serious
+     - Stated in the en and iref pin rows and the README.
+     - None: words only.
 
 5.1 Crossings
 -------------

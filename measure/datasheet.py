@@ -48,8 +48,14 @@ PINS = [
     ("vddl",  "supply", "vddl", "Supply of the boost buffer, the low side of the level shifters "
                                 "and the booster timer"),
     ("vss",   "ground", "vss",  "Common ground"),
-    ("iref",  "input",  "vdd",  "Reference current from the receiver's bias generator, which follows en"),
-    ("en",    "input",  "vddl", "Enable, high for receive. Low powers the amplifier down and clamps vdda to vss"),
+    ("iref",  "input",  "vdd",  "Reference current from the receiver's bias generator, which follows en. The wake "
+                                "rows assume 150 uA rising over 2 ns, with 0.2 pF from iref to vdd. A reference that "
+                                "steps in 1 ns takes the wake overshoot at fast over 1 dB; the wake-up stays within "
+                                "its limit"),
+    ("en",    "input",  "vddl", "Enable, high for receive. Low powers the amplifier down and clamps vdda to vss. Hold "
+                                "en low until vdd and vddl have settled. The timer is cleared only while en is low, "
+                                "and with en high through a supply ramp of tens of nanoseconds an HBT exceeds 1.5 V "
+                                "at fast"),
     ("boost", "input",  "vddl", "Booster pulse from the booster timer, high for 50 to 55 ns after en rises"),
     ("gain_lo", "input", "vddl", "Low-gain mode, high for about 9 dB less gain; may change while receiving"),
 ]

@@ -87,7 +87,7 @@ passives and HBT, 2.625 V, -40 C).
 | Model gain against S21 at 18 GHz | at most 0.7 dB | 0.004 dB | 0.006 dB, slow_cold | model against extracted |
 | Stability, lowest K and B1 from 0.1 to 100 GHz | above 1 and 0 | 3.70, 0.0098 | 2.00, 0.0067, fast | extracted |
 | Highest HBT collector-emitter voltage | at most 1.5 V | 1.40 V | 1.495 V, fast at -40 C | extracted |
-| Stage currents after start-up | 2.4 to 3.6 mA, 3.6 to 5.4 mA | 3.03 to 3.07, 4.00 to 4.26 mA | 3.02 to 3.09, 3.92 to 4.33 mA | extracted |
+| Stage currents after a 1 us supply ramp with en high | 2.4 to 3.6 mA, 3.6 to 5.4 mA | 3.03 to 3.07, 4.00 to 4.26 mA | 3.02 to 3.09, 3.92 to 4.33 mA | extracted |
 | Settled gain of an 18 GHz tone after enable | at least 12 dB | 15.50 dB | 14.54 dB, slow | extracted |
 | Timer bench failures | 0 | 0 | | RTL and model |
 | Timer slack at slow and fast, 5 % derate | at least 0 ns | | 0.277 ns, 0.138 ns | routed timer |
@@ -114,6 +114,11 @@ each at every corner in CI.
 |---|---|---|---|---|
 | supply_step, gain move after 50 mV vdd steps while receiving | at most 1 dB | 0.81 dB | 0.91 dB, fast | extracted |
 | wake_overshoot, gain above settled after entering the 1 dB band | at most 1 dB | 0.28 dB | 0.32 dB, slow (en before a clk edge) | extracted |
+
+The wake rows assume the reference that the wake deck models: 150 uA
+rising over 2 ns, with 0.2 pF from iref to vdd. A reference that steps in
+1 ns takes the wake overshoot at fast over 1 dB; the wake-up stays within
+its limit.
 
 The project's other rows are the stagger peaks (22.91 GHz and 10.72 GHz at
 tt, within 20 to 28 and 10 to 15 GHz at every corner, the output stage's
@@ -278,6 +283,11 @@ and Verilator, with the compiled model at its typical parameters and a
 model's gain within 1 dB by 100 ns, en dropped during boost, short en-low
 pulses and a stopped clock, and counts each miss.
 
+Hold en low until vdd and vddl have settled. The timer is cleared only
+while en is low, and with en high through a supply ramp of tens of
+nanoseconds an HBT exceeds 1.5 V at fast. Every rise of en from power-down
+carries the timer's pulse.
+
 flow/timer.sh runs the stock OpenROAD flow (platform ihp-sg13g2) on the
 timer at the slow and fast corners with a 5 % derate, then times the routed
 block at each corner alone. OpenSTA breaks the loop from done through the
@@ -409,9 +419,9 @@ wire loads taken from the drawn single-ended core's extraction.
 | Settled gain at 18 GHz after enable | at least 12 dB | 14.43 dB | 13.79 dB, slow |
 | Power-down current at 85 C | at most 2 uA | 0.067 uA | 0.279 uA, fast |
 | Supply power | at most 40 mW | 34.0 mW | tt only |
-| Highest collector-emitter voltage, start-up and wake | at most 1.5 V | 1.38 V | 1.48 V, fast (wake) |
-| Input-stage current after start-up | 2.4 to 3.6 mA | 3.03 to 3.07 mA | 3.02 to 3.09 mA |
-| Each balun side's current after start-up | 3.6 to 5.4 mA | 4.30 to 4.54 mA | 4.29 to 4.57 mA |
+| Highest collector-emitter voltage, 1 us supply ramp with en high and wake | at most 1.5 V | 1.38 V | 1.48 V, fast (wake) |
+| Input-stage current after a 1 us supply ramp with en high | 2.4 to 3.6 mA | 3.03 to 3.07 mA | 3.02 to 3.09 mA |
+| Each balun side's current after a 1 us supply ramp with en high | 3.6 to 5.4 mA | 4.30 to 4.54 mA | 4.29 to 4.57 mA |
 | Output match S22 and S33, 12 to 24 GHz | printed | -3.61, -1.89 dB | -2.92, -1.64 dB, slow |
 
 The project's other rows hold the loop margins of both reference and helper
