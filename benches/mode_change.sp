@@ -7,12 +7,9 @@
 
 * KLU cuts the run time of this transient on the extracted blocks by a tenth
 * to a fifth, with the same figures; the deck runs no .noise, which KLU breaks.
-* With KLU the power-down operating point of the wake, power-down and stress
-* benches failed at some crossings of the specification's ranges with gmin
-* stepped by the default factor of 10; stepped by 5 it converged at every
-* corner and crossing.
-* This deck takes the same setting.
-.options klu gminfactor=5
+* Its operating point, with the amplifier on, converged at every corner with
+* gmin stepped by the default factor of 10, and failed at slow by 5.
+.options klu
 
 *---- bench parameters -----------------------------------------------------------
 .param fin   = 18G

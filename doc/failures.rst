@@ -696,7 +696,12 @@ extraction unless another run is named.
    the 45 decks of those three benches at the four corners and five
    crossings, gmin stepped by 2 failed at 2 of 36 and by 3 at 1 of 45, and
    by 5 at none; by 4 it failed at 3 of 6 tried.
-   Fix: the KLU benches step gmin by 5 (.options gminfactor=5).
+   Fix: the wake, power-down and stress benches and pd_diff step gmin by 5
+   (.options gminfactor=5). The CI run with the mode-change bench stepping
+   by 5 as well lost its operating point at slow; run alone, it converged
+   at the four corners with the default 10 and with 3, 4, 6, 7 and 8, and
+   failed at one corner each with 5, 12, 15 and 20, so that bench keeps the
+   default.
 
 12 Low-gain mode
 ================
