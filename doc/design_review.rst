@@ -1558,9 +1558,9 @@ netlists, and those two rows are not a like-for-like comparison.
 7.3 Crossings, and ten samples at each
 --------------------------------------
 
-The five crossings of section 3.4 were run again on the circuit with the
-low-gain mode, after design failures 11.10 and 11.11, with every drawn
-block extracted. The configuration keeps the gain and the noise figure at
+The five crossings of section 3.4 were run again at cc75499, whose circuit
+is that of the CI run at c0c12ea (README section 2), with every drawn block
+extracted. The configuration keeps the gain and the noise figure at
 slow_bcs_rc_hot as rows of their own (gain_slow_bcs_rc_hot,
 noise_figure_slow_bcs_rc_hot), with the specification's limits: 12.35 dB
 and 4.74 dB. Every binding row holds at each crossing. The misses are the
@@ -1850,7 +1850,7 @@ of design failures 11.8 (finding B6).
 
 The plan's low-gain mode was reviewed by hand before it was built (G1 to G4),
 and building it raised the findings L1 to L11. Each is listed in the form of
-section 1. The run here is the CI run at b094f1e (README section 2), with
+section 1. The run here is the CI run at c0c12ea (README section 2), with
 every drawn block extracted (the core and bias redrawn, the gain switch
 drawn) and core_diff from its netlist; README section 7 tabulates its
 figures. Runs named as schematic are ``signoff sim`` in scratch copies.
@@ -1871,7 +1871,7 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
      - serious
      - casc_lo has its own source in circuit/gain_switch.sp, a copy of the
        generator's PMOS gate into a replica diode, on in low gain only; it
-       never touches casc. casc and cb2 move 12 to 14 mV through both
+       never touches casc. casc and cb2 move 13 to 16 mV through both
        changes (README section 7).
      - mode_change (row mode_change_bias_move) at every corner;
        signoff/gain_switch.toml prints casc_move.
@@ -1896,7 +1896,7 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
        then overshoots half through the follower; five recorded attempts
        (design failures 12.2, 12.10, 11.10), so the row stands open in
        signoff/pending. Over ten samples the step
-       spans 6.72 to 10.59 dB at tt (finding L5).
+       spans 6.80 to 10.60 dB at tt (finding L5).
      - supply_step in low gain (row supply_step_low) at every corner;
        sp_low with ten samples (row gain_step_mismatch).
    * - G4
@@ -1907,7 +1907,7 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
        through a transmission gate and 24 kohm, interlocked
        break-before-make with the copy (gaps of 1.5 to 4.4 ns in
        signoff/gain_switch.toml's bench). The reverse base-emitter voltage
-       of every HBT is a row, met at 0.38 V at worst (finding L7).
+       of every HBT is a row, met at 0.37 V at worst (finding L7).
      - stress (rows vce_max, vbe_reverse_max) in both modes, through
        enable and both changes.
    * - L1
@@ -1948,7 +1948,7 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
      - Open after four recorded attempts (design failures 12.4, 12.6): the
        margins of the high-gain rows allow about -8 dBm, and -5 dBm needs
        degeneration switched in with the steering devices. It stands in
-       signoff/pending at -9.61 dBm at tt and -10.88 dBm at slow_cold.
+       signoff/pending at -9.33 dBm at tt and -10.49 dBm at slow_cold.
      - two_tone in low gain (row two_tone_iip3_low).
    * - L5
      - The follower's pair and the replica against the bias block's XQr
@@ -1978,8 +1978,8 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
        collector, the iref clamp goes to bline instead of vss, and 40 kohm
        returns pgate to cmc. A clamp of pgate to vss was tried and left out,
        because it charged casc_lo for the next enable and lifted Q1 to
-       1.55 V (design failures 12.8). The row reads 0.38 V at worst
-       (the booster's XQp1 at fast, -40 C); bias_pair takes the same
+       1.55 V (design failures 12.8). The row reads 0.37 V at worst
+       (the gain switch's replica XQr at fast, -40 C); bias_pair takes the same
        collector diode and clamp.
      - stress (row vbe_reverse_max) at every corner at -40 and 85 C;
        signoff/bias.toml.
@@ -1991,7 +1991,7 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
      - A smaller L_B (design failures 12.5), now L_B 390 pH, L_E1 75 pH,
        L_E2 190 pH and L_C2 610 pH with R_L1 285 ohm and R_L2 355 ohm
        (design failures 11.10), with the two-tone IIP3 at slow_cold and the
-       flatness held as rows.
+       flatness held as rows: 9.44 dB at slow.
      - nf in low gain (row noise_figure_low), sp and model at every corner.
    * - L9
      - With the low-gain benches the CI run took 1895 s on this 8-core
@@ -2011,11 +2011,12 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
        tests run beside the sign-off. The CI run at b094f1e took
        28 min 51 s; after it the coil fault was aimed at the one-tone bench
        instead of the model bench, which took about 100 s at the end of
-       that run, and the CI run at 331e820 took 28 min 15 s.
+       that run, and the CI run at 331e820 took 28 min 15 s and the
+       one at c0c12ea 22 min 19 s.
      - .ci/run on a fresh clone with an empty HOME.
    * - L10
-     - The gain step over the ten mismatch samples at tt spans 6.72 to
-       10.59 dB, and three samples fall under the 8 dB of the corners'
+     - The gain step over the ten mismatch samples at tt spans 6.80 to
+       10.60 dB, and four samples fall under the 8 dB of the corners'
        row. Before the enable kick and the bias block's clamps it spanned
        7.37 to 10.00 dB with four under 8 dB; the draws change with the
        device list, so the two sets are not compared sample by sample.

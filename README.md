@@ -55,7 +55,7 @@ its limit, its value at tt, its worst corner, its source and the corners it
 was run at, the model's parameters by corner and the main curves. It is
 written by `make datasheet` from the last sign-off run and names that run.
 The table below summarises it. Each figure comes from the CI run, the
-sign-off run of .ci/run on a fresh clone of b094f1e (28 min 51 s on this
+sign-off run of .ci/run on a fresh clone of c0c12ea (22 min 19 s on this
 8-core machine), in which every configuration but one ended with SIGNOFF
 PASS: signoff/bigbandlna.toml ended SIGNOFF OPEN (46 of 48 spec items passed, 4
 faults caught), the two open rows being those of the low-gain mode in
@@ -76,24 +76,24 @@ passives and HBT, 2.625 V, -40 C).
 
 | Row | Limit | tt | Worst, at | Source |
 |---|---|---|---|---|
-| Gain, lowest S21 from 12 to 24 GHz | at least 12 dB | 14.30 dB | 13.14 dB, slow | extracted |
-| Gain over ten mismatch samples | at least 12 dB | | 13.92 dB, tt sample 6 | extracted |
-| Noise figure, highest from 12 to 24 GHz | at most 5 dB | 3.43 dB | 4.82 dB, slow | extracted |
-| Input match, highest S11 from 12 to 24 GHz | at most -6 dB | -11.13 dB | -9.45 dB, fast | extracted |
-| Wake-up to within 1 dB of settled gain | at most 100 ns | 21.34 ns | 27.39 ns, slow_cold | extracted |
+| Gain, lowest S21 from 12 to 24 GHz | at least 12 dB | 14.71 dB | 13.55 dB, slow | extracted |
+| Gain over ten mismatch samples | at least 12 dB | | 14.34 dB, tt sample 6 | extracted |
+| Noise figure, highest from 12 to 24 GHz | at most 5 dB | 3.26 dB | 4.48 dB, slow | extracted |
+| Input match, highest S11 from 12 to 24 GHz | at most -6 dB | -10.93 dB | -9.39 dB, fast | extracted |
+| Wake-up to within 1 dB of settled gain | at most 100 ns | 21.21 ns | 27.15 ns, slow_cold | extracted |
 | Power-down current at 85 C | at most 2 uA | 0.069 uA | 0.282 uA, fast | extracted |
-| Supply power | at most 40 mW | 21.58 mW | tt only | extracted |
-| IIP3 at 18 GHz, two tones on the model | at least -12 dBm | -9.24 dBm | -10.53 dBm, slow_cold | model |
-| Model gain against S21 at 18 GHz | at most 0.7 dB | 0.004 dB | 0.006 dB, slow_cold | model against extracted |
-| Stability, lowest K and B1 from 0.1 to 100 GHz | above 1 and 0 | 3.70, 0.0098 | 2.00, 0.0067, fast | extracted |
-| Highest HBT collector-emitter voltage | at most 1.5 V | 1.40 V | 1.495 V, fast at -40 C | extracted |
-| Stage currents after a 1 us supply ramp with en high | 2.4 to 3.6 mA, 3.6 to 5.4 mA | 3.03 to 3.07, 4.00 to 4.26 mA | 3.02 to 3.09, 3.92 to 4.33 mA | extracted |
-| Settled gain of an 18 GHz tone after enable | at least 12 dB | 15.50 dB | 14.54 dB, slow | extracted |
+| Supply power | at most 40 mW | 21.64 mW | tt only | extracted |
+| IIP3 at 18 GHz, two tones on the model | at least -12 dBm | -9.23 dBm | -10.50 dBm, slow_cold | model |
+| Model gain against S21 at 18 GHz | at most 0.7 dB | 0.003 dB | 0.005 dB, slow_cold | model against extracted |
+| Stability, lowest K and B1 from 0.1 to 100 GHz | above 1 and 0 | 3.58, 0.0097 | 1.99, 0.0066, fast | extracted |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.40 V | 1.496 V, fast at -40 C | extracted |
+| Stage currents after a 1 us supply ramp with en high | 2.4 to 3.6 mA, 3.6 to 5.4 mA | 3.04 to 3.07, 4.01 to 4.28 mA | 3.03 to 3.09, 3.94 to 4.34 mA | extracted |
+| Settled gain of an 18 GHz tone after enable | at least 12 dB | 15.90 dB | 14.95 dB, slow | extracted |
 | Timer bench failures | 0 | 0 | | RTL and model |
 | Timer slack at slow and fast, 5 % derate | at least 0 ns | | 0.277 ns, 0.138 ns | routed timer |
 | Timer routing violations | 0 | 0 | | routed timer |
-| Noise figure at tt (stretch) | at most 4 dB | 3.43 dB | | extracted |
-| Gain flatness (stretch) | at most 1.5 dB | 1.53 dB | 1.72 dB, slow_cold | extracted |
+| Noise figure at tt (stretch) | at most 4 dB | 3.26 dB | | extracted |
+| Gain flatness (stretch) | at most 1.5 dB | 1.36 dB | 1.48 dB, slow_cold | extracted |
 
 The IIP3 row is judged on the model, so the project holds the transistors
 to it as well. The model bench runs two tones at 17.75 and 18.25 GHz on the
@@ -102,17 +102,17 @@ project compare them. Their figures, in the next table, are from the CI run.
 
 | Row | Limit | tt | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
-| two_tone_iip3, two tones on the transistors | at least -11 dBm | -9.39 dBm | -9.40 dBm | -10.85 dBm | -9.03 dBm | extracted |
-| iip3, two tones on the model | at least -12 dBm | -9.24 dBm | -9.31 dBm | -10.53 dBm | -8.79 dBm | model |
-| model_iip3_agreement | at most 0.5 dB | 0.15 dB | 0.09 dB | 0.32 dB | 0.24 dB | model against extracted |
-| tone_iip3, one tone on the transistors | at least -12 dBm | -8.75 dBm | -9.09 dBm | -9.62 dBm | -8.19 dBm | extracted |
+| two_tone_iip3, two tones on the transistors | at least -11 dBm | -9.39 dBm | -9.45 dBm | -10.83 dBm | -9.05 dBm | extracted |
+| iip3, two tones on the model | at least -12 dBm | -9.23 dBm | -9.33 dBm | -10.50 dBm | -8.83 dBm | model |
+| model_iip3_agreement | at most 0.5 dB | 0.16 dB | 0.13 dB | 0.34 dB | 0.21 dB | model against extracted |
+| tone_iip3, one tone on the transistors | at least -12 dBm | -8.80 dBm | -9.14 dBm | -9.67 dBm | -8.30 dBm | extracted |
 
 The rows added with them hold the margins a design review looks at next,
 each at every corner in CI.
 
 | Row | Limit | tt | Worst, at | Source |
 |---|---|---|---|---|
-| supply_step, gain move after 50 mV vdd steps while receiving | at most 1 dB | 0.81 dB | 0.91 dB, fast | extracted |
+| supply_step, gain move after 50 mV vdd steps while receiving | at most 1 dB | 0.80 dB | 0.89 dB, fast | extracted |
 | wake_overshoot, gain above settled after entering the 1 dB band | at most 1 dB | 0.28 dB | 0.32 dB, slow (en before a clk edge) | extracted |
 
 The wake rows assume the reference that the wake deck models: 150 uA
@@ -120,16 +120,16 @@ rising over 2 ns, with 0.2 pF from iref to vdd. A reference that steps in
 1 ns takes the wake overshoot at fast over 1 dB; the wake-up stays within
 its limit.
 
-The project's other rows are the stagger peaks (22.91 GHz and 10.72 GHz at
+The project's other rows are the stagger peaks (23.17 GHz and 11.09 GHz at
 tt, within 20 to 28 and 10 to 15 GHz at every corner, the output stage's
-peak at 10.12 GHz at fast), the bias loop's phase margin (75.8 degrees at
+peak at 10.47 GHz at fast), the bias loop's phase margin (75.8 degrees at
 least, boost high at fast), the settled gain drift, the clock gate's enable
 margins on the routed timer (1.61 ns before clk falls and 0.31 ns after it
 rises, the worse of slow and fast) and, in signoff/core.toml, S21 of the
-core alone (16.23 dB at slow). The datasheet lists them with the others.
+core alone (16.41 dB at slow). The datasheet lists them with the others.
 
 The five crossings of the specification's ranges were run on the circuit
-as it stands (`make crossings` with every drawn block extracted,
+of the CI run (`make crossings` at cc75499 with every drawn block extracted,
 doc/design_review.rst section 7.3), outside CI. Every binding row held at
 each; the least gain was 12.35 dB and the highest noise figure 4.74 dB,
 both at slow_bcs_rc_hot, which the crossings configuration keeps as rows of
@@ -304,18 +304,18 @@ has its own configuration of kind analog (signoff/BLOCK.toml): no DRC error
 in the kit's KLayout deck, an LVS match by Magic and Netgen, a
 capacitance-only extraction and one row on the block alone. The table gives
 each block's size and the wiring capacitance of its extraction, and its row,
-from the block's own `signoff run` in the CI run at b094f1e (the core with
-the steering cascode); before the low-gain mode the core had 471.4 fF of
+from the block's own `signoff run` in the CI run at c0c12ea (the core with
+the steering cascode of Nx = 6); before the low-gain mode the core had 471.4 fF of
 wiring and 16.39 dB at slow in the CI run at aba6b9b.
 
 | Block | Size | Wiring | Row | Figure |
 |---|---|---|---|---|
-| core | 298.4 x 230.5 um | 579.1 fF | S21 at 18 GHz with its coils, at least 12 dB at slow | 16.23 dB |
+| core | 298.4 x 230.5 um | 566.0 fF | S21 at 18 GHz with its coils, at least 12 dB at slow | 16.41 dB |
 | bias | 202.1 x 175.6 um | 600.7 fF | reference and helper loop's phase margin, stage devices as npn loads, at least 60 deg at tt | 90.7 deg at worst (92.0 at tt) |
 | booster | 90.9 x 27.6 um | 125.1 fF | casc from the precharge alone against the generator, at most 30 mV at tt | 1.5 mV |
 | power_switch | 110.5 x 38.3 um | 948.2 fF | header drop at 14.5 mA, at most 60 mV at slow, bars' resistance extracted | 58.9 mV |
 | level_shifter | 13.5 x 14.4 um | 15.8 fF | delay into the boost shifter's load, at most 2 ns at slow_cold (1.08 V vddl) | 1.38 ns (1.75 ns at slow) |
-| gain_switch | 377.5 x 72.7 um | 624.6 fF | gain_lo rising to casc_lo within 5 mV of its low-gain level, at most 40 ns | 38.9 ns at slow (29.4 ns at tt) |
+| gain_switch | 385.7 x 72.7 um | 642.4 fF | gain_lo rising to casc_lo within 5 mV of its low-gain level, at most 40 ns | 39.6 ns at slow (30.3 ns at tt) |
 
 In the core the parallel HBTs of each stage sit side by side with their
 cascodes directly above, the collectors run on Metal3 strips to the coil
@@ -398,36 +398,36 @@ corners of section 2, with its own project rows, because the locked rows are
 the single-ended amplifier's. Mixed-mode figures take the single-ended input
 against the 100 ohm differential output with the common mode terminated in
 25 ohm (scikit-rf's conversion in measure/sparams.py). Every figure in the
-next table is from the CI run of section 2 (aba6b9b), with the bias,
-booster, power switch and level shifters extracted and core_diff, bias_pair
+next table is from the CI run of section 2 (c0c12ea), with the bias,
+booster, power switch, level shifters and gain switch extracted and core_diff, bias_pair
 and booster_pair simulated from their netlists, core_diff with estimated
 wire loads taken from the drawn single-ended core's extraction.
 
 | Row | Limit | tt | Worst, at |
 |---|---|---|---|
-| Differential gain S_ds21, lowest from 12 to 24 GHz | at least 12 dB | 13.69 dB | 12.51 dB, slow |
-| S_ds21 over ten mismatch samples at tt | at least 12 dB | | 13.21 dB, sample 8 |
-| Amplitude imbalance, 12 to 24 GHz | at most 1 dB | 0.35 dB | 0.49 dB, slow (0.81 dB, tt sample 3) |
+| Differential gain S_ds21, lowest from 12 to 24 GHz | at least 12 dB | 13.62 dB | 12.36 dB, slow |
+| S_ds21 over ten mismatch samples at tt | at least 12 dB | | 13.28 dB, sample 7 |
+| Amplitude imbalance, 12 to 24 GHz | at most 1 dB | 0.35 dB | 0.49 dB, slow (0.77 dB, tt sample 4) |
 | Phase imbalance, 12 to 24 GHz | at most 10 deg | 2.8 deg | 5.1 deg, slow |
-| Noise figure to the differential output | at most 5 dB | 2.89 dB | 3.74 dB, slow |
-| S11, 12 to 24 GHz | at most -6 dB | -9.89 dB | -7.92 dB, fast |
-| K and B1 of the mixed-mode two-port, 0.1 to 100 GHz | above 1 and 0 | 4.22, 0.0037 | 2.64, 0.0029, fast |
-| K and B1 of rfin to rfoutp, rfoutn loaded | above 1 and 0 | 5.33, 0.0119 | 3.53, 0.0085, fast |
-| K and B1 of rfin to rfoutn, rfoutp loaded | above 1 and 0 | 24.3, 0.0133 | 16.7, 0.0094, fast |
-| Two-tone IIP3 at 18 GHz on the differential output | at least -12 dBm | -4.55 dBm | -5.44 dBm, slow_cold |
-| Wake-up, timer co-simulated | at most 100 ns | 24.0 ns | 33.4 ns, slow |
-| Settled gain at 18 GHz after enable | at least 12 dB | 14.43 dB | 13.79 dB, slow |
-| Power-down current at 85 C | at most 2 uA | 0.067 uA | 0.279 uA, fast |
+| Noise figure to the differential output | at most 5 dB | 3.09 dB | 4.19 dB, slow |
+| S11, 12 to 24 GHz | at most -6 dB | -10.23 dB | -7.41 dB, fast |
+| K and B1 of the mixed-mode two-port, 0.1 to 100 GHz | above 1 and 0 | 3.58, 0.0037 | 2.10, 0.0029, fast |
+| K and B1 of rfin to rfoutp, rfoutn loaded | above 1 and 0 | 4.58, 0.0119 | 2.86, 0.0085, fast |
+| K and B1 of rfin to rfoutn, rfoutp loaded | above 1 and 0 | 20.9, 0.0133 | 13.5, 0.0095, fast |
+| Two-tone IIP3 at 18 GHz on the differential output | at least -12 dBm | -4.81 dBm | -5.94 dBm, slow_cold |
+| Wake-up, timer co-simulated | at most 100 ns | 25.6 ns | 35.2 ns, slow |
+| Settled gain at 18 GHz after enable | at least 12 dB | 14.44 dB | 13.75 dB, slow |
+| Power-down current at 85 C | at most 2 uA | 0.069 uA | 0.282 uA, fast |
 | Supply power | at most 40 mW | 34.0 mW | tt only |
-| Highest collector-emitter voltage, 1 us supply ramp with en high and wake | at most 1.5 V | 1.38 V | 1.48 V, fast (wake) |
+| Highest collector-emitter voltage, 1 us supply ramp with en high and wake | at most 1.5 V | 1.39 V | 1.49 V, fast (wake) |
 | Input-stage current after a 1 us supply ramp with en high | 2.4 to 3.6 mA | 3.03 to 3.07 mA | 3.02 to 3.09 mA |
 | Each balun side's current after a 1 us supply ramp with en high | 3.6 to 5.4 mA | 4.30 to 4.54 mA | 4.29 to 4.57 mA |
-| Output match S22 and S33, 12 to 24 GHz | printed | -3.61, -1.89 dB | -2.92, -1.64 dB, slow |
+| Output match S22 and S33, 12 to 24 GHz | printed | -3.67, -1.88 dB | -2.90, -1.63 dB, slow |
 
 The project's other rows hold the loop margins of both reference and helper
-loops (the pair's with its booster on at least 63.1 degrees, at fast), the
-wake-up overshoot (0.21 dB at most) and the settled transient gain against
-the .ac gain (0.063 dB at most). The tail's impedance is 422 and 92 ohm at
+loops (the pair's with its booster on at least 63.3 degrees, at fast), the
+wake-up overshoot (0.15 dB at most) and the settled transient gain against
+the .ac gain (0.060 dB at most). The tail's impedance is 422 and 92 ohm at
 12 and 24 GHz at tt, 551 and 83 ohm at slow, where the capacitor is largest.
 Q3 keeps 0.93 V of collector-emitter voltage at tt and 0.85 V at slow, Q4
 1.13 V and 0.96 V, and the extracted header drops 37 mV at tt and 52 mV at
@@ -435,12 +435,11 @@ slow. The imbalance at the band edges over the corners, the samples and
 L_T of 1.15 and 1.45 nH is tabulated in doc/design_review.rst section 7.1;
 1.3 nH gives the least worst-corner imbalance of the three.
 
-The CI run at b094f1e took 28 min 51 s on an 8-core machine with the eight
-configurations side by side, and the run at 331e820, with the coil fault
-aimed at the one-tone bench, 28 min 15 s; the rows of
+The CI run at c0c12ea took 22 min 19 s on an 8-core machine with the eight
+configurations side by side (28 min 15 s at 331e820); the rows of
 `signoff run signoff/bigbandlna_diff.toml`, which runs at a lower priority
 and takes the cores that the single-ended configuration leaves, took
-1652 s of it, and those of signoff/bigbandlna.toml 1480 s. The differential configuration runs only what its output
+1280 s of it, and those of signoff/bigbandlna.toml 1158 s. The differential configuration runs only what its output
 stage changes: sp with ten samples, nf, two tones, power, power-down,
 start-up, loop and one 150 ns wake per corner.
 
@@ -477,44 +476,45 @@ interlocked break-before-make. At each fast vdda ramp a 1 pF, 40 kohm
 high-pass of vdda turns on a 20 um NMOS from casc_lo to half for about
 20 ns, because s1 lifts the steering bases through their 1.6 pF while Q1
 is still off. The gain switch draws no current in high gain and about
-0.25 mA in low gain (its own bench at tt).
+0.25 mA in low gain (signoff/gain_switch.toml's bench at tt in the CI run).
 
 | Pin | Level | Function |
 |---|---|---|
 | gain_lo | 1.2 V logic (vddl) | high for low gain; held low in every bench of the high-gain rows |
 
 The low-gain rows are project rows of both configurations, each at every
-corner unless named. The table gives them from the CI run at b094f1e
+corner unless named. The table gives them from the CI run at c0c12ea
 (section 2), every drawn block extracted and the differential core from its
 netlist. The datasheet gives both modes side by side with an S21 plot of
 both.
 
 | Row | Limit | tt | Worst, at | Met |
 |---|---|---|---|---|
-| Gain step at 18 GHz, high minus low | at least 8 dB | 8.82 dB | 8.56 dB, fast | yes |
-| Gain step over ten mismatch samples | printed | | 6.72 to 10.59 dB | |
-| Low-gain S21, lowest from 12 to 24 GHz | at least 2 dB | 4.63 dB | 3.73 dB, slow | yes |
-| Low-gain S11 | at most -6 dB | -8.05 dB | -8.05 dB, tt | yes |
-| Low-gain K and B1 | above 1 and 0 | 12.3, 0.0098 | 7.71, 0.0067, fast | yes |
-| Low-gain two-tone IIP3 | at least -5 dBm | -9.61 dBm | -10.88 dBm, slow_cold | no |
-| Low-gain noise figure | at most 10 dB | 8.31 dB | 9.94 dB, slow | yes |
-| Mode change to within 1 dB of the new gain | at most 50 ns | 30.8 ns | 38.2 ns, slow | yes |
-| casc and cb2 through the mode changes | at most 30 mV | 13.0 mV | 14.8 mV, fast | yes |
-| Supply step in low gain | at most 1 dB | 1.16 dB | 1.77 dB, fast | no |
-| Highest reverse base-emitter voltage, any HBT | at most 0.5 V | 0.34 V | 0.38 V, fast at -40 C | yes |
-| Supply power in low gain | at most 40 mW | 22.04 mW | tt only | yes |
-| Differential: gain step, S_ds21 | at least 8 dB | 8.80 dB | 8.43 dB, fast | yes |
-| Differential: low-gain S_ds21 | at least 2 dB | 3.62 dB | 2.54 dB, slow | yes |
-| Differential: low-gain S11 | at most -6 dB | -7.76 dB | -7.76 dB, tt | yes |
+| Gain step at 18 GHz, high minus low | at least 8 dB | 8.42 dB | 8.11 dB, slow | yes |
+| Gain step over ten mismatch samples | printed | | 6.80 to 10.60 dB | |
+| Low-gain S21, lowest from 12 to 24 GHz | at least 2 dB | 5.44 dB | 4.62 dB, slow | yes |
+| Low-gain S11 | at most -6 dB | -8.05 dB | -8.04 dB, slow | yes |
+| Low-gain K and B1 | above 1 and 0 | 11.0, 0.0097 | 7.02, 0.0067, fast | yes |
+| Low-gain two-tone IIP3 | at least -5 dBm | -9.33 dBm | -10.49 dBm, slow_cold | no |
+| Low-gain noise figure | at most 10 dB | 7.97 dB | 9.44 dB, slow | yes |
+| Mode change to within 1 dB of the new gain | at most 50 ns | 30.5 ns | 38.7 ns, slow | yes |
+| casc and cb2 through the mode changes | at most 30 mV | 15.1 mV | 15.7 mV, fast | yes |
+| Supply step in low gain | at most 1 dB | 1.14 dB | 1.66 dB, fast | no |
+| Highest reverse base-emitter voltage, any HBT | at most 0.5 V | 0.35 V | 0.37 V, fast at -40 C | yes |
+| Supply power in low gain | at most 40 mW | 22.28 mW | tt only | yes |
+| Differential: gain step, S_ds21 | at least 8 dB | 8.41 dB | 8.22 dB, fast | yes |
+| Differential: low-gain S_ds21 | at least 2 dB | 4.07 dB | 3.17 dB, slow | yes |
+| Differential: low-gain S11 | at most -6 dB | -7.73 dB | -7.73 dB, tt | yes |
 | Differential: collector-emitter voltage in the wake bench | at most 1.5 V | 1.39 V | 1.49 V, fast | yes |
-| High gain: lowest S21 | at least 12 dB | 14.30 dB (14.71) | 13.14 dB, slow (13.59) | yes |
-| High gain: noise figure | at most 5 dB | 3.43 dB (3.12) | 4.82 dB, slow (4.11) | yes |
-| High gain: collector-emitter voltage | at most 1.5 V | 1.40 V (1.40) | 1.495 V, fast at -40 C (1.49) | yes |
+| High gain: lowest S21 | at least 12 dB | 14.71 dB (14.71) | 13.55 dB, slow (13.59) | yes |
+| High gain: noise figure | at most 5 dB | 3.26 dB (3.12) | 4.48 dB, slow (4.11) | yes |
+| High gain: collector-emitter voltage | at most 1.5 V | 1.40 V (1.40) | 1.496 V, fast at -40 C (1.49) | yes |
 
 The high-gain rows give in brackets the CI run at aba6b9b before the mode.
 The steering devices' junctions load m1, and through them m1 shunts Q2's
 own noise to ground at the top of the band, so they cost more noise figure
-than the plan's 0.2 dB (doc/design_review.rst findings L6 and L11). With
+than the plan's 0.2 dB (doc/design_review.rst findings L6 and L11): 0.14
+and 0.37 dB at tt and slow against the run before the mode. With
 devices of Nx = 6, L_B from 420 to 390 pH, which moves the match up and
 brings the noise figure at 24 GHz down in both modes, L_E1 from 80 to
 75 pH, L_E2 from 185 to 190 pH for the high-gain two-tone IIP3 at
@@ -590,13 +590,13 @@ findings and the tool's wording), which gate nothing, and CI prints it.
 
 Six planted faults, patches under tests/faults/ that signoff applies to a
 copy of the project, must each be caught by the check they name. The figures
-below are those of the patched copies in the CI run of section 2 (b094f1e).
+below are those of the patched copies in the CI run of section 2 (c0c12ea).
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | twin_left_out | the reference's base resistor fed from bline instead of the twin, in circuit/bias.sp and layout/bias.py | startup_stage2 (3.31 mA at slow, 85 C, extracted) |
-| output_coil_digit | L_E2 typed as 90 pH instead of 190 pH | tone_iip3 on the transistors (-13.51 dBm at slow_cold and -12.57 dBm at fast, signoff sim of tone on a patched copy at those two corners) |
-| casc_lo_on_casc | the core's casc_lo port wired to casc in the top level | gain (0.99 dB at slow, every corner under 12 dB, extracted) |
+| output_coil_digit | L_E2 typed as 90 pH instead of 190 pH | tone_iip3 on the transistors (-13.51 dBm at slow_cold, every corner under -12 dBm, extracted) |
+| casc_lo_on_casc | the core's casc_lo port wired to casc in the top level | gain (5.24 dB at slow, every corner under 12 dB, extracted) |
 | done_one_cycle_early | done compared with the count after its increment | timer_bench (16 failures, RTL and model) |
 | missing_base_via | the Via2 from the output stage's base bus to the Q3 bases left out in layout/core.py | LVS in signoff/core.toml (no match) |
 | twin_segments_short | the twin resistor drawn with fewer segments than its netlist in layout/bias.py | LVS in signoff/bias.toml (XRtb 130.26 um long against 163.37 um) |

@@ -18,8 +18,8 @@ The diagram shows the blocks of the top-level netlist, with the control path abo
  gain_lo ---------> level_shifter -------> gain_switch -----> casc_lo
  iref ------------------------------------> bias -----------> filt1, filt2, casc, half
                                                                     |
- rfin -> L_B 380 pH -> core stage 1 (Q1, Q2) ------> core stage 2 (Q3, Q4) -> rfout
-                     L_E1 80 pH, L_C1 350 pH       L_E2 195 pH, L_C2 630 pH
+ rfin -> L_B 390 pH -> core stage 1 (Q1, Q2) ------> core stage 2 (Q3, Q4) -> rfout
+                     L_E1 75 pH, L_C1 350 pH       L_E2 190 pH, L_C2 610 pH
 ```
 
 ## 3 Pins
@@ -33,8 +33,8 @@ The pins of the amplifier are listed in the next table.
 | vdd | supply | vdd | Supply of the stages, bias, power switch and level shifters |
 | vddl | supply | vddl | Supply of the boost buffer, the low side of the level shifters and the booster timer |
 | vss | ground | vss | Common ground |
-| iref | input | vdd | Reference current from the receiver's bias generator, which follows en |
-| en | input | vddl | Enable, high for receive. Low powers the amplifier down and clamps vdda to vss |
+| iref | input | vdd | Reference current from the receiver's bias generator, which follows en. The wake rows assume 150 uA rising over 2 ns, with 0.2 pF from iref to vdd. A reference that steps in 1 ns takes the wake overshoot at fast over 1 dB; the wake-up stays within its limit |
+| en | input | vddl | Enable, high for receive. Low powers the amplifier down and clamps vdda to vss. Hold en low until vdd and vddl have settled. The timer is cleared only while en is low, and with en high through a supply ramp of tens of nanoseconds an HBT exceeds 1.5 V at fast |
 | boost | input | vddl | Booster pulse from the booster timer, high for 50 to 55 ns after en rises |
 | gain_lo | input | vddl | Low-gain mode, high for about 9 dB less gain; may change while receiving |
 
@@ -57,55 +57,55 @@ Every row of the specification is given in the next table, with its value at tt 
 
 | Row | Parameter | Limit | tt | Worst, at | Source | Run at | Status |
 |---|---|---|---|---|---|---|---|
-| `gain` | lowest S21 across 12 to 24 GHz, 50 ohm source, 50 ohm \|\| 50 fF load | at least 12 dB | 14.3 dB | 13.14 dB, slow | extracted | tt, slow, slow_cold, fast | met |
-| `noise_figure` | highest noise figure across 12 to 24 GHz, from .noise, source at 290 K | at most 5 dB | 3.427 dB | 4.822 dB, slow | extracted | tt, slow, slow_cold, fast | met |
-| `input_match` | highest S11 across 12 to 24 GHz | at most -6 dB | -11.13 dB | -9.447 dB, fast | extracted | tt, slow, slow_cold, fast | met |
-| `wake_up` | enable to the last time the gain of a -40 dBm 18 GHz tone is outside 1 dB of its final value, timer co-simulated | at most 100 ns | 21.34 ns | 27.39 ns, slow_cold | extracted | tt, slow, slow_cold, fast | met |
-| `power_down_current` | vdd and vddl current with en low, the receiver's gated reference included, from a transient, at 85 C | at most 2 uA | 0.06884 uA | 0.282 uA, fast temp=85 | extracted | tt, slow, slow_cold, fast, each at temp=85 | met |
-| `supply_power` | vdd and vddl power with the reference included, enabled and settled, from a transient | at most 40 mW | 21.58 mW | tt only | extracted | tt | met |
-| `iip3` | input third-order intercept at 18 GHz, two tones on the behavioural model fitted at that corner | at least -12 dBm | -9.241 dBm | -10.53 dBm, slow_cold | model | tt, slow, slow_cold, fast | met |
-| `stability_k` | lowest Rollett K from 0.1 to 100 GHz; must stay above 1 | at least 1 | 3.704 | 2.003, fast | extracted | tt, slow, slow_cold, fast | met |
-| `stability_b` | lowest B1 = 1 + \|S11\|^2 - \|S22\|^2 - \|det S\|^2 from 0.1 to 100 GHz; must stay above 0 | at least 0 | 0.0098 | 0.0067, fast | extracted | tt, slow, slow_cold, fast | met |
-| `vce_max` | highest collector-emitter voltage of any HBT through power-down, enable, boost and settled operation | at most 1.5 V | 1.402 V (temp=-40) | 1.495 V, fast temp=-40 | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `startup_stage1` | input-stage current after a supply ramp with en high; near 3 mA | 2.4 to 3.6 mA | 3.067 mA (temp=85) | 3.087 mA, fast temp=85 (upper limit) | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `startup_stage2` | output-stage current after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 3.998 mA (temp=-40) | 3.925 mA, fast temp=-40 (lower limit) | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `function_typical` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 15.5 dB | tt only | extracted | tt | met |
-| `function` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 15.5 dB | 14.54 dB, slow | extracted | tt, slow, slow_cold, fast | met |
-| `gain_mismatch` | lowest S21 across 12 to 24 GHz over ten fixed-seed mismatch samples | at least 12 dB | 13.92 dB (sample 6) | 13.92 dB, tt sample 6 | extracted | tt, 10 mismatch samples | met |
-| `model_agreement` | model gain at 18 GHz against the transistors' S21 at 18 GHz, absolute | at most 0.7 dB | 0.00443 dB | 0.005929 dB, slow_cold | model against extracted | tt, slow, slow_cold, fast | met |
+| `gain` | lowest S21 across 12 to 24 GHz, 50 ohm source, 50 ohm \|\| 50 fF load | at least 12 dB | 14.71 dB | 13.55 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `noise_figure` | highest noise figure across 12 to 24 GHz, from .noise, source at 290 K | at most 5 dB | 3.259 dB | 4.485 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `input_match` | highest S11 across 12 to 24 GHz | at most -6 dB | -10.93 dB | -9.388 dB, fast | extracted | tt, slow, slow_cold, fast | met |
+| `wake_up` | enable to the last time the gain of a -40 dBm 18 GHz tone is outside 1 dB of its final value, timer co-simulated | at most 100 ns | 21.21 ns | 27.15 ns, slow_cold | extracted | tt, slow, slow_cold, fast | met |
+| `power_down_current` | vdd and vddl current with en low, the receiver's gated reference included, from a transient, at 85 C | at most 2 uA | 0.06866 uA | 0.2819 uA, fast temp=85 | extracted | tt, slow, slow_cold, fast, each at temp=85 | met |
+| `supply_power` | vdd and vddl power with the reference included, enabled and settled, from a transient | at most 40 mW | 21.64 mW | tt only | extracted | tt | met |
+| `iip3` | input third-order intercept at 18 GHz, two tones on the behavioural model fitted at that corner | at least -12 dBm | -9.231 dBm | -10.5 dBm, slow_cold | model | tt, slow, slow_cold, fast | met |
+| `stability_k` | lowest Rollett K from 0.1 to 100 GHz; must stay above 1 | at least 1 | 3.582 | 1.99, fast | extracted | tt, slow, slow_cold, fast | met |
+| `stability_b` | lowest B1 = 1 + \|S11\|^2 - \|S22\|^2 - \|det S\|^2 from 0.1 to 100 GHz; must stay above 0 | at least 0 | 0.0097 | 0.0066, fast | extracted | tt, slow, slow_cold, fast | met |
+| `vce_max` | highest collector-emitter voltage of any HBT through power-down, enable, boost and settled operation | at most 1.5 V | 1.404 V (temp=-40) | 1.496 V, fast temp=-40 | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `startup_stage1` | input-stage current after a supply ramp with en high; near 3 mA | 2.4 to 3.6 mA | 3.073 mA (temp=85) | 3.095 mA, fast temp=85 (upper limit) | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `startup_stage2` | output-stage current after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.014 mA (temp=-40) | 3.943 mA, fast temp=-40 (lower limit) | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `function_typical` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 15.9 dB | tt only | extracted | tt | met |
+| `function` | settled transient gain of an 18 GHz tone through the whole circuit after enable | at least 12 dB | 15.9 dB | 14.95 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `gain_mismatch` | lowest S21 across 12 to 24 GHz over ten fixed-seed mismatch samples | at least 12 dB | 14.34 dB (sample 6) | 14.34 dB, tt sample 6 | extracted | tt, 10 mismatch samples | met |
+| `model_agreement` | model gain at 18 GHz against the transistors' S21 at 18 GHz, absolute | at most 0.7 dB | 0.003347 dB | 0.004658 dB, slow_cold | model against extracted | tt, slow, slow_cold, fast | met |
 | `timer_bench` | self-checking bench failures plus unknown outputs after reset in Icarus | at most 0 | 0 | tt only | logic simulation | tt | met |
 | `timer_slack_slow` | worst setup or hold slack of the routed timer at the slow corner | at least 0 ns | 0.277 ns | tt only | routed layout | tt | met |
 | `timer_slack_fast` | worst setup or hold slack of the routed timer at the fast corner | at least 0 ns | 0.1383 ns | tt only | routed layout | tt | met |
 | `timer_route` | detailed-route DRC violations of the timer | at most 0 | 0 | tt only | routed layout | tt | met |
-| `noise_figure_typical` | highest noise figure across 12 to 24 GHz at typical (stretch) | at most 4 dB | 3.427 dB | tt only | extracted | tt | met |
-| `gain_flatness` | highest minus lowest S21 across 12 to 24 GHz (stretch) | at most 1.5 dB | 1.526 dB | 1.718 dB, slow_cold | extracted | tt, slow, slow_cold, fast | missed |
-| `wake_up_before_edge` | enable to the last time the gain of a -40 dBm 18 GHz tone is outside 1 dB of its final value, timer co-simulated, en 0.2 ns before a clk edge | at most 100 ns | 21.35 ns | 27.4 ns, slow_cold ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
-| `wake_settled_before_edge` | settled gain from 200 to 250 ns against 250 to 300 ns after enable, en 0.2 ns before a clk edge | at most 0.1 dB | 6.912e-05 dB | 0.001125 dB, slow ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
-| `wake_overshoot_before_edge` | largest gain above the settled value after the envelope first comes within 1 dB of it, en 0.2 ns before a clk edge | at most 1 dB | 0.2957 dB | 0.3213 dB, slow ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
-| `function_before_edge` | settled transient gain of an 18 GHz tone through the whole circuit after enable, en 0.2 ns before a clk edge | at least 12 dB | 15.5 dB | 14.54 dB, slow ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
-| `supply_step` | largest move of the gain of a -40 dBm 18 GHz tone from its settled value after vdd steps up and back down by 50 mV with 100 ps edges | at most 1 dB | 0.8087 dB | 0.9071 dB, fast | extracted | tt, slow, slow_cold, fast | met |
-| `mode_change` | gain_lo up and down while a -40 dBm 18 GHz tone is received, the later time to within 1 dB of the new settled gain | at most 50 ns | 30.83 ns | 38.19 ns, slow | extracted | tt, slow, slow_cold, fast | met |
-| `mode_change_bias_move` | largest move of casc or of the output stage's cascode base through both mode changes | at most 30 mV | 13.05 mV | 14.77 mV, fast | extracted | tt, slow, slow_cold, fast | met |
-| `supply_step_low` | largest move of the low-gain gain of a -40 dBm 18 GHz tone after vdd steps up and back down by 50 mV with 100 ps edges | at most 1 dB | 1.161 dB | 1.767 dB, fast gain_lo_on=1 | extracted | tt, slow, slow_cold, fast, each at gain_lo_on=1 | missed |
-| `two_tone_iip3_low` | low-gain IIP3 at 18 GHz from two -25 dBm tones at 17.75 and 18.25 GHz on the transistors | at least -5 dBm | -9.611 dBm | -10.88 dBm, slow_cold gain_lo_on=1 pin=-25 | extracted | tt, slow, slow_cold, fast, each at gain_lo_on=1 pin=-25 | missed |
-| `gain_step` | high-gain minus low-gain S21 at 18 GHz | at least 8 dB | 8.821 dB | 8.56 dB, fast | extracted | tt, slow, slow_cold, fast | met |
-| `gain_step_mismatch` | the gain step at 18 GHz over ten fixed-seed mismatch samples, printed only (stretch) | no limit | 6.719 to 10.59 dB | tt only | extracted | tt, 10 mismatch samples | measured |
-| `gain_low` | lowest low-gain S21 across 12 to 24 GHz | at least 2 dB | 4.628 dB | 3.725 dB, slow | extracted | tt, slow, slow_cold, fast | met |
-| `input_match_low` | highest low-gain S11 across 12 to 24 GHz | at most -6 dB | -8.045 dB | -8.045 dB, tt | extracted | tt, slow, slow_cold, fast | met |
-| `stability_k_low` | lowest low-gain Rollett K from 0.1 to 100 GHz; must stay above 1 | at least 1 | 12.33 | 7.712, fast | extracted | tt, slow, slow_cold, fast | met |
-| `stability_b_low` | lowest low-gain B1 from 0.1 to 100 GHz; must stay above 0 | at least 0 | 0.0098 | 0.0067, fast | extracted | tt, slow, slow_cold, fast | met |
-| `noise_figure_low` | highest low-gain noise figure across 12 to 24 GHz, from .noise, source at 290 K | at most 10 dB | 8.312 dB | 9.936 dB, slow gain_lo_on=1 | extracted | tt, slow, slow_cold, fast, each at gain_lo_on=1 | met |
-| `vbe_reverse_max` | highest reverse base-emitter voltage of any HBT through power-down, enable, boost, both gain modes and the mode changes | at most 0.5 V | 0.3379 V (temp=-40) | 0.3751 V, fast temp=-40 | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `supply_power_low` | vdd and vddl power in low gain with the reference included, enabled and settled, from a transient | at most 40 mW | 22.04 mW | tt only | extracted | tt, each at gain_lo_on=1 | met |
-| `stagger_peak1` | input-stage peak, loaded by the output stage, near the top of the band | 20 to 28 GHz | 22.91 GHz | 21.63 GHz, slow (lower limit) | extracted | tt, slow, slow_cold, fast | met |
-| `stagger_peak2` | output-stage peak, loaded by the mixer input, near the bottom of the band | 10 to 15 GHz | 10.72 GHz | 10.12 GHz, fast (lower limit) | extracted | tt, slow, slow_cold, fast | met |
-| `wake_settled` | settled gain from 200 to 250 ns against 250 to 300 ns after enable, en 0.2 ns after a clk edge | at most 0.1 dB | 0.0001535 dB | 0.001377 dB, slow | extracted | tt, slow, slow_cold, fast | met |
-| `wake_overshoot` | largest gain above the settled value after the envelope first comes within 1 dB of it, en 0.2 ns after a clk edge | at most 1 dB | 0.2809 dB | 0.3064 dB, slow | extracted | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin` | phase margin of the reference and helper loop, boost low | at least 60 deg | 89.46 deg | 87.65 deg, fast | extracted | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin_boost` | phase margin of the reference and helper loop with the booster on | at least 60 deg | 80.68 deg | 75.83 deg, fast | extracted | tt, slow, slow_cold, fast | met |
-| `tone_iip3` | IIP3 at 18 GHz from a1 and a3 fitted to one tone at -42, -37 and -32 dBm on the transistors | at least -12 dBm | -8.75 dBm | -9.621 dBm, slow_cold | extracted | tt, slow, slow_cold, fast | met |
-| `two_tone_iip3` | IIP3 at 18 GHz from two -35 dBm tones at 17.75 and 18.25 GHz and their IM3 products on the transistors | at least -11 dBm | -9.389 dBm | -10.85 dBm, slow_cold | extracted | tt, slow, slow_cold, fast | met |
-| `model_iip3_agreement` | model's two-tone IIP3 against the transistors' two-tone IIP3 at 18 GHz, the model fitted without the two-tone run | at most 0.5 dB | 0.1477 dB | 0.3245 dB, slow_cold | model against extracted | tt, slow, slow_cold, fast | met |
+| `noise_figure_typical` | highest noise figure across 12 to 24 GHz at typical (stretch) | at most 4 dB | 3.259 dB | tt only | extracted | tt | met |
+| `gain_flatness` | highest minus lowest S21 across 12 to 24 GHz (stretch) | at most 1.5 dB | 1.358 dB | 1.484 dB, slow_cold | extracted | tt, slow, slow_cold, fast | met |
+| `wake_up_before_edge` | enable to the last time the gain of a -40 dBm 18 GHz tone is outside 1 dB of its final value, timer co-simulated, en 0.2 ns before a clk edge | at most 100 ns | 21.21 ns | 27.16 ns, slow_cold ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
+| `wake_settled_before_edge` | settled gain from 200 to 250 ns against 250 to 300 ns after enable, en 0.2 ns before a clk edge | at most 0.1 dB | 5.744e-06 dB | 0.0008883 dB, slow ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
+| `wake_overshoot_before_edge` | largest gain above the settled value after the envelope first comes within 1 dB of it, en 0.2 ns before a clk edge | at most 1 dB | 0.2997 dB | 0.3212 dB, slow ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
+| `function_before_edge` | settled transient gain of an 18 GHz tone through the whole circuit after enable, en 0.2 ns before a clk edge | at least 12 dB | 15.9 dB | 14.95 dB, slow ten=4.8n | extracted | tt, slow, slow_cold, fast, each at ten=4.8n | met |
+| `supply_step` | largest move of the gain of a -40 dBm 18 GHz tone from its settled value after vdd steps up and back down by 50 mV with 100 ps edges | at most 1 dB | 0.798 dB | 0.8941 dB, fast | extracted | tt, slow, slow_cold, fast | met |
+| `mode_change` | gain_lo up and down while a -40 dBm 18 GHz tone is received, the later time to within 1 dB of the new settled gain | at most 50 ns | 30.46 ns | 38.73 ns, slow | extracted | tt, slow, slow_cold, fast | met |
+| `mode_change_bias_move` | largest move of casc or of the output stage's cascode base through both mode changes | at most 30 mV | 15.15 mV | 15.71 mV, fast | extracted | tt, slow, slow_cold, fast | met |
+| `supply_step_low` | largest move of the low-gain gain of a -40 dBm 18 GHz tone after vdd steps up and back down by 50 mV with 100 ps edges | at most 1 dB | 1.138 dB | 1.661 dB, fast gain_lo_on=1 | extracted | tt, slow, slow_cold, fast, each at gain_lo_on=1 | missed |
+| `two_tone_iip3_low` | low-gain IIP3 at 18 GHz from two -25 dBm tones at 17.75 and 18.25 GHz on the transistors | at least -5 dBm | -9.325 dBm | -10.49 dBm, slow_cold gain_lo_on=1 pin=-25 | extracted | tt, slow, slow_cold, fast, each at gain_lo_on=1 pin=-25 | missed |
+| `gain_step` | high-gain minus low-gain S21 at 18 GHz | at least 8 dB | 8.415 dB | 8.109 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `gain_step_mismatch` | the gain step at 18 GHz over ten fixed-seed mismatch samples, printed only (stretch) | no limit | 6.804 to 10.6 dB | tt only | extracted | tt, 10 mismatch samples | measured |
+| `gain_low` | lowest low-gain S21 across 12 to 24 GHz | at least 2 dB | 5.438 dB | 4.619 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `input_match_low` | highest low-gain S11 across 12 to 24 GHz | at most -6 dB | -8.046 dB | -8.044 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `stability_k_low` | lowest low-gain Rollett K from 0.1 to 100 GHz; must stay above 1 | at least 1 | 10.99 | 7.024, fast | extracted | tt, slow, slow_cold, fast | met |
+| `stability_b_low` | lowest low-gain B1 from 0.1 to 100 GHz; must stay above 0 | at least 0 | 0.0097 | 0.0067, fast | extracted | tt, slow, slow_cold, fast | met |
+| `noise_figure_low` | highest low-gain noise figure across 12 to 24 GHz, from .noise, source at 290 K | at most 10 dB | 7.975 dB | 9.441 dB, slow gain_lo_on=1 | extracted | tt, slow, slow_cold, fast, each at gain_lo_on=1 | met |
+| `vbe_reverse_max` | highest reverse base-emitter voltage of any HBT through power-down, enable, boost, both gain modes and the mode changes | at most 0.5 V | 0.3457 V (temp=-40) | 0.3681 V, fast temp=-40 | extracted | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `supply_power_low` | vdd and vddl power in low gain with the reference included, enabled and settled, from a transient | at most 40 mW | 22.28 mW | tt only | extracted | tt, each at gain_lo_on=1 | met |
+| `stagger_peak1` | input-stage peak, loaded by the output stage, near the top of the band | 20 to 28 GHz | 23.17 GHz | 22.13 GHz, slow (lower limit) | extracted | tt, slow, slow_cold, fast | met |
+| `stagger_peak2` | output-stage peak, loaded by the mixer input, near the bottom of the band | 10 to 15 GHz | 11.09 GHz | 10.47 GHz, fast (lower limit) | extracted | tt, slow, slow_cold, fast | met |
+| `wake_settled` | settled gain from 200 to 250 ns against 250 to 300 ns after enable, en 0.2 ns after a clk edge | at most 0.1 dB | 0.000181 dB | 0.001135 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `wake_overshoot` | largest gain above the settled value after the envelope first comes within 1 dB of it, en 0.2 ns after a clk edge | at most 1 dB | 0.2839 dB | 0.3057 dB, slow | extracted | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin` | phase margin of the reference and helper loop, boost low | at least 60 deg | 89.45 deg | 87.64 deg, fast | extracted | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_boost` | phase margin of the reference and helper loop with the booster on | at least 60 deg | 80.65 deg | 75.8 deg, fast | extracted | tt, slow, slow_cold, fast | met |
+| `tone_iip3` | IIP3 at 18 GHz from a1 and a3 fitted to one tone at -42, -37 and -32 dBm on the transistors | at least -12 dBm | -8.802 dBm | -9.669 dBm, slow_cold | extracted | tt, slow, slow_cold, fast | met |
+| `two_tone_iip3` | IIP3 at 18 GHz from two -35 dBm tones at 17.75 and 18.25 GHz and their IM3 products on the transistors | at least -11 dBm | -9.39 dBm | -10.83 dBm, slow_cold | extracted | tt, slow, slow_cold, fast | met |
+| `model_iip3_agreement` | model's two-tone IIP3 against the transistors' two-tone IIP3 at 18 GHz, the model fitted without the two-tone run | at most 0.5 dB | 0.1594 dB | 0.3358 dB, slow_cold | model against extracted | tt, slow, slow_cold, fast | met |
 | `timer_gate_setup` | clock gate enable from done settled before clk falls at the gate, summed on the routed timer | at least 0 ns | 1.609 ns | tt only | routed layout | tt | met |
 | `timer_gate_hold` | clock gate enable from done changing after clk rises at the gate, summed on the routed timer | at least 0 ns | 0.3126 ns | tt only | routed layout | tt | met |
 
@@ -115,38 +115,38 @@ The behavioural model's parameters at each corner of its run are given in the ne
 
 | Parameter | Unit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| a1 | V/V | 12.07 | 10.82 | 14.33 | 13.1 |
-| a3 | 1/V^2 | -985.1 | -921.5 | -1489 | -923 |
-| a3_quadrature | 1/V^2 | -571.9 | -522.1 | -1122 | -478.9 |
-| a_envelope | 1/V^2 | -510.5 | -526.9 | -604.5 | -563.7 |
-| a_envelope_quadrature | 1/V^2 | -299.9 | -375.1 | -554.8 | -178.5 |
-| tau_envelope_ns | ns | 0.3162 | 0.4573 | 0.3803 | 0.1818 |
-| a_drift | 1/V^2 | 548.9 | 318.1 | 576.1 | 784.2 |
-| a_drift_quadrature | 1/V^2 | 246.6 | 193.8 | 352.3 | 175.8 |
-| tau_drift_ns | ns | 3.991 | 2.825 | 3.557 | 4.477 |
-| nf_db | dB | 2.846 | 3.826 | 2.334 | 2.005 |
-| tau_boost_ns | ns | 18.35 | 22.01 | 24.28 | 16.78 |
-| tau_settle_ns | ns | 0.44 | 2.34 | 0.32 | 0.2 |
+| a1 | V/V | 12.64 | 11.34 | 14.95 | 13.77 |
+| a3 | 1/V^2 | -988.7 | -930.5 | -1517 | -950.6 |
+| a3_quadrature | 1/V^2 | -570.7 | -552.7 | -1107 | -471.8 |
+| a_envelope | 1/V^2 | -612.4 | -620.3 | -703.3 | -681.5 |
+| a_envelope_quadrature | 1/V^2 | -337.7 | -412.6 | -622.9 | -185.6 |
+| tau_envelope_ns | ns | 0.2884 | 0.417 | 0.3468 | 0.1818 |
+| a_drift | 1/V^2 | 603.8 | 325.6 | 620.9 | 868.5 |
+| a_drift_quadrature | 1/V^2 | 232.3 | 183.1 | 338 | 132.8 |
+| tau_drift_ns | ns | 4.477 | 2.825 | 3.991 | 4.477 |
+| nf_db | dB | 2.749 | 3.631 | 2.236 | 1.967 |
+| tau_boost_ns | ns | 18.34 | 21.98 | 24.22 | 16.78 |
+| tau_settle_ns | ns | 0.44 | 2.42 | 0.32 | 0.2 |
 | t_boost_ns | ns | 55 | 54.99 | 54.99 | 55.01 |
-| gain_db | dB | 15.53 | 14.58 | 17.02 | 16.24 |
-| iip3_dbm | dBm | -9.241 | -9.307 | -10.53 | -8.79 |
-| wake_ns | ns | 40.75 | 48.87 | 53.91 | 37.27 |
+| gain_db | dB | 15.93 | 14.99 | 17.39 | 16.67 |
+| iip3_dbm | dBm | -9.231 | -9.325 | -10.5 | -8.833 |
+| wake_ns | ns | 40.74 | 48.82 | 53.78 | 37.27 |
 
 ## 7 Low-gain mode
 
-gain_lo high selects the low-gain mode, for a receive path near a strong transmitter or on a short link. A steering cascode of six npn13G2 (Q2s) shares the input stage's node m1 with the cascode Q2 and returns its part of the signal current to the stage's decoupled supply, so the input match, the stage currents and the bias stay as in high gain. In low gain the gain_switch block drives the steering bases from a copy of the cascode-base generator into a replica diode, about 7 mV under Q2's base, and in high gain it holds them at half, where the steering devices are off. gain_lo may change while the amplifier receives.
+gain_lo high selects the low-gain mode, for a receive path near a strong transmitter or on a short link. A steering cascode of six npn13G2 (Q2s) shares the input stage's node m1 with the cascode Q2 and returns its part of the signal current to the stage's decoupled supply, so the input match, the stage currents and the bias stay as in high gain. In low gain the gain_switch block drives the steering bases from a copy of the cascode-base generator into a replica diode, a few mV over Q2's base, and in high gain it holds them at half, where the steering devices are off. gain_lo may change while the amplifier receives.
 
 The next table gives the rows that the specification sets in both modes, side by side. The gain step, the mode change, the low-gain two-tone IIP3 and the reverse base-emitter voltage are rows of section 5 alone.
 
 | Parameter | High gain, limit | High gain, tt | High gain, worst, at | Low gain, limit | Low gain, tt | Low gain, worst, at |
 |---|---|---|---|---|---|---|
-| Lowest S21, 12 to 24 GHz | at least 12 dB | 14.3 dB | 13.14 dB, slow | at least 2 dB | 4.628 dB | 3.725 dB, slow |
-| Highest S11, 12 to 24 GHz | at most -6 dB | -11.13 dB | -9.447 dB, fast | at most -6 dB | -8.045 dB | -8.045 dB, tt |
-| Lowest Rollett K, 0.1 to 100 GHz | at least 1 | 3.704 | 2.003, fast | at least 1 | 12.33 | 7.712, fast |
-| Lowest B1, 0.1 to 100 GHz | at least 0 | 0.0098 | 0.0067, fast | at least 0 | 0.0098 | 0.0067, fast |
-| Highest noise figure, 12 to 24 GHz | at most 5 dB | 3.427 dB | 4.822 dB, slow | at most 10 dB | 8.312 dB | 9.936 dB, slow gain_lo_on=1 |
-| Gain move after 50 mV vdd steps | at most 1 dB | 0.8087 dB | 0.9071 dB, fast | at most 1 dB | 1.161 dB | 1.767 dB, fast gain_lo_on=1 |
-| Supply power | at most 40 mW | 21.58 mW | tt only | at most 40 mW | 22.04 mW | tt only |
+| Lowest S21, 12 to 24 GHz | at least 12 dB | 14.71 dB | 13.55 dB, slow | at least 2 dB | 5.438 dB | 4.619 dB, slow |
+| Highest S11, 12 to 24 GHz | at most -6 dB | -10.93 dB | -9.388 dB, fast | at most -6 dB | -8.046 dB | -8.044 dB, slow |
+| Lowest Rollett K, 0.1 to 100 GHz | at least 1 | 3.582 | 1.99, fast | at least 1 | 10.99 | 7.024, fast |
+| Lowest B1, 0.1 to 100 GHz | at least 0 | 0.0097 | 0.0066, fast | at least 0 | 0.0097 | 0.0067, fast |
+| Highest noise figure, 12 to 24 GHz | at most 5 dB | 3.259 dB | 4.485 dB, slow | at most 10 dB | 7.975 dB | 9.441 dB, slow gain_lo_on=1 |
+| Gain move after 50 mV vdd steps | at most 1 dB | 0.798 dB | 0.8941 dB, fast | at most 1 dB | 1.138 dB | 1.661 dB, fast gain_lo_on=1 |
+| Supply power | at most 40 mW | 21.64 mW | tt only | at most 40 mW | 22.28 mW | tt only |
 
 S21 in high gain (solid) and low gain (dashed) at every corner, from the sp_low bench, with the band shaded and the gain limit of each mode.
 
@@ -222,8 +222,8 @@ The pins of the differential version are listed in the next table.
 | vdd | supply | vdd | Supply of the stages, bias, power switch and level shifters |
 | vddl | supply | vddl | Supply of the boost buffer, the low side of the level shifters and the booster timer |
 | vss | ground | vss | Common ground |
-| iref | input | vdd | Reference current from the receiver's bias generator, which follows en |
-| en | input | vddl | Enable, high for receive. Low powers the amplifier down and clamps vdda to vss |
+| iref | input | vdd | Reference current from the receiver's bias generator, which follows en. The wake rows assume 150 uA rising over 2 ns, with 0.2 pF from iref to vdd. A reference that steps in 1 ns takes the wake overshoot at fast over 1 dB; the wake-up stays within its limit |
+| en | input | vddl | Enable, high for receive. Low powers the amplifier down and clamps vdda to vss. Hold en low until vdd and vddl have settled. The timer is cleared only while en is low, and with en high through a supply ramp of tens of nanoseconds an HBT exceeds 1.5 V at fast |
 | boost | input | vddl | Booster pulse from the booster timer, high for 50 to 55 ns after en rises |
 | gain_lo | input | vddl | Low-gain mode, high for about 9 dB less gain; may change while receiving |
 
@@ -233,39 +233,39 @@ Every row of the differential version's specification is given in the next table
 
 | Row | Parameter | Limit | tt | Worst, at | Source | Run at | Status |
 |---|---|---|---|---|---|---|---|
-| `wake_up` | en to the middle of the last four-cycle window outside 1 dB of the settled small-signal gain at 18 GHz, -40 dBm, en 0.2 ns after a clk edge, timer co-simulated | at most 100 ns | 24.92 ns | 34.79 ns, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `function` | mean transducer gain of the 18 GHz tone from 140 to 150 ns after the start, 50 ohm source to the 100 ohm differential load | at least 12 dB | 14.41 dB | 13.67 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `vce_max_wake` | highest collector-emitter voltage of every HBT through power-down, wake-up and settling, at each corner's own temperature (85 C at slow, -40 C at slow_cold and fast) | at most 1.5 V | 1.385 V | 1.486 V, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `wake_overshoot` | largest envelope gain above the small-signal gain once within 1 dB of it | at most 1 dB | 0.05963 dB | 0.1609 dB, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `wake_settled` | abs(mean gain from 140 to 150 ns minus the small-signal gain at 18 GHz with en high and boost low) | at most 0.5 dB | 0.02961 dB | 0.06031 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `gain` | lowest mixed-mode gain S_ds21 across 12 to 24 GHz, single-ended 50 ohm input to the 100 ohm differential output, each output 50 ohm \|\| 50 fF | at least 12 dB | 13.56 dB | 12.26 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `gain_mismatch` | lowest S_ds21 across 12 to 24 GHz over ten fixed-seed mismatch samples | at least 12 dB | 13.2 dB (sample 7) | tt only | extracted blocks, schematic core | tt, 10 mismatch samples | met |
-| `amplitude_imbalance` | largest abs(20 log10 abs(S21 / S31)) across 12 to 24 GHz | at most 1 dB | 0.3458 dB | 0.4891 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `wake_up` | en to the middle of the last four-cycle window outside 1 dB of the settled small-signal gain at 18 GHz, -40 dBm, en 0.2 ns after a clk edge, timer co-simulated | at most 100 ns | 25.55 ns | 35.23 ns, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `function` | mean transducer gain of the 18 GHz tone from 140 to 150 ns after the start, 50 ohm source to the 100 ohm differential load | at least 12 dB | 14.44 dB | 13.75 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `vce_max_wake` | highest collector-emitter voltage of every HBT through power-down, wake-up and settling, at each corner's own temperature (85 C at slow, -40 C at slow_cold and fast) | at most 1.5 V | 1.387 V | 1.488 V, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `wake_overshoot` | largest envelope gain above the small-signal gain once within 1 dB of it | at most 1 dB | 0.04707 dB | 0.1518 dB, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `wake_settled` | abs(mean gain from 140 to 150 ns minus the small-signal gain at 18 GHz with en high and boost low) | at most 0.5 dB | 0.03112 dB | 0.06044 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `gain` | lowest mixed-mode gain S_ds21 across 12 to 24 GHz, single-ended 50 ohm input to the 100 ohm differential output, each output 50 ohm \|\| 50 fF | at least 12 dB | 13.62 dB | 12.36 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `gain_mismatch` | lowest S_ds21 across 12 to 24 GHz over ten fixed-seed mismatch samples | at least 12 dB | 13.28 dB (sample 7) | tt only | extracted blocks, schematic core | tt, 10 mismatch samples | met |
+| `amplitude_imbalance` | largest abs(20 log10 abs(S21 / S31)) across 12 to 24 GHz | at most 1 dB | 0.3457 dB | 0.489 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
 | `amplitude_imbalance_mismatch` | largest amplitude imbalance across 12 to 24 GHz over ten fixed-seed mismatch samples | at most 1 dB | 0.772 dB (sample 4) | tt only | extracted blocks, schematic core | tt, 10 mismatch samples | met |
 | `phase_imbalance` | largest abs(arg(S21 / S31) - 180 deg) across 12 to 24 GHz | at most 10 deg | 2.814 deg | 5.088 deg, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `input_match` | highest S11 across 12 to 24 GHz | at most -6 dB | -10.23 dB | -7.186 dB, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `stability_k` | lowest Rollett K from 0.1 to 100 GHz of the mixed-mode two-port, common mode terminated; must stay above 1 | at least 1 | 3.387 | 1.917, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `input_match` | highest S11 across 12 to 24 GHz | at most -6 dB | -10.23 dB | -7.412 dB, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `stability_k` | lowest Rollett K from 0.1 to 100 GHz of the mixed-mode two-port, common mode terminated; must stay above 1 | at least 1 | 3.579 | 2.104, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
 | `stability_b` | lowest B1 from 0.1 to 100 GHz of the mixed-mode two-port, common mode terminated; must stay above 0 | at least 0 | 0.0037 | 0.0029, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `stability_k_p` | lowest K from 0.1 to 100 GHz from rfin to rfoutp, rfoutn loaded | at least 1 | 4.335 | 2.622, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `stability_k_p` | lowest K from 0.1 to 100 GHz from rfin to rfoutp, rfoutn loaded | at least 1 | 4.575 | 2.863, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
 | `stability_b_p` | lowest B1 from 0.1 to 100 GHz from rfin to rfoutp, rfoutn loaded | at least 0 | 0.0119 | 0.0085, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `stability_k_n` | lowest K from 0.1 to 100 GHz from rfin to rfoutn, rfoutp loaded | at least 1 | 19.94 | 12.36, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `stability_k_n` | lowest K from 0.1 to 100 GHz from rfin to rfoutn, rfoutp loaded | at least 1 | 20.9 | 13.53, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
 | `stability_b_n` | lowest B1 from 0.1 to 100 GHz from rfin to rfoutn, rfoutp loaded | at least 0 | 0.0133 | 0.0095, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `noise_figure` | highest noise figure across 12 to 24 GHz to the differential output, from .noise, source at 290 K | at most 5 dB | 3.261 dB | 4.532 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `iip3` | input third-order intercept from two -35 dBm tones at 17.75 and 18.25 GHz and their IM3 products at the differential output | at least -12 dBm | -5.077 dBm | -6.192 dBm, slow_cold | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `power_down_current` | vdd and vddl current with en low, the receiver's gated reference and the timer's cells included, from a transient, at 85 C | at most 2 uA | 0.06879 uA | 0.282 uA, fast temp=85 | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=85 | met |
+| `noise_figure` | highest noise figure across 12 to 24 GHz to the differential output, from .noise, source at 290 K | at most 5 dB | 3.087 dB | 4.19 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `iip3` | input third-order intercept from two -35 dBm tones at 17.75 and 18.25 GHz and their IM3 products at the differential output | at least -12 dBm | -4.807 dBm | -5.936 dBm, slow_cold | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `power_down_current` | vdd and vddl current with en low, the receiver's gated reference and the timer's cells included, from a transient, at 85 C | at most 2 uA | 0.06881 uA | 0.2819 uA, fast temp=85 | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=85 | met |
 | `supply_power` | vdd and vddl power with the reference included, enabled and settled, from a transient | at most 40 mW | 34.03 mW | tt only | extracted blocks, schematic core | tt | met |
 | `startup_stage1` | input-stage current after a supply ramp with en high; near 3 mA | 2.4 to 3.6 mA | 3.066 mA (temp=85) | 3.085 mA, fast temp=85 (upper limit) | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
 | `startup_stage2p` | current of the balun's p side after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.306 mA (temp=-40) | 4.291 mA, slow temp=-40 (lower limit) | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
 | `startup_stage2n` | current of the balun's n side after a supply ramp with en high; near 4.5 mA | 3.6 to 5.4 mA | 4.306 mA (temp=-40) | 4.291 mA, slow temp=-40 (lower limit) | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `vce_max_startup` | highest collector-emitter voltage of any HBT through a supply ramp with en high and the settled bias | at most 1.5 V | 1.32 V (temp=-40) | 1.414 V, fast temp=-40 | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
-| `loop_phase_margin` | phase margin of the reference and helper loop, boost low | at least 60 deg | 89.44 deg | 87.6 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin_boost` | phase margin of the reference and helper loop with the booster on | at least 60 deg | 80.06 deg | 75.4 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin_pair` | phase margin of the pair's reference and helper loop, boost low | at least 60 deg | 92.2 deg | 91.83 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `loop_phase_margin_pair_boost` | phase margin of the pair's reference and helper loop with the pair's booster on | at least 60 deg | 69.17 deg | 63.26 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `gain_step` | high-gain minus low-gain S_ds21 at 18 GHz | at least 8 dB | 8.803 dB | 8.428 dB, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `gain_low` | lowest low-gain S_ds21 across 12 to 24 GHz | at least 2 dB | 3.619 dB | 2.544 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `input_match_low` | highest low-gain S11 across 12 to 24 GHz | at most -6 dB | -7.763 dB | -7.763 dB, tt | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
-| `stability_k_low` | lowest low-gain Rollett K of the mixed-mode two-port from 0.1 to 100 GHz; must stay above 1 | at least 1 | 12.59 | 8.681, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `vce_max_startup` | highest collector-emitter voltage of any HBT through a 1 us supply ramp with en high and the settled bias | at most 1.5 V | 1.32 V (temp=-40) | 1.414 V, fast temp=-40 | extracted blocks, schematic core | tt, slow, slow_cold, fast, each at temp=-40 and temp=85 | met |
+| `loop_phase_margin` | phase margin of the reference and helper loop, boost low | at least 60 deg | 89.43 deg | 87.6 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_boost` | phase margin of the reference and helper loop with the booster on | at least 60 deg | 80.03 deg | 75.37 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_pair` | phase margin of the pair's reference and helper loop, boost low | at least 60 deg | 92.16 deg | 91.78 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `loop_phase_margin_pair_boost` | phase margin of the pair's reference and helper loop with the pair's booster on | at least 60 deg | 69.2 deg | 63.29 deg, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `gain_step` | high-gain minus low-gain S_ds21 at 18 GHz | at least 8 dB | 8.409 dB | 8.221 dB, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `gain_low` | lowest low-gain S_ds21 across 12 to 24 GHz | at least 2 dB | 4.072 dB | 3.168 dB, slow | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `input_match_low` | highest low-gain S11 across 12 to 24 GHz | at most -6 dB | -7.733 dB | -7.733 dB, tt | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
+| `stability_k_low` | lowest low-gain Rollett K of the mixed-mode two-port from 0.1 to 100 GHz; must stay above 1 | at least 1 | 12.23 | 8.677, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
 | `stability_b_low` | lowest low-gain B1 of the mixed-mode two-port from 0.1 to 100 GHz; must stay above 0 | at least 0 | 0.0037 | 0.0029, fast | extracted blocks, schematic core | tt, slow, slow_cold, fast | met |
 
 ### 9.4 Tail impedance
@@ -285,9 +285,9 @@ The differential version shares the input stage, and with it the steering cascod
 
 | Parameter | High gain, limit | High gain, tt | High gain, worst, at | Low gain, limit | Low gain, tt | Low gain, worst, at |
 |---|---|---|---|---|---|---|
-| Lowest S_ds21, 12 to 24 GHz | at least 12 dB | 13.56 dB | 12.26 dB, slow | at least 2 dB | 3.619 dB | 2.544 dB, slow |
-| Highest S11, 12 to 24 GHz | at most -6 dB | -10.23 dB | -7.186 dB, fast | at most -6 dB | -7.763 dB | -7.763 dB, tt |
-| Lowest Rollett K, 0.1 to 100 GHz | at least 1 | 3.387 | 1.917, fast | at least 1 | 12.59 | 8.681, fast |
+| Lowest S_ds21, 12 to 24 GHz | at least 12 dB | 13.62 dB | 12.36 dB, slow | at least 2 dB | 4.072 dB | 3.168 dB, slow |
+| Highest S11, 12 to 24 GHz | at most -6 dB | -10.23 dB | -7.412 dB, fast | at most -6 dB | -7.733 dB | -7.733 dB, tt |
+| Lowest Rollett K, 0.1 to 100 GHz | at least 1 | 3.579 | 2.104, fast | at least 1 | 12.23 | 8.677, fast |
 | Lowest B1, 0.1 to 100 GHz | at least 0 | 0.0037 | 0.0029, fast | at least 0 | 0.0037 | 0.0029, fast |
 
 ### 9.6 Plots
@@ -300,4 +300,4 @@ S_ds21 in high gain (solid) and low gain (dashed) at every corner, from the diff
 
 ![Differential S_ds21 in both gain modes](sparams_modes_diff.png)
 
-Figures are from the run `the sign-off run of .ci/run on a fresh clone of b094f1e`, whose sign-off verdict was OPEN, and those of the differential version from the run `the sign-off run of .ci/run on a fresh clone of b094f1e`, whose sign-off verdict was PASS.
+Figures are from the run `the sign-off run of .ci/run on a fresh clone of c0c12ea`, whose sign-off verdict was OPEN, and those of the differential version from the run `the sign-off run of .ci/run on a fresh clone of c0c12ea`, whose sign-off verdict was PASS.
