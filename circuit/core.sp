@@ -15,9 +15,10 @@ XQ2b   c1    cb1   m1   vss  npn13G2  Nx=10
 * into s1 (2.2 to 1 against Q2 at tt). In high gain its bases sit at m1's
 * level, where it is off with no forward and almost no reverse bias, and its
 * junctions load m1: through them m1 shunts Q2's own noise to ground at the
-* top of the band. At Nx = 10 the six devices cost 0.7 dB of noise figure at
-* slow; at Nx = 6 they cost 0.4 dB, and the gain switch's copy sets casc_lo
-* a few mV over casc so that the smaller area still takes the same share.
+* top of the band. At slow_bcs_rc_hot, where the noise figure is highest,
+* six devices of Nx = 10 cost 0.7 dB and of Nx = 6 0.4 dB; the gain switch's
+* copy sets casc_lo a few mV over casc so that the smaller area still takes
+* the same share.
 XQ2sa  s1    cbs   m1   vss  npn13G2  Nx=6        ; steering cascode
 XQ2sb  s1    cbs   m1   vss  npn13G2  Nx=6
 XQ2sc  s1    cbs   m1   vss  npn13G2  Nx=6

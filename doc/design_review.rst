@@ -928,7 +928,7 @@ named.
        wake rows' reference (a 1 ns step overshoots over 1 dB).
      - serious
      - Stated in the en and iref pin rows and the README.
-     - None: words only.
+     - tests/test_datasheet.py checks both pin rows' sentences.
 
 5.1 Crossings
 -------------
@@ -1558,12 +1558,11 @@ netlists, and those two rows are not a like-for-like comparison.
 7.3 Crossings, and ten samples at each
 --------------------------------------
 
-The five crossings of section 3.4 were run again at cc75499, whose circuit
-is that of the CI run at c0c12ea (README section 2), with every drawn block
-extracted. The configuration keeps the gain and the noise figure at
-slow_bcs_rc_hot as rows of their own (gain_slow_bcs_rc_hot,
-noise_figure_slow_bcs_rc_hot), with the specification's limits: 12.35 dB
-and 4.74 dB. Every binding row holds at each crossing. The misses are the
+The five crossings of section 3.4 were run again on the circuit and
+benches of cc75499, whose circuit is that of the CI run at c0c12ea (README
+section 2), with every drawn block extracted. Every binding row holds at
+each crossing; the rows gain and noise_figure read 12.35 dB and 4.74 dB at
+slow_bcs_rc_hot, where they have the least margin. The misses are the
 low-gain supply step, open at the corners too (signoff/pending,
 supply_step_low), at four crossings with 1.42 dB at worst, and the stretch
 row gain_flatness, 1.70 dB at fast_wcs_rc_hot (signoff/pending,
@@ -1788,20 +1787,6 @@ not one of the row's corners.
      - 0.01456
      - 0.2704
      - 0.04587
-   * - gain_slow_bcs_rc_hot
-     - >= 12 dB
-     - -
-     - -
-     - 12.35
-     - -
-     - -
-   * - noise_figure_slow_bcs_rc_hot
-     - <= 5 dB
-     - -
-     - -
-     - 4.739
-     - -
-     - -
 
 Missed: gain_flatness at fast_wcs_rc_hot, supply_step_low at fast_hot_low, supply_step_low at slow_bcs_rc_cold, supply_step_low at slow_bcs_rc_hot, supply_step_low at fast_wcs_rc_cold.
 Left out, being rows of other corners only: function_typical, noise_figure_typical.
@@ -2031,4 +2016,4 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
      - serious
      - Nx = 6 and retuned coils (design failures 11.10): 4.74 and
        12.35 dB.
-     - make crossings, its slow_bcs_rc_hot rows.
+     - make crossings (rows gain and noise_figure at slow_bcs_rc_hot).

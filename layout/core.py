@@ -157,8 +157,8 @@ wire(5, 88.8, high[1], 90.8, 36.0)
 # between their emitters and the collectors face out to the s1 strips. m1
 # climbs on Metal4 from Q2a's emitter, over the c1 strip.
 # The mirrored row's pSD reaches 3.33 um up, so the rows overlap by 0.01 um.
-# The devices have Nx = 6 and keep the pitch of the rows below, so the
-# gaps between them stay wider than the Nx = 10 devices left.
+# The devices of Nx = 6 keep the pitch of the rows below, with wider gaps
+# between them.
 QX, QA = 14.0, 36.0
 QB = QA + 6.65
 STEER_NX = 6

@@ -132,8 +132,7 @@ The five crossings of the specification's ranges were run on the circuit
 of the CI run (`make crossings` at cc75499 with every drawn block extracted,
 doc/design_review.rst section 7.3), outside CI. Every binding row held at
 each; the least gain was 12.35 dB and the highest noise figure 4.74 dB,
-both at slow_bcs_rc_hot, which the crossings configuration keeps as rows of
-their own, the least two-tone IIP3 -9.96 dBm (fast_wcs_rc_cold) and the
+both at slow_bcs_rc_hot, the least two-tone IIP3 -9.96 dBm (fast_wcs_rc_cold) and the
 highest collector-emitter voltage 1.490 V (fast_wcs_rc at -40 C). The
 low-gain supply step misses at four crossings, as at the corners
 (section 7), and the flatness, a stretch row, reads 1.70 dB at
