@@ -224,19 +224,17 @@ test: venv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The configurations run side by side, because the single-ended wake bench
-# alone sets the length of its run and leaves cores idle. The others run at a
-# lower priority, so they take only the cores that it leaves; each log is
-# printed when all have ended.
-LONGEST := signoff/bigbandlna.toml
-
+# The configurations run side by side at one priority, so that every run
+# keeps its share of the cores and none waits into its time-out, which counts
+# wall-clock minutes; each log is printed when all have ended. Their work
+# keeps every core busy to the end, so it, and not the order, sets the length
+# of the run.
 signoff: build
 	@mkdir -p build/signoff
 	@pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  priority="nice -n 10"; [ "$$config" = "$(LONGEST)" ] && priority=""; \
 	  echo "signoff run $$config, log in build/signoff/$$name.log"; \
-	  $$priority signoff run $$config -j $(JOBS) > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
+	  signoff run $$config -j $(JOBS) > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
