@@ -1997,8 +1997,13 @@ figures. Runs named as schematic are ``signoff sim`` in scratch copies.
        28 min 51 s; after it the coil fault was aimed at the one-tone bench
        instead of the model bench, which took about 100 s at the end of
        that run, and the CI run at 331e820 took 28 min 15 s and the
-       one at c0c12ea 22 min 19 s.
-     - .ci/run on a fresh clone with an empty HOME.
+       one at c0c12ea 22 min 19 s. Every configuration runs at one
+       priority, so no run waits for cores into its wall-clock time-out,
+       and the differential wake's time-out is an hour: with two busy
+       loops beside .ci/run, 543a768 failed on those wake runs and
+       aedb03a passed; alone, aedb03a took 27 min 49 s.
+     - .ci/run on a fresh clone with an empty HOME, also with two busy
+       loops beside it.
    * - L10
      - The gain step over the ten mismatch samples at tt spans 6.80 to
        10.60 dB, and four samples fall under the 8 dB of the corners'

@@ -55,7 +55,7 @@ its limit, its value at tt, its worst corner, its source and the corners it
 was run at, the model's parameters by corner and the main curves. It is
 written by `make datasheet` from the last sign-off run and names that run.
 The table below summarises it. Each figure comes from the CI run, the
-sign-off run of .ci/run on a fresh clone of c0c12ea (22 min 19 s on this
+sign-off run of .ci/run on a fresh clone of c0c12ea (22 min 19 s on an
 8-core machine), in which every configuration but one ended with SIGNOFF
 PASS: signoff/bigbandlna.toml ended SIGNOFF OPEN (46 of 48 spec items passed, 4
 faults caught), the two open rows being those of the low-gain mode in
@@ -434,11 +434,16 @@ slow. The imbalance at the band edges over the corners, the samples and
 L_T of 1.15 and 1.45 nH is tabulated in doc/design_review.rst section 7.1;
 1.3 nH gives the least worst-corner imbalance of the three.
 
-The CI run at c0c12ea took 22 min 19 s on an 8-core machine with the eight
-configurations side by side (28 min 15 s at 331e820); the rows of
-`signoff run signoff/bigbandlna_diff.toml`, which runs at a lower priority
-and takes the cores that the single-ended configuration leaves, took
-1280 s of it, and those of signoff/bigbandlna.toml 1158 s. The differential configuration runs only what its output
+The eight configurations run side by side at one priority, and their work
+keeps every core busy to the end. The CI run at aedb03a took 27 min 49 s on
+an 8-core machine on which .ci/run at 543a768, with the same benches and
+every configuration but the single-ended one at a lower priority, took
+29 min 42 s and 29 min 50 s (the run at c0c12ea took 22 min 19 s on an
+earlier 8-core machine). Over the run at aedb03a the cores were busy for
+about 12,300 processor-seconds, read from /proc/stat; the rows of
+`signoff run signoff/bigbandlna_diff.toml` took 701 s of it and those of
+signoff/bigbandlna.toml 1582 s. Its datasheet has the figures of the run at
+c0c12ea. The differential configuration runs only what its output
 stage changes: sp with ten samples, nf, two tones, power, power-down,
 start-up, loop and one 150 ns wake per corner.
 
