@@ -434,16 +434,13 @@ slow. The imbalance at the band edges over the corners, the samples and
 L_T of 1.15 and 1.45 nH is tabulated in doc/design_review.rst section 7.1;
 1.3 nH gives the least worst-corner imbalance of the three.
 
-The eight configurations run side by side at one priority, and their work
-keeps every core busy to the end. The CI run at aedb03a took 27 min 49 s on
-an 8-core machine on which .ci/run at 543a768, with the same benches and
-every configuration but the single-ended one at a lower priority, took
-29 min 42 s and 29 min 50 s (the run at c0c12ea took 22 min 19 s on an
-earlier 8-core machine). Over the run at aedb03a the cores were busy for
-about 12,300 processor-seconds, read from /proc/stat; the rows of
-`signoff run signoff/bigbandlna_diff.toml` took 701 s of it and those of
-signoff/bigbandlna.toml 1582 s. Its datasheet has the figures of the run at
-c0c12ea. The differential configuration runs only what its output
+The eight configurations run side by side at one priority. The CI run at
+45035df took 25 min 27 s on an 8-core machine, on which .ci/run at 543a768,
+with every configuration but the single-ended one at a lower priority, took
+29 min 42 s and 29 min 50 s. The rows of
+`signoff run signoff/bigbandlna_diff.toml` took 611 s of it and those of
+signoff/bigbandlna.toml 1435 s, and its datasheet has the figures of the run
+at c0c12ea (22 min 19 s on an earlier 8-core machine). The differential configuration runs only what its output
 stage changes: sp with ten samples, nf, two tones, power, power-down,
 start-up, loop and one 150 ns wake per corner.
 
